@@ -1,0 +1,45 @@
+Daula LNA balance bench
+.include ../netlist/lna.spice
+
+.param range_level=0
+
+xdut rfin outp outn range ibias vdd 0 lna
+vdd vdd 0 dc {vdd}
+
+* feed the antenna input
+vsrc src 0 dc 0 ac 2
+rsrc src rfin 50
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference
+ibias vdd ibias dc 100u
+rbias vdd ibias 1meg
+
+* hold the range
+vrange range_drive 0 dc {range_level*vdd}
+rrange range_drive range 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+
+* sweep the high-gain range
+ac lin 5 1207.14e6 1227.6e6
+wrdata balance_l2_r0.txt v(outp) v(outn)
+ac lin 5 1561.098e6 1602e6
+wrdata balance_l1_r0.txt v(outp) v(outn)
+
+* sweep the high-linearity range
+alterparam range_level=1
+reset
+ac lin 5 1207.14e6 1227.6e6
+wrdata balance_l2_r1.txt v(outp) v(outn)
+ac lin 5 1561.098e6 1602e6
+wrdata balance_l1_r1.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,44 @@
+Daula LNA noise bench
+.include ../netlist/lna.spice
+
+xdut rfin outp outn range ibias vdd 0 lna
+vdd vdd 0 dc {vdd}
+
+* feed the antenna input from 290 K
+* ngspice takes a resistor's noise temperature as its temp plus tnom (27 C),
+* so temp=-10.15 gives 290 K at every corner. The post script checks it.
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50 temp=-10.15
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference
+ibias vdd ibias dc 100u
+rbias vdd ibias 1meg
+
+* hold the high-gain range
+vrange range_drive 0 dc 0
+rrange range_drive range 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* sweep both bands
+* A save list would empty the noise plots, so none is given.
+noise v(outp,outn) vsrc lin 5 1207.14e6 1227.6e6 1
+setplot noise1
+wrdata noise_l2.txt inoise_spectrum onoise_spectrum onoise_rsrc
+noise v(outp,outn) vsrc lin 5 1561.098e6 1602e6 1
+setplot noise3
+wrdata noise_l1.txt inoise_spectrum onoise_spectrum onoise_rsrc
+
+* split the noise at the L1 centre
+noise v(outp,outn) vsrc lin 1 1581.549e6 1581.549e6 1
+setplot noise5
+wrdata noise_split.txt all
+.endc
+.end

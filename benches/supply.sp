@@ -1,0 +1,35 @@
+Daula LNA supply bench
+.include ../netlist/lna.spice
+
+xdut rfin outp outn range ibias vdd 0 lna
+vdd vdd 0 dc {vdd}
+
+* terminate the antenna input
+vsrc src 0 dc 0
+rsrc src rfin 50
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference from its own supply
+vref ref 0 dc {vdd}
+ibias ref ibias dc 100u
+rbias ref ibias 1meg
+
+* hold the high-gain range
+vrange range_drive 0 dc 0
+rrange range_drive range 100
+
+.control
+set num_threads=1
+save i(vdd) i(vref)
+tran 100p 100n
+
+* average both supplies over the last 20 ns
+let total = -(i(vdd)+i(vref))
+meas tran idd_avg avg total from=80n to=100n
+let idd_ma = 1000*idd_avg
+print idd_ma
+.endc
+.end

@@ -1,0 +1,35 @@
+Daula LNA two-tone transient
+.include ../netlist/lna.spice
+
+xdut rfin outp outn range ibias vdd 0 lna
+vdd vdd 0 dc {vdd}
+
+* feed two tones of -50 dBm available power
+vtone_l2 src tone 0 sin(0 2m 1225e6)
+vtone_l1 tone 0 0 sin(0 2m 1575e6)
+rsrc src rfin 50
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference
+ibias vdd ibias dc 100u
+rbias vdd ibias 1meg
+
+* raise the range at 55 ns
+vrange range_drive 0 dc 0 pulse(0 {vdd} 55n 100p 100p 1 2)
+rrange range_drive range 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src) v(outp) v(outn)
+tran 5p 100n 0 5p
+
+* write the output and the source
+let vout = v(outp)-v(outn)
+wrdata tran.txt vout v(src)
+.endc
+.end

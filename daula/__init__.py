@@ -1,0 +1,1 @@
+"""Daula measurement code"""

@@ -1,0 +1,136 @@
+"""Bench figures from ngspice output"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (balance as phasor_balance, noise_figure_db, noise_groups,
+                      noise_temperature, rollett, single_to_differential, tone, worst)
+from .output import OutputError, read_wrdata
+
+SOURCE_RESISTANCE = 50.0
+BANDS = ("l2", "l1")
+RANGES = ("r0", "r1")
+
+
+def progress(text):
+    print(f"post: {text}", flush=True)
+
+
+def noise(folder):
+    figures = {}
+
+    # take the noise figure of each band
+    for band in BANDS:
+        path = folder / f"noise_{band}.txt"
+        data = read_wrdata(path)
+        progress(f"{path.name}, {len(data['frequency'])} points")
+        temperature = noise_temperature(data["onoise_rsrc"], data["onoise_spectrum"],
+                                        data["inoise_spectrum"], SOURCE_RESISTANCE)
+        farthest = temperature[np.argmax(np.abs(temperature - 290.0))]
+        if abs(farthest - 290.0) > 1.0:
+            raise OutputError(f"{path}: source resistor noise is at {farthest:.1f} K, not 290 K")
+        figures[f"nf_{band}_db"] = worst(noise_figure_db(data["inoise_spectrum"]), "max")
+
+    # split the L1 centre noise into F - 1 terms
+    path = folder / "noise_split.txt"
+    data = read_wrdata(path)
+    groups = noise_groups(data)
+    total = float(data["onoise_spectrum"][0]) ** 2
+    if abs(sum(groups.values()) / total - 1) > 0.01:
+        raise OutputError(f"{path}: device terms add up to {sum(groups.values()) / total:.3f} of the total")
+    if "rsrc" not in groups:
+        raise OutputError(f"{path}: no term for the source resistor rsrc")
+    source = groups.pop("rsrc")
+    progress(f"{path.name}, {len(groups)} noisy instances besides the source")
+    ranked = sorted(groups.items(), key=lambda item: item[1], reverse=True)
+    for name, power in ranked[:8]:
+        label = name.removeprefix("xdut.").replace(".", "_")
+        figures[f"excess_{label}"] = power / source
+    figures["excess_rest"] = sum(power for _, power in ranked[8:]) / source
+    return figures
+
+
+def stability(folder):
+    k_values, delta_values = [], []
+    for level in RANGES:
+        path = folder / f"stability_{level}.txt"
+        data = read_wrdata(path, complex_values=True)
+        frequency = data["frequency"].real
+        progress(f"{path.name}, {len(frequency)} points")
+        s = np.empty((len(frequency), 3, 3), dtype=complex)
+        for row in range(3):
+            for col in range(3):
+                s[:, row, col] = data[f"S_{row + 1}_{col + 1}"]
+        k, delta = rollett(single_to_differential(frequency, s))
+        k_values.append(k)
+        delta_values.append(delta)
+    return {"k_min": worst(np.concatenate(k_values), "min"),
+            "delta_max": worst(np.concatenate(delta_values), "max")}
+
+
+def balance(folder):
+    amplitudes, phases = [], []
+    for level in RANGES:
+        for band in BANDS:
+            path = folder / f"balance_{band}_{level}.txt"
+            data = read_wrdata(path, complex_values=True)
+            progress(f"{path.name}, {len(data['frequency'])} points")
+            amplitude_db, phase_error_deg = phasor_balance(data["v(outp)"], data["v(outn)"])
+            amplitudes.append(amplitude_db)
+            phases.append(phase_error_deg)
+    amplitude = worst(np.abs(np.concatenate(amplitudes)), "max")
+    phase = worst(np.abs(np.concatenate(phases)), "max")
+    ok = amplitude <= 1.5 and phase <= 10.0
+    return {"ok": int(ok), "amp_db": amplitude, "phase_deg": phase}
+
+
+TONES = {"l2": 1225e6, "l1": 1575e6}
+WINDOWS = {"r0": (10e-9, 50e-9), "r1": (60e-9, 100e-9)}
+
+
+def tran(folder):
+    path = folder / "tran.txt"
+    data = read_wrdata(path)
+    time = data["time"]
+    progress(f"{path.name}, {len(time)} points to {time[-1] * 1e9:.1f} ns")
+
+    figures = {}
+    for level, (start, stop) in WINDOWS.items():
+        for band, frequency in TONES.items():
+            output = tone(time, data["vout"], frequency, start, stop)
+            source = tone(time, data["v(src)"], frequency, start, stop)
+            # gain over the available voltage, half the open-circuit source
+            figures[f"gain_{band}_{level}_db"] = 20 * np.log10(abs(output) / (abs(source) / 2))
+    figures = {"gain_db": worst([figures["gain_l2_r0_db"], figures["gain_l1_r0_db"]], "min"), **figures}
+    return figures
+
+
+BENCHES = {"noise": noise, "stability": stability, "balance": balance, "tran": tran}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m daula.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = BENCHES[argv[0]](Path(folder))
+    except (OutputError, ValueError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand arithmetic
+only. Each finding below is kept with the case that showed it, its severity, the
+fix carried by the circuit and the test or run that covers it. The status column
+says what the last run of that test showed, and names the run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Two inverters in series put RANGE itself on the load switches, so the
+       high-gain range lost 6 to 10 dB.
+     - blocks rows
+     - One inverter drives the switch gates (RANGE_B is NOT RANGE).
+     - ac bench in both ranges, project rows ``range_step_min`` and
+       ``range_step_max`` (6 to 10 dB) at tt.
+     - TBD
+   * - R2
+     - At equal current density half B needs 4.2 to 4.9 mA to balance, because
+       gmb3 adds 20 to 30 % to gm3. Balance failed on every seed, or the supply
+       current passed 8 mA.
+     - blocks a row
+     - M2 and M3 run at low gm/ID with M2's a little above M3's, so the balance
+       product is one at about equal currents. ``make size`` prints the product.
+     - balance bench without mismatch, project rows ``balance_amp_nominal`` and
+       ``balance_phase_nominal``, and the supply bench.
+     - TBD
+   * - R3
+     - The noise split left out M3 and understated M2 and the coils. NF reached
+       4 to 4.8 dB at tt and 5 to 7 dB at ss_hot with Ct = 1.8 pF.
+     - blocks a row
+     - M2, M3 and M4 at low gm/ID, Ct of 1.2 to 1.5 pF, and the split kept as
+       F - 1 terms, which ``make size`` prints at tt and ss_hot.
+     - noise bench at every corner with the largest device contributions, and
+       the split of ``make size``.
+     - TBD
+   * - R4
+     - Half B has one pole more than half A (M4's source), about 5 to 7 degrees
+       of lag at 1.6 GHz.
+     - risks a row
+     - Rb2 with Cc + Cg2 gives a phase lead at the L1 centre, and a dummy device
+       on OUTN matches the output nodes.
+     - balance bench without mismatch at ss_hot and ff_cold.
+     - TBD
+   * - R5
+     - A model IIP3 from M1 alone misses M2's third-order term, and RANGE moves
+       neither gate swing.
+     - risks rows
+     - The model takes M1, M2 and M3 and the output stage in each range.
+     - The model is not built yet. The finding stays open on the pending list.
+     - open
+   * - R6
+     - DC-coupled 50 ohm output ports crushed the operating point of the
+       stability bench.
+     - makes a row meaningless
+     - Each output port is joined through a 1 nF bench capacitor.
+     - stability bench, project row ``stability_op_shift`` (within 10 mV of the
+       ac bench's fixture).
+     - TBD
+   * - R7
+     - The plan's fixed match values gave -8.2 dB at 1561 MHz at ff_cold.
+     - risks a row
+     - No fixed values. ``make size`` solves the match and keeps the worst S11
+       over the capacitor and gm spreads at or below -10 dB.
+     - the corner table of ``make size``, and ``s11`` at every corner.
+     - TBD
+   * - R8
+     - The corner pairing hid the 25 % lower load at ss_hot and the highest gain
+       at ff_cold.
+     - risks rows
+     - ss_hot pairs low resistance and capacitance, ff_cold and ss_cold high.
+     - the sign-off run at the four corners.
+     - TBD
+   * - R9
+     - A fixed series resistance gave Q = 11.6 in the L2 band.
+     - minor
+     - Series and parallel losses chosen for Q = 15 at both band centres.
+     - ``tests/test_coil.py`` (Q within 15 +/- 0.5 at 1217 and 1582 MHz).
+     - TBD
+   * - R10
+     - The tank's peak impedance of about 60 ohm limits the notch at 1400 MHz
+       to 4 to 6 dB, short of the 10 dB stretch row.
+     - minor (stretch)
+     - None. The row stays a stretch row and prints its figure.
+     - ``notch`` from the ac bench at tt.
+     - TBD
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - One mirror diode set the same Vgs on M1 and M2. With M2 at 6 to 8 S/A,
+       M1 ran at about 21 mS and M2 with M3 added 0.54 to F against 0.3, for an
+       NF near 3.7 dB at tt and 5 dB at ss_hot.
+     - blocks a row
+     - M1 has its own diode, one finger of M1 at M1's current density, fed by a
+       mirrored copy of IBIAS. M2 keeps its own diode.
+     - noise bench at tt and ss_hot, and the NF split of ``make size``.
+     - TBD

@@ -1,0 +1,115 @@
+"""Core operating point for sizing"""
+
+import math
+import re
+from pathlib import Path
+
+from sizing_devices import QUANTITIES, lookup, overlap_per_um, with_overlaps
+from sizing_kit import SizingError, header, printed_values, run_ngspice
+
+INSTANCES = {"m1": "xa.xm1", "m3": "xa.xm3", "m2": "xb.xm2", "m4": "xb.xm4"}
+DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
+PASSIVES = {"cc": "cc", "rb1": "rb1", "rb2": "rb2", "loads": "rload"}
+WIRE_FARADS = 20e-15
+JUNCTION_PER_UM = 0.16e-15
+PLANNED = {"gm_id_m3": 6.0, "gm_id_m2": 8.0, "gm_id_m4": 6.0, "amps": 3.0e-3, "length": 0.15,
+           "rb1": 10e3, "loads": 150.0}
+L1_CENTRE_HZ = 1582e6
+
+
+def core_deck(item, root):
+    lines = [f"* core operating point at {item.name}", header(item).rstrip(),
+             f".include {root / 'netlist/coil.spice'}", f".include {root / 'netlist/lna_match.spice'}",
+             f".include {root / 'netlist/lna_core.spice'}",
+             f"vsupply vdd 0 {item.vdd}", "ibias vdd ibias 100u", "rbias ibias vdd 1meg", "vrange range 0 0",
+             "rsource rfin 0 50", "xmatch rfin g1 s1 0 lna_match",
+             "xcore g1 s1 outp outn range ibias vdd 0 lna_core",
+             "coutp outp 0 150f", "coutn outn 0 150f", ".control", "op"]
+    for instance in INSTANCES.values():
+        for device in DEVICES:
+            for quantity in QUANTITIES + ("w",):
+                lines.append(f"print @m.xcore.{instance}.msky130_fd_pr__{device}[{quantity}]")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_operating_point(item, root, folder, tables):
+    log = run_ngspice(Path(folder) / item.name, "core_op", core_deck(item, root))
+    values = printed_values(log)
+    devices = {}
+    for role, instance in INSTANCES.items():
+        for device in DEVICES:
+            prefix = f"@m.xcore.{instance}.msky130_fd_pr__{device}"
+            if f"{prefix}[gm]" in values:
+                figures = {quantity: values[f"{prefix}[{quantity}]"] for quantity in QUANTITIES}
+                width = values[f"{prefix}[w]"] * 1e6
+                devices[role] = with_overlaps(figures, width, overlap_per_um(tables[device], 0.15))
+                break
+        else:
+            raise SizingError(f"core operating point at {item.name}: no device {instance} printed, "
+                              f"see {Path(folder) / item.name / 'core_op.log'}")
+    return devices
+
+
+def core_passives(root):
+    """Cc, Rb1, Rb2 and the load from the .param lines of the netlists, where they are given as numbers."""
+    found = {}
+    for path in sorted((root / "netlist").glob("*.spice")):
+        for line in path.read_text().split("\n"):
+            for key, name in PASSIVES.items():
+                match = re.match(rf"\.param\s+{name}\s*=\s*([-+0-9.eE]+)([a-zA-Z]*)\s*$", line.strip(), re.I)
+                if match:
+                    found[key] = float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "k": 1e3, "meg": 1e6}[
+                        match[2].lower()]
+    return found
+
+
+def planned_core(tables):
+    """Half B at the same current as half A, M2 and M3 in strong inversion, from the tt tables."""
+    rows = tables["nfet_01v8"]
+    length = PLANNED["length"]
+    amps = PLANNED["amps"]
+
+    def device(gm_id):
+        density = lookup(rows, length, "gm_id", gm_id, "id_per_w")
+        width = amps / density
+        figures = {"gm": gm_id * amps, "gmbs": gm_id * amps * lookup(rows, length, "gm_id", gm_id, "gmb_gm"),
+                   "cgs_total": (lookup(rows, length, "gm_id", gm_id, "cgg_per_w")
+                                 - lookup(rows, length, "gm_id", gm_id, "cgd_per_w")) * width,
+                   "cgd_total": lookup(rows, length, "gm_id", gm_id, "cgd_per_w") * width,
+                   "capbs": JUNCTION_PER_UM * width, "capbd": JUNCTION_PER_UM * width}
+        figures["gds"] = figures["gm"] / lookup(rows, length, "gm_id", gm_id, "gm_gds")
+        return figures
+
+    m2, m3, m4 = device(PLANNED["gm_id_m2"]), device(PLANNED["gm_id_m3"]), device(PLANNED["gm_id_m4"])
+    miller = 1 + m2["gm"] / (m4["gm"] + m4["gmbs"])
+    cg2 = m2["cgs_total"] + m2["cgd_total"] * miller + WIRE_FARADS
+    ratio = m2["gm"] / (m3["gm"] + m3["gmbs"])
+    if ratio <= 1.05:
+        raise SizingError(f"planned M2/M3 gm ratio {ratio:.2f} leaves no room for Cc")
+    cc = cg2 / (ratio - 1)
+    omega = 2 * math.pi * L1_CENTRE_HZ
+    lag = math.atan(omega * source_node(m2, m4) / (m4["gm"] + m4["gmbs"]))
+    rb2 = 1 / (omega * (cc + cg2) * math.tan(lag))
+    return {"m2": m2, "m3": m3, "m4": m4, "cc": cc, "rb2": rb2, "rb1": PLANNED["rb1"], "loads": PLANNED["loads"]}
+
+
+def source_node(m2, m4):
+    """Capacitance at M4's source: M2's drain, M4's gate-source and bulk, and wiring."""
+    return m2["capbd"] + m2["cgd_total"] + m4["cgs_total"] + m4["capbs"] + WIRE_FARADS
+
+
+def gate_two(core):
+    m2, m4 = core["m2"], core["m4"]
+    miller = 1 + m2["gm"] / (m4["gm"] + m4["gmbs"])
+    return m2["cgs_total"] + m2["cgd_total"] * miller + WIRE_FARADS
+
+
+def balance(core, frequency=L1_CENTRE_HZ):
+    m2, m3, m4 = core["m2"], core["m3"], core["m4"]
+    cg2 = gate_two(core)
+    product = m2["gm"] * core["cc"] / ((m3["gm"] + m3["gmbs"]) * (core["cc"] + cg2))
+    omega = 2 * math.pi * frequency
+    lead = math.degrees(math.atan(1 / (omega * core["rb2"] * (core["cc"] + cg2))))
+    lag = math.degrees(math.atan(omega * source_node(m2, m4) / (m4["gm"] + m4["gmbs"])))
+    return {"product": product, "lead_deg": lead, "lag_deg": lag, "cg2": cg2}

@@ -1,0 +1,199 @@
+"""Input network and noise model"""
+
+import itertools
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHMS = 50.0
+NOISE_KELVIN = 290.0
+COIL_Q = 15.0
+CENTRES_HZ = (1217e6, 1582e6)
+BANDS_HZ = {"L2": (1207.14e6, 1227.6e6), "L1": (1561.098e6, 1602e6)}
+GM_SPREAD = (0.8, 1.0, 1.2)
+CHANNEL_GAMMA = 1.2
+
+OMEGA1, OMEGA2 = (2 * np.pi * frequency for frequency in CENTRES_HZ)
+
+
+@dataclass(frozen=True)
+class Match:
+    l1: float
+    l2: float
+    c2: float
+    cb: float
+    cex: float
+    ls: float
+
+
+@dataclass(frozen=True)
+class Stage:
+    """Small-signal view of M1 and what loads its drain."""
+    gm1: float
+    gmb1: float
+    gds1: float
+    cgs1: float
+    cgd1: float
+    csb1: float
+    cdb1: float
+    g3: float
+    cd1: float
+    cg1_wire: float
+    rb1: float
+    cc: float
+    cg2: float
+    rb2: float
+    gm2: float
+    gm3: float
+    loads: float
+    temp_c: float = 27.0
+
+
+def coil_losses(inductance):
+    series = inductance * OMEGA1 * OMEGA2 / (COIL_Q * (OMEGA1 + OMEGA2))
+    parallel = COIL_Q * inductance * (OMEGA1 + OMEGA2)
+    return series, parallel
+
+
+NODES = ("rfin", "a", "b", "g1", "s1", "d1", "l2_mid", "l1_mid", "ls_mid")
+INDEX = {name: number for number, name in enumerate(NODES)}
+
+
+def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=False):
+    """Nodal admittance of the input network at every omega and scaling case (broadcast together)."""
+    omega = np.asarray(omega, dtype=float)
+    k2, kx, kb = (np.asarray(value, dtype=float) for value in scale)
+    gm_scale = np.asarray(gm_scale, dtype=float)
+    shape = np.broadcast_shapes(omega.shape, k2.shape, kx.shape, kb.shape, gm_scale.shape)
+    matrix = np.zeros(shape + (len(NODES), len(NODES)), dtype=complex)
+
+    def branch(first, second, value):
+        value = np.broadcast_to(value, shape)
+        for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            if row is not None and column is not None:
+                matrix[..., INDEX[row], INDEX[column]] += sign * value
+
+    def coil(first, middle, second, inductance):
+        series, parallel = coil_losses(inductance)
+        branch(first, middle, 1 / (1j * omega * inductance))
+        branch(middle, second, 1 / series)
+        branch(first, second, 1 / parallel)
+
+    if source:
+        branch("rfin", None, 1 / SOURCE_OHMS)
+    branch("rfin", "a", 1j * omega * match.cb * kb)
+    coil("a", "l2_mid", "b", match.l2)
+    branch("a", "b", 1j * omega * match.c2 * k2)
+    coil("b", "l1_mid", "g1", match.l1)
+    branch("g1", "s1", 1j * omega * (match.cex * kx + stage.cgs1))
+    branch("g1", None, 1j * omega * stage.cg1_wire + 1 / stage.rb1)
+    branch("g1", "d1", 1j * omega * stage.cgd1)
+    coil("s1", "ls_mid", None, match.ls)
+    branch("s1", None, 1j * omega * stage.csb1)
+    branch("d1", None, stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega))
+    branch("d1", "s1", stage.gds1)
+
+    # Drain current of M1 from d1 to s1
+    gm, gmb = stage.gm1 * gm_scale, stage.gmb1 * gm_scale
+    g, s, d = INDEX["g1"], INDEX["s1"], INDEX["d1"]
+    matrix[..., d, g] += gm
+    matrix[..., d, s] -= gm + gmb
+    matrix[..., s, g] -= gm
+    matrix[..., s, s] += gm + gmb
+    return matrix
+
+
+def coupling(stage, omega):
+    """Admittance of Cc into g2 (Cg2 in parallel with Rb2)."""
+    return 1 / (1 / (1j * omega * stage.cc) + 1 / (1j * omega * stage.cg2 + 1 / stage.rb2))
+
+
+def input_impedance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0):
+    impedance = np.linalg.inv(admittance(match, stage, omega, scale, gm_scale))
+    return impedance[..., INDEX["rfin"], INDEX["rfin"]]
+
+
+def reflection(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0):
+    impedance = input_impedance(match, stage, omega, scale, gm_scale)
+    return (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)
+
+
+def scaling_cases(ratios):
+    """Every combination of C2, Cex and Cb at low, nominal and high, with gm at its spread."""
+    (low2, high2), (lowx, highx), (lowb, highb) = ratios
+    combos = list(itertools.product((low2, 1.0, high2), (lowx, 1.0, highx), (lowb, 1.0, highb), GM_SPREAD))
+    return np.array(combos)
+
+
+def band_points(band, count=3):
+    low, high = BANDS_HZ[band]
+    return np.linspace(low, high, count)
+
+
+def worst_s11_db(match, stage, ratios, points=3):
+    cases = scaling_cases(ratios)
+    result = {}
+    for band in BANDS_HZ:
+        omega = 2 * np.pi * band_points(band, points)[None, :]
+        gamma = np.abs(reflection(match, stage, omega, tuple(cases[:, i][:, None] for i in range(3)),
+                                  cases[:, 3][:, None]))
+        result[band] = 20 * np.log10(gamma.max())
+    return result
+
+
+def edge_s11_db(match, stage, scale, gm_scales=GM_SPREAD):
+    """Worst S11 (dB) at each band edge over the gm spread, for one capacitor scaling."""
+    result = {}
+    for band, edges in BANDS_HZ.items():
+        omega = 2 * np.pi * np.array(edges)[None, :]
+        gm = np.array(gm_scales)[:, None]
+        gamma = np.abs(reflection(match, stage, omega, scale, gm))
+        result[band] = 20 * np.log10(gamma.max(axis=0))
+    return result
+
+
+def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), balance_gain=None):
+    """F - 1 terms at one frequency, referred to the 50 ohm source at 290 K."""
+    omega = 2 * np.pi * frequency
+    kelvin = stage.temp_c + 273.15
+    matrix = admittance(match, stage, omega, scale, source=True)
+    impedance = np.linalg.inv(matrix)
+
+    def to_d1(first, second=None):
+        value = impedance[INDEX["d1"], INDEX[first]]
+        if second is not None:
+            value = value - impedance[INDEX["d1"], INDEX[second]]
+        return value
+
+    # Differential output current per volt at d1, and its response to M3's own noise
+    g2_per_d1 = 1 / (1 + (1j * omega * stage.cg2 + 1 / stage.rb2) / (1j * omega * stage.cc))
+    output_per_d1 = stage.g3 + stage.gm2 * g2_per_d1
+    d1_load = stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega)
+    m3_output = 1 - output_per_d1 / d1_load
+
+    source = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS * abs(to_d1("rfin") * output_per_d1) ** 2
+    chip = 4 * BOLTZMANN * kelvin
+
+    def referred(density_at_output):
+        return float(density_at_output / source)
+
+    coils = 0.0
+    for first, middle, second, inductance in (("a", "l2_mid", "b", match.l2), ("b", "l1_mid", "g1", match.l1),
+                                              ("s1", "ls_mid", None, match.ls)):
+        series, parallel = coil_losses(inductance)
+        coils += chip / series * abs(to_d1(middle, second) * output_per_d1) ** 2
+        coils += chip / parallel * abs(to_d1(first, second) * output_per_d1) ** 2
+    m1 = chip * CHANNEL_GAMMA * stage.gm1 * abs(to_d1("d1", "s1") * output_per_d1) ** 2
+    bias = chip / stage.rb1 * abs(to_d1("g1") * output_per_d1) ** 2
+    g2_admittance = 1j * omega * stage.cg2 + 1 / stage.rb2 + 1 / (1 / (1j * omega * stage.cc) + 1 / d1_load)
+    bias += chip / stage.rb2 * abs(stage.gm2 / g2_admittance) ** 2
+    m2 = chip * CHANNEL_GAMMA * stage.gm2
+    m3 = chip * CHANNEL_GAMMA * stage.gm3 * abs(m3_output) ** 2
+    loads = 2 * chip / stage.loads
+    return {"coils": referred(coils), "M1": referred(m1), "M2": referred(m2), "M3": referred(m3),
+            "loads": referred(loads), "bias": referred(bias)}
+
+
+def with_gm(stage, factor):
+    return replace(stage, gm1=stage.gm1 * factor, gmb1=stage.gmb1 * factor)

@@ -1,0 +1,178 @@
+"""Bench post-processing"""
+
+import math
+
+import numpy as np
+import pytest
+
+from daula import post
+from daula.measure import BOLTZMANN
+
+SOURCE_NOISE = 4 * BOLTZMANN * 290.0 * 50.0
+
+
+def write_table(path, scale, columns):
+    """Write columns the way wrdata does with wr_singlescale and wr_vecnames."""
+    names, blocks = [scale[0]], [np.asarray(scale[1], dtype=float)[:, None]]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            blocks.append(np.column_stack([values.real, values.imag]))
+        else:
+            names.append(name)
+            blocks.append(values[:, None])
+    table = np.hstack(blocks)
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(monkeypatch, capsys, folder, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main([bench])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return status, figures, output.err
+
+
+def noise_files(folder, source_temperature=290.0):
+    # F = 2 and 4 in the two bands, with the source making 1/F of the output
+    for band, factor in (("l2", [2.0, 1.5, 2.0]), ("l1", [3.0, 4.0, 3.5])):
+        factor = np.array(factor)
+        inoise = np.sqrt(factor * SOURCE_NOISE)
+        onoise = 10 * inoise
+        source = onoise * np.sqrt(source_temperature / 290.0 / factor)
+        write_table(folder / f"noise_{band}.txt", ("frequency", [1e9, 1.1e9, 1.2e9]),
+                    {"inoise_spectrum": inoise, "onoise_spectrum": onoise, "onoise_rsrc": source})
+    write_table(folder / "noise_split.txt", ("frequency", [1.58e9]), {
+        "frequency": [1.58e9],
+        "inoise_spectrum": [1.0],
+        "onoise.m.xdut.xcore.xa.xm1.msky130_fd_pr__nfet_01v8": [math.sqrt(0.2)],
+        "onoise.m.xdut.xcore.xa.xm1.msky130_fd_pr__nfet_01v8.id": [math.sqrt(0.19)],
+        "onoise_r.xdut.xmatch.xls.rs": [math.sqrt(0.1)],
+        "onoise_rsrc": [1.0],
+        "onoise_rsrc_thermal": [1.0],
+        "onoise_spectrum": [math.sqrt(1.3)],
+    })
+
+
+def test_noise(tmp_path, monkeypatch, capsys):
+    print("noise figures and split from synthetic noise output")
+    noise_files(tmp_path)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "noise")
+    assert status == 0
+    assert figures["nf_l2_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert figures["nf_l1_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["excess_xcore_xa_xm1"] == pytest.approx(0.2)
+    assert figures["excess_xmatch_xls"] == pytest.approx(0.1)
+
+
+def test_noise_source_temperature(tmp_path, monkeypatch, capsys):
+    print("a source resistor away from 290 K fails")
+    noise_files(tmp_path, source_temperature=317.0)
+    status, figures, error = run(monkeypatch, capsys, tmp_path, "noise")
+    assert status == 1
+    assert not figures
+    assert "290 K" in error
+
+
+def stability_files(folder, gain):
+    frequency = np.linspace(0.1e9, 6e9, 4)
+    for level, value in (("r0", gain), ("r1", gain / 2)):
+        columns = {}
+        for row in range(1, 4):
+            for col in range(1, 4):
+                columns[f"S_{row}_{col}"] = np.zeros(4, dtype=complex)
+        # ideal balun: matched, forward gain split in antiphase, small reverse leak
+        columns["S_2_1"] += value / math.sqrt(2)
+        columns["S_3_1"] -= value / math.sqrt(2)
+        columns["S_1_2"] += 0.1 / math.sqrt(2)
+        columns["S_1_3"] -= 0.1 / math.sqrt(2)
+        write_table(folder / f"stability_{level}.txt", ("frequency", frequency), columns)
+
+
+def test_stability(tmp_path, monkeypatch, capsys):
+    print("K of a matched two-port from a synthetic three-port")
+    stability_files(tmp_path, 4.0)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "stability")
+    assert status == 0
+    # S21 = 4, S12 = 0.1: Delta = 0.4, K = (1 + 0.16) / 0.8; the other range has K = 1.16 / 0.4
+    assert figures["k_min"] == pytest.approx(1.45)
+    assert figures["delta_max"] == pytest.approx(0.4)
+
+
+def balance_files(folder, amplitude, phase_deg):
+    frequency = np.linspace(1.2e9, 1.23e9, 5)
+    for level in post.RANGES:
+        for band in post.BANDS:
+            outp = np.full(5, 3.0 + 0j)
+            outn = -outp
+            if (level, band) == ("r1", "l1"):
+                outn[2] = -3.0 / 10 ** (amplitude / 20) * np.exp(1j * math.radians(phase_deg))
+            write_table(folder / f"balance_{band}_{level}.txt", ("frequency", frequency),
+                        {"v(outp)": outp, "v(outn)": outn})
+
+
+@pytest.mark.parametrize("amplitude, phase, ok", [
+    (1.0, 8.0, 1), (2.0, 2.0, 0), (0.5, 12.0, 0), (-1.6, 0.0, 0), (0.0, -9.0, 1)])
+def test_balance(tmp_path, monkeypatch, capsys, amplitude, phase, ok):
+    print(f"balance with one point {amplitude} dB and {phase} degrees off")
+    balance_files(tmp_path, amplitude, phase)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "balance")
+    assert status == 0
+    assert figures["ok"] == ok
+    assert figures["amp_db"] == pytest.approx(abs(amplitude), abs=1e-6)
+    assert figures["phase_deg"] == pytest.approx(abs(phase), abs=1e-6)
+
+
+def test_tran(tmp_path, monkeypatch, capsys):
+    print("tone gains from a synthetic two-tone transient")
+    time = np.arange(0, 100e-9 + 1e-15, 5e-12)
+    source = 2e-3 * np.sin(2 * np.pi * 1225e6 * time) + 2e-3 * np.sin(2 * np.pi * 1575e6 * time)
+    # 20 dB and 18 dB in the first window, 12 dB and 10 dB after the switch
+    low = np.where(time < 55e-9, 10 ** (20 / 20) / 2, 10 ** (12 / 20) / 2)
+    high = np.where(time < 55e-9, 10 ** (18 / 20) / 2, 10 ** (10 / 20) / 2)
+    vout = (low * 2e-3 * np.sin(2 * np.pi * 1225e6 * time + 1.0)
+            + high * 2e-3 * np.sin(2 * np.pi * 1575e6 * time - 2.0) + 0.05)
+    write_table(tmp_path / "tran.txt", ("time", time), {"vout": vout, "v(src)": source})
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "tran")
+    assert status == 0
+    assert figures["gain_l2_r0_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_l1_r0_db"] == pytest.approx(18.0, abs=0.01)
+    assert figures["gain_l2_r1_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["gain_l1_r1_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(18.0, abs=0.01)
+
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_missing_output(tmp_path, monkeypatch, capsys, bench):
+    print(f"{bench} with no simulator output fails")
+    status, figures, error = run(monkeypatch, capsys, tmp_path, bench)
+    assert status == 1
+    assert not figures
+    assert "missing" in error
+
+
+def test_garbled_output(tmp_path, monkeypatch, capsys):
+    print("balance with a truncated file fails")
+    balance_files(tmp_path, 0.0, 0.0)
+    path = tmp_path / "balance_l1_r1.txt"
+    path.write_text(path.read_text()[:-20])
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "balance")
+    assert status == 1
+    assert not figures
+
+
+def test_no_run_folder(monkeypatch, capsys):
+    print("no SIGNOFF_DIR fails")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["tran"]) == 1
+
+
+def test_unknown_bench(capsys):
+    print("an unknown bench is a usage error")
+    assert post.main(["ac"]) == 2
