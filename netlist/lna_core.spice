@@ -1,0 +1,36 @@
+* LNA core
+
+.include sizes.spice
+.include lna_half_a.spice
+.include lna_half_b.spice
+.include lna_load.spice
+.include lna_range.spice
+.include lna_bias.spice
+
+.param cc=0.92p
+
+.subckt lna_core G1 S1 OUTP OUTN RANGE IBIAS VDD VSS
+
+* amplifying halves
+xa G1 S1 d1 OUTN vc VSS lna_half_a
+xb g2 OUTP vc VSS lna_half_b
+
+* balun coupling
+* Sets Cc/(Cc + Cg2) against gm2/(gm3 + gmb3), so the halves carry equal and opposite currents
+xcc d1 g2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(cc/2e-15)-0.15} l={sqrt(cc/2e-15)-0.15}
+
+* loads and range
+xloadn OUTN VDD range_b VSS lna_load
+xloadp OUTP VDD range_b VSS lna_load
+xrange RANGE range_b VDD VSS lna_range
+
+* bias
+xbias IBIAS G1 g2 vc VDD VSS lna_bias
+
+* estimated wire loads, until the core is drawn
+cwire_d1 d1 VSS 20f
+cwire_g2 g2 VSS 20f
+cwire_g1 G1 VSS 20f
+cwire_outp OUTP VSS 30f
+cwire_outn OUTN VSS 30f
+.ends lna_core
