@@ -1,7 +1,7 @@
 * Bias mirror
 
 .param rb1=10k
-.param rb2=1.0k
+.param rb2=1.3k
 
 .subckt lna_bias IBIAS G1 G2 VC VDD VSS
 
@@ -49,11 +49,11 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={(rb2-409)*0.69/325-0.247}
 
 * cascode gate
-* A finger of M3 over 2.5 kohm: the replica's source sits where M1's drain must, so d1 is
-* about 0.25 V at every corner, with M3's body effect copied.
+* A finger of M3 over 3.5 kohm: the replica's source sits where M1's drain must, so d1 is
+* about 0.35 V, with M3's body effect copied, which keeps M1 and M2 saturated at ss_hot.
 xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 + ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
+xrvc vcs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=6.3
 xcvc_1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
