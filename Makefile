@@ -4,7 +4,6 @@ PYTHON ?= python3
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
-RANGE ?= 0
 SEEDS ?= 40
 BENCHES ?= ac noise stability balance supply tran
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,11 +21,11 @@ build/tables/nfet_01v8.csv: scripts/tables.py
 size: build/size/sizes.spice
 	cp build/size/sizes.spice netlist/sizes.spice
 
-build/size/sizes.spice: build/tables/nfet_01v8.csv scripts/size.py netlist/lna_core.spice
+build/size/sizes.spice: build/tables/nfet_01v8.csv $(wildcard scripts/*.py) $(filter-out netlist/sizes.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) scripts/size.py
 
 sim:
-	signoff sim signoff/lna.toml $(BENCHES) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out build/sim/$(CORNER)_$(VDD)_$(TEMP)_$(RANGE)
+	signoff sim signoff/lna.toml $(BENCHES) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out build/sim/$(CORNER)_$(VDD)_$(TEMP)
 
 mc:
 	signoff sim signoff/lna.toml balance --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SEEDS) --out build/mc/$(CORNER)_$(VDD)_$(TEMP)
