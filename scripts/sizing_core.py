@@ -18,11 +18,12 @@ L1_CENTRE_HZ = 1582e6
 
 
 def core_deck(item, root):
+    # Leave the match out and ground S1, because Ls's series loss would tie this operating
+    # point to the match values of the last run and make size would not repeat itself.
     lines = [f"* core operating point at {item.name}", header(item).rstrip(),
-             f".include {root / 'netlist/coil.spice'}", f".include {root / 'netlist/lna_match.spice'}",
              f".include {root / 'netlist/lna_core.spice'}",
              f"vsupply vdd 0 {item.vdd}", "ibias vdd ibias 100u", "rbias ibias vdd 1meg", "vrange range 0 0",
-             "rsource rfin 0 50", "xmatch rfin g1 s1 0 lna_match",
+             "vsource s1 0 0",
              "xcore g1 s1 outp outn range ibias vdd 0 lna_core",
              "coutp outp 0 150f", "coutn outn 0 150f", ".control", "op"]
     for instance in INSTANCES.values():
