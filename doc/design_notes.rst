@@ -24,7 +24,7 @@ its on-resistance was about 57 ohm against Rb = 100 ohm. The low-threshold pfet
 would switch harder, but its least length is 0.35 um.
 
 The switch is now 160 um of pfet_01v8 and Ra is 40 ohm against Rb = 100 ohm.
-The step is 7.2 to 7.4 dB at tt and 6.3 dB at ss_hot, where the switch is
+The step is 7.2 to 7.4 dB at tt and 6.3 to 6.5 dB at ss_hot, where the switch is
 weakest.
 
 Dead operating point of the bias
@@ -61,13 +61,13 @@ without mismatch.
 Still open
 ----------
 
-These were seen in the sign-off run of 2026-12-23 (schematic) and are on the
+These were seen in the CI sign-off run of 2026-12-23 (schematic) and are on the
 pending list or inside their limits with little margin.
 
 * Without mismatch the balance drifts to 0.76 dB at ss_cold, 0.78 dB at ss_hot
   and 0.58 dB at ff_cold, and to 4.04 degrees at ss_hot. The two ranges also
   differ by about 0.6 dB at every corner, because half A's output resistance
   is lower than half B's (M3's source sees d1, which Cc loads).
-* NF at the top of the L2 band is 4.64 dB at ss_cold. With the capacitors
+* NF at the top of the L2 band is 4.63 dB at ss_cold. With the capacitors
   high, the L2-C2 tank moves down towards 1.26 GHz and its loss adds noise at
-  1227.6 MHz. At ss_hot the tank moves up and NF at 1561 MHz is 4.62 dB.
+  1227.6 MHz. At ss_hot the tank moves up and NF at 1561 MHz is 4.61 dB.
