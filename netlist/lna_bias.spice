@@ -2,6 +2,7 @@
 
 .param rb1=10k
 .param rb2=1.3k
+.param rvc=3.5k
 
 .subckt lna_bias IBIAS G1 G2 VC VDD VSS
 
@@ -33,7 +34,7 @@ xcas1 gate1 VC dd1 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 xd1 dd1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w={m1_wf} l={m1_l} nf=1
 + ad={m1_wf*0.29} as={m1_wf*0.29} pd={2*(m1_wf+0.29)} ps={2*(m1_wf+0.29)}
 xcd1_1 gate1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={(rb1-409)*0.69/325-0.247}
+xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb1, 0.69)}
 
 * M2 diode
 * One finger of M2 under a finger of M4, so M2 runs at its own gm/ID rather than M1's
@@ -46,14 +47,14 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * Rb2 with Cc + Cg2 leads by about 5 degrees at 1582 MHz, which cancels most of half B's
 * extra lag in both bands
-xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={(rb2-409)*0.69/325-0.247}
+xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb2, 0.69)}
 
 * cascode gate
 * A finger of M3 over 3.5 kohm: the replica's source sits where M1's drain must, so d1 is
 * about 0.35 V, with M3's body effect copied, which keeps M1 and M2 saturated at ss_hot.
 xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 + ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs VSS VSS sky130_fd_pr__res_high_po w=0.69 l=6.3
+xrvc vcs VSS VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rvc, 0.69)}
 xcvc_1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3

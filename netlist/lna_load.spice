@@ -7,15 +7,15 @@
 * Rb, shorted in the high-linearity range
 * Two units of rload/0.7 (200 ohm) in parallel (100 ohm). Wide units keep the 3 mA drop and the head
 * resistance spread small, and every load resistor is the same unit for matching.
-xrb_1 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
-xrb_2 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
+xrb_1 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xrb_2 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 
 * Ra, five units in parallel (40 ohm)
-xra_1 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
-xra_2 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
-xra_3 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
-xra_4 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
-xra_5 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={(rload/0.7-58.7)*5.73/325-0.247}
+xra_1 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_2 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_3 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_4 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_5 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 
 * range switch
 * About 25 ohm on with its gate at 0 V, which leaves a step of about 7.5 dB at tt
