@@ -64,10 +64,10 @@ Still open
 These were seen in the CI sign-off run of 2026-12-23 (schematic) and are on the
 pending list or inside their limits with little margin.
 
-* Without mismatch the balance drifts to 0.76 dB at ss_cold, 0.78 dB at ss_hot
-  and 0.58 dB at ff_cold, and to 4.04 degrees at ss_hot. The two ranges also
+* Without mismatch the balance drifts to 0.77 dB at ss_cold, 0.78 dB at ss_hot
+  and 0.57 dB at ff_cold, and to 4.04 degrees at ss_hot. The two ranges also
   differ by about 0.6 dB at every corner, because half A's output resistance
   is lower than half B's (M3's source sees d1, which Cc loads).
-* NF at the top of the L2 band is 4.63 dB at ss_cold. With the capacitors
+* NF at the top of the L2 band is 4.64 dB at ss_cold. With the capacitors
   high, the L2-C2 tank moves down towards 1.26 GHz and its loss adds noise at
   1227.6 MHz. At ss_hot the tank moves up and NF at 1561 MHz is 4.61 dB.

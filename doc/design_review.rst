@@ -26,7 +26,7 @@ First review
      - One inverter drives the switch gates (RANGE_B is NOT RANGE).
      - ac bench in both ranges, project rows ``range_step_min`` and
        ``range_step_max`` (6 to 10 dB) at tt.
-     - held: 7.20 to 7.43 dB at tt, 6.34 to 8.03 dB over the four corners (CI sign-off run of 2026-12-23, schematic)
+     - held: 7.20 to 7.43 dB at tt, 6.34 to 8.04 dB over the four corners (CI sign-off run of 2026-12-23, schematic)
    * - R2
      - At equal current density half B needs 4.2 to 4.9 mA to balance, because
        gmb3 adds 20 to 30 % to gm3. Balance failed on every seed, or the supply
@@ -36,7 +36,7 @@ First review
        product is one at about equal currents. ``make size`` prints the product.
      - balance bench without mismatch, project rows ``balance_amp_nominal`` and
        ``balance_phase_nominal``, and the supply bench.
-     - held at tt: 0.35 dB, supply 6.33 mA. Open at the other corners (0.58 to 0.78 dB), listed as pending (CI sign-off run of 2026-12-23, schematic)
+     - held at tt: 0.36 dB, supply 6.33 mA. Open at the other corners (0.57 to 0.78 dB), listed as pending (CI sign-off run of 2026-12-23, schematic)
    * - R3
      - The noise split left out M3 and understated M2 and the coils. NF reached
        4 to 4.8 dB at tt and 5 to 7 dB at ss_hot with Ct = 1.8 pF.
@@ -45,7 +45,7 @@ First review
        F - 1 terms, which ``make size`` prints at tt and ss_hot.
      - noise bench at every corner with the largest device contributions, and
        the split of ``make size``.
-     - held for the 5 dB row: NF 3.24 and 3.51 dB at tt, at most 4.63 dB over the corners. The split is not yet within budget: M1 0.47, M2 0.28, M3 0.08 at the L1 centre at tt (CI sign-off run of 2026-12-23, schematic)
+     - held for the 5 dB row: NF 3.25 and 3.52 dB at tt, at most 4.64 dB over the corners. The split is not yet within budget: M1 0.47, M2 0.28, M3 0.08 at the L1 centre at tt (CI sign-off run of 2026-12-23, schematic)
    * - R4
      - Half B has one pole more than half A (M4's source), about 5 to 7 degrees
        of lag at 1.6 GHz.
@@ -69,14 +69,14 @@ First review
      - Each output port is joined through a 1 nF bench capacitor.
      - stability bench, project row ``stability_op_shift`` (within 10 mV of the
        ac bench's fixture).
-     - held: the shift is below 1e-9 mV at every corner (CI sign-off run of 2026-12-23, schematic)
+     - held: the shift prints as 0 mV at every corner (CI sign-off run of 2026-12-23, schematic)
    * - R7
      - The plan's fixed match values gave -8.2 dB at 1561 MHz at ff_cold.
      - risks a row
      - No fixed values. ``make size`` solves the match and keeps the worst S11
        over the capacitor and gm spreads at or below -10 dB.
      - the corner table of ``make size``, and ``s11`` at every corner.
-     - held: S11 at most -11.23 dB over the corners; make size gives -11.0 dB worst over its 27 cases (CI sign-off run of 2026-12-23, schematic)
+     - held: S11 at most -11.38 dB over the corners; make size gives -11.0 dB worst over its 27 cases (CI sign-off run of 2026-12-23, schematic)
    * - R8
      - The corner pairing hid the 25 % lower load at ss_hot and the highest gain
        at ff_cold.
@@ -96,7 +96,7 @@ First review
      - minor (stretch)
      - None. The row stays a stretch row and prints its figure.
      - ``notch`` from the ac bench at tt.
-     - as expected: the notch is 2.32 dB at tt, a stretch row that is printed (CI sign-off run of 2026-12-23, schematic)
+     - as expected: the notch is 2.31 dB at tt, a stretch row that is printed (CI sign-off run of 2026-12-23, schematic)
 
 Second review
 -------------
@@ -121,4 +121,4 @@ Second review
        diode sits under a finger of M3 gated by VC, so its drain voltage is
        M1's (or M2's). In layout each diode is to sit in its device's array.
      - noise bench at tt and ss_hot, and the NF split of ``make size``.
-     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.36 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.51 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)
+     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.36 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.52 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)

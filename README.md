@@ -42,22 +42,22 @@ All figures below come from the schematic (lna_match and lna_core as SPICE, with
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | gain L2, RANGE=0 (dB) | at least 12 | 24.4 | 23.3 | 22.9 | 24.0 |
-| gain L1, RANGE=0 (dB) | at least 12 | 22.5 | 23.5 | 20.5 | 24.2 |
-| S11, both bands and ranges (dB) | at most -8 | -17.8 | -13.1 | -11.2 | -12.3 |
-| NF L2, RANGE=0 (dB) | at most 5 | 3.24 | 4.63 | 3.54 | 4.23 |
-| NF L1, RANGE=0 (dB) | at most 5 | 3.51 | 3.04 | 4.61 | 2.61 |
+| gain L1, RANGE=0 (dB) | at least 12 | 22.4 | 23.4 | 20.5 | 24.1 |
+| S11, both bands and ranges (dB) | at most -8 | -17.9 | -13.0 | -11.4 | -12.1 |
+| NF L2, RANGE=0 (dB) | at most 5 | 3.25 | 4.64 | 3.54 | 4.23 |
+| NF L1, RANGE=0 (dB) | at most 5 | 3.52 | 3.06 | 4.61 | 2.62 |
 | balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 | | |
-| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 24.0 | 22.7 | 36.2 | 16.8 |
+| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 24.2 | 22.9 | 36.4 | 16.9 |
 | supply current with IBIAS (mA) | at most 8 at tt | 6.33 | | | |
-| two-tone transient gain, RANGE=0 (dB) | at least 12 | 22.6 | 23.5 | 20.5 | 24.1 |
+| two-tone transient gain, RANGE=0 (dB) | at least 12 | 22.6 | 23.4 | 20.5 | 24.1 |
 | model IIP3, RANGE=1 | at least -8 dBm | not built | | | |
 | model gain error at 1575.42 MHz | at most 1 dB | not built | | | |
-| NF stretch (dB) | at most 3 at tt | 3.24 (L2), 3.51 (L1), missed | | | |
-| notch at 1400 MHz (dB) | at least 10 at tt | 2.32, missed | | | |
-| range step (dB) | 6 to 10 | 7.20 to 7.43 | 6.72 to 6.99 | 6.34 to 6.51 | 7.77 to 8.03 |
-| balance without mismatch (dB) | at most 0.5 | 0.35 | 0.76, missed | 0.78, missed | 0.58, missed |
+| NF stretch (dB) | at most 3 at tt | 3.25 (L2), 3.52 (L1), missed | | | |
+| notch at 1400 MHz (dB) | at least 10 at tt | 2.31, missed | | | |
+| range step (dB) | 6 to 10 | 7.20 to 7.43 | 6.72 to 6.99 | 6.34 to 6.52 | 7.77 to 8.04 |
+| balance without mismatch (dB) | at most 0.5 | 0.36 | 0.77, missed | 0.78, missed | 0.57, missed |
 | phase without mismatch (degrees) | at most 4 | 3.18 | 2.66 | 4.04, missed | 2.62 |
-| stability bench's operating point against the ac fixture (mV) | at most 10 | below 1e-9 | below 1e-9 | below 1e-9 | below 1e-9 |
+| stability bench's operating point against the ac fixture (mV) | at most 10 | 0 | 0 | 0 | 0 |
 
 The last four rows are the project's own, from the design review. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
