@@ -121,4 +121,4 @@ Second review
        diode sits under a finger of M3 gated by VC, so its drain voltage is
        M1's (or M2's). In layout each diode is to sit in its device's array.
      - noise bench at tt and ss_hot, and the NF split of ``make size``.
-     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.36 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.52 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)
+     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.37 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.52 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)
