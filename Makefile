@@ -8,10 +8,28 @@ SEEDS ?= 40
 BENCHES ?= ac noise stability balance supply tran
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Map a process and temperature onto the locked corner with the same process
-corner_name = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ff,$(CORNER)),ff_cold,$(if $(shell awk 'BEGIN{exit !($(TEMP) > 27)}' && echo hot),ss_hot,ss_cold)))
+RANGE ?=
+SINGLE_RANGE := noise supply
+SIM_CONFIG := crossings/lna.toml
 
-.PHONY: tables size sim mc test pytest signoff pending layout model datasheet clean
+# Pair the passives with the process as the locked corners do, unless PASSIVES is given
+default_passives = $(if $(filter tt sf fs,$(CORNER)),typ,$(if $(filter ff,$(CORNER)),high,$(if $(shell awk 'BEGIN{exit !($(TEMP) > 27)}' && echo hot),low,high)))
+PASSIVES ?= $(default_passives)
+
+# Name the corner with that process and those passives; VDD and TEMP are passed through
+corner_tt_typ := tt
+corner_tt_low := tt_low
+corner_tt_high := tt_high
+corner_ss_high := ss_cold
+corner_ss_low := ss_hot
+corner_ff_high := ff_cold
+corner_ff_low := ff_low
+corner_sf_typ := sf
+corner_fs_typ := fs
+corner_name = $(or $(corner_$(CORNER)_$(PASSIVES)),$(error no corner for CORNER=$(CORNER) PASSIVES=$(PASSIVES); see crossings/lna.toml))
+sim_out = build/sim/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
+
+.PHONY: tables size sim mc crossings test pytest signoff pending layout model datasheet clean
 
 tables: build/tables/nfet_01v8.csv
 
@@ -25,10 +43,15 @@ build/size/sizes.spice: build/tables/nfet_01v8.csv $(wildcard scripts/*.py) $(fi
 	$(PYTHON) scripts/size.py
 
 sim:
-	signoff sim signoff/lna.toml $(BENCHES) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out build/sim/$(CORNER)_$(VDD)_$(TEMP)
+	@echo "sim: $(CORNER), $(PASSIVES) passives, $(VDD) V, $(TEMP) C (corner $(corner_name)), RANGE=$(or $(RANGE),0 and 1)"
+	$(if $(filter-out $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter-out $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(sim_out))
+	$(if $(filter $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range_level=$(or $(RANGE),0) --out $(sim_out)_range$(or $(RANGE),0))
 
 mc:
-	signoff sim signoff/lna.toml balance --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SEEDS) --out build/mc/$(CORNER)_$(VDD)_$(TEMP)
+	signoff sim $(SIM_CONFIG) balance --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SEEDS) --out build/mc/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
+
+crossings: build/size/sizes.spice
+	$(PYTHON) scripts/crossings.py
 
 test: pytest signoff
 

@@ -1,6 +1,8 @@
 Daula LNA noise bench
 .include ../netlist/lna.spice
 
+.param range_level=0
+
 xdut rfin outp outn range ibias vdd 0 lna
 vdd vdd 0 dc {vdd}
 
@@ -18,8 +20,8 @@ cloadn outn 0 150f
 ibias vdd ibias dc 100u
 rbias vdd ibias 1meg
 
-* hold the high-gain range
-vrange range_drive 0 dc 0
+* hold the range
+vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
 
 .control
