@@ -135,3 +135,28 @@ def tone(time, values, frequency, start, stop, step=1e-12):
     grid = start + (stop - start) * np.arange(count) / count
     samples = np.interp(grid, time, values)
     return 2.0 / count * np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def available_dbm(peak, resistance=50.0):
+    """Available power (dBm) of a source with an open-circuit peak amplitude
+    (V) behind a resistance."""
+    peak = _finite(np.abs(peak), "available power").astype(float)
+    if np.any(peak <= 0):
+        raise ValueError("available power: source amplitude must be positive")
+    return 10 * np.log10(peak**2 / (8 * resistance) / 1e-3)
+
+
+def intercept_dbm(input_dbm, fundamentals, products):
+    """Worst input third-order intercept (dBm) over each fundamental and
+    each IM3 product: Pin + (Pfund - PIM3)/2. input_dbm holds each
+    fundamental's input power, fundamentals and products the output
+    amplitudes."""
+    input_dbm = _finite(input_dbm, "intercept").astype(float).ravel()
+    fundamentals = _finite(np.abs(fundamentals), "intercept").astype(float).ravel()
+    products = _finite(np.abs(products), "intercept").astype(float).ravel()
+    if len(input_dbm) != len(fundamentals):
+        raise ValueError("intercept: one input power is needed for each fundamental")
+    if np.any(fundamentals <= 0) or np.any(products <= 0):
+        raise ValueError("intercept: output amplitudes must be positive")
+    ratio_db = 20 * np.log10(fundamentals[:, np.newaxis] / products[np.newaxis, :])
+    return worst(input_dbm[:, np.newaxis] + ratio_db / 2, "min")

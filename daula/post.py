@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (balance as phasor_balance, noise_figure_db, noise_groups,
-                      noise_temperature, rollett, single_to_differential, tone, worst)
+from .measure import (available_dbm, balance as phasor_balance, intercept_dbm, noise_figure_db,
+                      noise_groups, noise_temperature, rollett, single_to_differential, tone,
+                      worst)
 from .output import OutputError, read_wrdata
 
 SOURCE_RESISTANCE = 50.0
@@ -108,7 +109,53 @@ def tran(folder):
     return figures
 
 
-BENCHES = {"noise": noise, "stability": stability, "balance": balance, "tran": tran}
+TONE_PAIRS = {"l2": 1210e6, "l1": 1570e6}
+TONE_SPACING = 10e6
+TONE_LEVELS = (25, 35)
+IM3_WINDOW = (30e-9, 130e-9)
+
+
+def two_tone(path, low):
+    """Input powers (dBm), output fundamentals and the IM3 products at
+    2 f1 - f2 and 2 f2 - f1 of one two-tone run."""
+    data = read_wrdata(path)
+    time = data["time"]
+    progress(f"{path.name}, {len(time)} points to {time[-1] * 1e9:.1f} ns")
+    high = low + TONE_SPACING
+    start, stop = IM3_WINDOW
+    inputs = [available_dbm(tone(time, data["v(src)"], frequency, start, stop), SOURCE_RESISTANCE)
+              for frequency in (low, high)]
+    fundamentals = [abs(tone(time, data["vout"], frequency, start, stop)) for frequency in (low, high)]
+    products = [abs(tone(time, data["vout"], frequency, start, stop))
+                for frequency in (2 * low - high, 2 * high - low)]
+    return np.array(inputs), np.array(fundamentals), np.array(products)
+
+
+def im3(folder):
+    figures, slopes = {}, {}
+    for level in RANGES:
+        for band, low in TONE_PAIRS.items():
+            runs = {power: two_tone(folder / f"im3_{low / 1e6:.0f}_{level}_{power}.txt", low)
+                    for power in TONE_LEVELS}
+
+            # intercept from the stronger pair
+            inputs, fundamentals, products = runs[TONE_LEVELS[0]]
+            figures[f"iip3_{band}_{level}_dbm"] = intercept_dbm(inputs, fundamentals, products)
+
+            # slope of each product between the two levels
+            weak_inputs, _, weak_products = runs[TONE_LEVELS[1]]
+            rise = 20 * np.log10(products / weak_products) / (inputs.mean() - weak_inputs.mean())
+            farthest = rise[np.argmax(np.abs(rise - 3))]
+            figures[f"slope_{band}_{level}"] = farthest
+            slopes.setdefault(level, []).extend(rise)
+
+    # bound the slopes of the high-linearity range
+    figures["slope_r1_min"] = worst(slopes["r1"], "min")
+    figures["slope_r1_max"] = worst(slopes["r1"], "max")
+    return figures
+
+
+BENCHES = {"noise": noise, "stability": stability, "balance": balance, "tran": tran, "im3": im3}
 
 
 def main(argv=None):

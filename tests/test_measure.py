@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 import skrf
 
-from daula.measure import (BOLTZMANN, balance, noise_figure_db, noise_groups,
-                           noise_temperature, rollett, single_to_differential, tone, worst)
+from daula.measure import (BOLTZMANN, available_dbm, balance, intercept_dbm, noise_figure_db,
+                           noise_groups, noise_temperature, rollett, single_to_differential, tone,
+                           worst)
 
 SOURCE_NOISE = 4 * BOLTZMANN * 290.0 * 50.0
 
@@ -165,3 +166,23 @@ def test_tone_rejects_bad_window():
         tone(time, values, 1575e6, 60e-9, 110e-9)
     with pytest.raises(ValueError):
         tone(time, values, 1575e6, 10e-9, 45e-9)
+
+
+def test_available_power():
+    print("available power of 0.2 V open-circuit peak behind 50 ohm")
+    assert available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+    assert available_dbm(0.2j, 100.0) == pytest.approx(-13.0103, abs=1e-4)
+    with pytest.raises(ValueError):
+        available_dbm(0.0)
+
+
+def test_intercept_worst_both_orders():
+    print("intercept from unequal fundamentals and products, both orders")
+    # 0.1 V against 0.002 V is 34 dB, half of it above -25 dBm
+    assert intercept_dbm([-25, -25], [0.1, 0.2], [0.001, 0.002]) == pytest.approx(-8.0103, abs=1e-4)
+    assert intercept_dbm([-25, -25], [0.2, 0.1], [0.002, 0.001]) == pytest.approx(-8.0103, abs=1e-4)
+    assert intercept_dbm([-20, -25], [0.1, 0.1], [0.001, 0.001]) == pytest.approx(-5.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        intercept_dbm([-25], [0.1, 0.1], [0.001, 0.001])
+    with pytest.raises(ValueError):
+        intercept_dbm([-25, -25], [0.1, 0.1], [0.0, 0.001])

@@ -176,3 +176,84 @@ def test_no_run_folder(monkeypatch, capsys):
 def test_unknown_bench(capsys):
     print("an unknown bench is a usage error")
     assert post.main(["ac"]) == 2
+
+
+def two_tone_files(folder, gain=4.0, cubic=-160.0, extra_upper=0.0, weak_power=3):
+    """Two-tone runs of u -> gain u + cubic u^3, u the available voltage. The
+    upper product gets extra_upper (V) more at -25 dBm, and the products scale
+    as the input to weak_power."""
+    time = np.arange(25e-9, 130e-9 + 1e-15, 5e-12)
+    for level in post.RANGES:
+        for low in post.TONE_PAIRS.values():
+            high = low + post.TONE_SPACING
+            for power in post.TONE_LEVELS:
+                peak = math.sqrt(8 * 50 * 1e-3 * 10 ** (-power / 10))
+                source = peak * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
+                vout = gain * source / 2 + cubic * (source / 2) ** 3
+                scale = (10 ** (-(power - 25) / 20)) ** weak_power
+                # in phase with the product of a negative cubic
+                vout -= extra_upper * scale * np.sin(2 * np.pi * (2 * high - low) * time)
+                if weak_power != 3:
+                    # products away from the cubic law
+                    im3 = 0.75 * abs(cubic) * (peak / 2) ** 3
+                    correction = im3 * (10 ** (-(power - 25) / 20)) ** weak_power / (10 ** (-(power - 25) / 20)) ** 3
+                    vout += (correction - im3) * np.sin(2 * np.pi * (2 * low - high) * time + math.pi)
+                write_table(folder / f"im3_{low / 1e6:.0f}_{level}_{power}.txt", ("time", time),
+                            {"vout": vout, "v(src)": source})
+
+
+def cubic_intercept(gain, cubic, upper_extra=0.0):
+    """IIP3 (dBm) at -25 dBm a tone, worked from the cubic's closed form."""
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** -2.5)
+    fundamental = gain * amplitude + 2.25 * cubic * amplitude**3
+    product = 0.75 * abs(cubic) * amplitude**3 + upper_extra
+    return -25 + 10 * math.log10(abs(fundamental) / product)
+
+
+def test_im3_cubic(tmp_path, monkeypatch, capsys):
+    print("intercept and slope of a cubic two-tone response")
+    two_tone_files(tmp_path)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 0
+    # 4/3 * 4/160 V^2 of available amplitude is -4.77 dBm, less 0.13 dB of compression
+    expected = cubic_intercept(4.0, -160.0)
+    assert expected == pytest.approx(-4.90, abs=0.01)
+    for name in ("iip3_l2_r1_dbm", "iip3_l1_r1_dbm", "iip3_l2_r0_dbm", "iip3_l1_r0_dbm"):
+        assert figures[name] == pytest.approx(expected, abs=0.01)
+    assert figures["slope_r1_min"] == pytest.approx(3.0, abs=0.01)
+    assert figures["slope_r1_max"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_im3_worse_product(tmp_path, monkeypatch, capsys):
+    print("the larger of two unequal products sets the intercept")
+    product = 0.75 * 160.0 * math.sqrt(2 * 50 * 1e-3 * 10 ** -2.5) ** 3
+    two_tone_files(tmp_path, extra_upper=product)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 0
+    # twice the product at 2 f2 - f1 lowers the intercept by 3 dB
+    expected = cubic_intercept(4.0, -160.0, upper_extra=product)
+    assert expected == pytest.approx(cubic_intercept(4.0, -160.0) - 3.01, abs=0.01)
+    assert figures["iip3_l1_r1_dbm"] == pytest.approx(expected, abs=0.01)
+    assert figures["iip3_l2_r0_dbm"] == pytest.approx(expected, abs=0.01)
+
+
+def test_im3_slope_off_cubic(tmp_path, monkeypatch, capsys):
+    print("a product that rises 2 dB/dB shows in the slope")
+    two_tone_files(tmp_path, weak_power=2)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 0
+    assert figures["slope_r1_min"] == pytest.approx(2.0, abs=0.01)
+    assert figures["slope_r1_max"] == pytest.approx(3.0, abs=0.01)
+    assert figures["slope_l2_r0"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_im3_garbled_output(tmp_path, monkeypatch, capsys):
+    print("a two-tone run cut short fails")
+    two_tone_files(tmp_path)
+    path = tmp_path / "im3_1570_r1_35.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    status, figures, error = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 1
+    assert not figures
+    assert "outside the run" in error

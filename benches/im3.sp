@@ -1,0 +1,56 @@
+Daula LNA two-tone intermodulation
+.include ../netlist/lna.spice
+
+.param range_level=1
+.param tone_dbm=-25
+.param tone_low=1210e6
+.param tone_high={tone_low+10e6}
+
+* open-circuit peak of one tone of tone_dbm available power from 50 ohm
+.param tone_peak={sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
+
+xdut rfin outp outn range ibias vdd 0 lna
+vdd vdd 0 dc {vdd}
+
+* feed two tones through the source resistance
+vtone_low src tone 0 sin(0 {tone_peak} {tone_low})
+vtone_high tone 0 0 sin(0 {tone_peak} {tone_high})
+rsrc src rfin 50
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference
+ibias vdd ibias dc 100u
+rbias vdd ibias 1meg
+
+* hold the range
+vrange range_drive 0 dc {range_level*vdd}
+rrange range_drive range 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(src) v(outp) v(outn)
+
+* run each band, range and power
+* The window from 30 to 130 ns holds whole cycles of both tones and of both products.
+* Tone pairs start at 1210 MHz (L2) and 1570 MHz (L1), 10 MHz apart.
+foreach level 1 0
+  foreach low 1210 1570
+    foreach power 25 35
+      alterparam range_level=$level
+      alterparam tone_dbm=-$power
+      alterparam tone_low={$low}e6
+      reset
+      tran 5p 130n 25n 5p
+      let vout = v(outp)-v(outn)
+      wrdata im3_{$low}_r{$level}_{$power}.txt vout v(src)
+      destroy
+    end
+  end
+end
+.endc
+.end
