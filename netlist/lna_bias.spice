@@ -2,28 +2,34 @@
 
 .param rb1=10k
 .param rb2=1.3k
-.param rvc=3.5k
+.param rvc=3.2k
+.param rboost=2k
 
-.subckt lna_bias IBIAS G1 G2 VC VDD VSS
+.subckt lna_bias IBIAS G1 G2 VC RANGE_B VDD VSS
 
 * reference
-* Long devices, so the drain voltage of the copy barely moves its current. No cascode here,
-* because a cascode gated by VC would give the loop through VC a second, dead operating point.
-xd0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-+ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* Wide and long, so the pair runs at low overdrive and keeps pgate high at ss_cold. No cascode
+* here, because a cascode gated by VC would give the loop through VC a second, dead operating
+* point. Rn lowers the diode's drain toward pgate, which halves the drain-voltage error of the copy.
+xrn IBIAS nref VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(1.5k, 0.69)}
+xd0 nref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
++ ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
+xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
++ ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
 
 * pfet mirror
-* Long and wide, so a 0.15 V drop across each output still holds 100 uA at ss_cold
-xp0 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+ ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={3*2*(5+0.29)}
-xp1 gate1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+ ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={3*2*(5+0.29)}
-xp2 gate2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+ ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={3*2*(5+0.29)}
-xp3 VC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4
-+ ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={3*2*(5+0.29)}
+* Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps 0.1 V
+* over its saturation voltage with VC at 1.41 V. Rp drops the diode's drain by 0.45 V to the
+* middle of the copies' drain voltages, which splits the channel-length error between them.
+xrp pdrain pgate VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(4.5k, 0.69)}
+xp0 pdrain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
++ ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
+xp1 gate1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
++ ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
+xp2 gate2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
++ ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
+xp3 VC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
++ ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
 
 * M1 diode
 * One finger of M1 at M1's 100 uA, so M1 mirrors it 30:1 at its own gm/ID. A finger of M3 on
@@ -50,11 +56,23 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb2, 0.69)}
 
 * cascode gate
-* A finger of M3 over 3.5 kohm: the replica's source sits where M1's drain must, so d1 is
-* about 0.35 V, with M3's body effect copied, which keeps M1 and M2 saturated at ss_hot.
+* A finger of M3 over 3.2 kohm: the replica's source sits where M1's drain must, so d1 is
+* about 0.32 V with M3's body effect copied. A lower d1 would push M1 and M2 toward triode at
+* ss_hot, and a higher VC would take the VC copy out of saturation at ss_cold.
 xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 + ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs VSS VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rvc, 0.69)}
+xrvc vcs boost VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rvc, 0.69)}
+
+* cascode gate boost
+* RANGE=1 opens the switch and adds 2 kohm under the replica, which lifts d1 and d2 by about
+* 0.2 V. Near 0.3 V, M1 and M2 border on triode and set IM3 at ss_hot. At 1.62 V the VC copy
+* leaves saturation in this range and VC stops short of the full lift, which is intended. A
+* lift all the way to VDD would move the balance by 1 dB at ff_cold.
+xrboost boost VSS VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rboost, 0.69)}
+xsw_boost boost RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
++ ad={1*5*0.29} as={2*5*0.29} pd={1*2*(5+0.29)} ps={2*2*(5+0.29)}
+
+* decoupling
 xcvc_1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcvc_3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3

@@ -13,7 +13,7 @@
 .include lna_range.spice
 .include lna_bias.spice
 
-.param cc=0.65p
+.param cc=0.55p
 
 .subckt lna_core G1 S1 OUTP OUTN RANGE IBIAS VDD VSS
 
@@ -31,7 +31,7 @@ xloadp OUTP VDD range_b VSS lna_load
 xrange RANGE range_b VDD VSS lna_range
 
 * bias
-xbias IBIAS G1 g2 vc VDD VSS lna_bias
+xbias IBIAS G1 g2 vc range_b VDD VSS lna_bias
 
 * estimated wire loads, until the core is drawn
 cwire_d1 d1 VSS 20f

@@ -10,15 +10,17 @@
 xrb_1 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 xrb_2 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 
-* Ra, five units in parallel (40 ohm)
+* Ra, six units in parallel (33 ohm)
 xra_1 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 xra_2 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 xra_3 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 xra_4 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 xra_5 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_6 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
 
 * range switch
-* About 25 ohm on with its gate at 0 V, which leaves a step of about 7.5 dB at tt
-xsw mid RANGE_B VDD VDD sky130_fd_pr__pfet_01v8 w={40*4} l=0.15 nf=40
-+ ad={20*4*0.29} as={21*4*0.29} pd={20*2*(4+0.29)} ps={21*2*(4+0.29)}
+* About 17 ohm on with its gate at 0 V, which leaves a step of about 8.5 dB at tt. The step
+* shrinks by about 1 dB at ss_hot, where the switch is weakest and the cascode boost adds gain.
+xsw mid RANGE_B VDD VDD sky130_fd_pr__pfet_01v8 w={60*4} l=0.15 nf=60
++ ad={30*4*0.29} as={31*4*0.29} pd={30*2*(4+0.29)} ps={31*2*(4+0.29)}
 .ends lna_load
