@@ -37,7 +37,8 @@ save v(src) v(outp) v(outn)
 
 * run each band, range and power
 * The window from 30 to 130 ns holds whole cycles of both tones and of both products.
-* Tone pairs start at 1210 MHz (L2) and 1570 MHz (L1), 10 MHz apart.
+* Tone pairs start at 1210 MHz (L2) and 1570 MHz (L1), 10 MHz apart. A 5 ps step moved
+* IIP3 by under 0.05 dB against 2.5 ps at ss_hot.
 foreach level 1 0
   foreach low 1210 1570
     foreach power 25 35

@@ -20,7 +20,7 @@ FIT_HALF_RANGE = 0.05
 FIT_DEGREE = 5
 SOURCE_RESISTANCE = 50.0
 BANDS = ("l2", "l1")
-NODES = {"g1": "v(xdut.g1)", "s1": "v(xdut.s1)", "d1": "v(xdut.xcore.d1)", "vc": "v(xdut.xcore.vc)",
+NODES = {"g1": "v(xdut.g1)", "d1": "v(xdut.xcore.d1)", "vc": "v(xdut.xcore.vc)",
          "g2": "v(xdut.xcore.g2)", "outp": "v(outp)", "outn": "v(outn)"}
 
 

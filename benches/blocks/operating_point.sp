@@ -27,7 +27,7 @@ set wr_vecnames
 
 * take the node voltages
 op
-print v(xdut.g1) v(xdut.s1) v(xdut.xcore.d1) v(xdut.xcore.vc) v(xdut.xcore.g2) v(outp) v(outn)
+print v(xdut.g1) v(xdut.xcore.d1) v(xdut.xcore.vc) v(xdut.xcore.g2) v(outp) v(outn)
 
 * take the transfer at the two-tone centres
 foreach frequency 1215e6 1575e6
