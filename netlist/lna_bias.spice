@@ -1,7 +1,7 @@
 * Bias mirror
 
 .param rb1=10k
-.param rb2=1.3k
+.param rb2=1.4k
 .param rvc=3.5k
 
 .subckt lna_bias IBIAS G1 G2 VC VDD VSS

@@ -13,30 +13,47 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sizing_core import balance, core_operating_point, core_passives, gate_two, planned_core  # noqa: E402
+from sizing_core import (balance, core_operating_point, core_passives, gate_two, planned_core,  # noqa: E402
+                         wire, wire_loads)
 from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
-from sizing_kit import CORNERS, SizingError, corner, mim_square, mim_value, run_corners  # noqa: E402
+from sizing_kit import (CORNERS, SizingError, corner, mim_side, mim_square, mim_value,  # noqa: E402
+                        plate_parameters, plate_value, run_corners)
 from sizing_network import (BANDS_HZ, CENTRES_HZ, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
-                            edge_s11_db, input_impedance, noise_split, reflection, scaling_cases, worst_s11_db)
+                            edge_s11_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
+                            worst_s11_db)
 
 ROOT = Path(__file__).resolve().parent.parent
 M1_DEVICE = "nfet_01v8"
 M1_LENGTH = 0.15
 M1_GM_ID = 14.0
 M1_FINGERS = 30
-CT_RANGE = (1.2e-12, 1.5e-12)
-NOISE_WEIGHT = 0.5
+CT_RANGE = (0.8e-12, 1.5e-12)
+NOISE_WEIGHT = 1.0
+NF_BUDGET_DB = 4.3
 C2_RANGE = (15e-12, 30e-12)
 CB_RANGE = (2e-12, 30e-12)
-REAL_PART_RANGE = (42.0, 55.0)
+REAL_PART_RANGE = (42.0, 65.0)
 TANK_HZ = math.sqrt(CENTRES_HZ[0] * CENTRES_HZ[1])
 TANK_SPREAD = 0.04
-TARGET_DB = -11.0
+TARGET_DB = -10.5
 SPEC_RATIOS = (0.885, 1.115)
 SOLVE_RATIOS = ((0.884, 1.122),) * 3
-G1_WIRE_FARADS = 20e-15
-D1_WIRE_FARADS = 20e-15
 CAPACITORS = ("c2", "cb", "cex")
+RB2_CANDIDATES = (1.0e3, 1.3e3, 1.5e3, 2.0e3, 3.0e3)
+SCALE_ORDER = ("c2", "cex", "cb")
+
+# Locked corners with their own passives, and the capacitor extremes at tt
+NOISE_CASES = (("tt", "typ"), ("tt", "low"), ("tt", "high"), ("ss_cold", "high"), ("ss_hot", "low"),
+               ("ff_cold", "high"))
+
+# Noise bench over this model, term by term, at the L1 centre (signoff sim noise on the schematic at
+# each corner). Refit them with --calibrate after the core changes.
+NOISE_CALIBRATION = {
+    "tt": {"coils": 0.994, "M1": 1.449, "M2": 1.145, "M3": 0.496, "loads": 1.129, "Rb1": 0.998, "Rb2": 0.945},
+    "ss_cold": {"coils": 0.950, "M1": 1.497, "M2": 1.109, "M3": 0.570, "loads": 0.958, "Rb1": 0.912, "Rb2": 0.746},
+    "ss_hot": {"coils": 1.022, "M1": 1.578, "M2": 1.248, "M3": 0.543, "loads": 1.384, "Rb1": 1.143, "Rb2": 1.300},
+    "ff_cold": {"coils": 0.948, "M1": 1.417, "M2": 1.033, "M3": 0.407, "loads": 1.020, "Rb1": 0.883, "Rb2": 0.648},
+}
 
 
 def gm1_needed(ct):
@@ -49,9 +66,27 @@ def stage_from(m1, core, item):
     return Stage(
         gm1=m1["gm"], gmb1=m1["gmbs"], gds1=m1["gds"], cgs1=m1["cgs_total"], cgd1=m1["cgd_total"],
         csb1=m1["capbs"], cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
-        cd1=m3["cgs_total"] + m3["capbs"] + D1_WIRE_FARADS, cg1_wire=G1_WIRE_FARADS, rb1=core["rb1"],
+        cd1=m3["cgs_total"] + m3["capbs"] + wire(core, "d1"), cg1_wire=wire(core, "g1"), rb1=core["rb1"],
         cc=core["cc"], cg2=gate_two(core), rb2=core["rb2"], gm2=m2["gm"], gm3=m3["gm"],
-        loads=core["loads"], temp_c=item.temp)
+        loads=core["loads"], temp_c=item.temp, calibration=tuple(NOISE_CALIBRATION[item.name].items()))
+
+
+def case_scale(ratios, passives):
+    return tuple({"typ": 1.0, "low": pair[0], "high": pair[1]}[passives] for pair in ratios)
+
+
+def with_plates(match, layout, sides=None):
+    """Bottom plates of every capacitor, from its cell side, with their spread over the kit's variants."""
+    counts, nodes = layout
+    plates, spreads = [], []
+    for name in SCALE_ORDER:
+        side = sides[name] if sides else mim_side(getattr(match, name), counts[name])
+        side = max(side, 0.0)
+        nominal = plate_value(side)
+        plates.append(counts[name] * nominal)
+        spreads.append((plate_value(side, "low") / nominal, plate_value(side, "high") / nominal))
+    return replace(match, plates=tuple(plates), plate_nodes=tuple(nodes[name] for name in SCALE_ORDER),
+                   plate_spread=tuple(spreads))
 
 
 def initial_match(stage, ct, c2, cb):
@@ -83,19 +118,15 @@ def penalty(value, low, high, unit):
     return max(0.0, low - value) / unit + max(0.0, value - high) / unit
 
 
-def noise_figure(match, stages, ratios):
-    """Largest F over the band edges at tt and at ss_hot with the capacitors low."""
-    low = tuple(pair[0] for pair in ratios)
-    worst = 0.0
-    for name, scale in (("tt", (1.0, 1.0, 1.0)), ("ss_hot", low)):
-        for edges in BANDS_HZ.values():
-            for frequency in edges:
-                worst = max(worst, 1 + sum(noise_split(match, stages[name], frequency, scale).values()))
-    return worst
+def worst_noise_db(match, stages, ratios):
+    """Largest NF (dB) over the band points at every noise case."""
+    frequencies = np.concatenate([band_points(band) for band in BANDS_HZ])
+    return max(float(noise_figure_db(match, stages[name], frequencies, case_scale(ratios, passives)).max())
+               for name, passives in NOISE_CASES)
 
 
-def solve(stages, ratios):
-    """Match values that hold S11 under the target over every case, then trade the rest for noise."""
+def solve(stages, ratios, layout):
+    """Match values that hold S11 under the target over every case, with the least worst-case NF."""
     stage = stages["tt"]
     cases = scaling_cases(ratios)
     scale = tuple(cases[:, index][:, None] for index in range(3))
@@ -105,16 +136,17 @@ def solve(stages, ratios):
 
     def cost(values):
         match, tank_hz = unpack(values)
+        match = with_plates(match, layout)
         ct = match.cex + stage.cgs1
         gamma = np.abs(reflection(match, stage, omega, scale, gm_scale)).max()
         real_part = stage.gm1 * match.ls / ct
         bounds = (penalty(match.c2, *C2_RANGE, 1e-12) + penalty(match.cb, *CB_RANGE, 1e-12)
                   + penalty(ct, *CT_RANGE, 1e-14) + penalty(real_part, *REAL_PART_RANGE, 1.0) * 0.05
                   + penalty(tank_hz / TANK_HZ, 1 - TANK_SPREAD, 1 + TANK_SPREAD, 0.01))
-        return 20 * max(gamma - floor, 0.0) + gamma + NOISE_WEIGHT * noise_figure(match, stages, ratios) + bounds
+        return 20 * max(gamma - floor, 0.0) + gamma + NOISE_WEIGHT * worst_noise_db(match, stages, ratios) + bounds
 
     best = None
-    for ct in (1.2e-12, 1.35e-12):
+    for ct in (0.9e-12, 1.2e-12):
         for c2 in (20e-12, 28e-12):
             start = initial_match(stage, ct, c2, 20e-12)
             result = minimize(cost, pack(start), method="Nelder-Mead",
@@ -131,20 +163,32 @@ def rounded(match):
     return replace(match, l1=grid(match.l1, 1e-11), l2=grid(match.l2, 1e-12), ls=grid(match.ls, 1e-11))
 
 
-def cell_counts(netlist):
+def match_layout(netlist):
+    """Cell count of each capacitor and the node that its met3 bottom plate faces, from lna_match."""
     if not netlist.exists():
         raise SizingError(f"{netlist} is missing")
     text = netlist.read_text()
-    counts = {}
+    counts, nodes = {}, {}
     for name in CAPACITORS:
-        counts[name] = len(re.findall(rf"^x{name}_\d+\s", text, re.M | re.I))
-        if counts[name] == 0:
-            raise SizingError(f"{netlist} has no x{name}_N cells")
-    return counts
+        cells = re.findall(rf"^x{name}_\d+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s", text, re.M | re.I)
+        if not cells:
+            raise SizingError(f"{netlist} has no x{name}_N cap_mim_m3_1 cells")
+        bottoms = {bottom.lower() for _, bottom in cells}
+        if len(bottoms) != 1:
+            raise SizingError(f"the x{name}_N cells of {netlist} face their bottom plates to {sorted(bottoms)}")
+        plate = re.findall(rf"^cplate_{name}\s+(\S+)\s+VSS\s+{{(\d+)\s*\*\s*mim_plate\({name}_side\)}}\s*$",
+                           text, re.M | re.I)
+        if len(plate) != 1 or plate[0][0].lower() not in bottoms or int(plate[0][1]) != len(cells):
+            raise SizingError(f"{netlist} needs one cplate_{name} on {bottoms.pop()} of "
+                              f"{{{len(cells)}*mim_plate({name}_side)}}, found {plate}")
+        counts[name] = len(cells)
+        nodes[name] = bottoms.pop()
+    return counts, nodes
 
 
-def realise(match, counts):
+def realise(match, layout):
     """Square MIM cells for each capacitor, the values they give, and their ratios at the cap corners."""
+    counts = layout[0]
     sides, values, ratios = {}, {}, {}
     for name in CAPACITORS:
         side = mim_square(getattr(match, name), counts[name])
@@ -153,11 +197,22 @@ def realise(match, counts):
         low = mim_value(side, side, "low") / mim_value(side, side)
         high = mim_value(side, side, "high") / mim_value(side, side)
         ratios[name] = (min(low, SPEC_RATIOS[0]), max(high, SPEC_RATIOS[1]))
-    realised = replace(match, c2=values["c2"], cb=values["cb"], cex=values["cex"])
+    realised = with_plates(replace(match, c2=values["c2"], cb=values["cb"], cex=values["cex"]), layout, sides)
     return realised, sides, (ratios["c2"], ratios["cex"], ratios["cb"])
 
 
-def print_s11_table(match, stage, ratios, corner_stages=None):
+def edge_noise_db(match, stage, scale):
+    return {band: noise_figure_db(match, stage, np.array(edges), scale) for band, edges in BANDS_HZ.items()}
+
+
+def table_row(label, s11, noise, note=""):
+    return (f"  {label:<20}" + "".join(f"{value:8.2f}" for band in BANDS_HZ for value in s11[band]) + "  "
+            + "".join(f"{value:7.2f}" for band in BANDS_HZ for value in noise[band]) + note)
+
+
+def print_corner_table(match, stages, ratios):
+    """S11 and NF at the band edges for each capacitor case and at each locked corner."""
+    stage = stages["tt"]
     (low2, high2), (lowx, highx), (lowb, highb) = ratios
     rows = [("nominal, gm x1", (1, 1, 1), (1.0,)),
             ("nominal", (1, 1, 1), GM_SPREAD),
@@ -165,35 +220,38 @@ def print_s11_table(match, stage, ratios, corner_stages=None):
             ("Cex low", (1, lowx, 1), GM_SPREAD), ("Cex high", (1, highx, 1), GM_SPREAD),
             ("Cb low", (1, 1, lowb), GM_SPREAD), ("Cb high", (1, 1, highb), GM_SPREAD),
             ("all low", (low2, lowx, lowb), GM_SPREAD), ("all high", (high2, highx, highb), GM_SPREAD)]
-    print("S11 (dB) at the band edges, worst over gm x0.8, x1, x1.2 unless noted, coils at Q = 15")
-    print(f"  {'capacitors':<20}{'1207.14':>9}{'1227.6':>9}{'1561.098':>10}{'1602':>9}")
+    print("S11 and NF (dB) at the band edges, bottom plates included, coils at Q = 15. S11 is the worst over")
+    print("gm x0.8, x1, x1.2 unless noted. NF is at gm x1 at tt, or at the corner's own operating point.")
+    print(f"  {'capacitors':<20}{'S11 1207':>8}{'1228':>8}{'1561':>8}{'1602':>8}  {'NF 1207':>7}{'1228':>7}{'1561':>7}{'1602':>7}")
     for label, scale, gm_scales in rows:
-        edges = edge_s11_db(match, stage, scale, gm_scales)
-        print(f"  {label:<20}" + f"{edges['L2'][0]:9.2f}{edges['L2'][1]:9.2f}{edges['L1'][0]:10.2f}{edges['L1'][1]:9.2f}")
-    for name, corner_stage in (corner_stages or {}).items():
-        if name == "tt":
-            continue
-        passives = corner(name).passives
-        scale = tuple({"typ": 1.0, "low": pair[0], "high": pair[1]}[passives] for pair in ratios)
-        edges = edge_s11_db(match, corner_stage, scale, (1.0,))
-        print(f"  {name + ', caps ' + passives:<20}"
-              + f"{edges['L2'][0]:9.2f}{edges['L2'][1]:9.2f}{edges['L1'][0]:10.2f}{edges['L1'][1]:9.2f}"
-              + f"   (gm1 {corner_stage.gm1 * 1e3:.1f} mS)")
+        print(table_row(label, edge_s11_db(match, stage, scale, gm_scales), edge_noise_db(match, stage, scale)))
+    worst_noise = 0.0
+    for name, passives in NOISE_CASES:
+        scale = case_scale(ratios, passives)
+        noise = edge_noise_db(match, stages[name], scale)
+        worst_noise = max([worst_noise] + [float(value.max()) for value in noise.values()])
+        if name != "tt":
+            print(table_row(f"{name}, caps {passives}", edge_s11_db(match, stages[name], scale, (1.0,)), noise,
+                            f"   (gm1 {stages[name].gm1 * 1e3:.1f} mS)"))
     worst = worst_s11_db(match, stage, ratios, points=5)
-    print(f"  {'all 27 x gm':<20}{'L2 ' + format(worst['L2'], '.2f'):>18}{'L1 ' + format(worst['L1'], '.2f'):>19}"
-          "   (worst over 5 points a band)")
-    return worst
+    print(f"  {'all 27 x gm':<20}{'L2 ' + format(worst['L2'], '.2f'):>16}{'L1 ' + format(worst['L1'], '.2f'):>16}"
+          f"  {'worst NF ' + format(worst_noise, '.2f'):>28}")
+    print("  (S11 worst over 5 points a band; NF worst over the edges of the six noise cases)")
+    return worst, worst_noise
 
 
-def print_noise(stages, match, ratios_by_corner, source):
-    print(f"NF split as F - 1 terms at the band edges ({source}; channel gamma = 1.2 from an ngspice .noise of M1 at tt, flicker left out)")
-    print(f"  {'corner':<8}{'MHz':>9}{'coils':>7}{'M1':>7}{'M2':>7}{'M3':>7}{'loads':>7}{'bias':>7}{'F':>7}{'NF dB':>7}")
+def print_noise(stages, match, ratios):
+    print("NF split as F - 1 terms at the band edges, each locked corner with its own passives (calibrated")
+    print("to the noise bench; channel gamma = 1.2 before calibration, flicker left out)")
+    terms = ("coils", "M1", "M2", "M3", "loads", "Rb1", "Rb2")
+    print(f"  {'corner':<8}{'MHz':>8}" + "".join(f"{term:>7}" for term in terms) + f"{'F':>7}{'NF dB':>7}")
     for name, stage in stages.items():
+        scale = case_scale(ratios, corner(name).passives)
         for band, edges in BANDS_HZ.items():
-            for frequency in edges:
-                terms = noise_split(match, stage, frequency, ratios_by_corner[name])
-                total = 1 + sum(terms.values())
-                print(f"  {name:<8}{frequency / 1e6:9.1f}" + "".join(f"{terms[key]:7.3f}" for key in terms)
+            split = noise_split(match, stage, np.array(edges), scale)
+            for index, frequency in enumerate(edges):
+                total = 1 + sum(split[term][index] for term in terms)
+                print(f"  {name:<8}{frequency / 1e6:8.1f}" + "".join(f"{split[term][index]:7.3f}" for term in terms)
                       + f"{total:7.3f}{10 * math.log10(total):7.2f}")
 
 
@@ -206,22 +264,95 @@ def print_balance(cores, source):
               f"{figures['lag_deg']:9.2f}{figures['lead_deg'] - figures['lag_deg']:9.2f}")
 
 
+def print_rb2_trade(match, stages, cores, ratios, candidates=RB2_CANDIDATES):
+    """Rb2's own F - 1 term against the lead it gives and the net phase at the outer band edges."""
+    low_edge, high_edge = BANDS_HZ["L2"][0], BANDS_HZ["L1"][1]
+    chosen = cores["tt"]["rb2"]
+    print(f"Rb2 against the phase lead (model), Rb2 = {chosen:.0f} ohm in lna_bias. Lead and net phase")
+    print(f"(lead less M4's source lag) at {low_edge / 1e6:.0f} and {high_edge / 1e6:.0f} MHz, Rb2's term worst over both bands")
+    print(f"  {'Rb2 ohm':>8}{'corner':>9}{'Rb2 F-1':>9}{'NF dB':>7}{'lead lo':>9}{'lead hi':>9}{'net lo':>8}{'net hi':>8}")
+    frequencies = np.concatenate([np.array(edges) for edges in BANDS_HZ.values()])
+    for rb2 in sorted(set(candidates) | {chosen}):
+        for name, stage in stages.items():
+            trial = replace(stage, rb2=rb2)
+            scale = case_scale(ratios, corner(name).passives)
+            term = float(noise_split(match, trial, frequencies, scale)["Rb2"].max())
+            noise = float(noise_figure_db(match, trial, frequencies, scale).max())
+            low = balance(cores[name], low_edge, rb2)
+            high = balance(cores[name], high_edge, rb2)
+            mark = " *" if rb2 == chosen else ""
+            print(f"  {rb2:8.0f}{name:>9}{term:9.3f}{noise:7.2f}{low['lead_deg']:9.2f}{high['lead_deg']:9.2f}"
+                  f"{low['lead_deg'] - low['lag_deg']:8.2f}{high['lead_deg'] - high['lag_deg']:8.2f}{mark}")
+
+
+def calibrate(folder, match, stages, ratios):
+    """Compare the model with a noise bench run (folder/CORNER/noise_*.txt) and print the fitted ratios."""
+    sys.path.insert(0, str(ROOT))
+    from daula.measure import noise_groups
+    from daula.output import read_wrdata
+
+    def term_of(instance):
+        name = instance.removeprefix("xdut.")
+        if name.startswith("xmatch.xl"):
+            return "coils"
+        if name.startswith("xcore.xload"):
+            return "loads"
+        return {"xcore.xa.xm1": "M1", "xcore.xb.xm2": "M2", "xcore.xb.xm4": "M2", "xcore.xa.xm3": "M3",
+                "xcore.xbias.xrb1": "Rb1", "xcore.xbias.xrb2": "Rb2"}.get(name, "rest")
+
+    reference = 4 * 1.380649e-23 * 290.0 * 50.0
+    print(f"size: calibrating against {folder}")
+    for name, stage in stages.items():
+        scale = case_scale(ratios, corner(name).passives)
+        data = read_wrdata(Path(folder) / name / "noise_split.txt")
+        frequency = float(data["frequency"][0])
+        groups = noise_groups(data)
+        source = groups.pop("rsrc")
+        bench = {}
+        for instance, power in groups.items():
+            bench[term_of(instance)] = bench.get(term_of(instance), 0.0) + power / source
+        model = {term: float(value[0]) for term, value in
+                 noise_split(match, stage, np.array([frequency]), scale, calibrated=False).items()}
+        print(f"size:   {name:<8} at {frequency / 1e6:.1f} MHz, bench / model: "
+              + ", ".join(f"{term} {bench.get(term, 0.0):.3f}/{model[term]:.3f} = {bench.get(term, 0.0) / model[term]:.3f}"
+                          for term in model) + f", rest {bench.get('rest', 0.0):.3f}")
+        for band in ("l2", "l1"):
+            data = read_wrdata(Path(folder) / name / f"noise_{band}.txt")
+            measured = 10 * np.log10(np.asarray(data["inoise_spectrum"]) ** 2 / reference)
+            modelled = noise_figure_db(match, stage, np.asarray(data["frequency"]), scale)
+            print(f"size:   {name:<8} {band} NF bench " + " ".join(f"{value:.2f}" for value in measured)
+                  + ", model " + " ".join(f"{value:.2f}" for value in modelled)
+                  + f", largest gap {np.abs(modelled - measured).max():.2f} dB")
+
+
 def write_sizes(path, m1, match, sides, counts, ct, real_part):
+    figures, enclosure = plate_parameters()
+    area, fringe = figures["typ"]
     lines = [
         "* Generated by scripts/size.py: do not edit, run make size",
         f"* M1 {m1['device']}, {m1['nf']} fingers of 100 uA, gm/ID {m1['gm_id']:.2f} S/A at tt",
         f".param m1_wf={m1['wf']:.2f}",
         f".param m1_nf={m1['nf']}",
         f".param m1_l={m1['l']:.2f}",
-        f"* Dual-resonance match, Ct = {ct * 1e12:.3f} pF, gm1*Ls/Ct = {real_part:.1f} ohm",
+        f"* Dual-resonance match, Ct = {ct * 1e12:.3f} pF, gm1*Ls/Ct = {real_part:.1f} ohm, "
+        f"tank {1 / (2 * math.pi * math.sqrt(match.l2 * match.c2)) / 1e6:.0f} MHz at nominal",
         f".param l1={match.l1 * 1e9:.2f}n",
         f".param l2={match.l2 * 1e9:.3f}n",
         f".param ls={match.ls * 1e9:.2f}n",
     ]
     for name in CAPACITORS:
         value = getattr(match, name)
-        lines.append(f"* {name}: {counts[name]} square cap_mim_m3_1 cells, {value * 1e12:.3f} pF at nominal")
+        plate = match.plates[SCALE_ORDER.index(name)]
+        lines.append(f"* {name}: {counts[name]} square cap_mim_m3_1 cells, {value * 1e12:.3f} pF at nominal, "
+                     f"bottom plate {plate * 1e15:.1f} fF")
         lines.append(f".param {name}_side={sides[name]:.2f}")
+    lines += [
+        "* Met3 to substrate (F/um2, F/um) and met3 enclosure of the MIM (um), typical variant of the",
+        "* ngspice extraction style and rule capm.3 in the kit's sky130A.tech",
+        f".param mim_plate_area={area:.4g}",
+        f".param mim_plate_fringe={fringe:.4g}",
+        f".param mim_plate_enclosure={enclosure:.4g}",
+    ]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -231,6 +362,8 @@ def main():
     parser.add_argument("--tables", default=str(ROOT / "build/tables"))
     parser.add_argument("--out", default=str(ROOT / "build/size/sizes.spice"))
     parser.add_argument("--work", default=str(ROOT / "build/size"))
+    parser.add_argument("--calibrate", metavar="FOLDER",
+                        help="compare the noise model with a noise bench run (signoff sim's spec/noise folder)")
     arguments = parser.parse_args()
     work = Path(arguments.work)
 
@@ -257,7 +390,8 @@ def main():
         passives = core_passives(ROOT)
         missing = [key for key in ("cc", "rb1", "rb2", "loads") if key not in passives]
         points = run_corners(lambda item: core_operating_point(item, ROOT, work / "core", tables), CORNERS)
-        cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives}
+        wires = wire_loads(ROOT)
+        cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives, "wires": wires}
                  for name, devices in points.items()}
         core_source = "core operating point, simulated"
         if missing:
@@ -284,39 +418,51 @@ def main():
     stage = stages["tt"]
 
     # Solve the match over every capacitor and gm case, with the kit's ratios for a 28 um cell
-    print("size: solving the match", flush=True)
-    match = rounded(solve(stages, SOLVE_RATIOS))
+    layout = match_layout(ROOT / "netlist/lna_match.spice")
+    print("size: bottom plates face " + ", ".join(f"{name} {layout[1][name]}" for name in CAPACITORS)
+          + ", solving the match", flush=True)
+    match = rounded(solve(stages, SOLVE_RATIOS, layout))
 
     # Realise the capacitors as MIM cells and check again with the kit's corner ratios
-    counts = cell_counts(ROOT / "netlist/lna_match.spice")
-    match, sides, ratios = realise(match, counts)
+    counts = layout[0]
+    match, sides, ratios = realise(match, layout)
     ct = match.cex + stage.cgs1
     real_part = stage.gm1 * match.ls / ct
     impedance = input_impedance(match, stage, 2 * math.pi * np.array(CENTRES_HZ))
     if stage.gm1 < gm1_needed(ct):
         print(f"size: gm1 {stage.gm1 * 1e3:.1f} mS is below the {gm1_needed(ct) * 1e3:.1f} mS that M2 and M3 need "
               f"at this Ct", file=sys.stderr)
+    tank_hz = 1 / (2 * math.pi * math.sqrt(match.l2 * match.c2))
     print(f"size: chosen Ct {ct * 1e12:.3f} pF (Cex {match.cex * 1e12:.3f} pF + Cgs1 {stage.cgs1 * 1e15:.0f} fF), "
           f"gm1 {stage.gm1 * 1e3:.1f} mS (needs {gm1_needed(ct) * 1e3:.1f}), gm1*Ls/Ct {real_part:.1f} ohm")
-    print(f"size: L1 {match.l1 * 1e9:.2f} nH, L2 {match.l2 * 1e9:.3f} nH, C2 {match.c2 * 1e12:.2f} pF "
-          f"(tank {1 / (2 * math.pi * math.sqrt(match.l2 * match.c2)) / 1e6:.0f} MHz), Cb {match.cb * 1e12:.2f} pF, "
-          f"Ls {match.ls * 1e9:.2f} nH")
+    print(f"size: L1 {match.l1 * 1e9:.2f} nH, L2 {match.l2 * 1e9:.3f} nH, C2 {match.c2 * 1e12:.2f} pF, "
+          f"Cb {match.cb * 1e12:.2f} pF, Ls {match.ls * 1e9:.2f} nH")
+    (low2, high2) = ratios[0]
+    print(f"size: tank {tank_hz / 1e6:.0f} MHz at nominal, {tank_hz / math.sqrt(high2) / 1e6:.0f} to "
+          f"{tank_hz / math.sqrt(low2) / 1e6:.0f} MHz over C2's corners")
     for name in CAPACITORS:
-        (low, high) = dict(zip(("c2", "cex", "cb"), ratios))[name]
-        print(f"size:   {name} {counts[name]} cells of {sides[name]:.2f} um square, corner ratios {low:.4f} / {high:.4f}")
+        index = SCALE_ORDER.index(name)
+        (low, high) = ratios[index]
+        (plate_low, plate_high) = match.plate_spread[index]
+        print(f"size:   {name} {counts[name]} cells of {sides[name]:.2f} um square, corner ratios {low:.4f} / {high:.4f}, "
+              f"bottom plate on {match.plate_nodes[index]} {match.plates[index] * 1e15:.1f} fF "
+              f"(x{plate_low:.3f} / x{plate_high:.3f})")
     print("size: Zin at the band centres " + ", ".join(f"{value.real:.1f}{value.imag:+.1f}j ohm" for value in impedance))
     print(f"size: coil series loss at the centres: L1 {coil_losses(match.l1)[0]:.2f}, Ls {coil_losses(match.ls)[0]:.2f}, "
           f"L2 {coil_losses(match.l2)[0]:.2f} ohm")
-    worst = print_s11_table(match, stage, ratios, stages)
+    worst, worst_noise = print_corner_table(match, stages, ratios)
 
-    # Print the noise split and the balance
-    low_ratios = tuple(pair[0] for pair in ratios)
-    print_noise({"tt": stage, "ss_hot": stages["ss_hot"]}, match,
-                {"tt": (1.0, 1.0, 1.0), "ss_hot": low_ratios}, f"{m1_source}, {core_source}")
+    # Print the noise split, the balance and the Rb2 trade
+    print_noise(stages, match, ratios)
     print_balance(cores, core_source)
+    print_rb2_trade(match, stages, cores, ratios)
+    if arguments.calibrate:
+        calibrate(arguments.calibrate, match, stages, ratios)
 
     write_sizes(Path(arguments.out), m1, match, sides, counts, ct, real_part)
     print(f"size: wrote {arguments.out}")
+    if worst_noise > NF_BUDGET_DB:
+        print(f"size: worst NF {worst_noise:.2f} dB misses the {NF_BUDGET_DB} dB budget", file=sys.stderr)
     if max(worst.values()) > -10.0:
         print(f"size: worst S11 {max(worst.values()):.2f} dB misses -10 dB", file=sys.stderr)
         return 1

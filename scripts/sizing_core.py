@@ -65,6 +65,21 @@ def core_passives(root):
     return found
 
 
+def wire_loads(root):
+    """Estimated wire loads (F) by node, from the cwire_NODE lines of the netlists."""
+    found = {}
+    for path in sorted((root / "netlist").glob("*.spice")):
+        for line in path.read_text().split("\n"):
+            match = re.match(r"cwire_(\w+)\s+\S+\s+\S+\s+([-+0-9.eE]+)([fp]?)\s*$", line.strip(), re.I)
+            if match:
+                found[match[1].lower()] = float(match[2]) * {"": 1, "f": 1e-15, "p": 1e-12}[match[3].lower()]
+    return found
+
+
+def wire(core, node):
+    return core.get("wires", {}).get(node, WIRE_FARADS)
+
+
 def planned_core(tables):
     """Half B at the same current as half A, M2 and M3 in strong inversion, from the tt tables."""
     rows = tables["nfet_01v8"]
@@ -95,22 +110,23 @@ def planned_core(tables):
     return {"m2": m2, "m3": m3, "m4": m4, "cc": cc, "rb2": rb2, "rb1": PLANNED["rb1"], "loads": PLANNED["loads"]}
 
 
-def source_node(m2, m4):
+def source_node(m2, m4, wire_farads=WIRE_FARADS):
     """Capacitance at M4's source: M2's drain, M4's gate-source and bulk, and wiring."""
-    return m2["capbd"] + m2["cgd_total"] + m4["cgs_total"] + m4["capbs"] + WIRE_FARADS
+    return m2["capbd"] + m2["cgd_total"] + m4["cgs_total"] + m4["capbs"] + wire_farads
 
 
 def gate_two(core):
     m2, m4 = core["m2"], core["m4"]
     miller = 1 + m2["gm"] / (m4["gm"] + m4["gmbs"])
-    return m2["cgs_total"] + m2["cgd_total"] * miller + WIRE_FARADS
+    return m2["cgs_total"] + m2["cgd_total"] * miller + wire(core, "g2")
 
 
-def balance(core, frequency=L1_CENTRE_HZ):
+def balance(core, frequency=L1_CENTRE_HZ, rb2=None):
     m2, m3, m4 = core["m2"], core["m3"], core["m4"]
+    rb2 = core["rb2"] if rb2 is None else rb2
     cg2 = gate_two(core)
     product = m2["gm"] * core["cc"] / ((m3["gm"] + m3["gmbs"]) * (core["cc"] + cg2))
     omega = 2 * math.pi * frequency
-    lead = math.degrees(math.atan(1 / (omega * core["rb2"] * (core["cc"] + cg2))))
-    lag = math.degrees(math.atan(omega * source_node(m2, m4) / (m4["gm"] + m4["gmbs"])))
+    lead = math.degrees(math.atan(1 / (omega * rb2 * (core["cc"] + cg2))))
+    lag = math.degrees(math.atan(omega * source_node(m2, m4, wire(core, "d2")) / (m4["gm"] + m4["gmbs"])))
     return {"product": product, "lead_deg": lead, "lag_deg": lag, "cg2": cg2}

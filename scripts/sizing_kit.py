@@ -5,6 +5,7 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -68,6 +69,7 @@ def header(item):
     return "\n".join(model_lines(item) + [f".temp {item.temp}", f".param vdd={item.vdd}"]) + "\n"
 
 
+@lru_cache(maxsize=None)
 def mim_parameters(passives):
     """Area capacitance (F/um2) and edge growth (um) of cap_mim_m3_1 at a passive corner."""
     name = {"typ": "nom", "low": "low", "high": "high"}[passives]
@@ -86,10 +88,56 @@ def mim_value(width, length, passives="typ"):
     return area * (width + edge) * (length + edge)
 
 
+@lru_cache(maxsize=None)
+def magic_tech():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech")
+    if not path.exists():
+        raise SizingError(f"kit technology file {path} not found (set PDK_ROOT)")
+    return path.read_text()
+
+
+@lru_cache(maxsize=None)
+def plate_parameters():
+    """Met3 area (F/um2) and fringe (F/um) capacitance to substrate at the typical, low and high
+    capacitance variants of Magic's ngspice extraction style, and the met3 enclosure of a MIM (um)."""
+    text = magic_tech()
+    style = text[text.index("style ngspice"):]
+    style = style[:style.index("\nend")]
+    variants = {"typ": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
+    blocks = re.split(r"^variants\s+(\S+)\s*$", style, flags=re.M)
+    figures = {}
+    for passives, names in variants.items():
+        for number in range(1, len(blocks) - 1, 2):
+            found = re.search(r"^\s*defaultareacap\s+allm3\s+metal3\s+([0-9.]+)\s*\n"
+                              r"\s*defaultperimeter\s+allm3\s+metal3\s+([0-9.]+)", blocks[number + 1], re.M)
+            if blocks[number] == names and found:
+                figures[passives] = (float(found[1]) * 1e-18, float(found[2]) * 1e-18)
+        if passives not in figures:
+            raise SizingError(f"met3 substrate capacitance of variant {names} not found in sky130A.tech")
+
+    # Read the enclosure from the DRC deck, whose distances are in nm
+    found = re.search(r"^\s*surround\s+\*mimcap\s+\*metal3/m3\s+(\d+)", text, re.M)
+    if not found:
+        raise SizingError("met3 enclosure of mimcap (capm.3) not found in sky130A.tech")
+    return figures, int(found[1]) * 1e-3
+
+
+def plate_value(side, passives="typ"):
+    """Estimated met3 bottom plate to substrate of one square cap_mim_m3_1 cell of this side (um)."""
+    figures, enclosure = plate_parameters()
+    area, fringe = figures[passives]
+    plate_side = side + 2 * enclosure
+    return area * plate_side ** 2 + fringe * 4 * plate_side
+
+
+def mim_side(capacitance, count):
+    area, edge = mim_parameters("typ")
+    return (capacitance / count / area) ** 0.5 - edge
+
+
 def mim_square(capacitance, count):
     """Side (um) of count equal square cells that add up to capacitance at the nominal corner."""
-    area, edge = mim_parameters("typ")
-    side = round((capacitance / count / area) ** 0.5 - edge, 2)
+    side = round(mim_side(capacitance, count), 2)
     if not MIM_MIN_UM <= side <= MIM_MAX_UM:
         raise SizingError(f"{capacitance * 1e12:.3f} pF in {count} cells needs a {side} um side, "
                           f"outside {MIM_MIN_UM} to {MIM_MAX_UM} um: change the cell count in lna_match.spice")

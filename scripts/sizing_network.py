@@ -25,6 +25,9 @@ class Match:
     cb: float
     cex: float
     ls: float
+    plates: tuple = (0.0, 0.0, 0.0)
+    plate_nodes: tuple = ("b", "s1", "a")
+    plate_spread: tuple = ((1.0, 1.0),) * 3
 
 
 @dataclass(frozen=True)
@@ -48,6 +51,7 @@ class Stage:
     gm3: float
     loads: float
     temp_c: float = 27.0
+    calibration: tuple = ()
 
 
 def coil_losses(inductance):
@@ -90,6 +94,10 @@ def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=
     branch("g1", None, 1j * omega * stage.cg1_wire + 1 / stage.rb1)
     branch("g1", "d1", 1j * omega * stage.cgd1)
     coil("s1", "ls_mid", None, match.ls)
+
+    # Bottom plates of C2, Cex and Cb, each at its own capacitance corner
+    for plate, node, (low, high), ratio in zip(match.plates, match.plate_nodes, match.plate_spread, (k2, kx, kb)):
+        branch(node, None, 1j * omega * plate * np.where(ratio < 1, low, np.where(ratio > 1, high, 1.0)))
     branch("s1", None, 1j * omega * stage.csb1)
     branch("d1", None, stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega))
     branch("d1", "s1", stage.gds1)
@@ -153,17 +161,17 @@ def edge_s11_db(match, stage, scale, gm_scales=GM_SPREAD):
     return result
 
 
-def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), balance_gain=None):
-    """F - 1 terms at one frequency, referred to the 50 ohm source at 290 K."""
-    omega = 2 * np.pi * frequency
+def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), calibrated=True):
+    """F - 1 terms at each frequency, referred to the 50 ohm source at 290 K."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     kelvin = stage.temp_c + 273.15
     matrix = admittance(match, stage, omega, scale, source=True)
     impedance = np.linalg.inv(matrix)
 
     def to_d1(first, second=None):
-        value = impedance[INDEX["d1"], INDEX[first]]
+        value = impedance[..., INDEX["d1"], INDEX[first]]
         if second is not None:
-            value = value - impedance[INDEX["d1"], INDEX[second]]
+            value = value - impedance[..., INDEX["d1"], INDEX[second]]
         return value
 
     # Differential output current per volt at d1, and its response to M3's own noise
@@ -172,27 +180,32 @@ def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), balance_gain=Non
     d1_load = stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega)
     m3_output = 1 - output_per_d1 / d1_load
 
-    source = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS * abs(to_d1("rfin") * output_per_d1) ** 2
+    source = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS * np.abs(to_d1("rfin") * output_per_d1) ** 2
     chip = 4 * BOLTZMANN * kelvin
-
-    def referred(density_at_output):
-        return float(density_at_output / source)
 
     coils = 0.0
     for first, middle, second, inductance in (("a", "l2_mid", "b", match.l2), ("b", "l1_mid", "g1", match.l1),
                                               ("s1", "ls_mid", None, match.ls)):
         series, parallel = coil_losses(inductance)
-        coils += chip / series * abs(to_d1(middle, second) * output_per_d1) ** 2
-        coils += chip / parallel * abs(to_d1(first, second) * output_per_d1) ** 2
-    m1 = chip * CHANNEL_GAMMA * stage.gm1 * abs(to_d1("d1", "s1") * output_per_d1) ** 2
-    bias = chip / stage.rb1 * abs(to_d1("g1") * output_per_d1) ** 2
+        coils = coils + chip / series * np.abs(to_d1(middle, second) * output_per_d1) ** 2
+        coils = coils + chip / parallel * np.abs(to_d1(first, second) * output_per_d1) ** 2
     g2_admittance = 1j * omega * stage.cg2 + 1 / stage.rb2 + 1 / (1 / (1j * omega * stage.cc) + 1 / d1_load)
-    bias += chip / stage.rb2 * abs(stage.gm2 / g2_admittance) ** 2
-    m2 = chip * CHANNEL_GAMMA * stage.gm2
-    m3 = chip * CHANNEL_GAMMA * stage.gm3 * abs(m3_output) ** 2
-    loads = 2 * chip / stage.loads
-    return {"coils": referred(coils), "M1": referred(m1), "M2": referred(m2), "M3": referred(m3),
-            "loads": referred(loads), "bias": referred(bias)}
+    densities = {
+        "coils": coils,
+        "M1": chip * CHANNEL_GAMMA * stage.gm1 * np.abs(to_d1("d1", "s1") * output_per_d1) ** 2,
+        "M2": chip * CHANNEL_GAMMA * stage.gm2 * np.ones_like(omega),
+        "M3": chip * CHANNEL_GAMMA * stage.gm3 * np.abs(m3_output) ** 2,
+        "loads": 2 * chip / stage.loads * np.ones_like(omega),
+        "Rb1": chip / stage.rb1 * np.abs(to_d1("g1") * output_per_d1) ** 2,
+        "Rb2": chip / stage.rb2 * np.abs(stage.gm2 / g2_admittance) ** 2,
+    }
+    factors = dict(stage.calibration) if calibrated else {}
+    return {name: density / source * factors.get(name, 1.0) for name, density in densities.items()}
+
+
+def noise_figure_db(match, stage, frequency, scale=(1.0, 1.0, 1.0), calibrated=True):
+    terms = noise_split(match, stage, frequency, scale, calibrated)
+    return 10 * np.log10(1 + sum(terms.values()))
 
 
 def with_gm(stage, factor):
