@@ -1,0 +1,91 @@
+"""Bottom plate estimates of the match"""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from size import match_layout  # noqa: E402
+from sizing_kit import SizingError, corner, header, plate_parameters, plate_value  # noqa: E402
+
+# Typical met3 figures of the kit's ngspice extraction style (aF/um2, aF/um) and the capm.3 enclosure
+AREA_AF = 12.37
+FRINGE_AF = 40.99
+ENCLOSURE_UM = 0.14
+
+
+def test_plate_figures_from_the_kit():
+    figures, enclosure = plate_parameters()
+    print(f"met3 plate figures: {figures}, enclosure {enclosure} um")
+    assert figures["typ"] == pytest.approx((AREA_AF * 1e-18, FRINGE_AF * 1e-18))
+    assert enclosure == pytest.approx(ENCLOSURE_UM)
+    for index in range(2):
+        assert figures["low"][index] < figures["typ"][index] < figures["high"][index]
+
+
+def test_plate_of_one_cell():
+    # A 28.14 um cell has a 28.42 um met3 plate: 9.991 fF of area and 4.660 fF of fringe
+    assert plate_value(28.14) == pytest.approx(14.651e-15, rel=1e-3)
+    assert plate_value(10.0) == pytest.approx(AREA_AF * 1e-18 * 10.28 ** 2 + FRINGE_AF * 1e-18 * 4 * 10.28)
+
+
+def test_netlist_plates_agree_with_the_model(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "plates.sp"
+    deck.write_text("* match plates\n" + header(corner("tt")) + f"""
+.include {ROOT / 'netlist/lna_match.spice'}
+vin rfin 0 0
+xmatch rfin g1 s1 0 lna_match
+rg1 g1 0 1k
+.control
+op
+print @c.xmatch.cplate_cb[capacitance] @c.xmatch.cplate_c2[capacitance] @c.xmatch.cplate_cex[capacitance]
+.endc
+.end
+""")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    print("running plates.sp")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    sides = dict(re.findall(r"^\.param (\w+)_side=([0-9.]+)", (ROOT / "netlist/sizes.spice").read_text(), re.M))
+    counts, _ = match_layout(ROOT / "netlist/lna_match.spice")
+    for name in ("cb", "c2", "cex"):
+        found = re.search(rf"@c\.xmatch\.cplate_{name}\[capacitance\]\s*=\s*([-+0-9.eE]+)", log)
+        assert found, log
+        expected = counts[name] * plate_value(float(sides[name]))
+        print(f"cplate_{name}: netlist {float(found[1]) * 1e15:.2f} fF, model {expected * 1e15:.2f} fF")
+        assert float(found[1]) == pytest.approx(expected, rel=1e-4)
+
+
+def write_match(folder, cex_line, plate_line):
+    path = folder / "lna_match.spice"
+    cells = [f"xc2_{index} a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1" for index in (1, 2)]
+    cells += [f"xcb_{index} RFIN a sky130_fd_pr__cap_mim_m3_1 w=1 l=1" for index in (1, 2, 3)]
+    path.write_text("\n".join(cells + ["cplate_c2 b VSS {2*mim_plate(c2_side)}",
+                                       "cplate_cb a VSS {3*mim_plate(cb_side)}", cex_line, plate_line]) + "\n")
+    return path
+
+
+def test_layout_reads_counts_and_plate_nodes(tmp_path):
+    path = write_match(tmp_path, "xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1",
+                       "cplate_cex S1 VSS {1*mim_plate(cex_side)}")
+    assert match_layout(path) == ({"c2": 2, "cb": 3, "cex": 1}, {"c2": "b", "cb": "a", "cex": "s1"})
+
+
+@pytest.mark.parametrize("cex_line, plate_line", [
+    ("xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "cplate_cex G1 VSS {1*mim_plate(cex_side)}"),
+    ("xcex_1 S1 G1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "cplate_cex S1 VSS {1*mim_plate(cex_side)}"),
+    ("xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "cplate_cex S1 VSS {2*mim_plate(cex_side)}"),
+    ("xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "* no plate"),
+])
+def test_layout_rejects_a_plate_off_the_bottom_node(tmp_path, cex_line, plate_line):
+    with pytest.raises(SizingError):
+        match_layout(write_match(tmp_path, cex_line, plate_line))
