@@ -67,14 +67,14 @@ cplate_c2 b VSS {18*mim_plate(c2_side)}
 * Series coil that resonates with Ct (Cex and Cgs1) across both bands
 xl1 b G1 coil l={l1}
 
-* Sets Ct with Cgs1. A small Ct lowers the M1 and M2 noise terms, and S11 over the capacitor
-* corners sets how small make size can take it
-xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w={cex_side} l={cex_side}
-
 * estimated met3 plate of Cex
 * Faces S1, which Ls already holds low. On G1 it adds to Ct and costs about 0.1 dB of worst-corner NF.
 cplate_cex S1 VSS {1*mim_plate(cex_side)}
 
-* Source degeneration, which sets the real part gm1*Ls/Ct (make size prints it)
+* Sets Ct with Cgs1. A small Ct lowers the M1 and M2 noise terms, and S11 over the capacitor
+* corners sets how small make size can take it
+xcex_1 G1 S1 sky130_fd_pr__cap_mim_m3_1 w={cex_side} l={cex_side}
+
+* Source degeneration, gm1*Ls/Ct near 50 ohm less the coil losses
 xls S1 VSS coil l={ls}
 .ends lna_match
