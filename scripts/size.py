@@ -13,13 +13,13 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sizing_core import (balance, core_operating_point, core_passives, gate_two, planned_core,  # noqa: E402
-                         wire, wire_loads)
+from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two,  # noqa: E402
+                         planned_core, wire, wire_loads)
 from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
-from sizing_kit import (CORNERS, SizingError, corner, mim_side, mim_square, mim_value,  # noqa: E402
+from sizing_kit import (CORNERS, SizingError, corner, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
                         plate_parameters, plate_value, run_corners)
 from sizing_network import (BANDS_HZ, CENTRES_HZ, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
-                            edge_s11_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
+                            edge_s11_db, gate_gain_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
                             worst_s11_db)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -255,34 +255,50 @@ def print_noise(stages, match, ratios):
                       + f"{total:7.3f}{10 * math.log10(total):7.2f}")
 
 
+def passive_ratios(core, passives):
+    """Cc and res_high_po at a passive corner over their nominal values."""
+    side = mim_side(core["cc"], 1)
+    return mim_value(side, side, passives) / mim_value(side, side), hipo_sheet(passives) / hipo_sheet("typ")
+
+
+def corner_balance(core, name, frequency=L1_CENTRE_HZ, rb2=None):
+    cc_ratio, res_ratio = passive_ratios(core, corner(name).passives)
+    return balance(core, frequency, rb2, cc_ratio, res_ratio)
+
+
 def print_balance(cores, source):
-    print(f"Balance at the L1 centre ({source})")
-    print(f"  {'corner':<8}{'product':>9}{'Cg2 fF':>8}{'lead deg':>10}{'lag deg':>9}{'net deg':>9}")
+    print(f"Balance at the L1 centre, Cc, Rb2 and the loads at each corner's passives ({source})")
+    print("  half B over half A from gm, gmb, gds and the output loads, with Rb shorted in RANGE=1")
+    print(f"  {'corner':<8}{'product':>9}{'Cg2 fF':>8}{'lead deg':>10}{'lag deg':>9}{'amp r0':>8}{'amp r1':>8}"
+          f"{'deg r0':>8}{'deg r1':>8}")
     for name, core in cores.items():
-        figures = balance(core)
+        figures = corner_balance(core, name)
         print(f"  {name:<8}{figures['product']:9.3f}{figures['cg2'] * 1e15:8.1f}{figures['lead_deg']:10.2f}"
-              f"{figures['lag_deg']:9.2f}{figures['lead_deg'] - figures['lag_deg']:9.2f}")
+              f"{figures['lag_deg']:9.2f}{figures['amp_r0_db']:8.2f}{figures['amp_r1_db']:8.2f}"
+              f"{figures['phase_r0_deg']:8.2f}{figures['phase_r1_deg']:8.2f}")
 
 
 def print_rb2_trade(match, stages, cores, ratios, candidates=RB2_CANDIDATES):
-    """Rb2's own F - 1 term against the lead it gives and the net phase at the outer band edges."""
-    low_edge, high_edge = BANDS_HZ["L2"][0], BANDS_HZ["L1"][1]
+    """Rb2's own F - 1 term against the lead it gives and the phase error it leaves at the band edges."""
+    edges = (BANDS_HZ["L2"][0], BANDS_HZ["L1"][1])
     chosen = cores["tt"]["rb2"]
-    print(f"Rb2 against the phase lead (model), Rb2 = {chosen:.0f} ohm in lna_bias. Lead and net phase")
-    print(f"(lead less M4's source lag) at {low_edge / 1e6:.0f} and {high_edge / 1e6:.0f} MHz, Rb2's term worst over both bands")
-    print(f"  {'Rb2 ohm':>8}{'corner':>9}{'Rb2 F-1':>9}{'NF dB':>7}{'lead lo':>9}{'lead hi':>9}{'net lo':>8}{'net hi':>8}")
-    frequencies = np.concatenate([np.array(edges) for edges in BANDS_HZ.values()])
+    print(f"Rb2 against the phase lead (model), Rb2 = {chosen:.0f} ohm in lna_bias. Rb2's F - 1 term and NF are the")
+    print(f"worst over both bands. Lead and phase error (half B over half A, less 180 degrees) at "
+          f"{edges[0] / 1e6:.0f} and {edges[1] / 1e6:.0f} MHz")
+    print(f"  {'Rb2 ohm':>8}{'corner':>9}{'Rb2 F-1':>9}{'NF dB':>7}{'lead lo':>9}{'lead hi':>9}"
+          f"{'r0 lo':>8}{'r0 hi':>8}{'r1 lo':>8}{'r1 hi':>8}{'worst':>8}")
+    frequencies = np.concatenate([np.array(band) for band in BANDS_HZ.values()])
     for rb2 in sorted(set(candidates) | {chosen}):
         for name, stage in stages.items():
             trial = replace(stage, rb2=rb2)
             scale = case_scale(ratios, corner(name).passives)
             term = float(noise_split(match, trial, frequencies, scale)["Rb2"].max())
             noise = float(noise_figure_db(match, trial, frequencies, scale).max())
-            low = balance(cores[name], low_edge, rb2)
-            high = balance(cores[name], high_edge, rb2)
+            low, high = (corner_balance(cores[name], name, frequency, rb2) for frequency in edges)
+            phases = (low["phase_r0_deg"], high["phase_r0_deg"], low["phase_r1_deg"], high["phase_r1_deg"])
             mark = " *" if rb2 == chosen else ""
             print(f"  {rb2:8.0f}{name:>9}{term:9.3f}{noise:7.2f}{low['lead_deg']:9.2f}{high['lead_deg']:9.2f}"
-                  f"{low['lead_deg'] - low['lag_deg']:8.2f}{high['lead_deg'] - high['lag_deg']:8.2f}{mark}")
+                  + "".join(f"{value:8.2f}" for value in phases) + f"{max(abs(value) for value in phases):8.2f}{mark}")
 
 
 def calibrate(folder, match, stages, ratios):
@@ -450,6 +466,12 @@ def main():
     print("size: Zin at the band centres " + ", ".join(f"{value.real:.1f}{value.imag:+.1f}j ohm" for value in impedance))
     print(f"size: coil series loss at the centres: L1 {coil_losses(match.l1)[0]:.2f}, Ls {coil_losses(match.ls)[0]:.2f}, "
           f"L2 {coil_losses(match.l2)[0]:.2f} ohm")
+    centres = np.array((1215e6, 1575e6))
+    print("size: gate swing over the available source voltage at 1215 and 1575 MHz (higher costs IIP3): "
+          + ", ".join(f"{name} " + " / ".join(f"{value:.2f}" for value in
+                                              gate_gain_db(match, stages[name], centres,
+                                                           case_scale(ratios, corner(name).passives)))
+                      + " dB" for name in stages))
     worst, worst_noise = print_corner_table(match, stages, ratios)
 
     # Print the noise split, the balance and the Rb2 trade

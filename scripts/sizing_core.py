@@ -1,5 +1,6 @@
 """Core operating point for sizing"""
 
+import cmath
 import math
 import re
 from pathlib import Path
@@ -15,6 +16,11 @@ JUNCTION_PER_UM = 0.16e-15
 PLANNED = {"gm_id_m3": 6.0, "gm_id_m2": 8.0, "gm_id_m4": 6.0, "amps": 3.0e-3, "length": 0.15,
            "rb1": 10e3, "loads": 150.0}
 L1_CENTRE_HZ = 1582e6
+
+MIXER_FARADS = 150e-15
+
+# Ra's share of each load in lna_load, which is all that is left with RANGE=1
+LOAD_RA_SHARE = 40.0 / 140.0
 
 
 def core_deck(item, root):
@@ -121,12 +127,29 @@ def gate_two(core):
     return m2["cgs_total"] + m2["cgd_total"] * miller + wire(core, "g2")
 
 
-def balance(core, frequency=L1_CENTRE_HZ, rb2=None):
+def balance(core, frequency=L1_CENTRE_HZ, rb2=None, cc_ratio=1.0, res_ratio=1.0):
+    """Balance product, the phase lead and lag, and half B over half A in amplitude and phase in each
+    range. cc_ratio and res_ratio scale Cc, Rb2 and the loads to a passive corner."""
     m2, m3, m4 = core["m2"], core["m3"], core["m4"]
-    rb2 = core["rb2"] if rb2 is None else rb2
+    rb2 = (core["rb2"] if rb2 is None else rb2) * res_ratio
+    cc = core["cc"] * cc_ratio
     cg2 = gate_two(core)
-    product = m2["gm"] * core["cc"] / ((m3["gm"] + m3["gmbs"]) * (core["cc"] + cg2))
+    product = m2["gm"] * cc / ((m3["gm"] + m3["gmbs"]) * (cc + cg2))
     omega = 2 * math.pi * frequency
-    lead = math.degrees(math.atan(1 / (omega * rb2 * (core["cc"] + cg2))))
-    lag = math.degrees(math.atan(omega * source_node(m2, m4, wire(core, "d2")) / (m4["gm"] + m4["gmbs"])))
-    return {"product": product, "lead_deg": lead, "lag_deg": lag, "cg2": cg2}
+    lead = math.degrees(math.atan(1 / (omega * rb2 * (cc + cg2))))
+    source_farads = source_node(m2, m4, wire(core, "d2"))
+    lag = math.degrees(math.atan(omega * source_farads / (m4["gm"] + m4["gmbs"])))
+    figures = {"product": product, "lead_deg": lead, "lag_deg": lag, "cg2": cg2}
+
+    # Compare the cascode currents per volt at d1. Each cascode's input admittance falls with its
+    # load through gds, and only in half B does that admittance share a current (M2's) with a gds.
+    coupling = 1j * omega * cc / (1j * omega * (cc + cg2) + 1 / rb2)
+    output_farads = MIXER_FARADS + wire(core, "outn") + m3["capbd"] + m3["cgd_total"]
+    for name, load in (("r0", core["loads"] * res_ratio), ("r1", core["loads"] * res_ratio * LOAD_RA_SHARE)):
+        load = 1 / (1 / load + 1j * omega * output_farads)
+        into_m3 = (m3["gm"] + m3["gmbs"] + m3["gds"]) / (1 + m3["gds"] * load)
+        into_m4 = (m4["gm"] + m4["gmbs"] + m4["gds"]) / (1 + m4["gds"] * load)
+        ratio = m2["gm"] * coupling * into_m4 / ((m2["gds"] + into_m4 + 1j * omega * source_farads) * into_m3)
+        figures[f"amp_{name}_db"] = 20 * math.log10(abs(ratio))
+        figures[f"phase_{name}_deg"] = math.degrees(cmath.phase(ratio))
+    return figures

@@ -83,6 +83,18 @@ def mim_parameters(passives):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
+@lru_cache(maxsize=None)
+def hipo_sheet(passives):
+    """Sheet resistance (ohm/sq) of res_high_po at a passive corner."""
+    name = {"typ": "nom", "low": "low", "high": "high"}[passives]
+    text = (combined_folder() / f"continuous/parameters_res_{name}.spice").read_text()
+    found = re.search(r"^\.param sw_sky130_fd_pr__res_high_po_rs = \{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}",
+                      text, re.M)
+    if not found:
+        raise SizingError(f"sw_sky130_fd_pr__res_high_po_rs not found in parameters_res_{name}.spice")
+    return float(found[1]) + float(found[2])
+
+
 def mim_value(width, length, passives="typ"):
     area, edge = mim_parameters(passives)
     return area * (width + edge) * (length + edge)

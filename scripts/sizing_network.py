@@ -127,6 +127,14 @@ def reflection(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0):
     return (impedance - SOURCE_OHMS) / (impedance + SOURCE_OHMS)
 
 
+def gate_gain_db(match, stage, frequency, scale=(1.0, 1.0, 1.0)):
+    """M1's gate-source swing over the available source voltage, which sets M1's share of IM3."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    impedance = np.linalg.inv(admittance(match, stage, omega, scale, source=True))
+    swing = impedance[..., INDEX["g1"], INDEX["rfin"]] - impedance[..., INDEX["s1"], INDEX["rfin"]]
+    return 20 * np.log10(2 * np.abs(swing) / SOURCE_OHMS)
+
+
 def scaling_cases(ratios):
     """Every combination of C2, Cex and Cb at low, nominal and high, with gm at its spread."""
     (low2, high2), (lowx, highx), (lowb, highb) = ratios
