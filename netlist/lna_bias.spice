@@ -1,7 +1,7 @@
 * Bias mirror
 
 .param rb1=10k
-.param rb2=1.3k
+.param rb2=1.4k
 .param rvc=3.2k
 .param rboost=2k
 
