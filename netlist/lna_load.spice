@@ -1,22 +1,22 @@
 * Switched load
 
-.param rload=140
+.param rload=133.33
 
 .subckt lna_load OUT VDD RANGE_B VSS
 
 * Rb, shorted in the high-linearity range
-* Two units of rload/0.7 (200 ohm) in parallel (100 ohm). Wide units keep the 3 mA drop and the head
+* Two units of 1.5 rload (200 ohm) in parallel (100 ohm). Wide units keep the 3 mA drop and the head
 * resistance spread small, and every load resistor is the same unit for matching.
-xrb_1 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xrb_2 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xrb_1 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xrb_2 VDD mid VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
 
 * Ra, six units in parallel (33 ohm)
-xra_1 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xra_2 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xra_3 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xra_4 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xra_5 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
-xra_6 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload/0.7, 5.73)}
+xra_1 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xra_2 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xra_3 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xra_4 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xra_5 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
+xra_6 mid OUT VSS sky130_fd_pr__res_high_po w=5.73 l={hipo_length(rload*1.5, 5.73)}
 
 * range switch
 * About 17 ohm on with its gate at 0 V, which leaves a step of about 8.5 dB at tt. The step
