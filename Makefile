@@ -43,7 +43,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet:
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
+	$(PYTHON) layout/lna_core.py
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -32,11 +32,4 @@ xrange RANGE range_b VDD VSS lna_range
 
 * bias
 xbias IBIAS G1 g2 vc VDD VSS lna_bias
-
-* estimated wire loads, until the core is drawn
-cwire_d1 d1 VSS 20f
-cwire_g2 g2 VSS 20f
-cwire_g1 G1 VSS 20f
-cwire_outp OUTP VSS 30f
-cwire_outn OUTN VSS 30f
 .ends lna_core

@@ -11,7 +11,4 @@ xm2 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w={30*4.0} l=0.15 nf=30
 * cascode, a copy of M3
 xm4 OUTP VC d2 VSS sky130_fd_pr__nfet_01v8 w={30*1.55} l=0.15 nf=30
 + ad={15*1.55*0.29} as={16*1.55*0.29} pd={15*2*(1.55+0.29)} ps={16*2*(1.55+0.29)}
-
-* estimated wire load on M4's source, until the core is drawn
-cwire_d2 d2 VSS 20f
 .ends lna_half_b

@@ -1,0 +1,999 @@
+# LNA core layout
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+CELLS = BUILD / "cells"
+MAGICRC = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+# Netlist parameters
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def netlist_params():
+    params = {}
+    for path in sorted((ROOT / "netlist").glob("*.spice")):
+        for line in path.read_text().splitlines():
+            match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+            if match:
+                value = spice_number(match.group(2))
+                if value is not None:
+                    params[match.group(1).lower()] = value
+    return params
+
+
+def hipo_length(ohms, width):
+    return (ohms - 345.8312 / (width + 0.1558)) * width / 325 - 0.247
+
+
+def mim_side(farads):
+    return math.sqrt(farads / 2e-15) - 0.15
+
+
+def capacitor_nodes(name):
+    """The (top plate, bottom plate) nodes of a cap_mim_m3_1 instance in lna_core."""
+    for line in (ROOT / "netlist" / "lna_core.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == name:
+            return words[1], words[2]
+    sys.exit(f"lna_core: no instance {name} in netlist/lna_core.spice")
+
+
+P = netlist_params()
+M1_FINGERS = int(P["m1_nf"])
+LOAD_UNIT = hipo_length(P["rload"] / 0.7, 5.73)
+
+# Device sizes
+# Per-finger widths, as the kit's generators take them. M1 and M2 are drawn as two halves
+# with their mirror diode finger between them, and LVS merges the halves.
+DEVICES = {
+    "m1_half": ("nfet_01v8", {"w": P["m1_wf"], "l": P["m1_l"], "nf": M1_FINGERS // 2}),
+    "m1_diode": ("nfet_01v8", {"w": P["m1_wf"], "l": P["m1_l"], "nf": 1}),
+    "m2_half": ("nfet_01v8", {"w": 4.0, "l": 0.15, "nf": 15}),
+    "m2_diode": ("nfet_01v8", {"w": 4.0, "l": 0.15, "nf": 1}),
+    "cascode_half": ("nfet_01v8", {"w": 1.55, "l": 0.15, "nf": 15}),
+    "cascode_unit": ("nfet_01v8", {"w": 1.55, "l": 0.15, "nf": 1}),
+    "reference": ("nfet_01v8", {"w": 4.0, "l": 1.0, "nf": 1}),
+    "mirror": ("pfet_01v8", {"w": 5.0, "l": 0.5, "nf": 16}),
+    "switch": ("pfet_01v8", {"w": 4.0, "l": 0.15, "nf": 40}),
+    "inverter_p": ("pfet_01v8", {"w": 2.0, "l": 0.15, "nf": 2}),
+    "inverter_n": ("nfet_01v8", {"w": 1.0, "l": 0.15, "nf": 2}),
+    "load_unit": ("res_high_po_5p73", {"l": LOAD_UNIT}),
+    "rb1": ("res_high_po_0p69", {"l": hipo_length(P["rb1"], 0.69)}),
+    "rb2": ("res_high_po_0p69", {"l": hipo_length(P["rb2"], 0.69)}),
+    "rvc": ("res_high_po_0p69", {"l": hipo_length(P["rvc"], 0.69)}),
+    "cc": ("cap_mim_m3_1", {"w": mim_side(P["cc"]), "l": mim_side(P["cc"])}),
+    "decap": ("cap_mim_m3_1", {"w": 22.3, "l": 22.3}),
+}
+
+# Load array order
+# N and P units interleaved about the centre, with a dummy at each end
+LOAD_ORDER = ["dummy", "na", "pa", "na", "pa", "nb", "pb", "na", "pa", "pb", "nb", "pa", "na", "pa", "na", "dummy"]
+
+# Mirror drain order, one entry a drain stripe (two fingers each)
+MIRROR_ORDER = ["pgate", "gate1", "gate2", "vc", "vc", "gate2", "gate1", "pgate"]
+
+
+# Layers
+
+LI, M1, M2, M3, M4, M5 = 0, 1, 2, 3, 4, 5
+METAL = {LI: (67, 20), M1: (68, 20), M2: (69, 20), M3: (70, 20), M4: (71, 20), M5: (72, 20)}
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+NSDM, PSDM, CAPM, BOUNDARY = (93, 44), (94, 20), (89, 44), (235, 4)
+
+# Via rules: cut layer, size, spacing, enclosure below, enclosure above
+VIA = {
+    LI: ((67, 44), 0.17, 0.19, 0.0, 0.06),
+    M1: ((68, 44), 0.15, 0.17, 0.085, 0.085),
+    M2: ((69, 44), 0.20, 0.20, 0.085, 0.065),
+    M3: ((70, 44), 0.20, 0.20, 0.09, 0.065),
+}
+MIN_WIDTH = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3}
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# Device generation
+
+def generate_cells():
+    CELLS.mkdir(parents=True, exist_ok=True)
+    script = []
+    for name, (device, params) in DEVICES.items():
+        script.append(f"load {name}")
+        script.append(f"set p [sky130::sky130_fd_pr__{device}_defaults]")
+        for key, value in params.items():
+            text = str(value) if isinstance(value, int) else f"{value:.4f}"
+            script.append(f"dict set p {key} {text}")
+        if not device.startswith("cap"):
+            script.append("dict set p guard 0")
+        script.append(f"sky130::sky130_fd_pr__{device}_draw $p")
+        script.append(f"gds write {CELLS / name}.gds")
+    script.append("quit -noprompt")
+    tcl = BUILD / "devices.tcl"
+    tcl.write_text("\n".join(script) + "\n")
+    print(f"lna_core: generating {len(DEVICES)} device cells with Magic")
+    result = subprocess.run(
+        f"magic -dnull -noconsole -rcfile {MAGICRC} {tcl}",
+        shell=True, cwd=CELLS, capture_output=True, text=True, timeout=300)
+    (BUILD / "devices.log").write_text(result.stdout + result.stderr)
+    missing = [name for name in DEVICES if not (CELLS / f"{name}.gds").exists()]
+    if result.returncode != 0 or missing:
+        sys.exit(f"lna_core: Magic failed to draw {missing or 'the devices'}, see {BUILD / 'devices.log'}")
+    cells = {}
+    for name in DEVICES:
+        library = gdstk.read_gds(str(CELLS / f"{name}.gds"), unit=1e-6)
+        cells[name] = next(cell for cell in library.cells if cell.name == name)
+    return cells
+
+
+def layer_boxes(cell, layer):
+    boxes = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append((x0, y0, x1, y1))
+    return boxes
+
+
+def union_box(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+class Placed:
+    """A device cell placed in the top cell, with its terminals in top-cell coordinates."""
+
+    def __init__(self, top, cell, x, y, mirror=False):
+        self.cell = cell
+        self.x, self.y, self.mirror = x, y, mirror
+        if mirror:
+            top.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(cell, (x, y)))
+        self.bbox = self.box(*[v for pair in cell.bounding_box() for v in pair])
+
+    def box(self, x0, y0, x1, y1):
+        if self.mirror:
+            x0, x1 = -x1, -x0
+        return (snap(x0 + self.x), snap(y0 + self.y), snap(x1 + self.x), snap(y1 + self.y))
+
+    def boxes(self, layer):
+        return [self.box(*b) for b in layer_boxes(self.cell, layer)]
+
+
+class Mos(Placed):
+    def __init__(self, top, cell, x, y):
+        super().__init__(top, cell, x, y)
+        self.diff = union_box(self.boxes(DIFF))
+        metal = self.boxes(METAL[M1])
+        dy0, dy1 = self.diff[1], self.diff[3]
+        self.stripes = sorted((b for b in metal if b[1] >= dy0 - 0.05 and b[3] <= dy1 + 0.05), key=lambda b: b[0])
+        self.gate_top = sorted((b for b in metal if b[1] > dy1), key=lambda b: b[0])
+        self.gate_bottom = sorted((b for b in metal if b[3] < dy0), key=lambda b: b[0])
+
+
+def place_mos(top, cell, x, y):
+    """Place a transistor with the lower left corner of its diffusion at (x, y)."""
+    diff = union_box(layer_boxes(cell, DIFF))
+    return Mos(top, cell, snap(x - diff[0]), snap(y - diff[1]))
+
+
+def place_at(top, cell, x, y, mirror=False):
+    """Place a cell with the lower left corner of its bounding box at (x, y)."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    if mirror:
+        return Placed(top, cell, snap(x + x1), snap(y - y0), mirror=True)
+    return Placed(top, cell, snap(x - x0), snap(y - y0))
+
+
+# Drawing
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if isinstance(layer, int):
+            layer = METAL[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        return (x0, y0, x1, y1)
+
+    def hwire(self, metal, x0, x1, y, width):
+        return self.rect(metal, x0, y - width / 2, x1, y + width / 2)
+
+    def vwire(self, metal, x, y0, y1, width):
+        return self.rect(metal, x - width / 2, y0, x + width / 2, y1)
+
+    def cuts(self, lower, x0, y0, x1, y1):
+        """Fill a box with as many cuts of the via above `lower` as fit, centred."""
+        layer, size, space, _, _ = VIA[lower]
+        nx = max(1, int((x1 - x0 + space) // (size + space)))
+        ny = max(1, int((y1 - y0 + space) // (size + space)))
+        span_x = nx * size + (nx - 1) * space
+        span_y = ny * size + (ny - 1) * space
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                cx = left + i * (size + space)
+                cy = bottom + j * (size + space)
+                self.rect(layer, cx, cy, cx + size, cy + size)
+
+    def via(self, lower, upper, x, y, width=0.0, height=0.0):
+        """Stack vias from metal `lower` to `upper`, centred at (x, y), over at least width x height."""
+        for level in range(lower, upper):
+            _, size, space, below, above = VIA[level]
+            w = max(width, size + 2 * max(below, above))
+            h = max(height, size + 2 * max(below, above))
+            enclosure = max(below, above)
+            box = (x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+            self.cuts(level, box[0] + enclosure, box[1] + enclosure, box[2] - enclosure, box[3] - enclosure)
+            for metal in (level, level + 1):
+                if metal == LI:
+                    continue
+                pad_w = max(w, MIN_WIDTH.get(metal, 0.3))
+                pad_h = max(h, MIN_WIDTH.get(metal, 0.3))
+                if metal in (M3, M4):
+                    pad_w, pad_h = max(pad_w, 0.5), max(pad_h, 0.5)
+                self.rect(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
+
+    def label(self, metal, text, x, y, box=None):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[metal][0], texttype=LABEL[metal][1]))
+        if box:
+            self.rect(PIN[metal], *box)
+
+
+def stripe_centre(stripe):
+    return (stripe[0] + stripe[2]) / 2
+
+
+def strap(draw, device, indices, y0, y1, extend_left=0.0, extend_right=0.0):
+    """Join the chosen source and drain stripes with a met2 strap between y0 and y1."""
+    centres = [stripe_centre(device.stripes[i]) for i in indices]
+    for x in centres:
+        draw.rect(M1, x - 0.13, y0, x + 0.13, y1)
+        draw.cuts(M1, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
+    return draw.rect(M2, min(centres) - 0.13 - extend_left, y0, max(centres) + 0.13 + extend_right, y1)
+
+
+def gate_bar(draw, pads, side, reach=0.2, x0=None, x1=None):
+    """Join gate contact pads on one side with a met1 bar that reaches `reach` further out."""
+    left = min(p[0] for p in pads) if x0 is None else x0
+    right = max(p[2] for p in pads) if x1 is None else x1
+    if side == "top":
+        return draw.rect(M1, left, min(p[1] for p in pads), right, max(p[3] for p in pads) + reach)
+    return draw.rect(M1, left, min(p[1] for p in pads) - reach, right, max(p[3] for p in pads))
+
+
+def tap_ring(draw, x0, y0, x1, y1, kind, width=0.29):
+    """Draw a tap ring whose inner edge is the box, with li, met1 and contacts all round."""
+    implant = PSDM if kind == "p" else NSDM
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    sides = [
+        (outer[0], outer[1], outer[2], y0),
+        (outer[0], y1, outer[2], outer[3]),
+        (outer[0], y0, x0, y1),
+        (x1, y0, outer[2], y1),
+    ]
+    for side in sides:
+        draw.rect(TAP, *side)
+        draw.rect(METAL[LI], *side)
+        draw.rect(M1, *side)
+    draw.rect(implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, y0 + 0.125)
+    draw.rect(implant, outer[0] - 0.125, y1 - 0.125, outer[2] + 0.125, outer[3] + 0.125)
+    draw.rect(implant, outer[0] - 0.125, y0, x0 + 0.125, y1)
+    draw.rect(implant, x1 - 0.125, y0, outer[2] + 0.125, y1)
+    if kind == "n":
+        draw.rect(NWELL, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
+    pitch = 0.51
+    for (a0, b0, a1, b1), horizontal in zip(sides, (True, True, False, False)):
+        start, stop = (a0 + 0.3, a1 - 0.3) if horizontal else (b0 + 0.3, b1 - 0.3)
+        count = int((stop - start - 0.17) // pitch) + 1
+        offset = (stop - start - 0.17 - (count - 1) * pitch) / 2
+        for i in range(count):
+            p = snap(start + offset + i * pitch)
+            if horizontal:
+                c = snap((b0 + b1) / 2 - 0.085)
+                draw.rect(LICON, p, c, p + 0.17, c + 0.17)
+                draw.rect((67, 44), p, c, p + 0.17, c + 0.17)
+            else:
+                c = snap((a0 + a1) / 2 - 0.085)
+                draw.rect(LICON, c, p, c + 0.17, p + 0.17)
+                draw.rect((67, 44), c, p, c + 0.17, p + 0.17)
+    return outer
+
+
+# Amplifying halves
+
+ROW_GAP = 2.4      # diffusion to diffusion between the input and cascode rows
+COLUMN_GAP = 1.5   # between a half array and its diode finger, room for one met3 column
+MARGIN = 1.6       # device to guard ring
+
+
+def band(device, where, height=None, inset=0.2):
+    """The y span of a met2 strap band inside a device's diffusion."""
+    y0, y1 = device.diff[1], device.diff[3]
+    if height is None:
+        height = min(3.0, (y1 - y0 - 1.0) / 2)
+    height = max(height, 0.32)
+    if where == "bottom":
+        return snap(y0 + inset), snap(y0 + inset + height)
+    return snap(y1 - inset - height), snap(y1 - inset)
+
+
+def even(device, start):
+    return [i for i in range(len(device.stripes)) if i % 2 == start % 2]
+
+
+def draw_half(top, draw, cells, x, y, lower, diode, nets):
+    """Draw one amplifying half: the input row with its diode finger between two half arrays,
+    and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
+    pins = {}
+
+    # place the input row
+    left = place_mos(top, cells[lower], x, y)
+    middle = place_mos(top, cells[diode], left.diff[2] + COLUMN_GAP, y)
+    right = place_mos(top, cells[lower], middle.diff[2] + COLUMN_GAP, y)
+
+    # place the cascode row
+    y_upper = left.diff[3] + ROW_GAP
+    cascode_left = place_mos(top, cells["cascode_half"], left.diff[0], y_upper)
+    unit = place_mos(top, cells["cascode_unit"], middle.diff[0] + (middle.diff[2] - middle.diff[0]
+                     - (union_box(layer_boxes(cells["cascode_unit"], DIFF))[2]
+                        - union_box(layer_boxes(cells["cascode_unit"], DIFF))[0])) / 2, y_upper)
+    cascode_right = place_mos(top, cells["cascode_half"], right.diff[2]
+                              - (left.diff[2] - left.diff[0]), y_upper)
+
+    gap_left = snap((left.diff[2] + middle.diff[0]) / 2)
+    gap_right = snap((middle.diff[2] + right.diff[0]) / 2)
+    column = snap((middle.diff[0] + middle.diff[2]) / 2)
+
+    # join input gates
+    outer_left = snap(left.diff[0] - 0.7)
+    outer_right = snap(right.diff[2] + 0.7)
+    bars = []
+    for device, outer in ((left, outer_left), (right, outer_right)):
+        top_bar = gate_bar(draw, device.gate_top, "top")
+        bottom_bar = gate_bar(draw, device.gate_bottom, "bottom")
+        for bar in (top_bar, bottom_bar):
+            if outer < device.diff[0]:
+                draw.rect(M1, outer - 0.15, bar[1], bar[0] + 0.1, bar[3])
+            else:
+                draw.rect(M1, bar[2] - 0.1, bar[1], outer + 0.15, bar[3])
+        draw.rect(M1, outer - 0.15, bottom_bar[1], outer + 0.15, top_bar[3])
+        bars.append(bottom_bar)
+    gate_y = snap((bars[0][1] + bars[0][3]) / 2)
+    for bar in bars:
+        for fraction in (0.2, 0.5, 0.8):
+            draw.via(M1, M2, snap(bar[0] + fraction * (bar[2] - bar[0])), gate_y, 0.32, bar[3] - bar[1])
+    gate_wire = draw.rect(M2, bars[0][0], bars[0][1], bars[1][2], bars[0][3])
+    pins["gate"] = gate_wire
+
+    # join the diode gate to the column on the left
+    diode_bar = gate_bar(draw, middle.gate_top, "top", x0=gap_left - 0.2)
+    gate_bar(draw, middle.gate_bottom, "bottom")
+    pins["diode_gate"] = diode_bar
+
+    # strap the input row
+    low = band(left, "bottom")
+    high = band(left, "top")
+    for device, source_start in ((left, 0), (right, 1)):
+        pins.setdefault("source", []).append(strap(draw, device, even(device, source_start), *low))
+        pins.setdefault("drain", []).append(strap(draw, device, even(device, source_start + 1), *high))
+    diode_low = band(middle, "bottom")
+    diode_high = band(middle, "top")
+    diode_drain = strap(draw, middle, [0], *diode_high, extend_right=middle.stripes[1][2] - middle.stripes[0][2])
+    strap(draw, middle, [1], *diode_low, extend_right=gap_right - middle.stripes[1][2] + 0.2)
+
+    # join cascode gates
+    upper_devices = (cascode_left, unit, cascode_right)
+    pads_top = [p for d in upper_devices for p in d.gate_top]
+    pads_bottom = [p for d in upper_devices for p in d.gate_bottom]
+    cascode_top = gate_bar(draw, pads_top, "top", x0=outer_left - 0.15, x1=outer_right + 0.15)
+    cascode_bottom = gate_bar(draw, pads_bottom, "bottom", x0=outer_left - 0.15, x1=outer_right + 0.15)
+    for outer in (outer_left, outer_right):
+        draw.rect(M1, outer - 0.15, cascode_bottom[1], outer + 0.15, cascode_top[3])
+    pins["cascode_gate"] = (cascode_top, cascode_bottom)
+
+    # strap the cascode row
+    c_low = band(cascode_left, "bottom")
+    c_high = band(cascode_left, "top")
+    for device, source_start in ((cascode_left, 0), (cascode_right, 1)):
+        pins.setdefault("cascode_source", []).append(strap(draw, device, even(device, source_start), *c_low))
+        pins.setdefault("output", []).append(strap(draw, device, even(device, source_start + 1), *c_high))
+    unit_source = strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
+    strap(draw, unit, [1], *c_high, extend_left=unit.stripes[1][0] - gap_left + 0.2)
+
+    # join the diode drain to the unit source
+    draw.via(M2, M3, column, (diode_high[0] + diode_high[1]) / 2, 0.5, diode_high[1] - diode_high[0])
+    draw.via(M2, M3, column, (c_low[0] + c_low[1]) / 2, 0.5, c_low[1] - c_low[0])
+    draw.vwire(M3, column, diode_high[0], c_low[1], 0.5)
+
+    # join the drains to the cascode sources, and both sides together
+    link_y = snap((left.diff[3] + cascode_left.diff[1]) / 2)
+    for device, strap_high, strap_low in ((left, high, c_low), (right, high, c_low)):
+        xs = [stripe_centre(device.stripes[i]) for i in (3, 7, 11)]
+        for x_wire in xs:
+            draw.via(M2, M3, x_wire, (strap_high[0] + strap_high[1]) / 2, 0.5, strap_high[1] - strap_high[0])
+            draw.via(M2, M3, x_wire, (strap_low[0] + strap_low[1]) / 2, 0.5, strap_low[1] - strap_low[0])
+            draw.vwire(M3, x_wire, strap_high[0], strap_low[1], 0.5)
+        draw.via(M3, M4, xs[1], link_y, 0.5, 0.5)
+    link_x0 = stripe_centre(left.stripes[7]) - 0.4
+    link_x1 = stripe_centre(right.stripes[7]) + 0.4
+    pins["link"] = draw.hwire(M4, link_x0, link_x1, link_y, 0.8)
+
+    # mark the columns and edges for the caller
+    inner = union_box([left.bbox, right.bbox, cascode_left.bbox, cascode_right.bbox,
+                       (outer_left - 0.15, cascode_bottom[1], outer_right + 0.15, cascode_top[3]),
+                       (outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])])
+    ring = (inner[0] - MARGIN, inner[1] - MARGIN, inner[2] + MARGIN, inner[3] + MARGIN)
+    pins.update(left=left, right=right, middle=middle, unit=unit, cascode_left=cascode_left,
+                cascode_right=cascode_right, gap_left=gap_left, gap_right=gap_right, column=column,
+                low=low, high=high, c_high=c_high, diode_low=diode_low, ring=ring,
+                outer_left=outer_left, outer_right=outer_right, link_y=link_y)
+    return pins
+
+
+# Passive cells
+
+class Resistor(Placed):
+    def __init__(self, top, cell, x, y):
+        (x0, y0), _ = cell.bounding_box()
+        super().__init__(top, cell, snap(x - x0), snap(y - y0))
+        pads = sorted(self.boxes(METAL[M1]), key=lambda b: b[1])
+        self.bottom, self.top = pads[0], pads[-1]
+
+
+class Mim(Placed):
+    def __init__(self, top, cell, x, y, mirror=False):
+        (x0, y0), (x1, _) = cell.bounding_box()
+        super().__init__(top, cell, snap(x + x1 if mirror else x - x0), snap(y - y0), mirror=mirror)
+        self.plate = union_box(self.boxes(METAL[M3]))
+        metal4 = sorted(self.boxes(METAL[M4]), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.strip, self.top_plate = metal4[0], metal4[-1]
+
+
+def centre(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+# Wiring helpers
+
+TRACK_PITCH = 1.0
+TRACK_WIDTH = 0.5
+WIRE = 0.5         # met3 column width
+
+
+def column(draw, x, y_from, y_to, width=WIRE):
+    return draw.vwire(M3, x, min(y_from, y_to), max(y_from, y_to), width)
+
+
+def drop(draw, x, y_strap, strap_box, y_ring):
+    """Tie a met2 strap to the met1 of a tap ring below or above it through a met3 column."""
+    draw.via(M2, M3, x, y_strap, WIRE, strap_box[3] - strap_box[1])
+    draw.via(M1, M3, x, y_ring, WIRE, 0.29)
+    column(draw, x, y_strap, y_ring)
+
+
+def strap_y(box):
+    """Centre height of a box, or of a (y0, y1) band."""
+    if len(box) == 2:
+        return snap((box[0] + box[1]) / 2)
+    return snap((box[1] + box[3]) / 2)
+
+
+def ring_sides(ring):
+    """Centre lines of a ring's sides, from its outer box and the 0.29 um tap width."""
+    return {"bottom": snap(ring[1] + 0.145), "top": snap(ring[3] - 0.145),
+            "left": snap(ring[0] + 0.145), "right": snap(ring[2] - 0.145)}
+
+
+class Tracks:
+    """Horizontal met2 tracks of a routing channel, each reached by met3 columns."""
+
+    def __init__(self, draw, names, y_top):
+        self.draw = draw
+        self.y = {name: snap(y_top - i * TRACK_PITCH) for i, name in enumerate(names)}
+        self.xs = {name: [] for name in names}
+
+    def land(self, name, x, y_from):
+        """Bring a met3 column from y_from to a track, with a via2 on the track."""
+        y = self.y[name]
+        column(self.draw, x, y_from, y)
+        self.draw.via(M2, M3, x, y, WIRE, TRACK_WIDTH)
+        self.xs[name].append(x)
+
+    def finish(self):
+        for name, xs in self.xs.items():
+            if xs:
+                self.draw.hwire(M2, min(xs) - 0.25, max(xs) + 0.25, self.y[name], TRACK_WIDTH)
+
+    @property
+    def bottom(self):
+        return min(self.y.values())
+
+
+def join_stripe_to_bar(draw, stripe, bar):
+    """Tie a diode's drain stripe to its gate bar above, in met1 without a notch."""
+    x1 = bar[0] + 0.05 if stripe[2] < bar[0] else stripe[2]
+    draw.rect(M1, stripe[0], stripe[3] - 0.05, max(x1, stripe[2]), bar[1] + 0.05)
+    draw.rect(M1, stripe[0], bar[1], bar[2], bar[3])
+
+
+def group_ring(draw, boxes, kind, margin=MARGIN):
+    inner = union_box(boxes)
+    return tap_ring(draw, inner[0] - margin, inner[1] - margin, inner[2] + margin, inner[3] + margin, kind)
+
+
+# Top level
+
+def build():
+    cells = generate_cells()
+    library = gdstk.Library("lna_core", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("lna_core")
+    for cell in cells.values():
+        library.add(cell)
+    library.add(top)
+    draw = Drawing(top)
+    vss_left, vss_right, vdd_right = [], [], []
+
+    # draw half A
+    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode", {})
+    ring_a = tap_ring(draw, *a["ring"], "p")
+    side_a = ring_sides(ring_a)
+
+    # place Cc between d1 and g2
+    # The schematic decides which node takes the bottom plate (its second node), and the cell
+    # is turned so that the plate's met4 strip faces that node.
+    rows_middle = (a["left"].diff[1] + a["cascode_left"].diff[3]) / 2
+    (cx0, cy0), (cx1, cy1) = cells["cc"].bounding_box()
+    bottom_on_d1 = capacitor_nodes("xcc")[1].lower() == "d1"
+    cc = Mim(top, cells["cc"], ring_a[2] + 1.6, rows_middle - (cy1 - cy0) / 2, mirror=bottom_on_d1)
+    cc_d1, cc_g2 = (cc.strip, cc.top_plate) if bottom_on_d1 else (cc.top_plate, cc.strip)
+
+    # draw half B with its cascode row level with half A's
+    m2_width = DEVICES["m2_half"][1]["w"]
+    b_x = cc.bbox[2] + 3.6 + 0.29 + MARGIN + 0.85
+    b_y = a["cascode_left"].diff[1] - ROW_GAP - m2_width
+    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode", {})
+    ring_b = tap_ring(draw, *b["ring"], "p")
+    side_b = ring_sides(ring_b)
+
+    # find the core's left and right edges from the load array, the widest block
+    load_cell = cells["load_unit"]
+    (ux0, uy0), (ux1, uy1) = load_cell.bounding_box()
+    load_pitch = snap(ux1 - ux0 + 0.87)
+    array_width = len(LOAD_ORDER) * load_pitch - 0.87
+    array_x0 = snap((ring_a[0] + ring_b[2]) / 2 - array_width / 2)
+    x_vss_left = snap(min(array_x0 - 1.3 - 0.29, ring_a[0] - 4.0) - 2.0)
+    x_edge = x_vss_left - 1.5
+
+    # tie S1 to a met4 bus over the sources
+    s1_y = strap_y(a["low"])
+    s1_height = a["low"][1] - a["low"][0]
+    for box in a["source"]:
+        for fraction in (0.15, 0.5, 0.85):
+            draw.via(M2, M4, snap(box[0] + fraction * (box[2] - box[0])), s1_y, WIRE, s1_height)
+    s1_bus = draw.rect(M4, x_edge, a["low"][0], a["source"][1][2], a["low"][1])
+
+    # tie the diode sources and half B's sources to the rings
+    for half, side in ((a, side_a), (b, side_b)):
+        drop(draw, half["gap_right"], strap_y(half["diode_low"]),
+             (0, half["diode_low"][0], 0, half["diode_low"][1]), side["bottom"])
+    for box, device in zip(b["source"], (b["left"], b["right"])):
+        for i in (1, 5, 9, 13):
+            drop(draw, stripe_centre(device.stripes[i]), strap_y(box), box, side_b["bottom"])
+
+    # join d1 to Cc's bottom plate and g2 to its top plate
+    link = a["link"]
+    draw.rect(M4, link[2] - 0.5, link[1], cc_d1[0] + 0.3, link[3])
+    g2_x = snap(ring_b[0] - 1.8)
+    g2_y = strap_y(b["gate"])
+    draw.rect(M2, g2_x - 0.25, b["gate"][1], b["gate"][0] + 0.1, b["gate"][3])
+    draw.via(M2, M4, g2_x, g2_y, WIRE, b["gate"][3] - b["gate"][1])
+    draw.hwire(M4, cc_g2[2] - 0.3, g2_x + 0.25, g2_y, 0.8)
+
+    # run the outputs up
+    outputs = {"OUTN": [], "OUTP": []}
+    for half, net in ((a, "OUTN"), (b, "OUTP")):
+        for box, device in zip(half["output"], (half["cascode_left"], half["cascode_right"])):
+            for i in (1, 5, 9, 13):
+                x = stripe_centre(device.stripes[i])
+                draw.via(M2, M3, x, strap_y(box), WIRE, box[3] - box[1])
+                outputs[net].append((x, strap_y(box)))
+
+    # bring G1 out to its port
+    g1_y = strap_y(a["gate"])
+    g1_x = snap(ring_a[0] - 1.2)
+    g1_wire = draw.rect(M2, x_edge, a["gate"][1], a["gate"][0] + 0.1, a["gate"][3])
+    draw.via(M2, M3, g1_x, g1_y, WIRE, a["gate"][3] - a["gate"][1])
+
+    # tie the diode gates and unit drains to their columns
+    for half in (a, b):
+        bar = half["diode_gate"]
+        draw.via(M1, M3, half["gap_left"], strap_y(bar), WIRE, bar[3] - bar[1])
+        draw.via(M2, M3, half["gap_left"], strap_y(half["c_high"]), WIRE, half["c_high"][1] - half["c_high"][0])
+    cascode_middle = {key: snap((h["cascode_left"].diff[1] + h["cascode_left"].diff[3]) / 2) for key, h in (("a", a), ("b", b))}
+    draw.via(M1, M3, a["outer_left"], cascode_middle["a"], 0.3, 0.5)
+    draw.via(M1, M3, b["outer_right"], cascode_middle["b"], 0.3, 0.5)
+
+    # bias channel
+    tracks = Tracks(draw, ["g2", "G1", "gate2", "gate1", "vc", "pgate", "vcs"],
+                    min(ring_a[1], ring_b[1]) - 1.2)
+    tracks.land("G1", g1_x, g1_y)
+    tracks.land("g2", g2_x, g2_y)
+    tracks.land("gate1", a["gap_left"], strap_y(a["c_high"]))
+    tracks.land("gate2", b["gap_left"], strap_y(b["c_high"]))
+    tracks.land("vc", a["outer_left"], cascode_middle["a"])
+    tracks.land("vc", b["outer_right"], cascode_middle["b"])
+
+    # place the bias devices below the channel
+    bias_top = tracks.bottom - 1.0 - 0.29 - MARGIN
+    x = ring_a[0] + 0.29 + MARGIN + 0.6
+    reference_height = DEVICES["reference"][1]["w"]
+    y_devices = bias_top - 0.7 - reference_height
+    xd0 = place_mos(top, cells["reference"], x, y_devices)
+    xn0 = place_mos(top, cells["reference"], xd0.diff[2] + 1.2, y_devices)
+    xd3 = place_mos(top, cells["cascode_unit"], xn0.diff[2] + 2.0, y_devices + reference_height - 1.55)
+
+    # wire the reference and the VC replica
+    ibias_bar = gate_bar(draw, xd0.gate_top + xn0.gate_top, "top", x0=xd0.stripes[0][0])
+    join_stripe_to_bar(draw, xd0.stripes[0], ibias_bar)
+    vc_bar = gate_bar(draw, xd3.gate_top, "top", x0=xd3.stripes[0][0] - 1.0)
+    join_stripe_to_bar(draw, xd3.stripes[0], vc_bar)
+    gate_bar(draw, xd3.gate_bottom, "bottom")
+    reference_low = band(xd0, "bottom", 0.6)
+    reference_high = band(xd0, "top", 0.6)
+    vss_strap = strap(draw, xd0, [1], *reference_low, extend_right=xn0.stripes[0][2] - xd0.stripes[1][2])
+    strap(draw, xn0, [0], *reference_low)
+    pgate_strap = strap(draw, xn0, [1], *reference_high)
+    vcs_strap = strap(draw, xd3, [1], *band(xd3, "bottom"))
+    ring_reference = group_ring(draw, [xd0.bbox, xn0.bbox, xd3.bbox, ibias_bar, vc_bar], "p")
+    side_reference = ring_sides(ring_reference)
+    drop(draw, snap((xd0.stripes[1][2] + xn0.stripes[0][0]) / 2), strap_y(vss_strap), vss_strap, side_reference["bottom"])
+    tracks.land("pgate", stripe_centre(xn0.stripes[1]), strap_y(pgate_strap))
+    draw.via(M2, M3, stripe_centre(xn0.stripes[1]), strap_y(pgate_strap), WIRE, 0.6)
+    x_vcs = stripe_centre(xd3.stripes[1])
+    draw.via(M2, M3, x_vcs, strap_y(vcs_strap), WIRE, vcs_strap[3] - vcs_strap[1])
+    tracks.land("vcs", x_vcs, strap_y(vcs_strap))
+    x_vc_bar = snap(vc_bar[0] + 0.25)
+    draw.via(M1, M3, x_vc_bar, strap_y(vc_bar), 0.32, vc_bar[3] - vc_bar[1])
+    tracks.land("vc", x_vc_bar, strap_y(vc_bar))
+    ibias_y = strap_y(ibias_bar)
+    draw.via(M1, M2, ibias_bar[0] + 0.2, ibias_y, 0.32, ibias_bar[3] - ibias_bar[1])
+    ibias_wire = draw.rect(M2, x_edge, ibias_y - 0.2, ibias_bar[0] + 0.4, ibias_y + 0.2)
+
+    # place the bias resistors
+    x = ring_reference[2] + 1.5 + 0.29 + MARGIN
+    resistors = {}
+    for name in ("rb1", "rb2", "rvc"):
+        (rx0, ry0), (rx1, ry1) = cells[name].bounding_box()
+        resistors[name] = Resistor(top, cells[name], x, bias_top - (ry1 - ry0))
+        x = resistors[name].bbox[2] + 2.4
+    resistor_boxes = [r.bbox for r in resistors.values()]
+    ring_resistors = group_ring(draw, resistor_boxes + [(min(b[0] for b in resistor_boxes),
+                                min(b[1] for b in resistor_boxes) - 1.0, max(b[2] for b in resistor_boxes) + 1.2,
+                                max(b[3] for b in resistor_boxes))], "p", margin=0.8)
+    side_resistors = ring_sides(ring_resistors)
+
+    # wire the bias resistors
+    for name, upper, lower in (("rb1", "gate1", "G1"), ("rb2", "gate2", "g2"), ("rvc", "vcs", None)):
+        resistor = resistors[name]
+        x_top, y_top = centre(resistor.top)
+        draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
+        tracks.land(upper, x_top, y_top)
+        x_bottom, y_bottom = centre(resistor.bottom)
+        if lower is None:
+            draw.rect(M1, resistor.bottom[0], ring_resistors[1], resistor.bottom[2], resistor.bottom[1] + 0.1)
+            continue
+        x_side = snap(resistor.bbox[2] + 1.0)
+        draw.via(M1, M2, x_bottom, y_bottom, 0.5, 0.5)
+        draw.hwire(M2, x_bottom - 0.25, x_side + 0.25, y_bottom, 0.5)
+        draw.via(M2, M3, x_side, y_bottom, WIRE, 0.5)
+        tracks.land(lower, x_side, y_bottom)
+
+    # place the pfet mirror
+    mirror_height = DEVICES["mirror"][1]["w"]
+    mirror = place_mos(top, cells["mirror"], ring_resistors[2] + 1.6 + 0.29 + MARGIN + 0.85,
+                       bias_top - 0.7 - mirror_height)
+    outer_left = snap(mirror.diff[0] - 0.7)
+    outer_right = snap(mirror.diff[2] + 0.7)
+    mirror_top = gate_bar(draw, mirror.gate_top, "top", x0=outer_left - 0.15, x1=outer_right + 0.15)
+    mirror_bottom = gate_bar(draw, mirror.gate_bottom, "bottom", x0=outer_left - 0.15, x1=outer_right + 0.15)
+    for outer in (outer_left, outer_right):
+        draw.rect(M1, outer - 0.15, mirror_bottom[1], outer + 0.15, mirror_top[3])
+
+    # strap the mirror, one band a net
+    band_height = (mirror_height - 0.4 - 4 * 0.3) / 5
+    mirror_nets = ["VDD", "pgate", "gate1", "gate2", "vc"]
+    mirror_straps = {}
+    for k, net in enumerate(mirror_nets):
+        y0 = mirror.diff[1] + 0.2 + k * (band_height + 0.3)
+        indices = list(range(0, len(mirror.stripes), 2)) if net == "VDD" else \
+            [2 * j + 1 for j, drain in enumerate(MIRROR_ORDER) if drain == net]
+        mirror_straps[net] = strap(draw, mirror, indices, snap(y0), snap(y0 + band_height),
+                                   extend_left=0.5 if net != "VDD" else 0.0)
+    ring_mirror = group_ring(draw, [mirror.bbox, mirror_top, mirror_bottom], "n")
+    side_mirror = ring_sides(ring_mirror)
+    for i, net in zip((1, 3, 5, 7), ("pgate", "gate1", "gate2", "vc")):
+        x_column = stripe_centre(mirror.stripes[i])
+        draw.via(M2, M3, x_column, strap_y(mirror_straps[net]), WIRE, band_height)
+        tracks.land(net, x_column, strap_y(mirror_straps[net]))
+    x_diode = stripe_centre(mirror.stripes[1])
+    draw.via(M1, M3, x_diode, strap_y(mirror_top), WIRE, mirror_top[3] - mirror_top[1])
+    for i in (10, 14):
+        x_column = stripe_centre(mirror.stripes[i])
+        drop(draw, x_column, strap_y(mirror_straps["VDD"]), mirror_straps["VDD"], side_mirror["bottom"])
+    vdd_right.append((side_mirror["right"], strap_y((0, ring_mirror[1], 0, ring_mirror[3]))))
+
+    bias_bottom = min(ring_reference[1], ring_resistors[1], ring_mirror[1])
+    vss_left.append((ring_reference, strap_y(ring_reference)))
+    vss_left.append((ring_a, cascode_middle["a"]))
+    vss_right.append((ring_b, cascode_middle["b"]))
+    vss_left.append((ring_resistors, snap(ring_resistors[1] + 1.0)))
+
+    # place the decoupling capacitors in two rows
+    decap = cells["decap"]
+    (dx0, dy0), (dx1, dy1) = decap.bounding_box()
+    decap_pitch = snap(dx1 - dx0 + 2.0)
+    upper_top = bias_bottom - 2.5
+    upper = [Mim(top, decap, ring_a[0] + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(3)]
+    lower_top = upper[0].bbox[1] - 3.6
+    lower = [Mim(top, decap, ring_a[0] + i * decap_pitch, lower_top - (dy1 - dy0)) for i in range(4)]
+    x_gate1 = snap(ring_a[0] - 2.4)
+    x_vc = snap(ring_a[0] - 3.4)
+    x_gate2 = snap(upper[-1].bbox[2] + 1.8)
+    vss_buses = []
+    for row, nets in ((upper, ("gate1", "gate2", "gate2")), (lower, ("vc",) * 4)):
+        y_bus = snap(row[0].bbox[3] + 0.9)
+        y_vss = snap(row[0].bbox[1] - 0.9)
+        for capacitor in row:
+            x_plate = centre(capacitor.top_plate)[0]
+            draw.rect(M4, x_plate - 2.0, capacitor.top_plate[3] - 0.1, x_plate + 2.0, y_bus)
+            draw.rect(M4, capacitor.strip[0], y_vss, capacitor.strip[2], capacitor.strip[1] + 0.1)
+        vss_buses.append(y_vss)
+        for net in sorted(set(nets)):
+            members = [c for c, n in zip(row, nets) if n == net]
+            x0 = min(c.top_plate[0] for c in members)
+            x1 = max(c.top_plate[2] for c in members)
+            x_column = {"gate1": x_gate1, "gate2": x_gate2, "vc": x_vc}[net]
+            draw.hwire(M4, min(x0, x_column - 0.25), max(x1, x_column + 0.25), y_bus, 0.8)
+            draw.via(M3, M4, x_column, y_bus, WIRE, 0.8)
+            tracks.land(net, x_column, y_bus)
+    tracks.finish()
+
+    # draw the load array
+    load_bottom = max(ring_a[3], ring_b[3]) + 1.5
+    inner_bottom = load_bottom + 0.29
+    bus_y = {"VDD": inner_bottom + 0.8, "OUTP": inner_bottom + 1.8, "OUTN": inner_bottom + 2.8}
+    array_y = inner_bottom + 4.0
+    units = [Resistor(top, load_cell, array_x0 + i * load_pitch, array_y) for i in range(len(LOAD_ORDER))]
+    array_top = max(u.bbox[3] for u in units)
+    bus_y.update({"midp": array_top + 1.2, "midn": array_top + 2.2})
+    ring_load = tap_ring(draw, array_x0 - 1.3, inner_bottom, array_x0 + array_width + 1.3, bus_y["midn"] + 0.9, "p")
+    side_load = ring_sides(ring_load)
+    bus_x = {}
+    for unit, kind in zip(units, LOAD_ORDER):
+        x_unit = centre(unit.top)[0]
+        if kind == "dummy":
+            x_side = side_load["left"] if x_unit < array_x0 + array_width / 2 else side_load["right"]
+            for pad in (unit.top, unit.bottom):
+                draw.rect(M1, min(x_side, pad[0] + 0.5), pad[1], max(x_side, pad[2] - 0.5), pad[3])
+            continue
+        upper_net = "midn" if kind[0] == "n" else "midp"
+        lower_net = ("OUTN" if kind[0] == "n" else "OUTP") if kind[1] == "a" else "VDD"
+        for pad, net in ((unit.top, upper_net), (unit.bottom, lower_net)):
+            y_net = bus_y[net]
+            draw.rect(M1, x_unit - 0.5, min(y_net - 0.3, pad[1] + 0.1), x_unit + 0.5, max(y_net + 0.3, pad[3] - 0.1))
+            draw.cuts(M1, x_unit - 0.5 + 0.085, y_net - 0.3 + 0.085, x_unit + 0.5 - 0.085, y_net + 0.3 - 0.085)
+            bus_x.setdefault(net, []).append(x_unit)
+    vss_left.append((ring_load, strap_y(ring_load)))
+
+    # bring the outputs up to their buses
+    for net, points in outputs.items():
+        for x, y in points:
+            column(draw, x, y, bus_y[net])
+            draw.via(M2, M3, x, bus_y[net], WIRE, 0.6)
+            bus_x[net].append(x)
+    for net, xs in bus_x.items():
+        draw.hwire(M2, min(xs) - 0.5, max(xs) + 0.5, bus_y[net], 0.6)
+
+    # place the range switches and the inverter
+    switch_cell = cells["switch"]
+    switch_width = union_box(layer_boxes(switch_cell, DIFF))
+    switch_width = switch_width[2] - switch_width[0]
+    y_switch = ring_load[3] + 0.29 + MARGIN + 1.0 + 0.6
+    switch_n = place_mos(top, switch_cell, array_x0 + array_width / 4 - switch_width / 2, y_switch)
+    switch_p = place_mos(top, switch_cell, array_x0 + 3 * array_width / 4 - switch_width / 2, y_switch)
+    inverter_p = place_mos(top, cells["inverter_p"], (switch_n.diff[2] + switch_p.diff[0]) / 2 - 0.625, y_switch)
+    range_b_y = None
+    bars = {}
+    for device in (switch_n, switch_p, inverter_p):
+        outer_l = snap(device.diff[0] - 0.7)
+        outer_r = snap(device.diff[2] + 0.7)
+        bar_top = gate_bar(draw, device.gate_top, "top", x0=outer_l - 0.15, x1=outer_r + 0.15)
+        bar_bottom = gate_bar(draw, device.gate_bottom, "bottom", x0=outer_l - 0.15, x1=outer_r + 0.15)
+        for outer in (outer_l, outer_r):
+            draw.rect(M1, outer - 0.15, bar_bottom[1], outer + 0.15, bar_top[3])
+        bars[id(device)] = (bar_top, bar_bottom)
+    range_b_y = strap_y(bars[id(switch_n)][1])
+    range_y = snap(max(bars[id(switch_n)][0][3], bars[id(switch_p)][0][3]) + 0.8)
+
+    # strap the switches
+    vdd_columns = []
+    for device, net in ((switch_n, "midn"), (switch_p, "midp")):
+        mid = strap(draw, device, even(device, 1), *band(device, "bottom"))
+        vdd = strap(draw, device, even(device, 0), *band(device, "top"))
+        for i in (3, 11, 19, 27, 35):
+            x_column = stripe_centre(device.stripes[i])
+            draw.via(M2, M3, x_column, strap_y(mid), WIRE, mid[3] - mid[1])
+            column(draw, x_column, strap_y(mid), bus_y[net])
+            draw.via(M2, M3, x_column, bus_y[net], WIRE, 0.6)
+        for i in (6, 14, 22, 30, 38):
+            x_column = stripe_centre(device.stripes[i])
+            draw.via(M2, M3, x_column, strap_y(vdd), WIRE, vdd[3] - vdd[1])
+            vdd_columns.append((x_column, strap_y(vdd)))
+        bar_bottom = bars[id(device)][1]
+        for fraction in (0.1, 0.5, 0.9):
+            draw.via(M1, M2, snap(bar_bottom[0] + fraction * (bar_bottom[2] - bar_bottom[0])), range_b_y,
+                     0.32, bar_bottom[3] - bar_bottom[1])
+
+    # strap the inverter pfet
+    inv_vdd = strap(draw, inverter_p, [0, 2], *band(inverter_p, "bottom", 0.4), extend_left=1.0)
+    inv_out = strap(draw, inverter_p, [1], *band(inverter_p, "top", 0.4))
+    x_out = stripe_centre(inverter_p.stripes[1])
+    draw.via(M2, M3, x_out, strap_y(inv_out), WIRE, 0.4)
+    column(draw, x_out, strap_y(inv_out), range_b_y)
+    draw.via(M2, M3, x_out, range_b_y, WIRE, 0.43)
+    x_inv_vdd = snap(stripe_centre(inverter_p.stripes[0]) - 0.85)
+    draw.via(M2, M3, x_inv_vdd, strap_y(inv_vdd), WIRE, 0.4)
+    vdd_columns.append((x_inv_vdd, strap_y(inv_vdd)))
+    inv_bar_top = bars[id(inverter_p)][0]
+    x_range_p = snap(inv_bar_top[2] - 0.3)
+    draw.via(M1, M2, x_range_p, strap_y(inv_bar_top), 0.32, inv_bar_top[3] - inv_bar_top[1])
+    draw.rect(M2, x_range_p - 0.16, inv_bar_top[1], x_range_p + 0.16, range_y + 0.2)
+    switch_boxes = [switch_n.bbox, switch_p.bbox, inverter_p.bbox] + list(bars[id(switch_n)]) + list(bars[id(switch_p)]) \
+        + list(bars[id(inverter_p)]) + [(switch_n.diff[0], range_y - 0.3, switch_p.diff[2], range_y + 0.3)]
+    ring_switch = group_ring(draw, switch_boxes, "n", margin=1.0)
+    side_switch = ring_sides(ring_switch)
+
+    # place the inverter nfet in a ring of its own
+    inverter_n = place_mos(top, cells["inverter_n"], ring_switch[2] + 2.0 + 0.29 + 1.0 + 0.85, y_switch)
+    n_top = gate_bar(draw, inverter_n.gate_top, "top", x0=inverter_n.diff[0] - 0.85, x1=inverter_n.diff[2] + 0.85)
+    n_bottom = gate_bar(draw, inverter_n.gate_bottom, "bottom", x0=inverter_n.diff[0] - 0.85, x1=inverter_n.diff[2] + 0.85)
+    for outer in (inverter_n.diff[0] - 0.7, inverter_n.diff[2] + 0.7):
+        draw.rect(M1, outer - 0.15, n_bottom[1], outer + 0.15, n_top[3])
+    n_vss = strap(draw, inverter_n, [0, 2], *band(inverter_n, "bottom", 0.32, inset=0.03), extend_left=1.0)
+    n_out = strap(draw, inverter_n, [1], *band(inverter_n, "top", 0.32, inset=0.03))
+    x_n_out = stripe_centre(inverter_n.stripes[1])
+    x_range_n = snap(n_top[2] - 0.3)
+    ring_inverter = group_ring(draw, [inverter_n.bbox, n_top, n_bottom,
+                                      (x_range_n - 0.3, range_b_y - 0.5, x_range_n + 0.3, range_y + 0.3)], "p", margin=1.0)
+    side_inverter = ring_sides(ring_inverter)
+    draw.via(M2, M3, x_n_out, strap_y(n_out), WIRE, 0.32)
+    column(draw, x_n_out, strap_y(n_out), range_b_y)
+    draw.via(M2, M3, x_n_out, range_b_y, WIRE, 0.43)
+    draw.via(M1, M2, x_range_n, strap_y(n_top), 0.32, n_top[3] - n_top[1])
+    draw.rect(M2, x_range_n - 0.16, n_top[1], x_range_n + 0.16, range_y + 0.2)
+    drop(draw, snap(stripe_centre(inverter_n.stripes[0]) - 0.85), strap_y(n_vss), n_vss, side_inverter["bottom"])
+    draw.hwire(M2, bars[id(switch_n)][1][0], x_n_out + 0.25, range_b_y, 0.43)
+    x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate2 + 0.5, lower[-1].bbox[2] + 1.0) + 2.0)
+    range_wire = draw.hwire(M2, x_range_p - 0.16, x_right_edge + 3.5, range_y, 0.4)
+    vss_right.append((ring_inverter, strap_y(ring_inverter)))
+
+    # power trunks
+    x_vss_right = x_right_edge
+    x_vdd = x_right_edge + 2.0
+    core_top = ring_switch[3] + 1.5
+    core_bottom = lower[0].bbox[1] - 2.0
+    vss_trunks = [draw.vwire(M3, x_vss_left, core_bottom, core_top, 1.0),
+                  draw.vwire(M3, x_vss_right, core_bottom, core_top, 1.0)]
+    vdd_trunk = draw.vwire(M4, x_vdd, core_bottom, core_top, 1.2)
+    rail_y = side_switch["top"]
+    vdd_rail = draw.rect(M4, x_vss_left - 0.5, rail_y - 0.6, x_vdd + 0.6, rail_y + 1.2)
+    for x_column, y_strap in vdd_columns:
+        column(draw, x_column, y_strap, rail_y + 0.6)
+        draw.via(M3, M4, x_column, rail_y + 0.6, WIRE, 0.5)
+    for k in range(1, 8):
+        x_tap = snap(ring_switch[0] + k * (ring_switch[2] - ring_switch[0]) / 8)
+        if min(abs(x_tap - x) for x, _ in vdd_columns) > 1.2:
+            draw.via(M1, M4, x_tap, rail_y, 0.5, 0.29)
+    for ring, y in vss_left + vss_right:
+        left = (ring, y) in vss_left
+        x_side = ring_sides(ring)["left" if left else "right"]
+        x_trunk = x_vss_left if left else x_vss_right
+        draw.via(M1, M2, x_side, y, 0.29, 0.5)
+        draw.hwire(M2, min(x_side, x_trunk), max(x_side, x_trunk), y, 0.5)
+        draw.via(M2, M3, x_trunk, y, 1.0, 0.5)
+    for y_vss in vss_buses:
+        draw.hwire(M4, x_vss_left - 0.5, x_vss_right + 0.5, y_vss, 0.8)
+        for x_trunk in (x_vss_left, x_vss_right):
+            draw.via(M3, M4, x_trunk, y_vss, 1.0, 0.8)
+    for x_side, y in vdd_right:
+        draw.via(M1, M4, x_side, y, 0.29, 0.6)
+        draw.hwire(M4, x_side, x_vdd, y, 0.6)
+    x_vdd_bus = bus_x["VDD"]
+    draw.hwire(M2, max(x_vdd_bus), x_vdd, bus_y["VDD"], 0.6)
+    draw.via(M2, M4, x_vdd, bus_y["VDD"], 1.0, 0.6)
+
+    # label the ports
+    draw.label(M2, "G1", x_edge + 0.3, strap_y(g1_wire))
+    draw.label(M4, "S1", x_edge + 0.5, s1_y)
+    draw.label(M2, "IBIAS", x_edge + 0.3, ibias_y)
+    draw.label(M2, "RANGE", x_right_edge + 3.2, range_y)
+    draw.label(M2, "OUTP", max(bus_x["OUTP"]), bus_y["OUTP"])
+    draw.label(M2, "OUTN", max(bus_x["OUTN"]), bus_y["OUTN"])
+    draw.label(M4, "VDD", x_vdd, rail_y + 0.3)
+    draw.label(M3, "VSS", x_vss_left, core_bottom + 1.0)
+    return library, top, locals()
+
+
+COLOURS = [
+    (NWELL, "#c8e6c9"), (DIFF, "#66bb6a"), (TAP, "#2e7d32"), (POLY, "#e53935"),
+    (METAL[LI], "#8d6e63"), (METAL[M1], "#1e88e5"), (METAL[M2], "#8e24aa"),
+    (METAL[M3], "#fb8c00"), (CAPM, "#fdd835"), (METAL[M4], "#00acc1"),
+]
+
+
+def render(top, path):
+    """Write a small PNG of the drawn layers."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    polygons = top.get_polygons()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    figure, axes = plt.subplots(figsize=(8, 8 * (y1 - y0) / (x1 - x0) + 0.4), dpi=150)
+    for layer, colour in COLOURS:
+        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
+        alpha = 0.25 if layer in (NWELL, METAL[M4]) else 0.55
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+    for label in top.labels:
+        axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"lna_core as drawn by layout/lna_core.py, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": "layout/lna_core.py (generated, do not edit)"})
+    plt.close(figure)
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    library, top, _ = build()
+    gds = BUILD / "lna_core.gds"
+    library.write_gds(str(gds))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"lna_core: wrote {gds.relative_to(ROOT)}")
+    render(top, ROOT / "doc" / "layout.png")
+    print("lna_core: wrote doc/layout.png")
+    print(f"lna_core: area {x1 - x0:.1f} um x {y1 - y0:.1f} um = {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
