@@ -607,7 +607,7 @@ def build():
         for i in (1, 5, 9, 13):
             drop(draw, stripe_centre(device.stripes[i]), strap_y(box), box, side_b["bottom"])
 
-    # join d1 to Cc's bottom plate and g2 to its top plate
+    # join d1 and g2 to Cc
     link = a["link"]
     draw.rect(M4, link[2] - 0.5, link[1], cc_d1[0] + 0.3, link[3])
     g2_x = snap(ring_b[0] - 1.8)
