@@ -164,11 +164,13 @@ def union_box(boxes):
 class Placed:
     """A device cell placed in the top cell, with its terminals in top-cell coordinates."""
 
-    def __init__(self, top, cell, x, y, mirror=False):
+    def __init__(self, top, cell, x, y, mirror=False, turn=False):
         self.cell = cell
-        self.x, self.y, self.mirror = x, y, mirror
+        self.x, self.y, self.mirror, self.turn = x, y, mirror, turn
         if mirror:
             top.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
+        elif turn:
+            top.add(gdstk.Reference(cell, (x, y), rotation=math.pi / 2))
         else:
             top.add(gdstk.Reference(cell, (x, y)))
         self.bbox = self.box(*[v for pair in cell.bounding_box() for v in pair])
@@ -176,6 +178,8 @@ class Placed:
     def box(self, x0, y0, x1, y1):
         if self.mirror:
             x0, x1 = -x1, -x0
+        elif self.turn:
+            x0, y0, x1, y1 = -y1, x0, -y0, x1
         return (snap(x0 + self.x), snap(y0 + self.y), snap(x1 + self.x), snap(y1 + self.y))
 
     def boxes(self, layer):
@@ -460,10 +464,17 @@ def draw_half(top, draw, cells, x, y, lower, diode, nets):
 # Passive cells
 
 class Resistor(Placed):
-    def __init__(self, top, cell, x, y):
-        (x0, y0), _ = cell.bounding_box()
-        super().__init__(top, cell, snap(x - x0), snap(y - y0))
-        pads = sorted(self.boxes(METAL[M1]), key=lambda b: b[1])
+    """A resistor placed by the lower left corner of its bounding box, upright or turned a
+    quarter left so that its ends face left and right."""
+
+    def __init__(self, top, cell, x, y, turn=False):
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        if turn:
+            super().__init__(top, cell, snap(x + y1), snap(y - x0), turn=True)
+            pads = sorted(self.boxes(METAL[M1]), key=lambda b: b[0])
+        else:
+            super().__init__(top, cell, snap(x - x0), snap(y - y0))
+            pads = sorted(self.boxes(METAL[M1]), key=lambda b: b[1])
         self.bottom, self.top = pads[0], pads[-1]
 
 
@@ -576,7 +587,7 @@ def build():
 
     # draw half B with its cascode row level with half A's
     m2_width = DEVICES["m2_half"][1]["w"]
-    b_x = cc.bbox[2] + 3.6 + 0.29 + MARGIN + 0.85
+    b_x = cc.bbox[2] + 6.0 + 0.29 + MARGIN + 0.85
     b_y = a["cascode_left"].diff[1] - ROW_GAP - m2_width
     b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode", {})
     ring_b = tap_ring(draw, *b["ring"], "p")
@@ -610,7 +621,7 @@ def build():
     # join d1 and g2 to Cc
     link = a["link"]
     draw.rect(M4, link[2] - 0.5, link[1], cc_d1[0] + 0.3, link[3])
-    g2_x = snap(ring_b[0] - 1.8)
+    g2_x = snap(ring_b[0] - 3.0)
     g2_y = strap_y(b["gate"])
     draw.rect(M2, g2_x - 0.25, b["gate"][1], b["gate"][0] + 0.1, b["gate"][3])
     draw.via(M2, M4, g2_x, g2_y, WIRE, b["gate"][3] - b["gate"][1])
@@ -640,11 +651,40 @@ def build():
     draw.via(M1, M3, a["outer_left"], cascode_middle["a"], 0.3, 0.5)
     draw.via(M1, M3, b["outer_right"], cascode_middle["b"], 0.3, 0.5)
 
+    # place Rb1 under half A with its G1 end at the G1 column
+    # Rb1 and Rb2 sit at their RF ends, so that the long wires to the mirror are on the
+    # decoupled gate1 and gate2 nodes.
+    rb1_cell = cells["rb1"]
+    (rx0, ry0), (rx1, ry1) = rb1_cell.bounding_box()
+    rb1 = Resistor(top, rb1_cell, g1_x - 0.6, ring_a[1] - 1.0 - 0.29 - 0.8 - (rx1 - rx0), turn=True)
+    ring_rb1 = group_ring(draw, [rb1.bbox], "p", margin=0.8)
+    x_g1_end, y_g1_end = centre(rb1.bottom)
+    draw.via(M1, M3, x_g1_end, y_g1_end, 0.5, 0.5)
+    column(draw, g1_x, g1_y, y_g1_end)
+    draw.hwire(M3, min(g1_x, x_g1_end) - 0.25, max(g1_x, x_g1_end) + 0.25, y_g1_end, 0.5)
+    x_gate1_end, y_gate1_end = centre(rb1.top)
+    draw.via(M1, M3, x_gate1_end, y_gate1_end, 0.5, 0.5)
+    x_bridge = snap((a["gap_right"] + ring_a[2]) / 2)
+    draw.rect(M1, x_bridge - 0.5, ring_rb1[3] - 0.29, x_bridge + 0.5, ring_a[1] + 0.29)
+
+    # place Rb2 under the g2 stack, between Cc and half B
+    rb2_cell = cells["rb2"]
+    (rx0, ry0), (rx1, ry1) = rb2_cell.bounding_box()
+    rb2 = Resistor(top, rb2_cell, g2_x - (rx1 - rx0) / 2, g2_y - 2.0 - (ry1 - ry0))
+    ring_rb2 = group_ring(draw, [rb2.bbox], "p", margin=0.8)
+    x_g2_end, y_g2_end = centre(rb2.top)
+    draw.via(M1, M3, x_g2_end, y_g2_end, 0.5, 0.5)
+    column(draw, g2_x, g2_y, y_g2_end)
+    x_gate2_end, y_gate2_end = centre(rb2.bottom)
+    draw.via(M1, M3, x_gate2_end, y_gate2_end, 0.5, 0.5)
+    y_bridge = strap_y(ring_rb2)
+    draw.rect(M1, ring_rb2[2] - 0.29, y_bridge - 0.5, ring_b[0] + 0.29, y_bridge + 0.5)
+
     # bias channel
-    tracks = Tracks(draw, ["g2", "G1", "gate2", "gate1", "vc", "pgate", "vcs"],
-                    min(ring_a[1], ring_b[1]) - 1.2)
-    tracks.land("G1", g1_x, g1_y)
-    tracks.land("g2", g2_x, g2_y)
+    tracks = Tracks(draw, ["gate2", "gate1", "vc", "pgate", "vcs"],
+                    min(ring_rb1[1], ring_rb2[1], ring_b[1]) - 1.2)
+    tracks.land("gate1", x_gate1_end, y_gate1_end)
+    tracks.land("gate2", x_gate2_end, y_gate2_end)
     tracks.land("gate1", a["gap_left"], strap_y(a["c_high"]))
     tracks.land("gate2", b["gap_left"], strap_y(b["c_high"]))
     tracks.land("vc", a["outer_left"], cascode_middle["a"])
@@ -686,34 +726,15 @@ def build():
     draw.via(M1, M2, ibias_bar[0] + 0.2, ibias_y, 0.32, ibias_bar[3] - ibias_bar[1])
     ibias_wire = draw.rect(M2, x_edge, ibias_y - 0.2, ibias_bar[0] + 0.4, ibias_y + 0.2)
 
-    # place the bias resistors
-    x = ring_reference[2] + 1.5 + 0.29 + MARGIN
-    resistors = {}
-    for name in ("rb1", "rb2", "rvc"):
-        (rx0, ry0), (rx1, ry1) = cells[name].bounding_box()
-        resistors[name] = Resistor(top, cells[name], x, bias_top - (ry1 - ry0))
-        x = resistors[name].bbox[2] + 2.4
-    resistor_boxes = [r.bbox for r in resistors.values()]
-    ring_resistors = group_ring(draw, resistor_boxes + [(min(b[0] for b in resistor_boxes),
-                                min(b[1] for b in resistor_boxes) - 1.0, max(b[2] for b in resistor_boxes) + 1.2,
-                                max(b[3] for b in resistor_boxes))], "p", margin=0.8)
-    side_resistors = ring_sides(ring_resistors)
-
-    # wire the bias resistors
-    for name, upper, lower in (("rb1", "gate1", "G1"), ("rb2", "gate2", "g2"), ("rvc", "vcs", None)):
-        resistor = resistors[name]
-        x_top, y_top = centre(resistor.top)
-        draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
-        tracks.land(upper, x_top, y_top)
-        x_bottom, y_bottom = centre(resistor.bottom)
-        if lower is None:
-            draw.rect(M1, resistor.bottom[0], ring_resistors[1], resistor.bottom[2], resistor.bottom[1] + 0.1)
-            continue
-        x_side = snap(resistor.bbox[2] + 1.0)
-        draw.via(M1, M2, x_bottom, y_bottom, 0.5, 0.5)
-        draw.hwire(M2, x_bottom - 0.25, x_side + 0.25, y_bottom, 0.5)
-        draw.via(M2, M3, x_side, y_bottom, WIRE, 0.5)
-        tracks.land(lower, x_side, y_bottom)
+    # place the VC replica's resistor
+    (rx0, ry0), (rx1, ry1) = cells["rvc"].bounding_box()
+    rvc = Resistor(top, cells["rvc"], ring_reference[2] + 1.5 + 0.29 + 0.8, bias_top - (ry1 - ry0))
+    ring_resistors = group_ring(draw, [rvc.bbox, (rvc.bbox[0], rvc.bbox[1] - 1.0, rvc.bbox[2], rvc.bbox[3])],
+                                "p", margin=0.8)
+    x_top, y_top = centre(rvc.top)
+    draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
+    tracks.land("vcs", x_top, y_top)
+    draw.rect(M1, rvc.bottom[0], ring_resistors[1], rvc.bottom[2], rvc.bottom[1] + 0.1)
 
     # place the pfet mirror
     mirror_height = DEVICES["mirror"][1]["w"]
