@@ -1,7 +1,9 @@
 # LNA core layout
 
 import math
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +13,8 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 CELLS = BUILD / "cells"
-MAGICRC = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 # Netlist parameters
@@ -56,38 +59,59 @@ def capacitor_nodes(name):
 
 
 P = netlist_params()
-M1_FINGERS = int(P["m1_nf"])
-LOAD_UNIT = hipo_length(P["rload"] / 0.7, 5.73)
 
 # Device sizes
-# Per-finger widths, as the kit's generators take them. M1 and M2 are drawn as two halves
-# with their mirror diode finger between them, and LVS merges the halves.
-DEVICES = {
-    "m1_half": ("nfet_01v8", {"w": P["m1_wf"], "l": P["m1_l"], "nf": M1_FINGERS // 2}),
-    "m1_diode": ("nfet_01v8", {"w": P["m1_wf"], "l": P["m1_l"], "nf": 1}),
-    "m2_half": ("nfet_01v8", {"w": 4.0, "l": 0.15, "nf": 15}),
-    "m2_diode": ("nfet_01v8", {"w": 4.0, "l": 0.15, "nf": 1}),
-    "cascode_half": ("nfet_01v8", {"w": 1.55, "l": 0.15, "nf": 15}),
-    "cascode_unit": ("nfet_01v8", {"w": 1.55, "l": 0.15, "nf": 1}),
-    "reference": ("nfet_01v8", {"w": 4.0, "l": 1.0, "nf": 1}),
-    "mirror": ("pfet_01v8", {"w": 5.0, "l": 0.5, "nf": 16}),
-    "switch": ("pfet_01v8", {"w": 4.0, "l": 0.15, "nf": 40}),
-    "inverter_p": ("pfet_01v8", {"w": 2.0, "l": 0.15, "nf": 2}),
-    "inverter_n": ("nfet_01v8", {"w": 1.0, "l": 0.15, "nf": 2}),
-    "load_unit": ("res_high_po_5p73", {"l": LOAD_UNIT}),
-    "rb1": ("res_high_po_0p69", {"l": hipo_length(P["rb1"], 0.69)}),
-    "rb2": ("res_high_po_0p69", {"l": hipo_length(P["rb2"], 0.69)}),
-    "rvc": ("res_high_po_0p69", {"l": hipo_length(P["rvc"], 0.69)}),
-    "cc": ("cap_mim_m3_1", {"w": mim_side(P["cc"]), "l": mim_side(P["cc"])}),
-    "decap": ("cap_mim_m3_1", {"w": 22.3, "l": 22.3}),
-}
+# Totals as in the schematic. The numeric .params come from the netlists, and the rest are
+# the schematic's literal sizes. M1 and M2 are drawn as two halves with their mirror diode
+# finger between them, and LVS merges the halves.
+M1 = {"w": P["m1_wf"] * P["m1_nf"], "l": P["m1_l"], "nf": int(P["m1_nf"])}
+M2 = {"w": 30 * 4.0, "l": 0.15, "nf": 30}
+CASCODE = {"w": 30 * 1.55, "l": 0.15, "nf": 30}
+REFERENCE = {"w": 4.0, "l": 1.0}
+MIRROR = {"w": 20.0, "l": 0.5, "nf": 4}
+SWITCH = {"w": 40 * 4.0, "l": 0.15, "nf": 40}
+INVERTER_P = {"w": 4.0, "l": 0.15, "nf": 2}
+INVERTER_N = {"w": 2.0, "l": 0.15, "nf": 2}
+LOAD_OHMS = P["rload"] / 0.7
+DECAP_SIDE = 22.3
+
+# Mirror drain order, one entry a shared drain stripe of two fingers
+MIRROR_NETS = ["pgate", "gate1", "gate2", "vc"]
+MIRROR_ORDER = [MIRROR_NETS[i % 4] if (i // 4) % 2 == 0 else MIRROR_NETS[3 - i % 4]
+                for i in range(2 * MIRROR["nf"])]
 
 # Load array order
 # N and P units interleaved about the centre, with a dummy at each end
 LOAD_ORDER = ["dummy", "na", "pa", "na", "pa", "nb", "pb", "na", "pa", "pb", "nb", "pa", "na", "pa", "na", "dummy"]
 
-# Mirror drain order, one entry a drain stripe (two fingers each)
-MIRROR_ORDER = ["pgate", "gate1", "gate2", "vc", "vc", "gate2", "gate1", "pgate"]
+
+def finger(size, fingers=None):
+    fingers = size.get("nf", 1) if fingers is None else fingers
+    return {"w": size["w"] / size.get("nf", 1), "l": size["l"], "nf": fingers}
+
+
+if M1["nf"] % 2 or M2["nf"] % 2 or CASCODE["nf"] % 2:
+    sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
+
+DEVICES = {
+    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2)),
+    "m1_diode": ("nfet_01v8", finger(M1, 1)),
+    "m2_half": ("nfet_01v8", finger(M2, M2["nf"] // 2)),
+    "m2_diode": ("nfet_01v8", finger(M2, 1)),
+    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2)),
+    "cascode_unit": ("nfet_01v8", finger(CASCODE, 1)),
+    "reference": ("nfet_01v8", finger(REFERENCE)),
+    "mirror": ("pfet_01v8", finger(MIRROR, 4 * MIRROR["nf"])),
+    "switch": ("pfet_01v8", finger(SWITCH)),
+    "inverter_p": ("pfet_01v8", finger(INVERTER_P)),
+    "inverter_n": ("nfet_01v8", finger(INVERTER_N)),
+    "load_unit": ("res_high_po_5p73", {"l": hipo_length(LOAD_OHMS, 5.73)}),
+    "rb1": ("res_high_po_0p69", {"l": hipo_length(P["rb1"], 0.69)}),
+    "rb2": ("res_high_po_0p69", {"l": hipo_length(P["rb2"], 0.69)}),
+    "rvc": ("res_high_po_0p69", {"l": hipo_length(P["rvc"], 0.69)}),
+    "cc": ("cap_mim_m3_1", {"w": mim_side(P["cc"]), "l": mim_side(P["cc"])}),
+    "decap": ("cap_mim_m3_1", {"w": DECAP_SIDE, "l": DECAP_SIDE}),
+}
 
 
 # Layers
@@ -117,7 +141,8 @@ def snap(value):
 # Device generation
 
 def generate_cells():
-    CELLS.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(CELLS, ignore_errors=True)
+    CELLS.mkdir(parents=True)
     script = []
     for name, (device, params) in DEVICES.items():
         script.append(f"load {name}")
@@ -133,9 +158,8 @@ def generate_cells():
     tcl = BUILD / "devices.tcl"
     tcl.write_text("\n".join(script) + "\n")
     print(f"lna_core: generating {len(DEVICES)} device cells with Magic")
-    result = subprocess.run(
-        f"magic -dnull -noconsole -rcfile {MAGICRC} {tcl}",
-        shell=True, cwd=CELLS, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(tcl)],
+                            cwd=CELLS, capture_output=True, text=True, timeout=300)
     (BUILD / "devices.log").write_text(result.stdout + result.stderr)
     missing = [name for name in DEVICES if not (CELLS / f"{name}.gds").exists()]
     if result.returncode != 0 or missing:
@@ -348,6 +372,12 @@ def band(device, where, height=None, inset=0.2):
     return snap(y1 - inset - height), snap(y1 - inset)
 
 
+def spread(device, count, offset=0):
+    """Stripe indices for `count` met3 columns spread evenly over a device."""
+    n = len(device.stripes)
+    return [min(n - 1, int((k + 0.5) * n / count) + offset) for k in range(count)]
+
+
 def even(device, start):
     return [i for i in range(len(device.stripes)) if i % 2 == start % 2]
 
@@ -439,14 +469,14 @@ def draw_half(top, draw, cells, x, y, lower, diode, nets):
     # join the drains to the cascode sources, and both sides together
     link_y = snap((left.diff[3] + cascode_left.diff[1]) / 2)
     for device, strap_high, strap_low in ((left, high, c_low), (right, high, c_low)):
-        xs = [stripe_centre(device.stripes[i]) for i in (3, 7, 11)]
+        xs = [stripe_centre(device.stripes[i]) for i in spread(device, 3)]
         for x_wire in xs:
             draw.via(M2, M3, x_wire, (strap_high[0] + strap_high[1]) / 2, 0.5, strap_high[1] - strap_high[0])
             draw.via(M2, M3, x_wire, (strap_low[0] + strap_low[1]) / 2, 0.5, strap_low[1] - strap_low[0])
             draw.vwire(M3, x_wire, strap_high[0], strap_low[1], 0.5)
         draw.via(M3, M4, xs[1], link_y, 0.5, 0.5)
-    link_x0 = stripe_centre(left.stripes[7]) - 0.4
-    link_x1 = stripe_centre(right.stripes[7]) + 0.4
+    link_x0 = stripe_centre(left.stripes[spread(left, 3)[1]]) - 0.4
+    link_x1 = stripe_centre(right.stripes[spread(right, 3)[1]]) + 0.4
     pins["link"] = draw.hwire(M4, link_x0, link_x1, link_y, 0.8)
 
     # mark the columns and edges for the caller
@@ -615,7 +645,7 @@ def build():
         drop(draw, half["gap_right"], strap_y(half["diode_low"]),
              (0, half["diode_low"][0], 0, half["diode_low"][1]), side["bottom"])
     for box, device in zip(b["source"], (b["left"], b["right"])):
-        for i in (1, 5, 9, 13):
+        for i in spread(device, 4):
             drop(draw, stripe_centre(device.stripes[i]), strap_y(box), box, side_b["bottom"])
 
     # join d1 and g2 to Cc
@@ -631,7 +661,7 @@ def build():
     outputs = {"OUTN": [], "OUTP": []}
     for half, net in ((a, "OUTN"), (b, "OUTP")):
         for box, device in zip(half["output"], (half["cascode_left"], half["cascode_right"])):
-            for i in (1, 5, 9, 13):
+            for i in spread(device, 4):
                 x = stripe_centre(device.stripes[i])
                 draw.via(M2, M3, x, strap_y(box), WIRE, box[3] - box[1])
                 outputs[net].append((x, strap_y(box)))
@@ -697,7 +727,7 @@ def build():
     y_devices = bias_top - 0.7 - reference_height
     xd0 = place_mos(top, cells["reference"], x, y_devices)
     xn0 = place_mos(top, cells["reference"], xd0.diff[2] + 1.2, y_devices)
-    xd3 = place_mos(top, cells["cascode_unit"], xn0.diff[2] + 2.0, y_devices + reference_height - 1.55)
+    xd3 = place_mos(top, cells["cascode_unit"], xn0.diff[2] + 2.0, y_devices + reference_height - DEVICES["cascode_unit"][1]["w"])
 
     # wire the reference and the VC replica
     ibias_bar = gate_bar(draw, xd0.gate_top + xn0.gate_top, "top", x0=xd0.stripes[0][0])
@@ -765,7 +795,7 @@ def build():
         tracks.land(net, x_column, strap_y(mirror_straps[net]))
     x_diode = stripe_centre(mirror.stripes[1])
     draw.via(M1, M3, x_diode, strap_y(mirror_top), WIRE, mirror_top[3] - mirror_top[1])
-    for i in (10, 14):
+    for i in (int(0.6 * len(mirror.stripes)), int(0.85 * len(mirror.stripes))):
         x_column = stripe_centre(mirror.stripes[i])
         drop(draw, x_column, strap_y(mirror_straps["VDD"]), mirror_straps["VDD"], side_mirror["bottom"])
     vdd_right.append((side_mirror["right"], strap_y((0, ring_mirror[1], 0, ring_mirror[3]))))
@@ -868,12 +898,12 @@ def build():
     for device, net in ((switch_n, "midn"), (switch_p, "midp")):
         mid = strap(draw, device, even(device, 1), *band(device, "bottom"))
         vdd = strap(draw, device, even(device, 0), *band(device, "top"))
-        for i in (3, 11, 19, 27, 35):
+        for i in spread(device, 5, -2):
             x_column = stripe_centre(device.stripes[i])
             draw.via(M2, M3, x_column, strap_y(mid), WIRE, mid[3] - mid[1])
             column(draw, x_column, strap_y(mid), bus_y[net])
             draw.via(M2, M3, x_column, bus_y[net], WIRE, 0.6)
-        for i in (6, 14, 22, 30, 38):
+        for i in spread(device, 5, 1):
             x_column = stripe_centre(device.stripes[i])
             draw.via(M2, M3, x_column, strap_y(vdd), WIRE, vdd[3] - vdd[1])
             vdd_columns.append((x_column, strap_y(vdd)))
