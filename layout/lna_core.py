@@ -387,27 +387,31 @@ def draw_half(top, draw, cells, x, y, lower, diode, nets):
     and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
     pins = {}
 
-    # place the input row
-    left = place_mos(top, cells[lower], x, y)
-    middle = place_mos(top, cells[diode], left.diff[2] + COLUMN_GAP, y)
-    right = place_mos(top, cells[lower], middle.diff[2] + COLUMN_GAP, y)
+    # place both rows in common slots, so that the cascode row lines up with the input row
+    def width(name):
+        box = union_box(layer_boxes(cells[name], DIFF))
+        return box[2] - box[0]
 
-    # place the cascode row
+    slot = max(width(lower), width("cascode_half"))
+    slot_diode = max(width(diode), width("cascode_unit"))
+    x_left = x
+    x_middle = snap(x + slot + COLUMN_GAP)
+    x_right = snap(x_middle + slot_diode + COLUMN_GAP)
+    left = place_mos(top, cells[lower], snap(x_left + (slot - width(lower)) / 2), y)
+    middle = place_mos(top, cells[diode], snap(x_middle + (slot_diode - width(diode)) / 2), y)
+    right = place_mos(top, cells[lower], snap(x_right + (slot - width(lower)) / 2), y)
     y_upper = left.diff[3] + ROW_GAP
-    cascode_left = place_mos(top, cells["cascode_half"], left.diff[0], y_upper)
-    unit = place_mos(top, cells["cascode_unit"], middle.diff[0] + (middle.diff[2] - middle.diff[0]
-                     - (union_box(layer_boxes(cells["cascode_unit"], DIFF))[2]
-                        - union_box(layer_boxes(cells["cascode_unit"], DIFF))[0])) / 2, y_upper)
-    cascode_right = place_mos(top, cells["cascode_half"], right.diff[2]
-                              - (left.diff[2] - left.diff[0]), y_upper)
+    cascode_left = place_mos(top, cells["cascode_half"], snap(x_left + (slot - width("cascode_half")) / 2), y_upper)
+    unit = place_mos(top, cells["cascode_unit"], snap(x_middle + (slot_diode - width("cascode_unit")) / 2), y_upper)
+    cascode_right = place_mos(top, cells["cascode_half"], snap(x_right + (slot - width("cascode_half")) / 2), y_upper)
 
-    gap_left = snap((left.diff[2] + middle.diff[0]) / 2)
-    gap_right = snap((middle.diff[2] + right.diff[0]) / 2)
-    column = snap((middle.diff[0] + middle.diff[2]) / 2)
+    gap_left = snap(x_left + slot + COLUMN_GAP / 2)
+    gap_right = snap(x_middle + slot_diode + COLUMN_GAP / 2)
+    column = snap(x_middle + slot_diode / 2)
 
     # join input gates
-    outer_left = snap(left.diff[0] - 0.7)
-    outer_right = snap(right.diff[2] + 0.7)
+    outer_left = snap(x_left - 0.7)
+    outer_right = snap(x_right + slot + 0.7)
     bars = []
     for device, outer in ((left, outer_left), (right, outer_right)):
         top_bar = gate_bar(draw, device.gate_top, "top")
@@ -629,7 +633,8 @@ def build():
     load_pitch = snap(ux1 - ux0 + 0.87)
     array_width = len(LOAD_ORDER) * load_pitch - 0.87
     array_x0 = snap((ring_a[0] + ring_b[2]) / 2 - array_width / 2)
-    x_vss_left = snap(min(array_x0 - 1.3 - 0.29, ring_a[0] - 4.0) - 2.0)
+    (_, rb1_y0), (_, rb1_y1) = cells["rb1"].bounding_box()
+    x_vss_left = snap(min(array_x0 - 1.3 - 0.29, ring_a[0] - 4.0, ring_a[2] - 1.5 - (rb1_y1 - rb1_y0) - 1.5) - 2.0)
     x_edge = x_vss_left - 1.5
 
     # tie S1 to a met4 bus over the sources
@@ -686,7 +691,8 @@ def build():
     # decoupled gate1 and gate2 nodes.
     rb1_cell = cells["rb1"]
     (rx0, ry0), (rx1, ry1) = rb1_cell.bounding_box()
-    rb1 = Resistor(top, rb1_cell, g1_x - 0.6, ring_a[1] - 1.0 - 0.29 - 0.8 - (rx1 - rx0), turn=True)
+    rb1_x = min(g1_x - 0.6, ring_a[2] - 1.5 - (ry1 - ry0))
+    rb1 = Resistor(top, rb1_cell, rb1_x, ring_a[1] - 1.0 - 0.29 - 0.8 - (rx1 - rx0), turn=True)
     ring_rb1 = group_ring(draw, [rb1.bbox], "p", margin=0.8)
     x_g1_end, y_g1_end = centre(rb1.bottom)
     draw.via(M1, M3, x_g1_end, y_g1_end, 0.5, 0.5)
