@@ -812,19 +812,23 @@ def build():
     vss_right.append((ring_b, cascode_middle["b"]))
     vss_left.append((ring_resistors, snap(ring_resistors[1] + 1.0)))
 
-    # place the decoupling capacitors in two rows
+    # place the decoupling capacitors
+    # Two gate2 units sit beside the mirror under the channel, and the rest in one row below
+    # the bias, with gate1 reached from the right and VC from the left.
     decap = cells["decap"]
     (dx0, dy0), (dx1, dy1) = decap.bounding_box()
     decap_pitch = snap(dx1 - dx0 + 2.0)
-    upper_top = bias_bottom - 2.5
-    upper = [Mim(top, decap, ring_a[0] + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(3)]
-    lower_top = upper[0].bbox[1] - 3.6
-    lower = [Mim(top, decap, ring_a[0] + i * decap_pitch, lower_top - (dy1 - dy0)) for i in range(4)]
-    x_gate1 = snap(ring_a[0] - 2.4)
-    x_vc = snap(ring_a[0] - 3.4)
-    x_gate2 = snap(upper[-1].bbox[2] + 1.8)
+    upper_x = snap(ring_mirror[2] + 2.5)
+    upper_top = snap(tracks.bottom - 1.2 - 0.9)
+    upper = [Mim(top, decap, upper_x + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(2)]
+    lower_top = snap(min(bias_bottom - 2.0, upper[0].bbox[1] - 3.6))
+    lower_x = snap(x_vss_left + 2.6)
+    lower = [Mim(top, decap, lower_x + i * decap_pitch, lower_top - (dy1 - dy0)) for i in range(5)]
+    x_vc = snap(x_vss_left + 1.1)
+    x_gate1 = snap(lower[-1].bbox[2] + 1.6)
+    x_gate2 = snap(upper_x - 1.6)
     vss_buses = []
-    for row, nets in ((upper, ("gate1", "gate2", "gate2")), (lower, ("vc",) * 4)):
+    for row, nets in ((upper, ("gate2", "gate2")), (lower, ("vc",) * 4 + ("gate1",))):
         y_bus = snap(row[0].bbox[3] + 0.9)
         y_vss = snap(row[0].bbox[1] - 0.9)
         for capacitor in row:
@@ -957,7 +961,7 @@ def build():
     draw.rect(M2, x_range_n - 0.16, n_top[1], x_range_n + 0.16, range_y + 0.2)
     drop(draw, snap(stripe_centre(inverter_n.stripes[0]) - 0.85), strap_y(n_vss), n_vss, side_inverter["bottom"])
     draw.hwire(M2, bars[id(switch_n)][1][0], x_n_out + 0.25, range_b_y, 0.43)
-    x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate2 + 0.5, lower[-1].bbox[2] + 1.0) + 2.0)
+    x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate1 + 0.5, upper[-1].bbox[2] + 1.0) + 2.0)
     range_wire = draw.hwire(M2, x_range_p - 0.16, x_right_edge + 3.5, range_y, 0.4)
     vss_right.append((ring_inverter, strap_y(ring_inverter)))
 
@@ -990,8 +994,9 @@ def build():
         for x_trunk in (x_vss_left, x_vss_right):
             draw.via(M3, M4, x_trunk, y_vss, 1.0, 0.8)
     for x_side, y in vdd_right:
-        draw.via(M1, M4, x_side, y, 0.29, 0.6)
-        draw.hwire(M4, x_side, x_vdd, y, 0.6)
+        draw.via(M1, M2, x_side, y, 0.29, 0.6)
+        draw.hwire(M2, x_side, x_vdd, y, 0.6)
+        draw.via(M2, M4, x_vdd, y, 1.0, 0.6)
     x_vdd_bus = bus_x["VDD"]
     draw.hwire(M2, max(x_vdd_bus), x_vdd, bus_y["VDD"], 0.6)
     draw.via(M2, M4, x_vdd, bus_y["VDD"], 1.0, 0.6)
