@@ -116,16 +116,15 @@ DEVICES = {
 
 # Layers
 
-LI, M1, M2, M3, M4, M5 = 0, 1, 2, 3, 4, 5
-METAL = {LI: (67, 20), M1: (68, 20), M2: (69, 20), M3: (70, 20), M4: (71, 20), M5: (72, 20)}
+LI, M1, M2, M3, M4 = 0, 1, 2, 3, 4
+METAL = {LI: (67, 20), M1: (68, 20), M2: (69, 20), M3: (70, 20), M4: (71, 20)}
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
-PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16)}
-NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-NSDM, PSDM, CAPM, BOUNDARY = (93, 44), (94, 20), (89, 44), (235, 4)
+NWELL, DIFF, TAP, POLY, LICON, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 44)
+NSDM, PSDM, CAPM = (93, 44), (94, 20), (89, 44)
 
 # Via rules: cut layer, size, spacing, enclosure below, enclosure above
 VIA = {
-    LI: ((67, 44), 0.17, 0.19, 0.0, 0.06),
+    LI: (MCON, 0.17, 0.19, 0.0, 0.06),
     M1: ((68, 44), 0.15, 0.17, 0.085, 0.085),
     M2: ((69, 44), 0.20, 0.20, 0.085, 0.065),
     M3: ((70, 44), 0.20, 0.20, 0.09, 0.065),
@@ -227,14 +226,6 @@ def place_mos(top, cell, x, y):
     return Mos(top, cell, snap(x - diff[0]), snap(y - diff[1]))
 
 
-def place_at(top, cell, x, y, mirror=False):
-    """Place a cell with the lower left corner of its bounding box at (x, y)."""
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    if mirror:
-        return Placed(top, cell, snap(x + x1), snap(y - y0), mirror=True)
-    return Placed(top, cell, snap(x - x0), snap(y - y0))
-
-
 # Drawing
 
 class Drawing:
@@ -288,10 +279,8 @@ class Drawing:
                     pad_w, pad_h = max(pad_w, 0.5), max(pad_h, 0.5)
                 self.rect(metal, x - pad_w / 2, y - pad_h / 2, x + pad_w / 2, y + pad_h / 2)
 
-    def label(self, metal, text, x, y, box=None):
+    def label(self, metal, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[metal][0], texttype=LABEL[metal][1]))
-        if box:
-            self.rect(PIN[metal], *box)
 
 
 def stripe_centre(stripe):
@@ -346,11 +335,11 @@ def tap_ring(draw, x0, y0, x1, y1, kind, width=0.29):
             if horizontal:
                 c = snap((b0 + b1) / 2 - 0.085)
                 draw.rect(LICON, p, c, p + 0.17, c + 0.17)
-                draw.rect((67, 44), p, c, p + 0.17, c + 0.17)
+                draw.rect(MCON, p, c, p + 0.17, c + 0.17)
             else:
                 c = snap((a0 + a1) / 2 - 0.085)
                 draw.rect(LICON, c, p, c + 0.17, p + 0.17)
-                draw.rect((67, 44), c, p, c + 0.17, p + 0.17)
+                draw.rect(MCON, c, p, c + 0.17, p + 0.17)
     return outer
 
 
@@ -382,7 +371,7 @@ def even(device, start):
     return [i for i in range(len(device.stripes)) if i % 2 == start % 2]
 
 
-def draw_half(top, draw, cells, x, y, lower, diode, nets):
+def draw_half(top, draw, cells, x, y, lower, diode):
     """Draw one amplifying half: the input row with its diode finger between two half arrays,
     and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
     pins = {}
@@ -443,7 +432,7 @@ def draw_half(top, draw, cells, x, y, lower, diode, nets):
         pins.setdefault("drain", []).append(strap(draw, device, even(device, source_start + 1), *high))
     diode_low = band(middle, "bottom")
     diode_high = band(middle, "top")
-    diode_drain = strap(draw, middle, [0], *diode_high, extend_right=middle.stripes[1][2] - middle.stripes[0][2])
+    strap(draw, middle, [0], *diode_high, extend_right=middle.stripes[1][2] - middle.stripes[0][2])
     strap(draw, middle, [1], *diode_low, extend_right=gap_right - middle.stripes[1][2] + 0.2)
 
     # join cascode gates
@@ -454,15 +443,14 @@ def draw_half(top, draw, cells, x, y, lower, diode, nets):
     cascode_bottom = gate_bar(draw, pads_bottom, "bottom", x0=outer_left - 0.15, x1=outer_right + 0.15)
     for outer in (outer_left, outer_right):
         draw.rect(M1, outer - 0.15, cascode_bottom[1], outer + 0.15, cascode_top[3])
-    pins["cascode_gate"] = (cascode_top, cascode_bottom)
 
     # strap the cascode row
     c_low = band(cascode_left, "bottom")
     c_high = band(cascode_left, "top")
     for device, source_start in ((cascode_left, 0), (cascode_right, 1)):
-        pins.setdefault("cascode_source", []).append(strap(draw, device, even(device, source_start), *c_low))
+        strap(draw, device, even(device, source_start), *c_low)
         pins.setdefault("output", []).append(strap(draw, device, even(device, source_start + 1), *c_high))
-    unit_source = strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
+    strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
     strap(draw, unit, [1], *c_high, extend_left=unit.stripes[1][0] - gap_left + 0.2)
 
     # join the diode drain to the unit source
@@ -606,7 +594,7 @@ def build():
     vss_left, vss_right, vdd_right = [], [], []
 
     # draw half A
-    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode", {})
+    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode")
     ring_a = tap_ring(draw, *a["ring"], "p")
     side_a = ring_sides(ring_a)
 
@@ -614,7 +602,7 @@ def build():
     # The schematic decides which node takes the bottom plate (its second node), and the cell
     # is turned so that the plate's met4 strip faces that node.
     rows_middle = (a["left"].diff[1] + a["cascode_left"].diff[3]) / 2
-    (cx0, cy0), (cx1, cy1) = cells["cc"].bounding_box()
+    (_, cy0), (_, cy1) = cells["cc"].bounding_box()
     bottom_on_d1 = capacitor_nodes("xcc")[1].lower() == "d1"
     cc = Mim(top, cells["cc"], ring_a[2] + 1.6, rows_middle - (cy1 - cy0) / 2, mirror=bottom_on_d1)
     cc_d1, cc_g2 = (cc.strip, cc.top_plate) if bottom_on_d1 else (cc.top_plate, cc.strip)
@@ -623,13 +611,13 @@ def build():
     m2_width = DEVICES["m2_half"][1]["w"]
     b_x = cc.bbox[2] + 6.0 + 0.29 + MARGIN + 0.85
     b_y = a["cascode_left"].diff[1] - ROW_GAP - m2_width
-    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode", {})
+    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode")
     ring_b = tap_ring(draw, *b["ring"], "p")
     side_b = ring_sides(ring_b)
 
     # find the core's left and right edges from the load array, the widest block
     load_cell = cells["load_unit"]
-    (ux0, uy0), (ux1, uy1) = load_cell.bounding_box()
+    (ux0, _), (ux1, _) = load_cell.bounding_box()
     load_pitch = snap(ux1 - ux0 + 0.87)
     array_width = len(LOAD_ORDER) * load_pitch - 0.87
     array_x0 = snap((ring_a[0] + ring_b[2]) / 2 - array_width / 2)
@@ -643,7 +631,7 @@ def build():
     for box in a["source"]:
         for fraction in (0.15, 0.5, 0.85):
             draw.via(M2, M4, snap(box[0] + fraction * (box[2] - box[0])), s1_y, WIRE, s1_height)
-    s1_bus = draw.rect(M4, x_edge, a["low"][0], a["source"][1][2], a["low"][1])
+    draw.rect(M4, x_edge, a["low"][0], a["source"][1][2], a["low"][1])
 
     # tie the diode sources and half B's sources to the rings
     for half, side in ((a, side_a), (b, side_b)):
@@ -760,7 +748,7 @@ def build():
     tracks.land("vc", x_vc_bar, strap_y(vc_bar))
     ibias_y = strap_y(ibias_bar)
     draw.via(M1, M2, ibias_bar[0] + 0.2, ibias_y, 0.32, ibias_bar[3] - ibias_bar[1])
-    ibias_wire = draw.rect(M2, x_edge, ibias_y - 0.2, ibias_bar[0] + 0.4, ibias_y + 0.2)
+    draw.rect(M2, x_edge, ibias_y - 0.2, ibias_bar[0] + 0.4, ibias_y + 0.2)
 
     # place the VC replica's resistor
     (rx0, ry0), (rx1, ry1) = cells["rvc"].bounding_box()
@@ -890,7 +878,6 @@ def build():
     switch_n = place_mos(top, switch_cell, array_x0 + array_width / 4 - switch_width / 2, y_switch)
     switch_p = place_mos(top, switch_cell, array_x0 + 3 * array_width / 4 - switch_width / 2, y_switch)
     inverter_p = place_mos(top, cells["inverter_p"], (switch_n.diff[2] + switch_p.diff[0]) / 2 - 0.625, y_switch)
-    range_b_y = None
     bars = {}
     for device in (switch_n, switch_p, inverter_p):
         outer_l = snap(device.diff[0] - 0.7)
@@ -962,7 +949,7 @@ def build():
     drop(draw, snap(stripe_centre(inverter_n.stripes[0]) - 0.85), strap_y(n_vss), n_vss, side_inverter["bottom"])
     draw.hwire(M2, bars[id(switch_n)][1][0], x_n_out + 0.25, range_b_y, 0.43)
     x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate1 + 0.5, upper[-1].bbox[2] + 1.0) + 2.0)
-    range_wire = draw.hwire(M2, x_range_p - 0.16, x_right_edge + 3.5, range_y, 0.4)
+    draw.hwire(M2, x_range_p - 0.16, x_right_edge + 3.5, range_y, 0.4)
     vss_right.append((ring_inverter, strap_y(ring_inverter)))
 
     # power trunks
@@ -970,11 +957,11 @@ def build():
     x_vdd = x_right_edge + 2.0
     core_top = ring_switch[3] + 1.5
     core_bottom = lower[0].bbox[1] - 2.0
-    vss_trunks = [draw.vwire(M3, x_vss_left, core_bottom, core_top, 1.0),
-                  draw.vwire(M3, x_vss_right, core_bottom, core_top, 1.0)]
-    vdd_trunk = draw.vwire(M4, x_vdd, core_bottom, core_top, 1.2)
+    draw.vwire(M3, x_vss_left, core_bottom, core_top, 1.0)
+    draw.vwire(M3, x_vss_right, core_bottom, core_top, 1.0)
+    draw.vwire(M4, x_vdd, core_bottom, core_top, 1.2)
     rail_y = side_switch["top"]
-    vdd_rail = draw.rect(M4, x_vss_left - 0.5, rail_y - 0.6, x_vdd + 0.6, rail_y + 1.2)
+    draw.rect(M4, x_vss_left - 0.5, rail_y - 0.6, x_vdd + 0.6, rail_y + 1.2)
     for x_column, y_strap in vdd_columns:
         column(draw, x_column, y_strap, rail_y + 0.6)
         draw.via(M3, M4, x_column, rail_y + 0.6, WIRE, 0.5)
@@ -1010,7 +997,7 @@ def build():
     draw.label(M2, "OUTN", max(bus_x["OUTN"]), bus_y["OUTN"])
     draw.label(M4, "VDD", x_vdd, rail_y + 0.3)
     draw.label(M3, "VSS", x_vss_left, core_bottom + 1.0)
-    return library, top, locals()
+    return library, top
 
 
 COLOURS = [
@@ -1047,7 +1034,7 @@ def render(top, path):
 
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
-    library, top, _ = build()
+    library, top = build()
     gds = BUILD / "lna_core.gds"
     library.write_gds(str(gds))
     (x0, y0), (x1, y1) = top.bounding_box()
