@@ -354,7 +354,7 @@ def band(device, where, height=None, inset=0.2):
     """The y span of a met2 strap band inside a device's diffusion."""
     y0, y1 = device.diff[1], device.diff[3]
     if height is None:
-        height = min(3.0, (y1 - y0 - 1.0) / 2)
+        height = min(1.0, (y1 - y0 - 1.0) / 2)
     height = max(height, 0.32)
     if where == "bottom":
         return snap(y0 + inset), snap(y0 + inset + height)
@@ -837,7 +837,8 @@ def build():
     # draw the load array
     load_bottom = max(ring_a[3], ring_b[3]) + 1.5
     inner_bottom = load_bottom + 0.29
-    bus_y = {"VDD": inner_bottom + 0.8, "OUTP": inner_bottom + 1.8, "OUTN": inner_bottom + 2.8}
+    # run VDD between the output buses to keep OUTP and OUTN apart
+    bus_y = {"OUTP": inner_bottom + 0.8, "VDD": inner_bottom + 1.8, "OUTN": inner_bottom + 2.8}
     array_y = inner_bottom + 4.0
     units = [Resistor(top, load_cell, array_x0 + i * load_pitch, array_y) for i in range(len(LOAD_ORDER))]
     array_top = max(u.bbox[3] for u in units)
