@@ -58,7 +58,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff: build/size/sizes.spice
+signoff: build/size/sizes.spice build/layout/lna_core.gds
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -66,7 +66,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet:
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
+	$(PYTHON) layout/lna_core.py
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -4,6 +4,8 @@
 .param rb2=1.4k
 .param rvc=3.2k
 .param rboost=2k
+.param rdrain_n=1.5k
+.param rdrain_p=4.5k
 
 .subckt lna_bias IBIAS G1 G2 VC RANGE_B VDD VSS
 
@@ -11,7 +13,7 @@
 * Wide and long, so the pair runs at low overdrive and keeps pgate high at ss_cold. No cascode
 * here, because a cascode gated by VC would give the loop through VC a second, dead operating
 * point. Rn lowers the diode's drain toward pgate, which halves the drain-voltage error of the copy.
-xrn IBIAS nref VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(1.5k, 0.69)}
+xrn IBIAS nref VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_n_l}
 xd0 nref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
 xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
@@ -21,7 +23,7 @@ xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
 * Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps 0.1 V
 * over its saturation voltage with VC at 1.41 V. Rp drops the diode's drain by 0.45 V to the
 * middle of the copies' drain voltages, which splits the channel-length error between them.
-xrp pdrain pgate VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(4.5k, 0.69)}
+xrp pdrain pgate VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_p_l}
 xp0 pdrain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
 xp1 gate1 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
@@ -40,7 +42,7 @@ xcas1 gate1 VC dd1 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 xd1 dd1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w={m1_wf} l={m1_l} nf=1
 + ad={m1_wf*0.29} as={m1_wf*0.29} pd={2*(m1_wf+0.29)} ps={2*(m1_wf+0.29)}
 xcd1_1 gate1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb1, 0.69)}
+xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={rb1_l}
 
 * M2 diode
 * One finger of M2 under a finger of M4, so M2 runs at its own gm/ID rather than M1's
@@ -53,7 +55,7 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * Rb2 with Cc + Cg2 leads by about 5 degrees at 1582 MHz, which cancels most of half B's
 * extra lag in both bands
-xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb2, 0.69)}
+xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={rb2_l}
 
 * cascode gate
 * A finger of M3 over 3.2 kohm: the replica's source sits where M1's drain must, so d1 is
@@ -61,14 +63,14 @@ xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rb2, 0.69)}
 * ss_hot, and a higher VC would take the VC copy out of saturation at ss_cold.
 xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 + ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs boost VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rvc, 0.69)}
+xrvc vcs boost VSS sky130_fd_pr__res_high_po w=0.69 l={rvc_l}
 
 * cascode gate boost
 * RANGE=1 opens the switch and adds 2 kohm under the replica, which lifts d1 and d2 by about
 * 0.2 V. Near 0.3 V, M1 and M2 border on triode and set IM3 at ss_hot. At 1.62 V the VC copy
 * leaves saturation in this range and VC stops short of the full lift, which is intended. A
 * lift all the way to VDD would move the balance by 1 dB at ff_cold.
-xrboost boost VSS VSS sky130_fd_pr__res_high_po w=0.69 l={hipo_length(rboost, 0.69)}
+xrboost boost VSS VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
 xsw_boost boost RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={1*2*(5+0.29)} ps={2*2*(5+0.29)}
 

@@ -1,11 +1,5 @@
 * LNA core
 
-* kit geometry
-* Length of a res_high_po for a resistance (head plus body, nominal sheet), and the side of a
-* square cap_mim_m3_1 for a capacitance (nominal area term and edge shrink)
-.func hipo_length(ohms, width) {(ohms - 345.8312/(width + 0.1558))*width/325 - 0.247}
-.func mim_side(farads) {sqrt(farads/2e-15) - 0.15}
-
 .include sizes.spice
 .include lna_half_a.spice
 .include lna_half_b.spice
@@ -22,8 +16,10 @@ xa G1 S1 d1 OUTN vc VSS lna_half_a
 xb g2 OUTP vc VSS lna_half_b
 
 * balun coupling
-* Sets Cc/(Cc + Cg2) against gm2/(gm3 + gmb3), so the halves carry equal and opposite currents
-xcc d1 g2 sky130_fd_pr__cap_mim_m3_1 w={mim_side(cc)} l={mim_side(cc)}
+* Sets Cc/(Cc + Cg2) against gm2/(gm3 + gmb3), so the halves carry equal and opposite currents.
+* The met3 bottom plate faces d1, a low-impedance cascode node, because its substrate
+* capacitance on g2 would add to Cg2.
+xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
 
 * loads and range
 xloadn OUTN VDD range_b VSS lna_load
@@ -32,11 +28,4 @@ xrange RANGE range_b VDD VSS lna_range
 
 * bias
 xbias IBIAS G1 g2 vc range_b VDD VSS lna_bias
-
-* estimated wire loads, until the core is drawn
-cwire_d1 d1 VSS 20f
-cwire_g2 g2 VSS 20f
-cwire_g1 G1 VSS 20f
-cwire_outp OUTP VSS 30f
-cwire_outn OUTN VSS 30f
 .ends lna_core

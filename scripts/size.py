@@ -13,10 +13,10 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two,  # noqa: E402
+from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two, netlist_params,  # noqa: E402
                          planned_core, wire, wire_loads)
 from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
-from sizing_kit import (CORNERS, SizingError, corner, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
+from sizing_kit import (CORNERS, SizingError, corner, hipo_length, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
                         plate_parameters, plate_value, run_corners)
 from sizing_network import (BANDS_HZ, CENTRES_HZ, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
                             edge_s11_db, gate_gain_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
@@ -39,6 +39,11 @@ TARGET_DB = -10.5
 SPEC_RATIOS = (0.885, 1.115)
 SOLVE_RATIOS = ((0.884, 1.122),) * 3
 CAPACITORS = ("c2", "cb", "cex")
+
+# Drawn res_high_po of the core: length parameter, resistance parameter, share of it, width (um)
+CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 0.69),
+                  ("rvc_l", "rvc", 1.0, 0.69), ("rboost_l", "rboost", 1.0, 0.69),
+                  ("rdrain_n_l", "rdrain_n", 1.0, 0.69), ("rdrain_p_l", "rdrain_p", 1.0, 0.69))
 RB2_CANDIDATES = (1.0e3, 1.3e3, 1.5e3, 2.0e3, 3.0e3)
 SCALE_ORDER = ("c2", "cex", "cb")
 
@@ -341,6 +346,21 @@ def calibrate(folder, match, stages, ratios):
                   + f", largest gap {np.abs(modelled - measured).max():.2f} dB")
 
 
+def core_geometry(root):
+    """Drawn lengths of the core's resistors and the side of Cc, on the 0.01 um grid that the layout
+    uses, so that the schematic and the extracted core hold the same devices."""
+    params = netlist_params(root)
+    missing = [name for _, name, _, _ in CORE_RESISTORS if name not in params] + ([] if "cc" in params else ["cc"])
+    if missing:
+        raise SizingError(f"the netlists give no numeric .param for {', '.join(missing)}")
+    lines = ["* Core geometry: res_high_po lengths and the Cc side (um), from the kit's head, sheet and MIM",
+             "* figures at nominal"]
+    for length, name, share, width in CORE_RESISTORS:
+        lines.append(f".param {length}={hipo_length(params[name] * share, width):.2f}")
+    lines.append(f".param cc_side={mim_side(params['cc'], 1):.2f}")
+    return lines
+
+
 def write_sizes(path, m1, match, sides, counts, ct, real_part):
     figures, enclosure = plate_parameters()
     area, fringe = figures["typ"]
@@ -368,7 +388,7 @@ def write_sizes(path, m1, match, sides, counts, ct, real_part):
         f".param mim_plate_area={area:.4g}",
         f".param mim_plate_fringe={fringe:.4g}",
         f".param mim_plate_enclosure={enclosure:.4g}",
-    ]
+    ] + core_geometry(ROOT)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -405,7 +425,9 @@ def main():
         planned = planned_core(tables)
         passives = core_passives(ROOT)
         missing = [key for key in ("cc", "rb1", "rb2", "loads") if key not in passives]
-        points = run_corners(lambda item: core_operating_point(item, ROOT, work / "core", tables), CORNERS)
+        # Give the core its geometry here, because the committed sizes may predate a new resistor
+        geometry = core_geometry(ROOT)
+        points = run_corners(lambda item: core_operating_point(item, ROOT, work / "core", tables, geometry), CORNERS)
         wires = wire_loads(ROOT)
         cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives, "wires": wires}
                  for name, devices in points.items()}

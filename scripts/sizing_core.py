@@ -23,10 +23,10 @@ MIXER_FARADS = 150e-15
 LOAD_RA_SHARE = 40.0 / 140.0
 
 
-def core_deck(item, root):
+def core_deck(item, root, prelude=()):
     # Leave the match out and ground S1, because Ls's series loss would tie this operating
     # point to the match values of the last run and make size would not repeat itself.
-    lines = [f"* core operating point at {item.name}", header(item).rstrip(),
+    lines = [f"* core operating point at {item.name}", header(item).rstrip(), *prelude,
              f".include {root / 'netlist/lna_core.spice'}",
              f"vsupply vdd 0 {item.vdd}", "ibias vdd ibias 100u", "rbias ibias vdd 1meg", "vrange range 0 0",
              "vsource s1 0 0",
@@ -40,8 +40,8 @@ def core_deck(item, root):
     return "\n".join(lines) + "\n"
 
 
-def core_operating_point(item, root, folder, tables):
-    log = run_ngspice(Path(folder) / item.name, "core_op", core_deck(item, root))
+def core_operating_point(item, root, folder, tables, prelude=()):
+    log = run_ngspice(Path(folder) / item.name, "core_op", core_deck(item, root, prelude))
     values = printed_values(log)
     devices = {}
     for role, instance in INSTANCES.items():
@@ -58,17 +58,24 @@ def core_operating_point(item, root, folder, tables):
     return devices
 
 
-def core_passives(root):
-    """Cc, Rb1, Rb2 and the load from the .param lines of the netlists, where they are given as numbers."""
+SUFFIXES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "meg": 1e6}
+
+
+def netlist_params(root):
+    """Every .param of the netlists that is given as a plain number, by lower-case name."""
     found = {}
     for path in sorted((root / "netlist").glob("*.spice")):
         for line in path.read_text().split("\n"):
-            for key, name in PASSIVES.items():
-                match = re.match(rf"\.param\s+{name}\s*=\s*([-+0-9.eE]+)([a-zA-Z]*)\s*$", line.strip(), re.I)
-                if match:
-                    found[key] = float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "k": 1e3, "meg": 1e6}[
-                        match[2].lower()]
+            match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnuk]?)\s*$", line.strip(), re.I)
+            if match:
+                found[match[1].lower()] = float(match[2]) * SUFFIXES[match[3].lower()]
     return found
+
+
+def core_passives(root):
+    """Cc, Rb1, Rb2 and the load from the .param lines of the netlists, where they are given as numbers."""
+    params = netlist_params(root)
+    return {key: params[name] for key, name in PASSIVES.items() if name in params}
 
 
 def wire_loads(root):

@@ -142,6 +142,12 @@ def plate_value(side, passives="typ"):
     return area * plate_side ** 2 + fringe * 4 * plate_side
 
 
+def hipo_length(ohms, width):
+    """Drawn length (um) of a res_high_po of this width (um) for a resistance: the kit's nominal head
+    resistance at both ends, 325 ohm/sq of body and its 0.247 um length shrink."""
+    return (ohms - 345.8312 / (width + 0.1558)) * width / 325 - 0.247
+
+
 def mim_side(capacitance, count):
     area, edge = mim_parameters("typ")
     return (capacitance / count / area) ** 0.5 - edge
