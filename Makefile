@@ -5,7 +5,8 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 SEEDS ?= 40
-BENCHES ?= ac noise stability balance supply tran
+BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold
+BENCHES ?= ac noise stability balance supply tran im3 bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RANGE ?=
@@ -29,7 +30,7 @@ corner_fs_typ := fs
 corner_name = $(or $(corner_$(CORNER)_$(PASSIVES)),$(error no corner for CORNER=$(CORNER) PASSIVES=$(PASSIVES); see crossings/lna.toml))
 sim_out = build/sim/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 
-.PHONY: tables size sim mc crossings test pytest signoff pending layout model datasheet clean
+.PHONY: tables size sim mc crossings blocks test pytest signoff pending layout model datasheet clean
 
 tables: build/tables/nfet_01v8.csv
 
@@ -42,16 +43,19 @@ size: build/size/sizes.spice
 build/size/sizes.spice: build/tables/nfet_01v8.csv $(wildcard scripts/*.py) $(filter-out netlist/sizes.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) scripts/size.py
 
-sim:
+sim: build/size/sizes.spice build/layout/lna_core.gds
 	@echo "sim: $(CORNER), $(PASSIVES) passives, $(VDD) V, $(TEMP) C (corner $(corner_name)), RANGE=$(or $(RANGE),0 and 1)"
 	$(if $(filter-out $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter-out $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(sim_out))
 	$(if $(filter $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range_level=$(or $(RANGE),0) --out $(sim_out)_range$(or $(RANGE),0))
 
-mc:
+mc: build/size/sizes.spice build/layout/lna_core.gds
 	signoff sim $(SIM_CONFIG) balance --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SEEDS) --out build/mc/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 
-crossings: build/size/sizes.spice
+crossings: build/size/sizes.spice build/layout/lna_core.gds
 	$(PYTHON) scripts/crossings.py
+
+blocks: build/size/sizes.spice
+	$(PYTHON) scripts/blocks.py $(BLOCK_CORNERS)
 
 test: pytest signoff
 
