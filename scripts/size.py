@@ -51,6 +51,11 @@ SCALE_ORDER = ("c2", "cex", "cb")
 NOISE_CASES = (("tt", "typ"), ("tt", "low"), ("tt", "high"), ("ss_cold", "high"), ("ss_hot", "low"),
                ("ff_cold", "high"))
 
+# Hot devices against high capacitors lie outside the locked corners, so they are held under a
+# ceiling instead of entering the worst case; unheld, NF reached 6.4 dB there.
+CROSSING_NOISE_CASES = (("ss_hot", "high"),)
+CROSSING_NOISE_DB = 4.8
+
 # Noise bench over this model, term by term, at the L1 centre (signoff sim noise on the schematic at
 # each corner). Refit them with --calibrate after the core changes.
 NOISE_CALIBRATION = {
@@ -123,11 +128,11 @@ def penalty(value, low, high, unit):
     return max(0.0, low - value) / unit + max(0.0, value - high) / unit
 
 
-def worst_noise_db(match, stages, ratios):
+def worst_noise_db(match, stages, ratios, cases=NOISE_CASES):
     """Largest NF (dB) over the band points at every noise case."""
     frequencies = np.concatenate([band_points(band) for band in BANDS_HZ])
     return max(float(noise_figure_db(match, stages[name], frequencies, case_scale(ratios, passives)).max())
-               for name, passives in NOISE_CASES)
+               for name, passives in cases)
 
 
 def solve(stages, ratios, layout):
@@ -148,7 +153,9 @@ def solve(stages, ratios, layout):
         bounds = (penalty(match.c2, *C2_RANGE, 1e-12) + penalty(match.cb, *CB_RANGE, 1e-12)
                   + penalty(ct, *CT_RANGE, 1e-14) + penalty(real_part, *REAL_PART_RANGE, 1.0) * 0.05
                   + penalty(tank_hz / TANK_HZ, 1 - TANK_SPREAD, 1 + TANK_SPREAD, 0.01))
-        return 20 * max(gamma - floor, 0.0) + gamma + NOISE_WEIGHT * worst_noise_db(match, stages, ratios) + bounds
+        crossing = worst_noise_db(match, stages, ratios, CROSSING_NOISE_CASES)
+        return (20 * max(gamma - floor, 0.0) + gamma + NOISE_WEIGHT * worst_noise_db(match, stages, ratios)
+                + 10 * NOISE_WEIGHT * max(crossing - CROSSING_NOISE_DB, 0.0) + bounds)
 
     best = None
     for ct in (0.9e-12, 1.2e-12):
@@ -238,6 +245,10 @@ def print_corner_table(match, stages, ratios):
         if name != "tt":
             print(table_row(f"{name}, caps {passives}", edge_s11_db(match, stages[name], scale, (1.0,)), noise,
                             f"   (gm1 {stages[name].gm1 * 1e3:.1f} mS)"))
+    for name, passives in CROSSING_NOISE_CASES:
+        scale = case_scale(ratios, passives)
+        print(table_row(f"{name}, caps {passives}", edge_s11_db(match, stages[name], scale, (1.0,)),
+                        edge_noise_db(match, stages[name], scale), f"   (crossing, held under {CROSSING_NOISE_DB} dB)"))
     worst = worst_s11_db(match, stage, ratios, points=5)
     print(f"  {'all 27 x gm':<20}{'L2 ' + format(worst['L2'], '.2f'):>16}{'L1 ' + format(worst['L1'], '.2f'):>16}"
           f"  {'worst NF ' + format(worst_noise, '.2f'):>28}")
