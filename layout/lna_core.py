@@ -41,14 +41,6 @@ def netlist_params():
     return params
 
 
-def hipo_length(ohms, width):
-    return (ohms - 345.8312 / (width + 0.1558)) * width / 325 - 0.247
-
-
-def mim_side(farads):
-    return math.sqrt(farads / 2e-15) - 0.15
-
-
 def capacitor_nodes(name):
     """The (top plate, bottom plate) nodes of a cap_mim_m3_1 instance in lna_core."""
     for line in (ROOT / "netlist" / "lna_core.spice").read_text().splitlines():
@@ -67,22 +59,28 @@ P = netlist_params()
 M1 = {"w": P["m1_wf"] * P["m1_nf"], "l": P["m1_l"], "nf": int(P["m1_nf"])}
 M2 = {"w": 30 * 4.0, "l": 0.15, "nf": 30}
 CASCODE = {"w": 30 * 1.55, "l": 0.15, "nf": 30}
-REFERENCE = {"w": 4.0, "l": 1.0}
-MIRROR = {"w": 20.0, "l": 0.5, "nf": 4}
-SWITCH = {"w": 40 * 4.0, "l": 0.15, "nf": 40}
+REFERENCE = {"w": 64.0, "l": 2.0, "nf": 16}
+MIRROR = {"w": 480.0, "l": 1.0, "nf": 96}
+SWITCH = {"w": 240.0, "l": 0.15, "nf": 60}
+BOOST_SWITCH = {"w": 10.0, "l": 0.15, "nf": 2}
 INVERTER_P = {"w": 4.0, "l": 0.15, "nf": 2}
 INVERTER_N = {"w": 2.0, "l": 0.15, "nf": 2}
-LOAD_OHMS = P["rload"] / 0.7
 DECAP_SIDE = 22.3
 
-# Mirror drain order, one entry a shared drain stripe of two fingers
-MIRROR_NETS = ["pgate", "gate1", "gate2", "vc"]
-MIRROR_ORDER = [MIRROR_NETS[i % 4] if (i // 4) % 2 == 0 else MIRROR_NETS[3 - i % 4]
-                for i in range(2 * MIRROR["nf"])]
+# Folded arrays
+# The reference pair and the four mirror copies share one finger cell a row, with a dummy
+# finger at each end. Every drain stripe serves two fingers, and each row reads the same
+# both ways, so every copy has its centroid at the middle of the array.
+REFERENCE_ROWS = 4
+REFERENCE_ROW_ORDER = ["nref", "pgate", "pgate", "nref"]
+MIRROR_ROWS = 8
+MIRROR_NETS = ["pdrain", "gate1", "gate2", "vc"]
+MIRROR_ROW_ORDER = (MIRROR_NETS + MIRROR_NETS[::-1]) * 3
 
 # Load array order
-# N and P units interleaved about the centre, with a dummy at each end
-LOAD_ORDER = ["dummy", "na", "pa", "na", "pa", "nb", "pb", "na", "pa", "pb", "nb", "pa", "na", "pa", "na", "dummy"]
+# N and P units interleaved and mirrored about the centre, with a dummy at each end
+LOAD_HALF = ["na", "pa", "na", "pb", "nb", "pa", "na", "pa"]
+LOAD_ORDER = ["dummy"] + LOAD_HALF + LOAD_HALF[::-1] + ["dummy"]
 
 
 def finger(size, fingers=None):
@@ -90,6 +88,9 @@ def finger(size, fingers=None):
     return {"w": size["w"] / size.get("nf", 1), "l": size["l"], "nf": fingers}
 
 
+if any(REFERENCE_ROWS * 2 * REFERENCE_ROW_ORDER.count(net) != REFERENCE["nf"] for net in ("nref", "pgate")) \
+        or any(MIRROR_ROWS * 2 * MIRROR_ROW_ORDER.count(net) != MIRROR["nf"] for net in MIRROR_NETS):
+    sys.exit("lna_core: the reference and mirror rows do not add up to the schematic's fingers")
 if M1["nf"] % 2 or M2["nf"] % 2 or CASCODE["nf"] % 2:
     sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
 
@@ -100,16 +101,20 @@ DEVICES = {
     "m2_diode": ("nfet_01v8", finger(M2, 1)),
     "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2)),
     "cascode_unit": ("nfet_01v8", finger(CASCODE, 1)),
-    "reference": ("nfet_01v8", finger(REFERENCE)),
-    "mirror": ("pfet_01v8", finger(MIRROR, 4 * MIRROR["nf"])),
+    "reference": ("nfet_01v8", finger(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2)),
+    "mirror": ("pfet_01v8", finger(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2)),
     "switch": ("pfet_01v8", finger(SWITCH)),
+    "boost_switch": ("nfet_01v8", finger(BOOST_SWITCH)),
     "inverter_p": ("pfet_01v8", finger(INVERTER_P)),
     "inverter_n": ("nfet_01v8", finger(INVERTER_N)),
-    "load_unit": ("res_high_po_5p73", {"l": hipo_length(LOAD_OHMS, 5.73)}),
-    "rb1": ("res_high_po_0p69", {"l": hipo_length(P["rb1"], 0.69)}),
-    "rb2": ("res_high_po_0p69", {"l": hipo_length(P["rb2"], 0.69)}),
-    "rvc": ("res_high_po_0p69", {"l": hipo_length(P["rvc"], 0.69)}),
-    "cc": ("cap_mim_m3_1", {"w": mim_side(P["cc"]), "l": mim_side(P["cc"])}),
+    "load_unit": ("res_high_po_5p73", {"l": P["rload_unit_l"]}),
+    "rb1": ("res_high_po_0p69", {"l": P["rb1_l"]}),
+    "rb2": ("res_high_po_0p69", {"l": P["rb2_l"]}),
+    "rvc": ("res_high_po_0p69", {"l": P["rvc_l"]}),
+    "rboost": ("res_high_po_0p69", {"l": P["rboost_l"]}),
+    "rdrain_n": ("res_high_po_0p69", {"l": P["rdrain_n_l"]}),
+    "rdrain_p": ("res_high_po_0p69", {"l": P["rdrain_p_l"]}),
+    "cc": ("cap_mim_m3_1", {"w": P["cc_side"], "l": P["cc_side"]}),
     "decap": ("cap_mim_m3_1", {"w": DECAP_SIDE, "l": DECAP_SIDE}),
 }
 
@@ -551,13 +556,24 @@ class Tracks:
         self.draw = draw
         self.y = {name: snap(y_top - i * TRACK_PITCH) for i, name in enumerate(names)}
         self.xs = {name: [] for name in names}
+        self.columns = []
 
     def land(self, name, x, y_from):
         """Bring a met3 column from y_from to a track, with a via2 on the track."""
         y = self.y[name]
+
+        # stop on columns of two nets that would touch
+        if not self.free(name, x, y_from):
+            sys.exit(f"lna_core: the {name} column at x = {x:.2f} um meets another net's column")
+        self.columns.append((x, min(y, y_from), max(y, y_from), name))
         column(self.draw, x, y_from, y)
         self.draw.via(M2, M3, x, y, WIRE, TRACK_WIDTH)
         self.xs[name].append(x)
+
+    def free(self, name, x, y_from):
+        low, high = sorted((self.y[name], y_from))
+        return all(other == name or abs(x - x_other) >= WIRE + 0.3 or low >= high_other + 0.3 or low_other >= high + 0.3
+                   for x_other, low_other, high_other, other in self.columns)
 
     def finish(self):
         for name, xs in self.xs.items():
@@ -574,6 +590,80 @@ def join_stripe_to_bar(draw, stripe, bar):
     x1 = bar[0] + 0.05 if stripe[2] < bar[0] else stripe[2]
     draw.rect(M1, stripe[0], stripe[3] - 0.05, max(x1, stripe[2]), bar[1] + 0.05)
     draw.rect(M1, stripe[0], bar[1], bar[2], bar[3])
+
+
+def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
+    """Stack rows of one finger cell down from y_top, with the gates joined row to row and one
+    met2 band a net in each row. Drain stripe 2 + 2j belongs to order[j], and the odd stripes
+    and both end stripes to the source, which makes the end fingers dummies."""
+    (_, cell_y0), (_, cell_y1) = cell.bounding_box()
+    diff = union_box(layer_boxes(cell, DIFF))
+    gap = 1.0 if tap else 0.4
+    pitch = snap(cell_y1 - cell_y0 + gap)
+    devices = [place_mos(top, cell, x, y_top - r * pitch - (cell_y1 - diff[1])) for r in range(rows)]
+    first = devices[0]
+    last = len(first.stripes) - 1
+    if last != 2 * len(order) + 2:
+        sys.exit(f"lna_core: expected {2 * len(order) + 3} stripes in a row, found {last + 1}")
+
+    # join the gates, with the bars of neighbouring rows merged
+    bars = []
+    for device in devices:
+        for pads, side in ((device.gate_top, "top"), (device.gate_bottom, "bottom")):
+            bars.append(gate_bar(draw, pads[1:-1], side, reach=gap / 2 + 0.15))
+
+    # tie the dummy gates to their outer stripes
+    for device in devices:
+        for pad, stripe in ((device.gate_top[0], device.stripes[0]), (device.gate_bottom[0], device.stripes[0]),
+                            (device.gate_top[-1], device.stripes[-1]), (device.gate_bottom[-1], device.stripes[-1])):
+            if pad[1] > stripe[3]:
+                draw.rect(M1, stripe[0], stripe[3] - 0.05, stripe[2], pad[3])
+            else:
+                draw.rect(M1, stripe[0], pad[1], stripe[2], stripe[1] + 0.05)
+            draw.rect(M1, min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+
+    # strap every row, one band a net
+    nets = [source] + sorted(set(order), key=order.index)
+    stripes = {net: [2 + 2 * j for j, drain in enumerate(order) if drain == net] for net in nets[1:]}
+    stripes[source] = [0] + list(range(1, last, 2)) + [last]
+    band_height = snap((first.diff[3] - first.diff[1] - 0.4 - (len(nets) - 1) * 0.3) / len(nets))
+    bands = []
+    for device in devices:
+        row = {}
+        for k, net in enumerate(nets):
+            y0 = snap(device.diff[1] + 0.2 + k * (band_height + 0.3))
+            row[net] = strap(draw, device, stripes[net], y0, snap(y0 + band_height))
+        bands.append(row)
+    box = union_box([d.bbox for d in devices] + bars)
+
+    # run a tap strip between the rows, reaching the ring on both sides
+    # The pfet rows are too wide for the ring alone to keep every diffusion within 15 um of a tap.
+    if tap:
+        implant = PSDM if tap == "p" else NSDM
+        x0, x1 = box[0] - MARGIN, box[2] + MARGIN
+        for upper, lower in zip(devices, devices[1:]):
+            y_centre = snap((upper.bbox[1] + lower.bbox[3]) / 2)
+            strip = (x0, y_centre - 0.145, x1, y_centre + 0.145)
+            draw.rect(TAP, *strip)
+            draw.rect(METAL[LI], *strip)
+            draw.rect(implant, x0, strip[1] - 0.125, x1, strip[3] + 0.125)
+            count = int((x1 - x0 - 0.6 - 0.17) // 0.51) + 1
+            for i in range(count):
+                cx = snap(x0 + 0.3 + i * 0.51)
+                draw.rect(LICON, cx, y_centre - 0.085, cx + 0.17, y_centre + 0.085)
+    return {"rows": devices, "bands": bands, "stripes": stripes, "band_height": band_height,
+            "top_bar": bars[0], "box": box}
+
+
+def array_columns(draw, array, net, picks):
+    """Join one net's band in every row with met3 columns over the picked stripes of that net."""
+    xs = []
+    for pick in picks:
+        x = stripe_centre(array["rows"][0].stripes[array["stripes"][net][pick]])
+        for row in array["bands"]:
+            draw.via(M2, M3, x, strap_y(row[net]), WIRE, array["band_height"])
+        xs.append(x)
+    return xs
 
 
 def group_ring(draw, boxes, kind, margin=MARGIN):
@@ -705,7 +795,7 @@ def build():
     draw.rect(M1, ring_rb2[2] - 0.29, y_bridge - 0.5, ring_b[0] + 0.29, y_bridge + 0.5)
 
     # bias channel
-    tracks = Tracks(draw, ["gate2", "gate1", "vc", "pgate", "vcs"],
+    tracks = Tracks(draw, ["gate2", "gate1", "vc", "pgate", "pdrain", "ibias", "nref", "vcs", "boost", "range_b"],
                     min(ring_rb1[1], ring_rb2[1], ring_b[1]) - 1.2)
     tracks.land("gate1", x_gate1_end, y_gate1_end)
     tracks.land("gate2", x_gate2_end, y_gate2_end)
@@ -714,107 +804,129 @@ def build():
     tracks.land("vc", a["outer_left"], cascode_middle["a"])
     tracks.land("vc", b["outer_right"], cascode_middle["b"])
 
-    # place the bias devices below the channel
+    # place the reference pair below the channel
     bias_top = tracks.bottom - 1.0 - 0.29 - MARGIN
-    x = ring_a[0] + 0.29 + MARGIN + 0.6
-    reference_height = DEVICES["reference"][1]["w"]
-    y_devices = bias_top - 0.7 - reference_height
-    xd0 = place_mos(top, cells["reference"], x, y_devices)
-    xn0 = place_mos(top, cells["reference"], xd0.diff[2] + 1.2, y_devices)
-    xd3 = place_mos(top, cells["cascode_unit"], xn0.diff[2] + 2.0, y_devices + reference_height - DEVICES["cascode_unit"][1]["w"])
+    reference = draw_array(top, draw, cells["reference"], ring_a[0] + 0.29 + MARGIN + 0.85, bias_top - 0.3,
+                           REFERENCE_ROWS, REFERENCE_ROW_ORDER, "VSS")
+    for net in ("nref", "pgate"):
+        for x_column in array_columns(draw, reference, net, range(len(reference["stripes"][net]))):
+            tracks.land(net, x_column, strap_y(reference["bands"][-1][net]))
+    ibias_bar = reference["top_bar"]
+    x_ibias = stripe_centre(reference["rows"][0].stripes[3])
+    draw.via(M1, M3, x_ibias, strap_y(ibias_bar), 0.32, ibias_bar[3] - ibias_bar[1])
+    tracks.land("ibias", x_ibias, strap_y(ibias_bar))
+    tracks.xs["ibias"].append(x_edge + 0.25)
+    ibias_y = tracks.y["ibias"]
 
-    # wire the reference and the VC replica
-    ibias_bar = gate_bar(draw, xd0.gate_top + xn0.gate_top, "top", x0=xd0.stripes[0][0])
-    join_stripe_to_bar(draw, xd0.stripes[0], ibias_bar)
+    # place the VC replica and the boost switch beside it
+    row_top = reference["rows"][0].diff[3]
+    xd3 = place_mos(top, cells["cascode_unit"], reference["box"][2] + 2.4, row_top - DEVICES["cascode_unit"][1]["w"])
     vc_bar = gate_bar(draw, xd3.gate_top, "top", x0=xd3.stripes[0][0] - 1.0)
     join_stripe_to_bar(draw, xd3.stripes[0], vc_bar)
     gate_bar(draw, xd3.gate_bottom, "bottom")
-    reference_low = band(xd0, "bottom", 0.6)
-    reference_high = band(xd0, "top", 0.6)
-    vss_strap = strap(draw, xd0, [1], *reference_low, extend_right=xn0.stripes[0][2] - xd0.stripes[1][2])
-    strap(draw, xn0, [0], *reference_low)
-    pgate_strap = strap(draw, xn0, [1], *reference_high)
     vcs_strap = strap(draw, xd3, [1], *band(xd3, "bottom"))
-    ring_reference = group_ring(draw, [xd0.bbox, xn0.bbox, xd3.bbox, ibias_bar, vc_bar], "p")
-    side_reference = ring_sides(ring_reference)
-    drop(draw, snap((xd0.stripes[1][2] + xn0.stripes[0][0]) / 2), strap_y(vss_strap), vss_strap, side_reference["bottom"])
-    tracks.land("pgate", stripe_centre(xn0.stripes[1]), strap_y(pgate_strap))
-    draw.via(M2, M3, stripe_centre(xn0.stripes[1]), strap_y(pgate_strap), WIRE, 0.6)
     x_vcs = stripe_centre(xd3.stripes[1])
     draw.via(M2, M3, x_vcs, strap_y(vcs_strap), WIRE, vcs_strap[3] - vcs_strap[1])
     tracks.land("vcs", x_vcs, strap_y(vcs_strap))
     x_vc_bar = snap(vc_bar[0] + 0.25)
     draw.via(M1, M3, x_vc_bar, strap_y(vc_bar), 0.32, vc_bar[3] - vc_bar[1])
     tracks.land("vc", x_vc_bar, strap_y(vc_bar))
-    ibias_y = strap_y(ibias_bar)
-    draw.via(M1, M2, ibias_bar[0] + 0.2, ibias_y, 0.32, ibias_bar[3] - ibias_bar[1])
-    draw.rect(M2, x_edge, ibias_y - 0.2, ibias_bar[0] + 0.4, ibias_y + 0.2)
 
-    # place the VC replica's resistor
-    (rx0, ry0), (rx1, ry1) = cells["rvc"].bounding_box()
-    rvc = Resistor(top, cells["rvc"], ring_reference[2] + 1.5 + 0.29 + 0.8, bias_top - (ry1 - ry0))
-    ring_resistors = group_ring(draw, [rvc.bbox, (rvc.bbox[0], rvc.bbox[1] - 1.0, rvc.bbox[2], rvc.bbox[3])],
-                                "p", margin=0.8)
-    x_top, y_top = centre(rvc.top)
-    draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
-    tracks.land("vcs", x_top, y_top)
-    draw.rect(M1, rvc.bottom[0], ring_resistors[1], rvc.bottom[2], rvc.bottom[1] + 0.1)
+    boost_switch = place_mos(top, cells["boost_switch"], xd3.diff[2] + 2.6, row_top - DEVICES["boost_switch"][1]["w"])
+    s_left, s_right = boost_switch.diff[0], boost_switch.diff[2]
+    s_top = gate_bar(draw, boost_switch.gate_top, "top", x0=s_left - 0.85, x1=s_right + 0.85)
+    s_bottom = gate_bar(draw, boost_switch.gate_bottom, "bottom", x0=s_left - 0.85, x1=s_right + 0.85)
+    for outer in (s_left - 0.7, s_right + 0.7):
+        draw.rect(M1, outer - 0.15, s_bottom[1], outer + 0.15, s_top[3])
+    boost_vss = strap(draw, boost_switch, [0, 2], *band(boost_switch, "bottom", 0.5), extend_left=1.0)
+    boost_drain = strap(draw, boost_switch, [1], *band(boost_switch, "top", 0.5))
+    x_boost = stripe_centre(boost_switch.stripes[1])
+    draw.via(M2, M3, x_boost, strap_y(boost_drain), WIRE, boost_drain[3] - boost_drain[1])
+    tracks.land("boost", x_boost, strap_y(boost_drain))
+    x_range_b = snap(s_top[2] - 0.3)
+    draw.via(M1, M3, x_range_b, strap_y(s_top), 0.32, s_top[3] - s_top[1])
+    tracks.land("range_b", x_range_b, strap_y(s_top))
+
+    ring_reference = group_ring(draw, [reference["box"], xd3.bbox, vc_bar, boost_switch.bbox, s_top, s_bottom], "p")
+    side_reference = ring_sides(ring_reference)
+    for x_column in array_columns(draw, reference, "VSS", (1, 3, 5)):
+        draw.via(M1, M3, x_column, side_reference["bottom"], WIRE, 0.29)
+        column(draw, x_column, side_reference["bottom"], strap_y(reference["bands"][0]["VSS"]))
+    drop(draw, snap(stripe_centre(boost_switch.stripes[0]) - 0.85), strap_y(boost_vss), boost_vss, side_reference["bottom"])
+
+    # place the bias resistors in a row, top ends up
+    # Each bottom end is brought up through the gap to its right, so no column passes a pad.
+    resistors = [("rdrain_n", "ibias", "nref"), ("rdrain_p", "pgate", "pdrain"),
+                 ("rvc", "vcs", "boost"), ("rboost", "boost", "VSS")]
+    x_resistor = ring_reference[2] + 1.5 + 0.29 + 0.8
+    resistor_pitch = 1.27 + 1.3
+    placed = []
+    for i, (name, upper_net, lower_net) in enumerate(resistors):
+        (_, ry0), (_, ry1) = cells[name].bounding_box()
+        resistor = Resistor(top, cells[name], x_resistor + i * resistor_pitch, bias_top - (ry1 - ry0))
+        x_top, y_top = centre(resistor.top)
+        draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
+        tracks.land(upper_net, x_top, y_top)
+        if lower_net != "VSS":
+            x_lane = snap(resistor.bbox[2] + 0.65)
+            y_low = centre(resistor.bottom)[1]
+            draw.rect(M1, resistor.bottom[0], resistor.bottom[1], x_lane + 0.25, resistor.bottom[3])
+            draw.via(M1, M3, x_lane, y_low, 0.5, 0.5)
+            tracks.land(lower_net, x_lane, y_low)
+        placed.append(resistor)
+    ring_resistors = group_ring(draw, [r.bbox for r in placed], "p", margin=0.8)
+    vss_end = placed[-1].bottom
+    draw.rect(M1, vss_end[0], ring_resistors[1], vss_end[2], vss_end[1] + 0.1)
+    y_bridge = snap((ring_resistors[1] + ring_resistors[3]) / 2)
+    draw.rect(M1, ring_reference[2] - 0.29, y_bridge - 0.5, ring_resistors[0] + 0.29, y_bridge + 0.5)
+
+    # place the gate2 decoupling pair under the reference
+    decap = cells["decap"]
+    (dx0, dy0), (dx1, dy1) = decap.bounding_box()
+    decap_pitch = snap(dx1 - dx0 + 2.0)
+    x_vc = snap(x_vss_left + 1.1)
+    x_gate2 = snap(x_vc + 1.0)
+    upper_top = snap(min(ring_reference[1], ring_resistors[1]) - 1.2 - 0.9)
+    upper = [Mim(top, decap, x_gate2 + 1.6 + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(2)]
 
     # place the pfet mirror
-    mirror_height = DEVICES["mirror"][1]["w"]
-    mirror = place_mos(top, cells["mirror"], ring_resistors[2] + 1.6 + 0.29 + MARGIN + 0.85,
-                       bias_top - 0.7 - mirror_height)
-    outer_left = snap(mirror.diff[0] - 0.7)
-    outer_right = snap(mirror.diff[2] + 0.7)
-    mirror_top = gate_bar(draw, mirror.gate_top, "top", x0=outer_left - 0.15, x1=outer_right + 0.15)
-    mirror_bottom = gate_bar(draw, mirror.gate_bottom, "bottom", x0=outer_left - 0.15, x1=outer_right + 0.15)
-    for outer in (outer_left, outer_right):
-        draw.rect(M1, outer - 0.15, mirror_bottom[1], outer + 0.15, mirror_top[3])
-
-    # strap the mirror, one band a net
-    band_height = (mirror_height - 0.4 - 4 * 0.3) / 5
-    mirror_nets = ["VDD", "pgate", "gate1", "gate2", "vc"]
-    mirror_straps = {}
-    for k, net in enumerate(mirror_nets):
-        y0 = mirror.diff[1] + 0.2 + k * (band_height + 0.3)
-        indices = list(range(0, len(mirror.stripes), 2)) if net == "VDD" else \
-            [2 * j + 1 for j, drain in enumerate(MIRROR_ORDER) if drain == net]
-        mirror_straps[net] = strap(draw, mirror, indices, snap(y0), snap(y0 + band_height),
-                                   extend_left=0.5 if net != "VDD" else 0.0)
-    ring_mirror = group_ring(draw, [mirror.bbox, mirror_top, mirror_bottom], "n")
+    mirror = draw_array(top, draw, cells["mirror"],
+                        max(ring_resistors[2], upper[-1].bbox[2]) + 1.6 + 0.29 + MARGIN + 0.85, bias_top - 0.3,
+                        MIRROR_ROWS, MIRROR_ROW_ORDER, "VDD", tap="n")
+    # take each copy up from the first pair of stripes, counted from the centre out, whose
+    # columns miss the columns that come down from the halves
+    for net in MIRROR_NETS:
+        count = len(mirror["stripes"][net])
+        y_from = strap_y(mirror["bands"][-1][net])
+        pairs = [(count // 2 - 1 - k, count // 2 + k) for k in range(count // 2)]
+        pair = next((p for p in pairs if all(
+            tracks.free(net, stripe_centre(mirror["rows"][0].stripes[mirror["stripes"][net][i]]), y_from) for i in p)), None)
+        if pair is None:
+            sys.exit(f"lna_core: no free stripes to take {net} out of the mirror")
+        for x_column in array_columns(draw, mirror, net, pair):
+            tracks.land(net, x_column, y_from)
+    pgate_bar = mirror["top_bar"]
+    x_pgate = stripe_centre(mirror["rows"][0].stripes[3])
+    draw.via(M1, M3, x_pgate, strap_y(pgate_bar), 0.32, pgate_bar[3] - pgate_bar[1])
+    tracks.land("pgate", x_pgate, strap_y(pgate_bar))
+    ring_mirror = group_ring(draw, [mirror["box"]], "n")
     side_mirror = ring_sides(ring_mirror)
-    for i, net in zip((1, 3, 5, 7), ("pgate", "gate1", "gate2", "vc")):
-        x_column = stripe_centre(mirror.stripes[i])
-        draw.via(M2, M3, x_column, strap_y(mirror_straps[net]), WIRE, band_height)
-        tracks.land(net, x_column, strap_y(mirror_straps[net]))
-    x_diode = stripe_centre(mirror.stripes[1])
-    draw.via(M1, M3, x_diode, strap_y(mirror_top), WIRE, mirror_top[3] - mirror_top[1])
-    for i in (int(0.6 * len(mirror.stripes)), int(0.85 * len(mirror.stripes))):
-        x_column = stripe_centre(mirror.stripes[i])
-        drop(draw, x_column, strap_y(mirror_straps["VDD"]), mirror_straps["VDD"], side_mirror["bottom"])
+    for x_column in array_columns(draw, mirror, "VDD", (4, 10, 16, 22)):
+        draw.via(M1, M3, x_column, side_mirror["bottom"], WIRE, 0.29)
+        column(draw, x_column, side_mirror["bottom"], strap_y(mirror["bands"][0]["VDD"]))
     vdd_right.append((side_mirror["right"], strap_y((0, ring_mirror[1], 0, ring_mirror[3]))))
 
     bias_bottom = min(ring_reference[1], ring_resistors[1], ring_mirror[1])
     vss_left.append((ring_reference, strap_y(ring_reference)))
     vss_left.append((ring_a, cascode_middle["a"]))
     vss_right.append((ring_b, cascode_middle["b"]))
-    vss_left.append((ring_resistors, snap(ring_resistors[1] + 1.0)))
 
-    # place the decoupling capacitors
-    # Two gate2 units sit beside the mirror under the channel, and the rest in one row below
-    # the bias, with gate1 reached from the right and VC from the left.
-    decap = cells["decap"]
-    (dx0, dy0), (dx1, dy1) = decap.bounding_box()
-    decap_pitch = snap(dx1 - dx0 + 2.0)
-    upper_x = snap(ring_mirror[2] + 2.5)
-    upper_top = snap(tracks.bottom - 1.2 - 0.9)
-    upper = [Mim(top, decap, upper_x + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(2)]
+    # place the other decoupling capacitors in one row below the bias
+    # gate1 is reached from the right of the mirror and VC from the left.
     lower_top = snap(min(bias_bottom - 2.0, upper[0].bbox[1] - 3.6))
     lower_x = snap(x_vss_left + 2.6)
     lower = [Mim(top, decap, lower_x + i * decap_pitch, lower_top - (dy1 - dy0)) for i in range(5)]
-    x_vc = snap(x_vss_left + 1.1)
-    x_gate1 = snap(lower[-1].bbox[2] + 1.6)
-    x_gate2 = snap(upper_x - 1.6)
+    x_gate1 = snap(max(lower[-1].bbox[2] + 1.6, ring_mirror[2] + 1.2))
     vss_buses = []
     for row, nets in ((upper, ("gate2", "gate2")), (lower, ("vc",) * 4 + ("gate1",))):
         y_bus = snap(row[0].bbox[3] + 0.9)
@@ -832,7 +944,6 @@ def build():
             draw.hwire(M4, min(x0, x_column - 0.25), max(x1, x_column + 0.25), y_bus, 0.8)
             draw.via(M3, M4, x_column, y_bus, WIRE, 0.8)
             tracks.land(net, x_column, y_bus)
-    tracks.finish()
 
     # draw the load array
     load_bottom = max(ring_a[3], ring_b[3]) + 1.5
@@ -948,8 +1059,14 @@ def build():
     draw.via(M1, M2, x_range_n, strap_y(n_top), 0.32, n_top[3] - n_top[1])
     draw.rect(M2, x_range_n - 0.16, n_top[1], x_range_n + 0.16, range_y + 0.2)
     drop(draw, snap(stripe_centre(inverter_n.stripes[0]) - 0.85), strap_y(n_vss), n_vss, side_inverter["bottom"])
-    draw.hwire(M2, bars[id(switch_n)][1][0], x_n_out + 0.25, range_b_y, 0.43)
-    x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate1 + 0.5, upper[-1].bbox[2] + 1.0) + 2.0)
+    x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate1 + 0.5, ring_mirror[2] + 1.0) + 2.0)
+
+    # take RANGE_B down the right side to the boost switch
+    x_range_b_lane = snap(x_right_edge - 1.2)
+    draw.hwire(M2, bars[id(switch_n)][1][0], x_range_b_lane + 0.25, range_b_y, 0.43)
+    draw.via(M2, M3, x_range_b_lane, range_b_y, WIRE, 0.43)
+    tracks.land("range_b", x_range_b_lane, range_b_y)
+    tracks.finish()
     draw.hwire(M2, x_range_p - 0.16, x_right_edge + 3.5, range_y, 0.4)
     vss_right.append((ring_inverter, strap_y(ring_inverter)))
 
