@@ -55,7 +55,8 @@ P = netlist_params()
 # Device sizes
 # Totals as in the schematic. The numeric .params come from the netlists, and the rest are
 # the schematic's literal sizes. M1 and M2 are drawn as two halves with their mirror diode
-# finger between them, and LVS merges the halves.
+# finger between them, and LVS merges the halves. Each half carries a dummy finger at its
+# outer end.
 M1 = {"w": P["m1_wf"] * P["m1_nf"], "l": P["m1_l"], "nf": int(P["m1_nf"])}
 M2 = {"w": 30 * 4.0, "l": 0.15, "nf": 30}
 CASCODE = {"w": 30 * 1.55, "l": 0.15, "nf": 30}
@@ -95,11 +96,11 @@ if M1["nf"] % 2 or M2["nf"] % 2 or CASCODE["nf"] % 2:
     sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
 
 DEVICES = {
-    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2)),
+    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2 + 1)),
     "m1_diode": ("nfet_01v8", finger(M1, 1)),
-    "m2_half": ("nfet_01v8", finger(M2, M2["nf"] // 2)),
+    "m2_half": ("nfet_01v8", finger(M2, M2["nf"] // 2 + 1)),
     "m2_diode": ("nfet_01v8", finger(M2, 1)),
-    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2)),
+    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2 + 1)),
     "cascode_unit": ("nfet_01v8", finger(CASCODE, 1)),
     "reference": ("nfet_01v8", finger(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2)),
     "mirror": ("pfet_01v8", finger(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2)),
@@ -376,6 +377,24 @@ def even(device, start):
     return [i for i in range(len(device.stripes)) if i % 2 == start % 2]
 
 
+def split_stripes(device, dummy):
+    """Source and drain stripes of a half array whose end finger on the `dummy` side is a dummy."""
+    odds = list(range(1, len(device.stripes), 2))
+    evens = list(range(0, len(device.stripes), 2))
+    if dummy == "left":
+        return [0] + odds, evens[1:]
+    return odds + [len(device.stripes) - 1], evens[:-1]
+
+
+def outer_gate(draw, bar, outer, reach_to):
+    """Take a gate bar out to a met2 column at `outer`, past the dummy pad at the bar's end."""
+    x_via = snap(bar[0] + 0.16 if outer < bar[0] else bar[2] - 0.16)
+    y_bar = strap_y(bar)
+    draw.via(M1, M2, x_via, y_bar, 0.32, bar[3] - bar[1])
+    draw.rect(M2, min(outer - 0.15, x_via), bar[1], max(outer + 0.15, x_via), bar[3])
+    draw.rect(M2, outer - 0.15, min(bar[1], reach_to), outer + 0.15, max(bar[3], reach_to))
+
+
 def draw_half(top, draw, cells, x, y, lower, diode):
     """Draw one amplifying half: the input row with its diode finger between two half arrays,
     and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
@@ -407,21 +426,19 @@ def draw_half(top, draw, cells, x, y, lower, diode):
     outer_left = snap(x_left - 0.7)
     outer_right = snap(x_right + slot + 0.7)
     bars = []
-    for device, outer in ((left, outer_left), (right, outer_right)):
-        top_bar = gate_bar(draw, device.gate_top, "top")
-        bottom_bar = gate_bar(draw, device.gate_bottom, "bottom")
-        for bar in (top_bar, bottom_bar):
-            if outer < device.diff[0]:
-                draw.rect(M1, outer - 0.15, bar[1], bar[0] + 0.1, bar[3])
-            else:
-                draw.rect(M1, bar[2] - 0.1, bar[1], outer + 0.15, bar[3])
-        draw.rect(M1, outer - 0.15, bottom_bar[1], outer + 0.15, top_bar[3])
+    for device, outer, end in ((left, outer_left, 0), (right, outer_right, -1)):
+        dummies = end_pads(device, end)
+        top_bar = gate_bar(draw, [pad for pad in device.gate_top if pad not in dummies], "top")
+        bottom_bar = gate_bar(draw, [pad for pad in device.gate_bottom if pad not in dummies], "bottom")
+        for pad in dummies:
+            tie_dummy(draw, pad, device.stripes[end])
+        outer_gate(draw, top_bar, outer, strap_y(bottom_bar))
         bars.append(bottom_bar)
     gate_y = snap((bars[0][1] + bars[0][3]) / 2)
     for bar in bars:
         for fraction in (0.2, 0.5, 0.8):
             draw.via(M1, M2, snap(bar[0] + fraction * (bar[2] - bar[0])), gate_y, 0.32, bar[3] - bar[1])
-    gate_wire = draw.rect(M2, bars[0][0], bars[0][1], bars[1][2], bars[0][3])
+    gate_wire = draw.rect(M2, outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])
     pins["gate"] = gate_wire
 
     # join the diode gate to the column on the left
@@ -432,9 +449,10 @@ def draw_half(top, draw, cells, x, y, lower, diode):
     # strap the input row
     low = band(left, "bottom")
     high = band(left, "top")
-    for device, source_start in ((left, 0), (right, 1)):
-        pins.setdefault("source", []).append(strap(draw, device, even(device, source_start), *low))
-        pins.setdefault("drain", []).append(strap(draw, device, even(device, source_start + 1), *high))
+    for device, dummy in ((left, "left"), (right, "right")):
+        sources, drains = split_stripes(device, dummy)
+        pins.setdefault("source", []).append(strap(draw, device, sources, *low))
+        pins.setdefault("drain", []).append(strap(draw, device, drains, *high))
     diode_low = band(middle, "bottom")
     diode_high = band(middle, "top")
     strap(draw, middle, [0], *diode_high, extend_right=middle.stripes[1][2] - middle.stripes[0][2])
@@ -442,19 +460,25 @@ def draw_half(top, draw, cells, x, y, lower, diode):
 
     # join cascode gates
     upper_devices = (cascode_left, unit, cascode_right)
-    pads_top = [p for d in upper_devices for p in d.gate_top]
-    pads_bottom = [p for d in upper_devices for p in d.gate_bottom]
-    cascode_top = gate_bar(draw, pads_top, "top", x0=outer_left - 0.15, x1=outer_right + 0.15)
-    cascode_bottom = gate_bar(draw, pads_bottom, "bottom", x0=outer_left - 0.15, x1=outer_right + 0.15)
+    dummies = {0: end_pads(cascode_left, 0), -1: end_pads(cascode_right, -1)}
+    pads_top = [p for d in upper_devices for p in d.gate_top if p not in dummies[0] + dummies[-1]]
+    pads_bottom = [p for d in upper_devices for p in d.gate_bottom if p not in dummies[0] + dummies[-1]]
+    cascode_top = gate_bar(draw, pads_top, "top")
+    cascode_bottom = gate_bar(draw, pads_bottom, "bottom")
+    for device, end in ((cascode_left, 0), (cascode_right, -1)):
+        for pad in dummies[end]:
+            tie_dummy(draw, pad, device.stripes[end])
     for outer in (outer_left, outer_right):
-        draw.rect(M1, outer - 0.15, cascode_bottom[1], outer + 0.15, cascode_top[3])
+        outer_gate(draw, cascode_top, outer, strap_y(cascode_bottom))
+        outer_gate(draw, cascode_bottom, outer, strap_y(cascode_top))
 
     # strap the cascode row
     c_low = band(cascode_left, "bottom")
     c_high = band(cascode_left, "top")
-    for device, source_start in ((cascode_left, 0), (cascode_right, 1)):
-        strap(draw, device, even(device, source_start), *c_low)
-        pins.setdefault("output", []).append(strap(draw, device, even(device, source_start + 1), *c_high))
+    for device, dummy in ((cascode_left, "left"), (cascode_right, "right")):
+        sources, drains = split_stripes(device, dummy)
+        strap(draw, device, sources, *c_low)
+        pins.setdefault("output", []).append(strap(draw, device, drains, *c_high))
     strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
     strap(draw, unit, [1], *c_high, extend_left=unit.stripes[1][0] - gap_left + 0.2)
 
@@ -592,6 +616,22 @@ def join_stripe_to_bar(draw, stripe, bar):
     draw.rect(M1, stripe[0], bar[1], bar[2], bar[3])
 
 
+def tie_dummy(draw, pad, stripe):
+    """Tie a dummy finger's gate pad to the outer stripe beside it, in met1."""
+    if pad[1] > stripe[3]:
+        draw.rect(M1, stripe[0], stripe[3] - 0.05, stripe[2], pad[3])
+    else:
+        draw.rect(M1, stripe[0], pad[1], stripe[2], stripe[1] + 0.05)
+    draw.rect(M1, min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+
+
+def end_pads(device, end):
+    """The gate pads of the finger at one end of a device, on either side."""
+    inner = 1 if end == 0 else -2
+    x = (stripe_centre(device.stripes[end]) + stripe_centre(device.stripes[inner])) / 2
+    return [pad for pad in device.gate_top + device.gate_bottom if pad[0] <= x <= pad[2]]
+
+
 def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
     """Stack rows of one finger cell down from y_top, with the gates joined row to row and one
     met2 band a net in each row. Drain stripe 2 + 2j belongs to order[j], and the odd stripes
@@ -609,18 +649,15 @@ def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
     # join the gates, with the bars of neighbouring rows merged
     bars = []
     for device in devices:
+        dummies = end_pads(device, 0) + end_pads(device, -1)
         for pads, side in ((device.gate_top, "top"), (device.gate_bottom, "bottom")):
-            bars.append(gate_bar(draw, pads[1:-1], side, reach=gap / 2 + 0.15))
+            bars.append(gate_bar(draw, [pad for pad in pads if pad not in dummies], side, reach=gap / 2 + 0.15))
 
     # tie the dummy gates to their outer stripes
     for device in devices:
-        for pad, stripe in ((device.gate_top[0], device.stripes[0]), (device.gate_bottom[0], device.stripes[0]),
-                            (device.gate_top[-1], device.stripes[-1]), (device.gate_bottom[-1], device.stripes[-1])):
-            if pad[1] > stripe[3]:
-                draw.rect(M1, stripe[0], stripe[3] - 0.05, stripe[2], pad[3])
-            else:
-                draw.rect(M1, stripe[0], pad[1], stripe[2], stripe[1] + 0.05)
-            draw.rect(M1, min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), pad[3])
+        for end in (0, -1):
+            for pad in end_pads(device, end):
+                tie_dummy(draw, pad, device.stripes[end])
 
     # strap every row, one band a net
     nets = [source] + sorted(set(order), key=order.index)
@@ -761,8 +798,8 @@ def build():
         draw.via(M1, M3, half["gap_left"], strap_y(bar), WIRE, bar[3] - bar[1])
         draw.via(M2, M3, half["gap_left"], strap_y(half["c_high"]), WIRE, half["c_high"][1] - half["c_high"][0])
     cascode_middle = {key: snap((h["cascode_left"].diff[1] + h["cascode_left"].diff[3]) / 2) for key, h in (("a", a), ("b", b))}
-    draw.via(M1, M3, a["outer_left"], cascode_middle["a"], 0.3, 0.5)
-    draw.via(M1, M3, b["outer_right"], cascode_middle["b"], 0.3, 0.5)
+    draw.via(M2, M3, a["outer_left"], cascode_middle["a"], 0.3, 0.5)
+    draw.via(M2, M3, b["outer_right"], cascode_middle["b"], 0.3, 0.5)
 
     # place Rb1 under half A with its G1 end at the G1 column
     # Rb1 and Rb2 sit at their RF ends, so that the long wires to the mirror are on the
