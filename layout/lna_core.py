@@ -55,8 +55,10 @@ P = netlist_params()
 # Device sizes
 # Totals as in the schematic. The numeric .params come from the netlists, and the rest are
 # the schematic's literal sizes. M1 and M2 are drawn as two halves with their mirror diode
-# finger between them, and LVS merges the halves. Each half carries a dummy finger at its
-# outer end.
+# finger between them, and LVS merges the halves. M2's halves carry a dummy finger at their
+# outer ends. M1 and the cascodes go without, because Magic gives a dummy's shorted terminals
+# the whole node's diffusion area, which would count the junctions on S1, d1 and d2 twice in
+# the extracted netlist. M2's dummies sit on VSS.
 M1 = {"w": P["m1_wf"] * P["m1_nf"], "l": P["m1_l"], "nf": int(P["m1_nf"])}
 M2 = {"w": 30 * 4.0, "l": 0.15, "nf": 30}
 CASCODE = {"w": 30 * 1.55, "l": 0.15, "nf": 30}
@@ -96,11 +98,11 @@ if M1["nf"] % 2 or M2["nf"] % 2 or CASCODE["nf"] % 2:
     sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
 
 DEVICES = {
-    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2 + 1)),
+    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2)),
     "m1_diode": ("nfet_01v8", finger(M1, 1)),
     "m2_half": ("nfet_01v8", finger(M2, M2["nf"] // 2 + 1)),
     "m2_diode": ("nfet_01v8", finger(M2, 1)),
-    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2 + 1)),
+    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2)),
     "cascode_unit": ("nfet_01v8", finger(CASCODE, 1)),
     "reference": ("nfet_01v8", finger(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2)),
     "mirror": ("pfet_01v8", finger(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2)),
@@ -377,13 +379,14 @@ def even(device, start):
     return [i for i in range(len(device.stripes)) if i % 2 == start % 2]
 
 
-def split_stripes(device, dummy):
-    """Source and drain stripes of a half array whose end finger on the `dummy` side is a dummy."""
+def split_stripes(device, side, dummy):
+    """Source and drain stripes of a half array with its sources outermost, whose outer end
+    finger may be a dummy."""
     odds = list(range(1, len(device.stripes), 2))
     evens = list(range(0, len(device.stripes), 2))
-    if dummy == "left":
-        return [0] + odds, evens[1:]
-    return odds + [len(device.stripes) - 1], evens[:-1]
+    if side == "left":
+        return ([0] + odds, evens[1:]) if dummy else (evens, odds)
+    return (odds + [len(device.stripes) - 1], evens[:-1]) if dummy else (odds, evens)
 
 
 def outer_gate(draw, bar, outer, reach_to):
@@ -395,7 +398,7 @@ def outer_gate(draw, bar, outer, reach_to):
     draw.rect(M2, outer - 0.15, min(bar[1], reach_to), outer + 0.15, max(bar[3], reach_to))
 
 
-def draw_half(top, draw, cells, x, y, lower, diode):
+def draw_half(top, draw, cells, x, y, lower, diode, dummies):
     """Draw one amplifying half: the input row with its diode finger between two half arrays,
     and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
     pins = {}
@@ -427,10 +430,10 @@ def draw_half(top, draw, cells, x, y, lower, diode):
     outer_right = snap(x_right + slot + 0.7)
     bars = []
     for device, outer, end in ((left, outer_left, 0), (right, outer_right, -1)):
-        dummies = end_pads(device, end)
-        top_bar = gate_bar(draw, [pad for pad in device.gate_top if pad not in dummies], "top")
-        bottom_bar = gate_bar(draw, [pad for pad in device.gate_bottom if pad not in dummies], "bottom")
-        for pad in dummies:
+        dummy_pads = end_pads(device, end) if dummies else []
+        top_bar = gate_bar(draw, [pad for pad in device.gate_top if pad not in dummy_pads], "top")
+        bottom_bar = gate_bar(draw, [pad for pad in device.gate_bottom if pad not in dummy_pads], "bottom")
+        for pad in dummy_pads:
             tie_dummy(draw, pad, device.stripes[end])
         outer_gate(draw, top_bar, outer, strap_y(bottom_bar))
         bars.append(bottom_bar)
@@ -449,8 +452,8 @@ def draw_half(top, draw, cells, x, y, lower, diode):
     # strap the input row
     low = band(left, "bottom")
     high = band(left, "top")
-    for device, dummy in ((left, "left"), (right, "right")):
-        sources, drains = split_stripes(device, dummy)
+    for device, side in ((left, "left"), (right, "right")):
+        sources, drains = split_stripes(device, side, dummies)
         pins.setdefault("source", []).append(strap(draw, device, sources, *low))
         pins.setdefault("drain", []).append(strap(draw, device, drains, *high))
     diode_low = band(middle, "bottom")
@@ -460,14 +463,10 @@ def draw_half(top, draw, cells, x, y, lower, diode):
 
     # join cascode gates
     upper_devices = (cascode_left, unit, cascode_right)
-    dummies = {0: end_pads(cascode_left, 0), -1: end_pads(cascode_right, -1)}
-    pads_top = [p for d in upper_devices for p in d.gate_top if p not in dummies[0] + dummies[-1]]
-    pads_bottom = [p for d in upper_devices for p in d.gate_bottom if p not in dummies[0] + dummies[-1]]
+    pads_top = [p for d in upper_devices for p in d.gate_top]
+    pads_bottom = [p for d in upper_devices for p in d.gate_bottom]
     cascode_top = gate_bar(draw, pads_top, "top")
     cascode_bottom = gate_bar(draw, pads_bottom, "bottom")
-    for device, end in ((cascode_left, 0), (cascode_right, -1)):
-        for pad in dummies[end]:
-            tie_dummy(draw, pad, device.stripes[end])
     for outer in (outer_left, outer_right):
         outer_gate(draw, cascode_top, outer, strap_y(cascode_bottom))
         outer_gate(draw, cascode_bottom, outer, strap_y(cascode_top))
@@ -475,8 +474,8 @@ def draw_half(top, draw, cells, x, y, lower, diode):
     # strap the cascode row
     c_low = band(cascode_left, "bottom")
     c_high = band(cascode_left, "top")
-    for device, dummy in ((cascode_left, "left"), (cascode_right, "right")):
-        sources, drains = split_stripes(device, dummy)
+    for device, side in ((cascode_left, "left"), (cascode_right, "right")):
+        sources, drains = split_stripes(device, side, False)
         strap(draw, device, sources, *c_low)
         pins.setdefault("output", []).append(strap(draw, device, drains, *c_high))
     strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
@@ -721,7 +720,7 @@ def build():
     vss_left, vss_right, vdd_right = [], [], []
 
     # draw half A
-    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode")
+    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode", dummies=False)
     ring_a = tap_ring(draw, *a["ring"], "p")
     side_a = ring_sides(ring_a)
 
@@ -738,7 +737,7 @@ def build():
     m2_width = DEVICES["m2_half"][1]["w"]
     b_x = cc.bbox[2] + 6.0 + 0.29 + MARGIN + 0.85
     b_y = a["cascode_left"].diff[1] - ROW_GAP - m2_width
-    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode")
+    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode", dummies=True)
     ring_b = tap_ring(draw, *b["ring"], "p")
     side_b = ring_sides(ring_b)
 
