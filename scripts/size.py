@@ -75,7 +75,7 @@ def stage_from(m1, core, item):
     m2, m3 = core["m2"], core["m3"]
     return Stage(
         gm1=m1["gm"], gmb1=m1["gmbs"], gds1=m1["gds"], cgs1=m1["cgs_total"], cgd1=m1["cgd_total"],
-        csb1=m1["capbs"], cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
+        csb1=m1["capbs"] + wire(core, "s1"), cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
         cd1=m3["cgs_total"] + m3["capbs"] + wire(core, "d1"), cg1_wire=wire(core, "g1"), rb1=core["rb1"],
         cc=core["cc"], cg2=gate_two(core), rb2=core["rb2"], gm2=m2["gm"], gm3=m3["gm"],
         loads=core["loads"], temp_c=item.temp, calibration=tuple(NOISE_CALIBRATION[item.name].items()))

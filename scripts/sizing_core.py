@@ -12,6 +12,14 @@ INSTANCES = {"m1": "xa.xm1", "m3": "xa.xm3", "m2": "xb.xm2", "m4": "xb.xm4"}
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
 PASSIVES = {"cc": "cc", "rb1": "rb1", "rb2": "rb2", "loads": "rload"}
 WIRE_FARADS = 20e-15
+
+# Wiring of the drawn core to ground at each node (F), from signoff extract of lna_core with the
+# layout of layout/lna_core.py. Coupling from d1 to S1 and across Cc is left out here, because d1 is
+# a low-impedance node and the Cc fringe is added to Cc itself. These replace the estimates once
+# the netlists carry no cwire lines.
+LAYOUT_FARADS = {"g1": 26.0e-15, "s1": 5.4e-15, "d1": 23.0e-15, "g2": 19.5e-15, "d2": 37.0e-15,
+                 "outn": 33.0e-15, "outp": 35.0e-15}
+CC_FRINGE_FARADS = 24.7e-15
 JUNCTION_PER_UM = 0.16e-15
 PLANNED = {"gm_id_m3": 6.0, "gm_id_m2": 8.0, "gm_id_m4": 6.0, "amps": 3.0e-3, "length": 0.15,
            "rb1": 10e3, "loads": 150.0}
@@ -75,7 +83,10 @@ def netlist_params(root):
 def core_passives(root):
     """Cc, Rb1, Rb2 and the load from the .param lines of the netlists, where they are given as numbers."""
     params = netlist_params(root)
-    return {key: params[name] for key, name in PASSIVES.items() if name in params}
+    found = {key: params[name] for key, name in PASSIVES.items() if name in params}
+    if "cc" in found:
+        found["cc"] += CC_FRINGE_FARADS
+    return found
 
 
 def wire_loads(root):
@@ -90,7 +101,10 @@ def wire_loads(root):
 
 
 def wire(core, node):
-    return core.get("wires", {}).get(node, WIRE_FARADS)
+    wires = core.get("wires", {})
+    if wires:
+        return wires.get(node, WIRE_FARADS)
+    return LAYOUT_FARADS.get(node, WIRE_FARADS)
 
 
 def planned_core(tables):
