@@ -37,8 +37,8 @@ save v(src) v(outp) v(outn)
 
 * run each band, range and power
 * The window from 30 to 130 ns holds whole cycles of both tones and of both products.
-* Tone pairs start at 1210 MHz (L2) and 1570 MHz (L1), 10 MHz apart. A 5 ps step moved
-* IIP3 by under 0.05 dB against 2.5 ps at ss_hot.
+* Tone pairs start at 1210 MHz (L2) and 1570 MHz (L1), 10 MHz apart. A 10 ps step moved
+* IIP3 by under 0.02 dB against 5 ps at tt on the extracted core.
 foreach level 1 0
   foreach low 1210 1570
     foreach power 25 35
@@ -46,7 +46,7 @@ foreach level 1 0
       alterparam tone_dbm=-$power
       alterparam tone_low={$low}e6
       reset
-      tran 5p 130n 25n 5p
+      tran 10p 130n 25n 10p
       let vout = v(outp)-v(outn)
       wrdata im3_{$low}_r{$level}_{$power}.txt vout v(src)
       destroy
