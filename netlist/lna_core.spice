@@ -7,7 +7,7 @@
 .include lna_range.spice
 .include lna_bias.spice
 
-.param cc=0.55p
+.param cc=0.52p
 
 .subckt lna_core G1 S1 OUTP OUTN RANGE IBIAS VDD VSS
 

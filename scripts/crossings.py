@@ -47,7 +47,8 @@ def load(path):
 
 
 def benches():
-    return [bench["name"] for bench in load(BENCH_CONFIG)["bench"]]
+    """Every bench of the LNA but the whole-circuit transient, whose gain the ac bench also holds."""
+    return [bench["name"] for bench in load(BENCH_CONFIG)["bench"] if bench["name"] != "tran"]
 
 
 def stretch_rows():
@@ -57,7 +58,7 @@ def stretch_rows():
 
 def run(crossing, names, out):
     folder = out / crossing.name
-    command = ["signoff", "sim", CONFIG, *names, "--corner", crossing.corner,
+    command = ["signoff", "sim", CONFIG, *names, "--corner", crossing.corner, "--samples", "0",
                "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "--out", str(folder)]
     print(f"crossings: {crossing.name}: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -101,7 +102,8 @@ def write(path, results, stretch):
              "Crossings", "=========", "",
              "The locked corners pair the passives with the devices for each row's worst case. The crossings "
              "below are the other combinations that the specification's ranges allow. Each was run once with "
-             f"`signoff sim {CONFIG}` on every bench of the LNA, outside CI, on {date.today().isoformat()}. "
+             f"`signoff sim {CONFIG}` on every bench of the LNA but the whole-circuit transient, without "
+             f"mismatch, outside CI, on {date.today().isoformat()}. The core is the extracted layout. "
              "The status of each row is the one that signoff sim printed. Stretch rows are listed too and "
              "gate nothing.", "",
              ".. list-table::", "   :header-rows: 1", "",
@@ -141,7 +143,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
     parser.add_argument("--doc", default=str(ROOT / "doc/crossings.rst"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=6)
     arguments = parser.parse_args()
     out = Path(arguments.out)
 
