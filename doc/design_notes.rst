@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note keeps a failure met while the first circuit was brought up, its
+Each note keeps a failure met while the circuit was brought up and drawn, its
 cause and its fix. Figures are from the schematic, run with ``signoff sim`` on
 one bench at one corner unless a note says otherwise.
 
@@ -58,16 +58,107 @@ finger went from 2.45 to 4.0 um, and Cc was set by the balance bench to
 0.65 pF with Rb2 at 1.3 kohm. The result at tt is 0.35 dB and 3.2 degrees
 without mismatch.
 
-Still open
-----------
+M2 near triode set IM3 in the high-linearity range
+--------------------------------------------------
 
-These were seen in the CI sign-off run of 2026-12-23 (schematic) and are on the
-pending list or inside their limits with little margin.
+The two-tone bench gave an IIP3 of -9.50 dBm in the L2 band at ss_hot in
+RANGE=1, under the project's -8 dBm row, and RANGE=1 bought only about 1 dB
+over RANGE=0. The block fits of ``make blocks`` (fifth-order fits over
++/-50 mV) put each block's own IIP3 at +11.0 dBm for M1, -10.4 dBm for M2,
+-5.1 dBm for M3 through d1 and +17.0 dBm for the load. M2 set IM3 in both bands
+and both ranges, because its drain (M4's source) sat at 0.26 V, close to
+triode, and the loads never set that swing.
 
-* Without mismatch the balance drifts to 0.77 dB at ss_cold, 0.78 dB at ss_hot
-  and 0.57 dB at ff_cold, and to 4.04 degrees at ss_hot. The two ranges also
-  differ by about 0.6 dB at every corner, because half A's output resistance
-  is lower than half B's (M3's source sees d1, which Cc loads).
-* NF at the top of the L2 band is 4.64 dB at ss_cold. With the capacitors
-  high, the L2-C2 tank moves down towards 1.26 GHz and its loss adds noise at
-  1227.6 MHz. At ss_hot the tank moves up and NF at 1561 MHz is 4.61 dB.
+In RANGE=1 a switch now opens under the VC replica and adds 2 kohm
+(``xsw_boost`` and ``xrboost`` in lna_bias), which lifts d1 and d2 by 0.13 to
+0.22 V. M2's third-order coefficient fell from -0.42 to -0.18 A/V3 at ss_hot and
+the two-tone IIP3 there rose to -5.32 dBm. A lift of VC to VDD was tried first
+and moved the amplitude balance by 1 dB at ff_cold, so the lift stops short.
+These figures are from the schematic, one bench at one corner with
+``signoff sim``. On the extracted core the worst RANGE=1 IIP3 is given in the
+README.
+
+Low-threshold pfet mirror
+-------------------------
+
+To lower the mirror's overdrive, pfet_01v8_lvt at 0.5 um was tried for the
+pfet mirror. Its copies differed from the diode by up to 50 % with the drain
+voltages of the circuit, because of channel-length modulation at that length.
+
+The mirror is pfet_01v8 at 480/1 um in weak inversion, with 4.5 kohm (Rp) in
+the diode's drain that places its drain voltage between those of the copies,
+and the nfet reference is 64/2 um with 1.5 kohm (Rn). pgate is 0.457 V at
+ss_cold and the worst copy is 4.4 % from IBIAS over the locked corners (bias
+bench, schematic of lna_bias).
+
+Mismatch yield lost to the boost
+--------------------------------
+
+With the cascode boost and Cc = 0.65 pF only 38 of 40 seeds met the balance
+window at ss_cold. Cc went to 0.55 pF, which brought 40 of 40 back (schematic).
+
+Noise-led match costs linearity
+-------------------------------
+
+With NF at the capacitor corners in the cost of ``make size``, the match moved
+to Ct of about 0.85 pF and NF at ss_hot fell from 4.64 to 4.26 dB. The smaller
+Ct raises the input network's voltage gain to M1's gate, so the RANGE=1 IIP3 at
+ss_hot fell by about 1.2 dB (two-tone transients on copies of the bench,
+schematic). The cascode boost leaves enough margin for this, so the match was
+kept.
+
+NF at hot devices with high capacitors
+--------------------------------------
+
+A crossing run of ff at 105 C and 1.62 V with high passives gave 6.6 dB of NF
+at the top of the L2 band, over the 5 dB row. With the capacitors high the
+L2-C2 tank moves down towards the band, and the heat adds to its loss and to
+M1's noise. ``make size`` now holds NF at ss_hot devices with high capacitors
+under 4.8 dB in its cost (model), without letting that case enter the locked
+worst case. The simulated NF there fell from 4.88 to 4.48 dB on the schematic
+(ss, 1.62 V, 105 C, high passives).
+
+LVS cannot evaluate the netlist's functions
+-------------------------------------------
+
+The first LVS of the drawn core failed on every resistor and on Cc, because
+the LVS could not evaluate the ``.func`` calls that turned a resistance or a
+capacitance into a drawn length. ``make size`` now writes each drawn length and
+Cc's side into netlist/sizes.spice as a number on the 0.01 um grid, and the
+layout script reads the same numbers, so the schematic and the layout hold the
+same devices.
+
+Dummy fingers doubled the junction area
+---------------------------------------
+
+Dummy fingers at the ends of M1 and the cascode arrays, shorted to the device's
+own nodes, made Magic give each dummy the node's whole diffusion area. S1 went
+from 50 to 108 um2 and d1 from 58 to 118 um2, and the gain at ss_hot fell by
+0.2 to 0.26 dB. Only M2's dummies, which sit on VSS, are kept.
+
+Amplitude balance over the corners
+----------------------------------
+
+Without mismatch the amplitude balance on the extracted core runs from
+-0.43 dB (ss_hot) to +0.74 dB (ss_cold) at Cc = 0.55 pF, a spread of 1.17 dB
+that no single value of Cc can bring inside +/-0.5 dB. Most of it comes from
+Cc being a MIM capacitor while Cg2 is gate oxide, so the divider Cc/(Cc + Cg2)
+follows the MIM corner, and the rest from the temperature drift of
+gm2/(gm3 + gmb3). Three changes were tried, each with the balance bench
+without mismatch at the four locked corners:
+
+1. Cc re-centred to 0.52 pF (extracted core): -0.59 to +0.61 dB, worst 0.61 dB.
+   Kept, because it moves the worst amplitude from 0.74 to 0.61 dB and the
+   worst phase stays at 3.7 degrees.
+2. A 0.2 pF MIM shunt from g2 to VSS with Cc at 0.95 pF and Rb2 at 0.81 kohm,
+   so that more of the divider is MIM (schematic only, because the shunt is not
+   drawn): -0.47 to +0.52 dB, worst 0.52 dB, and 4.6 degrees at ss_hot in the
+   L2 band. Not kept, because it adds a device and still misses.
+3. VC raised through Rvc (3.6 and 4.0 kohm, Cc 0.52 and 0.49 pF, extracted
+   core), which lowers M2's output conductance: spread 1.02 and 0.94 dB, worst
+   0.78 and 0.76 dB. At 4.0 kohm the VC copy lost 7.0 % at ss_cold and the
+   phase reached 4.09 degrees at ss_hot, so neither was kept.
+
+The project row on amplitude balance without mismatch (0.5 dB) stays on the
+pending list with its best figure. The binding mismatch row is met with 40 of
+40 seeds.

@@ -122,3 +122,143 @@ Second review
        M1's (or M2's). In layout each diode is to sit in its device's array.
      - noise bench at tt and ss_hot, and the NF split of ``make size``.
      - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.37 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.52 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as at a design review, with two-tone
+transients and operating points run on copies of its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - Two-tone IIP3 in RANGE=1 was -9.5 dBm at ss_hot in the L2 band, under
+       -8 dBm, because M2's drain sat near triode and the loads never set the
+       input devices' swing.
+     - blocks a row
+     - The block fits of ``make blocks`` named M2. In RANGE=1 a switch adds
+       2 kohm under the VC replica, which lifts d1 and d2 by 0.13 to 0.22 V.
+     - im3 bench (two tones of -25 dBm, 100 ns window, slope at -35 dBm),
+       project rows ``tone_iip3_l2``, ``tone_iip3_l1`` and the two slope rows
+       at every corner.
+     - @F1@
+   * - F2
+     - NF had 0.36 dB left before extraction (4.64 dB at ss_cold, 4.61 dB at
+       ss_hot), and make size solved S11 but not NF over the capacitor spread.
+       The tank comment gave the wrong frequency.
+     - risks a row
+     - ``make size`` takes NF at the locked corners with their own passives
+       and at both capacitor extremes at tt into its cost, prints NF beside
+       S11 and holds hot devices with high capacitors under 4.8 dB. The tank
+       comment gives the solved frequency.
+     - noise bench at every corner, the corner table of ``make size``.
+     - @F2@
+   * - F3
+     - The bias reference ran out of headroom at ss_cold. The copies carried
+       80 to 90 uA and M1 ran at 2.64 to 2.69 mA.
+     - risks rows
+     - nfet reference at 64/2 um, pfet mirror at 480/1 um in weak inversion,
+       each with a drain resistor that centres the copies' drain-voltage error.
+     - bias bench (lna_bias on its own) with project row ``bias_copy``
+       (at most 5 %) at every corner.
+     - @F3@
+   * - F4
+     - The match's MIM bottom plates were never simulated (about 0.26 pF on
+       each of nodes a and b), which took S11 at ss_hot to -9.1 dB.
+     - risks a row
+     - Each MIM of lna_match carries an estimate of its met3 plate from the
+       kit's Magic figures. Cb's plate faces a, C2's faces b and Cex's faces
+       S1, chosen by the worst NF of the re-solved match.
+     - ac and noise benches at every corner, ``tests/test_sizing.py``.
+     - @F4@
+   * - F5
+     - K alone passes a potentially unstable two-port (K = 1.25 with
+       \|Delta\| = 2).
+     - minor
+     - A project row on \|Delta\| beside K.
+     - stability bench, project row ``stability_delta`` (at most 1) at every
+       corner.
+     - @F5@
+   * - F6
+     - Rb2's noise was 0.066 of F - 1 at tt against 0.05 for the whole bias,
+       and d2 had no wire load.
+     - minor
+     - ``make size`` prints Rb2's own term with the phase lead it buys, and
+       Rb2 is 1.4 kohm. d2 carried an estimated wire load until the core was
+       drawn, and now carries the extracted one.
+     - noise bench's split and the balance bench without mismatch.
+     - @F6@
+   * - F7
+     - ``make sim`` ignored RANGE and paired ff at 105 C with high passives,
+       so the crossings could not be run.
+     - minor
+     - ``make sim`` passes RANGE to the single-range benches and takes
+       PASSIVES, with corners of its own in crossings/lna.toml. ``make
+       crossings`` runs the benches at the crossings.
+     - ``make sim RANGE=1``, doc/crossings.rst.
+     - @F7@
+
+Review of the high-linearity boost
+----------------------------------
+
+The cascode boost of F1 added devices and a port to lna_bias, so the change
+was reviewed again by reading the specification and the changed netlists, with
+runs on a copy of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - With Cc cut to 0.55 pF the phase without mismatch reached 4.94 degrees
+       at ss_hot (L2, RANGE=1), over the project's 4 degrees.
+     - risks a row
+     - Rb2 was re-chosen with the new match (1.4 kohm) and Cc re-centred at
+       0.52 pF on the extracted core.
+     - balance bench without mismatch, project row ``balance_phase_nominal``.
+     - @B1@
+   * - B2
+     - The bias row misses at 1.98 V and 105 C at every process (5.4 to
+       7.2 %), because each diode's drain follows the other rail from its
+       copies.
+     - risks a row (crossings only)
+     - Twice the length at the same W/L halves the error, at four times the
+       mirror's area. Not done, because no locked corner combines 1.98 V with
+       heat and M1's current moves gain by under 0.3 dB there.
+     - bias bench at the crossings (doc/crossings.rst).
+     - @B2@
+   * - B3
+     - NF in the L2 band reached 6.35 to 6.46 dB with hot devices and high
+       passives (before the match was re-solved).
+     - blocks a row at the crossings
+     - ``make size`` holds that case under 4.8 dB in its cost.
+     - noise bench at the crossings.
+     - @B3@
+   * - B4
+     - Balance under mismatch gave 21 to 23 of 40 seeds with fast devices and
+       low passives, where the nominal amplitude is -1.3 to -1.4 dB.
+     - minor (crossings only)
+     - None beyond the Cc re-centring. The binding mismatch row holds at
+       ss_cold, and the case is listed.
+     - the crossings, and the listed miss in signoff/pending.
+     - @B4@
+
+Also checked and found sound by the review of the boost: headroom of every
+device at every process, supply and temperature in both ranges, a single
+operating point of the bias loop from forced starts and a 1 us supply ramp,
+VC settling within 135 ns of either RANGE edge, and the small-signal and
+transient RANGE=1 gains agreeing at ff_cold.

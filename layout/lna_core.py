@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -19,26 +18,8 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 # Netlist parameters
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
-    if not match:
-        return None
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
-def netlist_params():
-    params = {}
-    for path in sorted((ROOT / "netlist").glob("*.spice")):
-        for line in path.read_text().splitlines():
-            match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
-            if match:
-                value = spice_number(match.group(2))
-                if value is not None:
-                    params[match.group(1).lower()] = value
-    return params
+sys.path.insert(0, str(ROOT / "scripts"))
+from sizing_core import netlist_params  # noqa: E402
 
 
 def capacitor_nodes(name):
@@ -50,7 +31,7 @@ def capacitor_nodes(name):
     sys.exit(f"lna_core: no instance {name} in netlist/lna_core.spice")
 
 
-P = netlist_params()
+P = netlist_params(ROOT)
 
 # Device sizes
 # Totals as in the schematic. The numeric .params come from the netlists, and the rest are

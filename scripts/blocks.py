@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from daula.output import read_wrdata  # noqa: E402
-from sizing_kit import CORNERS, SizingError, corner, header, run_ngspice  # noqa: E402
+from sizing_kit import CORNERS, SizingError, corner, header, printed_values, run_ngspice  # noqa: E402
 
 BLOCKS = ROOT / "benches" / "blocks"
 FIT_HALF_RANGE = 0.05
@@ -26,15 +25,6 @@ NODES = {"g1": "v(xdut.g1)", "d1": "v(xdut.xcore.d1)", "vc": "v(xdut.xcore.vc)",
 
 def progress(text):
     print(f"blocks: {text}", flush=True)
-
-
-def printed_values(log):
-    values = {}
-    for line in log.splitlines():
-        found = re.match(r"\s*([\w.()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if found:
-            values[found[1].lower()] = float(found[2])
-    return values
 
 
 def deck(item, fragment, parameters):

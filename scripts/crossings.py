@@ -15,8 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/lna.toml"
 BENCH_CONFIG = ROOT / "signoff/lna.toml"
 LIMITS = ROOT / "signoff/lna.limits.toml"
-ROW = re.compile(r"^row (\S+), (met|missed) on the (schematic|extraction|extracted layout|\S+): "
-                 r"(\S+) ?(\S*) \((.*)\) at (.*)$")
+ROW = re.compile(r"^row (\S+), (met|missed)(?: on the ([^:]+))?: (\S+) ?(\S*) \((.*)\) at (.*)$")
 CLOSING = "Not a sign-off."
 
 
@@ -91,7 +90,7 @@ def table(rows):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - row", "     - figure", "     - limit", "     - netlist", "     - status"]
     for name, status, netlist, value, unit, limit, _ in rows:
-        lines += [f"   * - {name}", f"     - {value} {unit}".rstrip(), f"     - {limit}", f"     - {netlist}",
+        lines += [f"   * - {name}", f"     - {value} {unit}".rstrip(), f"     - {limit}", f"     - {netlist or 'not named'}",
                   f"     - {status}"]
     return lines
 
@@ -143,11 +142,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
     parser.add_argument("--doc", default=str(ROOT / "doc/crossings.rst"))
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args()
     out = Path(arguments.out)
 
     # Run every bench at each crossing
+    # Each signoff sim runs its benches side by side, and a stability run of the extracted core
+    # takes 1.2 GB, so only a few crossings run at once.
     names = benches()
     print(f"crossings: {len(CROSSINGS)} crossings, benches {', '.join(names)}", flush=True)
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:

@@ -66,7 +66,7 @@ def core_operating_point(item, root, folder, tables, prelude=()):
     return devices
 
 
-SUFFIXES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "k": 1e3, "meg": 1e6}
+SUFFIXES = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def netlist_params(root):
@@ -74,7 +74,7 @@ def netlist_params(root):
     found = {}
     for path in sorted((root / "netlist").glob("*.spice")):
         for line in path.read_text().split("\n"):
-            match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnuk]?)\s*$", line.strip(), re.I)
+            match = re.match(r"\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)(meg|[fpnumk]?)\s*$", line.strip(), re.I)
             if match:
                 found[match[1].lower()] = float(match[2]) * SUFFIXES[match[3].lower()]
     return found

@@ -188,7 +188,7 @@ def run_corners(function, items):
 def printed_values(log):
     values = {}
     for line in log.split("\n"):
-        found = re.match(r"\s*(@?[\w.\[\]@:]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        found = re.match(r"\s*(@?[\w.\[\]@:()]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if found:
             values[found[1].lower()] = float(found[2])
     return values

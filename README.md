@@ -1,6 +1,6 @@
 # Daula
 
-Daula is a concurrent dual-band GNSS low-noise amplifier for SKY130 (1.8 V devices). It takes one 50 ohm antenna input and drives a mixer differentially, amplifying the L2 band (1207.14 to 1227.6 MHz) and the L1 band (1561.098 to 1602 MHz) at the same time. A RANGE pin trades about 7 dB of gain for linearity near jammers.
+Daula is a concurrent dual-band GNSS low-noise amplifier for SKY130 (1.8 V devices). It takes one 50 ohm antenna input and drives a mixer differentially, amplifying the L2 band (1207.14 to 1227.6 MHz) and the L1 band (1561.098 to 1602 MHz) at the same time. A RANGE pin trades about 8 dB of gain for linearity near jammers.
 
 A dual-resonance series network matches both bands at once. One inductively degenerated cascode half (M1, M3) gives OUTN. A second cascoded half (M2, M4) is driven from M1's drain through Cc and gives OUTP, so the circuit works as an active balun and needs no transformer. The technique follows M. Safari, M. Eghtesadi and M. R. Mosavi, "A Concurrent Dual-Band Low Noise Amplifier for GNSS Receivers", Iranian Journal of Electrical & Electronic Engineering, 2016, sections 2.1 to 2.3.
 
@@ -8,22 +8,25 @@ A dual-resonance series network matches both bands at once. One inductively dege
                          VDD                              VDD
                           |                                |
     RANGE --[inverter]-- Rb || switch                     Rb || switch
-                          |                                |
-                          Ra                               Ra
-                          |                                |
-                   OUTN --+                         OUTP --+
-                          |                                |
-                   vc ---M3                        vc ---M4
-                          | d1                             |
+                 |        |                                |
+              RANGE_B     Ra                               Ra
+                 |        |                                |
+                 |  OUTN -+                         OUTP --+
+                 |        |                                |
+                 |  vc ---M3                        vc ---M4
+                 |        | d1                             | d2
  RFIN --Cb--[L2 || C2]--L1--+--M1      d1 --Cc--+-- g2 ---M2
                             |  |                |          |
                           Cex  s1            Rb2 to       VSS
                             |  |             M2 diode
                             +--+--Ls-- VSS
-                   g1 <-- Rb1 -- M1 diode <-- IBIAS
+                   g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
+                   vc <-- VC replica + Rvc + (2 kohm, switched in when RANGE=1)
 ```
 
-The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the loads are res_high_po.
+In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch under the cascode-gate replica adds 2 kohm, which lifts VC and so d1 and d2 by 0.13 to 0.22 V. At 0.26 V, M2's drain was close enough to triode to set the third-order intermodulation, and the loads alone do not move that swing.
+
+The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
 ## Ports
 
@@ -63,15 +66,15 @@ The last four rows are the project's own, from the design review. Every row that
 
 ## Use
 
-You need ngspice, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the packages of requirements.txt, and the `signoff` command. The project's sign-off is `signoff run`, which `make test` calls. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need ngspice, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the packages of requirements.txt (gdstk among them), and the `signoff` command. The project's sign-off is `signoff run`, which `make test` calls. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 To run every bench at one condition (the figures and logs go to build/sim/):
 
 ```
-make sim CORNER=tt VDD=1.8 TEMP=27
+make sim CORNER=ss VDD=1.62 TEMP=-40 RANGE=0
 ```
 
-CORNER, VDD and TEMP select the locked corner with that process and pass the supply and temperature through. The ac, stability, balance and tran benches cover both ranges in each run, and the noise and supply benches run at RANGE=0, so RANGE does not change what `make sim` runs.
+CORNER picks the process (tt, ss, ff, sf or fs), and VDD and TEMP are passed through. The passives follow the locked corners' pairing (high with ss when cold and with ff, low with ss when hot, typical with tt, sf and fs) unless you give `PASSIVES=low`, `high` or `typ`. The noise and supply benches run at the RANGE you give (0 by default). The ac, stability, balance, im3 and tran benches always cover both ranges, because their figures name the range.
 
 To pass the tests and the sign-off, as CI does:
 
@@ -79,27 +82,36 @@ To pass the tests and the sign-off, as CI does:
 make test
 ```
 
-This runs pytest on the measurement package, then `signoff run` on every configuration in signoff/, then prints signoff/pending.
+This runs pytest on the measurement and sizing code, then `signoff run` on every configuration in signoff/, then prints signoff/pending. The layout is drawn first when it is missing.
 
 | target | does |
 |---|---|
 | make tables | gm/ID, fT and current density of nfet_01v8 and nfet_01v8_lvt at several lengths (tt, 27 C) into build/tables, and doc/gmid.png |
-| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11, NF and balance tables, and writes netlist/sizes.spice |
+| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11 and NF table at the capacitor corners, the NF split and the balance and Rb2 tables, and writes netlist/sizes.spice with the drawn lengths of the core's resistors and Cc's side |
+| make layout | draws lna_core into build/layout/lna_core.gds from the kit's Magic device generators and layout/lna_core.py, and writes doc/layout.png |
 | make sim | every bench at one condition |
 | make mc | the balance bench over SEEDS mismatch seeds (40 by default) |
+| make blocks | DC sweeps of M1, M2, M3 and the output stage at BLOCK_CORNERS, with their first- to third-order coefficients and the IIP3 each implies |
+| make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, written to doc/crossings.rst; it is not part of CI and takes about half an hour |
 | make test | pytest, sign-off, pending list |
-| make layout, make model, make datasheet | not built yet; each stops with an error |
+| make model, make datasheet | not built yet; each stops with an error |
+
+## Layout
+
+@LAYOUT@
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_bias, lna_core, lna, and the generated sizes.spice |
-| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran |
-| daula/ | measurement package: NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes, worst case |
-| scripts/ | tables and sizing |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, and the block sweeps in benches/blocks |
+| daula/ | measurement package: NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case |
+| scripts/ | tables, sizing, block coefficients and the crossings run |
+| layout/ | the gdstk script that draws lna_core |
+| signoff/ | the sign-off configurations of the LNA and of the drawn core, the copy of the locked limits and the pending list |
+| crossings/ | the configuration with the crossing corners, used by make sim and make crossings |
 | tests/ | pytest tests, their decks in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes, design review, plots |
+| doc/ | design notes, design review, crossings record, plots |
 
-doc/gmid.png is written by scripts/tables.py.
+doc/gmid.png is written by scripts/tables.py, doc/layout.png by layout/lna_core.py and doc/crossings.rst by scripts/crossings.py.
