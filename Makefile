@@ -72,7 +72,7 @@ pending:
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
+build/layout/lna_core.gds: layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) layout/lna_core.py
 
 model datasheet:
