@@ -98,7 +98,19 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 
 ## Layout
 
-@LAYOUT@
+`make layout` draws lna_core (both halves, Cc, the loads, the range switches and inverter, and the bias with its decoupling MIMs) in 157.1 x 148.5 um (23,337 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. From top to bottom the core holds the range switches, the load array, half A, Cc and half B, a routing channel, the bias row and the decoupling MIMs.
+
+| matching | how it is drawn |
+|---|---|
+| M1 and its mirror diode | two halves of 15 fingers with the diode finger between them |
+| M2 and its mirror diode | the same, with a dummy finger at each outer end |
+| M3, M4, the diode cascodes and the VC replica | one 1.55/0.15 um unit finger |
+| loads | one array of 16 units, mirrored about its centre, with a dummy at each end |
+| pfet mirror | 8 rows of 48 fingers, each row ordered ABCD DCBA three times, so the four copies share one centroid |
+| nfet reference | 4 rows, each ordered reference, copy, copy, reference |
+| Cc | beside d1 and g2, with its met3 bottom plate on d1 |
+
+Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
 
 ## Layout of the project
 
