@@ -14,7 +14,7 @@ from scipy.optimize import minimize
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two, netlist_params,  # noqa: E402
-                         planned_core, wire, wire_loads)
+                         planned_core, wire)
 from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
 from sizing_kit import (CORNERS, SizingError, corner, hipo_length, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
                         plate_parameters, plate_value, run_corners)
@@ -77,8 +77,8 @@ def stage_from(m1, core, item):
     m2, m3 = core["m2"], core["m3"]
     return Stage(
         gm1=m1["gm"], gmb1=m1["gmbs"], gds1=m1["gds"], cgs1=m1["cgs_total"], cgd1=m1["cgd_total"],
-        csb1=m1["capbs"] + wire(core, "s1"), cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
-        cd1=m3["cgs_total"] + m3["capbs"] + wire(core, "d1"), cg1_wire=wire(core, "g1"), rb1=core["rb1"],
+        csb1=m1["capbs"] + wire("s1"), cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
+        cd1=m3["cgs_total"] + m3["capbs"] + wire("d1"), cg1_wire=wire("g1"), rb1=core["rb1"],
         cc=core["cc"], cg2=gate_two(core), rb2=core["rb2"], gm2=m2["gm"], gm3=m3["gm"],
         loads=core["loads"], temp_c=item.temp, calibration=tuple(NOISE_CALIBRATION[item.name].items()))
 
@@ -441,8 +441,7 @@ def main():
         # Give the core its geometry here, because the committed sizes may predate a new resistor
         geometry = core_geometry(ROOT)
         points = run_corners(lambda item: core_operating_point(item, ROOT, work / "core", tables, geometry), CORNERS)
-        wires = wire_loads(ROOT)
-        cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives, "wires": wires}
+        cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives}
                  for name, devices in points.items()}
         core_source = "core operating point, simulated"
         if missing:

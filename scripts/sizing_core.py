@@ -15,8 +15,7 @@ WIRE_FARADS = 20e-15
 
 # Wiring of the drawn core to ground at each node (F), from signoff extract of lna_core with the
 # layout of layout/lna_core.py. Coupling from d1 to S1 and across Cc is left out here, because d1 is
-# a low-impedance node and the Cc fringe is added to Cc itself. These replace the estimates once
-# the netlists carry no cwire lines.
+# a low-impedance node and the Cc fringe is added to Cc itself.
 LAYOUT_FARADS = {"g1": 26.0e-15, "s1": 5.4e-15, "d1": 23.0e-15, "g2": 19.5e-15, "d2": 37.0e-15,
                  "outn": 33.0e-15, "outp": 35.0e-15}
 CC_FRINGE_FARADS = 24.7e-15
@@ -89,21 +88,8 @@ def core_passives(root):
     return found
 
 
-def wire_loads(root):
-    """Estimated wire loads (F) by node, from the cwire_NODE lines of the netlists."""
-    found = {}
-    for path in sorted((root / "netlist").glob("*.spice")):
-        for line in path.read_text().split("\n"):
-            match = re.match(r"cwire_(\w+)\s+\S+\s+\S+\s+([-+0-9.eE]+)([fp]?)\s*$", line.strip(), re.I)
-            if match:
-                found[match[1].lower()] = float(match[2]) * {"": 1, "f": 1e-15, "p": 1e-12}[match[3].lower()]
-    return found
-
-
-def wire(core, node):
-    wires = core.get("wires", {})
-    if wires:
-        return wires.get(node, WIRE_FARADS)
+def wire(node):
+    """Wiring of the drawn core to ground at a node (F)."""
     return LAYOUT_FARADS.get(node, WIRE_FARADS)
 
 
@@ -145,7 +131,7 @@ def source_node(m2, m4, wire_farads=WIRE_FARADS):
 def gate_two(core):
     m2, m4 = core["m2"], core["m4"]
     miller = 1 + m2["gm"] / (m4["gm"] + m4["gmbs"])
-    return m2["cgs_total"] + m2["cgd_total"] * miller + wire(core, "g2")
+    return m2["cgs_total"] + m2["cgd_total"] * miller + wire("g2")
 
 
 def balance(core, frequency=L1_CENTRE_HZ, rb2=None, cc_ratio=1.0, res_ratio=1.0):
@@ -158,14 +144,14 @@ def balance(core, frequency=L1_CENTRE_HZ, rb2=None, cc_ratio=1.0, res_ratio=1.0)
     product = m2["gm"] * cc / ((m3["gm"] + m3["gmbs"]) * (cc + cg2))
     omega = 2 * math.pi * frequency
     lead = math.degrees(math.atan(1 / (omega * rb2 * (cc + cg2))))
-    source_farads = source_node(m2, m4, wire(core, "d2"))
+    source_farads = source_node(m2, m4, wire("d2"))
     lag = math.degrees(math.atan(omega * source_farads / (m4["gm"] + m4["gmbs"])))
     figures = {"product": product, "lead_deg": lead, "lag_deg": lag, "cg2": cg2}
 
     # Compare the cascode currents per volt at d1. Each cascode's input admittance falls with its
     # load through gds, and only in half B does that admittance share a current (M2's) with a gds.
     coupling = 1j * omega * cc / (1j * omega * (cc + cg2) + 1 / rb2)
-    output_farads = MIXER_FARADS + wire(core, "outn") + m3["capbd"] + m3["cgd_total"]
+    output_farads = MIXER_FARADS + wire("outn") + m3["capbd"] + m3["cgd_total"]
     for name, load in (("r0", core["loads"] * res_ratio), ("r1", core["loads"] * res_ratio * LOAD_RA_SHARE)):
         load = 1 / (1 / load + 1j * omega * output_farads)
         into_m3 = (m3["gm"] + m3["gmbs"] + m3["gds"]) / (1 + m3["gds"] * load)
