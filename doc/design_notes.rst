@@ -162,3 +162,17 @@ without mismatch at the four locked corners:
 The project row on amplitude balance without mismatch (0.5 dB) stays on the
 pending list with its best figure. The binding mismatch row is met with 40 of
 40 seeds.
+
+NF over its budget on the extracted core
+----------------------------------------
+
+With lna_core extracted, the noise bench gave 4.35 dB at ss_hot in the L1 band
+(CI run on a clean clone), over the architecture's 4.3 dB budget after
+extraction, and ``make size`` predicted 4.34 dB. The match held S11 under
+-10.5 dB over its 27 capacitor and gm cases, 0.5 dB inside the -10 dB it
+checks, and that margin kept Ct at 0.862 pF. The solver's S11 target is now
+-10.3 dB. Ct fell to 0.845 pF, and on the extracted core NF at ss_hot (L1) is
+4.24 dB, S11 is at most -10.50 dB (ff_cold) and the RANGE=1 IIP3 at ss_hot in
+the L2 band moved from -6.74 to -6.84 dBm (``signoff sim`` of the noise and ac
+benches at the four corners, im3 at ss_hot). A target of -10.2 dB gave 4.21 dB
+but -7.07 dBm, less than 1 dB above the -8 dBm row, and was not kept.

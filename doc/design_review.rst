@@ -4,7 +4,9 @@ Design review
 The plan was reviewed twice before design work, by reading and hand arithmetic
 only. Each finding below is kept with the case that showed it, its severity, the
 fix carried by the circuit and the test or run that covers it. The status column
-says what the last run of that test showed, and names the run.
+says what the last run of that test showed, and names the run. Where it names
+the CI run on a clean clone of 2026-12-23, the figures are that run's sign-off of
+the LNA, with lna_core extracted from its layout and lna_match as SPICE.
 
 First review
 ------------
@@ -26,7 +28,7 @@ First review
      - One inverter drives the switch gates (RANGE_B is NOT RANGE).
      - ac bench in both ranges, project rows ``range_step_min`` and
        ``range_step_max`` (6 to 10 dB) at tt.
-     - held: 7.20 to 7.43 dB at tt, 6.34 to 8.04 dB over the four corners (CI sign-off run of 2026-12-23, schematic)
+     - held: 8.02 to 8.40 dB at tt, 7.09 to 8.63 dB over the four corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - R2
      - At equal current density half B needs 4.2 to 4.9 mA to balance, because
        gmb3 adds 20 to 30 % to gm3. Balance failed on every seed, or the supply
@@ -36,7 +38,7 @@ First review
        product is one at about equal currents. ``make size`` prints the product.
      - balance bench without mismatch, project rows ``balance_amp_nominal`` and
        ``balance_phase_nominal``, and the supply bench.
-     - held at tt: 0.36 dB, supply 6.33 mA. Open at the other corners (0.57 to 0.78 dB), listed as pending (CI sign-off run of 2026-12-23, schematic)
+     - held at tt (0.04 dB) and ff_cold (0.14 dB), supply 6.87 mA at tt. Open at ss_cold (0.61 dB) and ss_hot (0.59 dB) after three recorded attempts (design notes, amplitude balance over the corners), listed as pending (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - R3
      - The noise split left out M3 and understated M2 and the coils. NF reached
        4 to 4.8 dB at tt and 5 to 7 dB at ss_hot with Ct = 1.8 pF.
@@ -45,7 +47,7 @@ First review
        F - 1 terms, which ``make size`` prints at tt and ss_hot.
      - noise bench at every corner with the largest device contributions, and
        the split of ``make size``.
-     - held for the 5 dB row: NF 3.25 and 3.52 dB at tt, at most 4.64 dB over the corners. The split is not yet within budget: M1 0.47, M2 0.28, M3 0.08 at the L1 centre at tt (CI sign-off run of 2026-12-23, schematic)
+     - held for the 5 dB row: NF 2.63 and 2.99 dB at tt, at most 4.24 dB over the corners (ss_hot, L1). The split of ``make size`` in the same run (calibrated model) is over budget at 1602 MHz at tt in three terms, with coils at 0.28 against 0.2, M1 at 0.28 against 0.25 and the bias at 0.095 against 0.05. M2 and M3 give 0.27 against 0.3 and the loads 0.09 against 0.1 (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - R4
      - Half B has one pole more than half A (M4's source), about 5 to 7 degrees
        of lag at 1.6 GHz.
@@ -54,7 +56,7 @@ First review
        centre and halves it in the L2 band. M3 and M4 are the same device with
        the same load, so no dummy was needed on OUTN.
      - balance bench without mismatch at ss_hot and ff_cold.
-     - held at tt (3.18 degrees) and ff_cold (2.62 degrees); 4.04 degrees at ss_hot, listed as pending (CI sign-off run of 2026-12-23, schematic)
+     - held: 3.00, 3.29, 3.73 and 2.99 degrees at tt, ss_cold, ss_hot and ff_cold (CI run on a clean clone of 2026-12-23, lna_core extracted). At six of the eight crossings (doc/crossings.rst) the phase reaches 4.35 to 5.75 degrees, listed as pending
    * - R5
      - A model IIP3 from M1 alone misses M2's third-order term, and RANGE moves
        neither gate swing.
@@ -69,21 +71,21 @@ First review
      - Each output port is joined through a 1 nF bench capacitor.
      - stability bench, project row ``stability_op_shift`` (within 10 mV of the
        ac bench's fixture).
-     - held: the shift prints as 0 mV at every corner (CI sign-off run of 2026-12-23, schematic)
+     - held: the shift is under 0.001 mV at every corner (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - R7
      - The plan's fixed match values gave -8.2 dB at 1561 MHz at ff_cold.
      - risks a row
      - No fixed values. ``make size`` solves the match and keeps the worst S11
        over the capacitor and gm spreads at or below -10 dB.
      - the corner table of ``make size``, and ``s11`` at every corner.
-     - held: S11 at most -11.38 dB over the corners; make size gives -11.0 dB worst over its 27 cases (CI sign-off run of 2026-12-23, schematic)
+     - held: S11 at most -10.50 dB over the corners (ff_cold), and ``make size`` gives -10.24 dB worst over its 27 cases (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - R8
      - The corner pairing hid the 25 % lower load at ss_hot and the highest gain
        at ff_cold.
      - risks rows
      - ss_hot pairs low resistance and capacitance, ff_cold and ss_cold high.
      - the sign-off run at the four corners.
-     - run at the four locked corners (CI sign-off run of 2026-12-23, schematic); the crossings are not run yet and are listed as pending
+     - run at the four locked corners (CI run on a clean clone of 2026-12-23, lna_core extracted) and at the eight crossings with ``make crossings`` (doc/crossings.rst, outside CI, 2026-12-23), where every row of the specification is met
    * - R9
      - A fixed series resistance gave Q = 11.6 in the L2 band.
      - minor
@@ -96,7 +98,7 @@ First review
      - minor (stretch)
      - None. The row stays a stretch row and prints its figure.
      - ``notch`` from the ac bench at tt.
-     - as expected: the notch is 2.31 dB at tt, a stretch row that is printed (CI sign-off run of 2026-12-23, schematic)
+     - as expected: the notch is 3.57 dB at tt, a stretch row that is printed (CI run on a clean clone of 2026-12-23, lna_core extracted)
 
 Second review
 -------------
@@ -121,7 +123,7 @@ Second review
        diode sits under a finger of M3 gated by VC, so its drain voltage is
        M1's (or M2's). In layout each diode is to sit in its device's array.
      - noise bench at tt and ss_hot, and the NF split of ``make size``.
-     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode. The noise bench gives F - 1 terms of 0.47 for M1 and 0.37 for M2 and M3 together at the L1 centre at tt, so NF in the L1 band is at most 3.52 dB, under the 5 dB row but over the split's 0.25 and 0.3 (CI sign-off run of 2026-12-23, schematic)
+     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode, and NF in the L1 band is at most 2.99 dB at tt and 4.24 dB at ss_hot. The split of ``make size`` at 1602 MHz at tt gives M1 0.28 (budget 0.25) and M2 with M3 0.27 (budget 0.3) (CI run on a clean clone of 2026-12-23, lna_core extracted)
 
 Review of the first circuit
 ---------------------------
@@ -149,7 +151,7 @@ transients and operating points run on copies of its benches.
      - im3 bench (two tones of -25 dBm, 100 ns window, slope at -35 dBm),
        project rows ``tone_iip3_l2``, ``tone_iip3_l1`` and the two slope rows
        at every corner.
-     - @F1@
+     - fixed: RANGE=1 IIP3 in L2 -3.95, -4.35, -6.84 and -3.97 dBm at tt, ss_cold, ss_hot and ff_cold, in L1 -1.99, -3.06, -4.15 and -2.64 dBm, so at least 1.16 dB above -8 dBm, with IM3 slopes of 2.93 to 3.02 (CI run on a clean clone of 2026-12-23, lna_core extracted). At the crossings the least is -5.51 dBm
    * - F2
      - NF had 0.36 dB left before extraction (4.64 dB at ss_cold, 4.61 dB at
        ss_hot), and make size solved S11 but not NF over the capacitor spread.
@@ -158,9 +160,9 @@ transients and operating points run on copies of its benches.
      - ``make size`` takes NF at the locked corners with their own passives
        and at both capacitor extremes at tt into its cost, prints NF beside
        S11 and holds hot devices with high capacitors under 4.8 dB. The tank
-       comment gives the solved frequency.
+       comment says that ``make size`` places the tank and prints where.
      - noise bench at every corner, the corner table of ``make size``.
-     - @F2@
+     - fixed: NF at most 4.24 dB (ss_hot, L1) on the extraction, under the 4.3 dB budget, after the match's S11 target moved from -10.5 to -10.3 dB (design notes, NF over its budget on the extracted core). S11 is at most -10.50 dB against the -9 dB budget (CI run on a clean clone of 2026-12-23, lna_core extracted). Hot devices with high passives give 4.60 dB at the crossings. The tank comment in lna_match says that ``make size`` places the tank, and the generated sizes give 1359 MHz at nominal
    * - F3
      - The bias reference ran out of headroom at ss_cold. The copies carried
        80 to 90 uA and M1 ran at 2.64 to 2.69 mA.
@@ -169,7 +171,7 @@ transients and operating points run on copies of its benches.
        each with a drain resistor that centres the copies' drain-voltage error.
      - bias bench (lna_bias on its own) with project row ``bias_copy``
        (at most 5 %) at every corner.
-     - @F3@
+     - fixed at the locked corners: every copy within 2.02 to 4.39 % of IBIAS (bias bench, lna_bias alone as SPICE, in the CI run on a clean clone of 2026-12-23), and 2.40 to 4.14 % at the crossings. At 1.98 V and 105 C the review of the boost found 5.4 to 7.2 % (B2), listed
    * - F4
      - The match's MIM bottom plates were never simulated (about 0.26 pF on
        each of nodes a and b), which took S11 at ss_hot to -9.1 dB.
@@ -178,7 +180,7 @@ transients and operating points run on copies of its benches.
        kit's Magic figures. Cb's plate faces a, C2's faces b and Cex's faces
        S1, chosen by the worst NF of the re-solved match.
      - ac and noise benches at every corner, ``tests/test_sizing.py``.
-     - @F4@
+     - fixed: the plates are in lna_match and in the cost of ``make size``, and tests/test_sizing.py passes (66 of 66 tests in the same run). S11 is at most -10.50 dB at the corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - F5
      - K alone passes a potentially unstable two-port (K = 1.25 with
        \|Delta\| = 2).
@@ -186,7 +188,7 @@ transients and operating points run on copies of its benches.
      - A project row on \|Delta\| beside K.
      - stability bench, project row ``stability_delta`` (at most 1) at every
        corner.
-     - @F5@
+     - fixed: \|Delta\| at most 0.58 (ff_cold) with K at least 12.6 at every corner (CI run on a clean clone of 2026-12-23, lna_core extracted), and at most 0.58 at the crossings
    * - F6
      - Rb2's noise was 0.066 of F - 1 at tt against 0.05 for the whole bias,
        and d2 had no wire load.
@@ -195,7 +197,7 @@ transients and operating points run on copies of its benches.
        Rb2 is 1.4 kohm. d2 carried an estimated wire load until the core was
        drawn, and now carries the extracted one.
      - noise bench's split and the balance bench without mismatch.
-     - @F6@
+     - partly fixed: Rb2's term is printed with its lead (0.059 of F - 1 at tt, 0.092 at ss_hot, worst over both bands) and Rb2 stays at 1.4 kohm for the phase. The bias as a whole gives 0.095 at 1602 MHz at tt against its 0.05 budget, which is a budget of the plan and no row. d2 carries its extracted load (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - F7
      - ``make sim`` ignored RANGE and paired ff at 105 C with high passives,
        so the crossings could not be run.
@@ -204,7 +206,7 @@ transients and operating points run on copies of its benches.
        PASSIVES, with corners of its own in crossings/lna.toml. ``make
        crossings`` runs the benches at the crossings.
      - ``make sim RANGE=1``, doc/crossings.rst.
-     - @F7@
+     - fixed: ``make sim`` passes RANGE, ``make crossings`` ran all eight crossings and wrote doc/crossings.rst (2026-12-23, 0 of 8 runs failed)
 
 Review of the high-linearity boost
 ----------------------------------
@@ -230,7 +232,7 @@ runs on a copy of the schematic.
      - Rb2 was re-chosen with the new match (1.4 kohm) and Cc re-centred at
        0.52 pF on the extracted core.
      - balance bench without mismatch, project row ``balance_phase_nominal``.
-     - @B1@
+     - fixed: at most 3.73 degrees (ss_hot) without mismatch at the four corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
    * - B2
      - The bias row misses at 1.98 V and 105 C at every process (5.4 to
        7.2 %), because each diode's drain follows the other rail from its
@@ -240,14 +242,14 @@ runs on a copy of the schematic.
        mirror's area. Not done, because no locked corner combines 1.98 V with
        heat and M1's current moves gain by under 0.3 dB there.
      - bias bench at the crossings (doc/crossings.rst).
-     - @B2@
+     - listed in signoff/pending: no crossing that was run combines 1.98 V with 105 C, and the bias bench gives at most 4.14 % at the eight crossings that were run (doc/crossings.rst)
    * - B3
      - NF in the L2 band reached 6.35 to 6.46 dB with hot devices and high
        passives (before the match was re-solved).
      - blocks a row at the crossings
      - ``make size`` holds that case under 4.8 dB in its cost.
      - noise bench at the crossings.
-     - @B3@
+     - fixed: NF at most 4.60 dB at the crossings (L2, ff at 105 C and 1.62 V with high passives), and 4.31 dB in the L1 band with the same devices and low passives (doc/crossings.rst)
    * - B4
      - Balance under mismatch gave 21 to 23 of 40 seeds with fast devices and
        low passives, where the nominal amplitude is -1.3 to -1.4 dB.
@@ -255,7 +257,7 @@ runs on a copy of the schematic.
      - None beyond the Cc re-centring. The binding mismatch row holds at
        ss_cold, and the case is listed.
      - the crossings, and the listed miss in signoff/pending.
-     - @B4@
+     - listed in signoff/pending: the crossings were run without mismatch, so this case was not run again. The mismatch row at ss_cold gives 40 of 40 seeds (worst 1.01 dB and 4.23 degrees) in the CI run on a clean clone of 2026-12-23
 
 Also checked and found sound by the review of the boost: headroom of every
 device at every process, supply and temperature in both ranges, a single

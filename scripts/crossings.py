@@ -121,7 +121,7 @@ def write(path, results, stretch, project):
              "below are the other combinations that the specification's ranges allow. Each was run once with "
              f"`signoff sim {CONFIG}` on every bench of the LNA but the whole-circuit transient, without "
              f"mismatch, outside CI, on {date.today().isoformat()}. lna_core is its extracted layout and "
-             "lna_match its SPICE netlist; the netlist column gives signoff sim's own word, which is "
+             "lna_match its SPICE netlist. The netlist column gives signoff sim's own word, which is "
              "'schematic' while any cell (here lna_match, which is never drawn) has no layout. "
              "The status of each row is the one that signoff sim printed. Stretch rows are listed too and "
              "gate nothing. Rows marked (project) are the project's own, from its design review; the others are the "

@@ -36,7 +36,7 @@ REAL_PART_RANGE = (42.0, 65.0)
 TANK_HZ = math.sqrt(CENTRES_HZ[0] * CENTRES_HZ[1])
 TANK_SPREAD = 0.04
 # The match holds S11 under this over the 27 capacitor and gm cases, 0.3 dB inside the -10 dB that
-# make size checks; at -10.5 dB the worst NF (hot devices, L1) was 4.34 dB, over the 4.3 dB budget.
+# make size checks. At -10.5 dB the worst NF (hot devices, L1) was 4.34 dB, over the 4.3 dB budget.
 TARGET_DB = -10.3
 SPEC_RATIOS = (0.885, 1.115)
 SOLVE_RATIOS = ((0.884, 1.122),) * 3

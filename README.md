@@ -40,29 +40,37 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 ## Results
 
-All figures below come from the schematic (lna_match and lna_core as SPICE, with junction areas and estimated wire loads), made by `signoff run signoff/lna.toml` in a CI run on a clean clone on 2026-12-23 and read from its spec table (build/signoff/lna/spec/values.csv). The core is not drawn yet, so no figure comes from an extracted layout, and none comes from the model, which is not built yet. Gain is the differential output over the available source voltage.
+Every figure below comes from `signoff run signoff/lna.toml` in the CI run on a clean clone of 2026-12-23 (563 s for the whole of CI), read from its spec table (build/signoff/lna/spec/values.csv). lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". No figure comes from the model, which is not built yet. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain L2, RANGE=0 (dB) | at least 12 | 24.4 | 23.3 | 22.9 | 24.0 |
-| gain L1, RANGE=0 (dB) | at least 12 | 22.4 | 23.4 | 20.5 | 24.1 |
-| S11, both bands and ranges (dB) | at most -8 | -17.9 | -13.0 | -11.4 | -12.1 |
-| NF L2, RANGE=0 (dB) | at most 5 | 3.25 | 4.64 | 3.54 | 4.23 |
-| NF L1, RANGE=0 (dB) | at most 5 | 3.52 | 3.06 | 4.61 | 2.62 |
-| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 | | |
-| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 24.2 | 22.9 | 36.4 | 16.9 |
-| supply current with IBIAS (mA) | at most 8 at tt | 6.33 | | | |
-| two-tone transient gain, RANGE=0 (dB) | at least 12 | 22.6 | 23.4 | 20.5 | 24.1 |
+| gain L2, RANGE=0 (dB) | at least 12 | 25.65 | 25.76 | 24.03 | 26.26 |
+| gain L1, RANGE=0 (dB) | at least 12 | 23.17 | 24.31 | 21.30 | 24.80 |
+| S11, both bands and ranges (dB) | at most -8 | -13.14 | -10.71 | -10.64 | -10.50 |
+| NF L2, RANGE=0 (dB) | at most 5 | 2.63 | 3.12 | 3.08 | 2.91 |
+| NF L1, RANGE=0 (dB) | at most 5 | 2.99 | 2.47 | 4.24 | 2.21 |
+| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 (worst 1.01 dB, 4.23 degrees) | | |
+| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 18.3 | 16.3 | 27.1 | 12.6 |
+| supply current with IBIAS (mA) | at most 8 at tt | 6.87 | | | |
+| two-tone transient gain, RANGE=0 (dB) | at least 12 | 23.38 | 24.58 | 21.36 | 25.06 |
 | model IIP3, RANGE=1 | at least -8 dBm | not built | | | |
 | model gain error at 1575.42 MHz | at most 1 dB | not built | | | |
-| NF stretch (dB) | at most 3 at tt | 3.25 (L2), 3.52 (L1), missed | | | |
-| notch at 1400 MHz (dB) | at least 10 at tt | 2.31, missed | | | |
-| range step (dB) | 6 to 10 | 7.20 to 7.43 | 6.72 to 6.99 | 6.34 to 6.52 | 7.77 to 8.04 |
-| balance without mismatch (dB) | at most 0.5 | 0.36 | 0.77, missed | 0.78, missed | 0.57, missed |
-| phase without mismatch (degrees) | at most 4 | 3.18 | 2.66 | 4.04, missed | 2.62 |
-| stability bench's operating point against the ac fixture (mV) | at most 10 | 0 | 0 | 0 | 0 |
+| NF stretch (dB) | at most 3 at tt | 2.63 (L2), 2.99 (L1), met | | | |
+| notch at 1400 MHz (dB) | at least 10 at tt | 3.57, missed | | | |
+| two-tone IIP3 on the transistors, RANGE=1, L2 (dBm) | at least -8 | -3.95 | -4.35 | -6.84 | -3.97 |
+| two-tone IIP3 on the transistors, RANGE=1, L1 (dBm) | at least -8 | -1.99 | -3.06 | -4.15 | -2.64 |
+| IM3 slope from -35 to -25 dBm, RANGE=1 (dB/dB) | 2.5 to 3.5 | 2.94 to 2.96 | 2.94 to 2.96 | 3.01 to 3.02 | 2.93 to 2.95 |
+| range step (dB) | 6 to 10 | 8.02 to 8.40 | 7.61 to 8.07 | 7.09 to 7.38 | 8.18 to 8.63 |
+| balance without mismatch (dB) | at most 0.5 | 0.04 | 0.61, missed | 0.59, missed | 0.14 |
+| phase without mismatch (degrees) | at most 4 | 3.00 | 3.29 | 3.73 | 2.99 |
+| \|Delta\|, 0.1 to 6 GHz, both ranges | at most 1 | 0.55 | 0.57 | 0.51 | 0.58 |
+| stability bench's operating point against the ac fixture (mV) | at most 10 | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
+| bias copies against IBIAS, lna_bias alone as SPICE (%) | at most 5 | 2.85 | 4.39 | 2.02 | 4.20 |
+| gain from G1 of lna_core alone, extracted (dB) | at least 14 | 18.13 | 20.21 | 15.80 | 21.16 |
 
-The last four rows are the project's own, from the design review. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same CI run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. The worst seed of the balance row is read from the 40 seeds' post.log files of that run. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+
+At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-23, same netlists), every row of the specification is met: NF at most 4.60 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.86 dB, gain at least 20.81 dB, RANGE=1 IIP3 at least -5.51 dBm. The project's balance rows without mismatch miss at six of the eight crossings (amplitude up to 1.40 dB, phase up to 5.75 degrees), and are listed.
 
 ## Use
 
