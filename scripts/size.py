@@ -297,7 +297,7 @@ def print_balance(cores, source):
 
 
 def print_rb2_trade(match, stages, cores, ratios, candidates=RB2_CANDIDATES):
-    """Rb2's own F - 1 term against the lead it gives and the phase error it leaves at the band edges."""
+    """Rb2's own F - 1 term against the phase lead it gives and the phase error it leaves at the band edges."""
     edges = (BANDS_HZ["L2"][0], BANDS_HZ["L1"][1])
     chosen = cores["tt"]["rb2"]
     print(f"Rb2 against the phase lead (model), Rb2 = {chosen:.0f} ohm in lna_bias. Rb2's F - 1 term and NF are the")
