@@ -13,8 +13,8 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two, netlist_params,  # noqa: E402
-                         planned_core, wire)
+from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two, load_ra_share,  # noqa: E402
+                         netlist_params, planned_core, wire)
 from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
 from sizing_kit import (CORNERS, SizingError, corner, hipo_length, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
                         plate_parameters, plate_value, run_corners)
@@ -449,7 +449,7 @@ def main():
             print(f"size: the netlists give no numeric .param for {', '.join(missing)}, so these are planned: "
                   + ", ".join(f"{key} {planned[key]:.4g}" for key in missing), flush=True)
     else:
-        planned = planned_core(tables)
+        planned = {**planned_core(tables), "ra_share": load_ra_share(ROOT)}
         cores = {item.name: planned for item in CORNERS}
         core_source = "PLANNED core values from the tt tables, not simulated"
         print(f"size: netlist/lna_core.spice not found, so M2, M3, Cc and the loads are planned, not simulated: "

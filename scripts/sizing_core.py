@@ -26,8 +26,6 @@ L1_CENTRE_HZ = 1582e6
 
 MIXER_FARADS = 150e-15
 
-# Ra's share of each load in lna_load, which is all that is left with RANGE=1
-LOAD_RA_SHARE = 40.0 / 140.0
 
 
 def core_deck(item, root, prelude=()):
@@ -85,12 +83,24 @@ def core_passives(root):
     found = {key: params[name] for key, name in PASSIVES.items() if name in params}
     if "cc" in found:
         found["cc"] += CC_FRINGE_FARADS
+    found["ra_share"] = load_ra_share(root)
     return found
 
 
 def wire(node):
     """Wiring of the drawn core to ground at a node (F)."""
     return LAYOUT_FARADS.get(node, WIRE_FARADS)
+
+
+def load_ra_share(root):
+    """Ra's share of each load, which is all that is left with RANGE=1. Ra and Rb are parallel
+    units of one size in lna_load, so the share follows from their counts."""
+    text = (root / "netlist/lna_load.spice").read_text()
+    ra = len(re.findall(r"^xra_\d+\s", text, re.M))
+    rb = len(re.findall(r"^xrb_\d+\s", text, re.M))
+    if not ra or not rb:
+        raise SizingError(f"lna_load.spice has {ra} xra_N and {rb} xrb_N units")
+    return rb / (ra + rb)
 
 
 def planned_core(tables):
@@ -152,7 +162,7 @@ def balance(core, frequency=L1_CENTRE_HZ, rb2=None, cc_ratio=1.0, res_ratio=1.0)
     # load through gds, and only in half B does that admittance share a current (M2's) with a gds.
     coupling = 1j * omega * cc / (1j * omega * (cc + cg2) + 1 / rb2)
     output_farads = MIXER_FARADS + wire("outn") + m3["capbd"] + m3["cgd_total"]
-    for name, load in (("r0", core["loads"] * res_ratio), ("r1", core["loads"] * res_ratio * LOAD_RA_SHARE)):
+    for name, load in (("r0", core["loads"] * res_ratio), ("r1", core["loads"] * res_ratio * core["ra_share"])):
         load = 1 / (1 / load + 1j * omega * output_farads)
         into_m3 = (m3["gm"] + m3["gmbs"] + m3["gds"]) / (1 + m3["gds"] * load)
         into_m4 = (m4["gm"] + m4["gmbs"] + m4["gds"]) / (1 + m4["gds"] * load)
