@@ -5,7 +5,6 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 SEEDS ?= 40
-BLOCK_CORNERS ?= tt ss_cold ss_hot ff_cold
 BENCHES ?= ac noise stability balance supply tran im3 bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -29,8 +28,9 @@ corner_sf_typ := sf
 corner_fs_typ := fs
 corner_name = $(or $(corner_$(CORNER)_$(PASSIVES)),$(error no corner for CORNER=$(CORNER) PASSIVES=$(PASSIVES); see crossings/lna.toml))
 sim_out = build/sim/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
+model_out = build/model/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 
-.PHONY: tables size sim mc crossings blocks test pytest signoff pending layout model datasheet clean
+.PHONY: tables size sim mc crossings test pytest signoff pending layout model datasheet clean
 
 tables: build/tables/nfet_01v8.csv
 
@@ -54,9 +54,6 @@ mc: build/size/sizes.spice build/layout/lna_core.gds
 crossings: build/size/sizes.spice build/layout/lna_core.gds
 	$(PYTHON) scripts/crossings.py
 
-blocks: build/size/sizes.spice
-	$(PYTHON) scripts/blocks.py $(BLOCK_CORNERS)
-
 test: pytest signoff
 
 pytest:
@@ -75,7 +72,12 @@ layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) layout/lna_core.py
 
-model datasheet:
+model: build/size/sizes.spice build/layout/lna_core.gds
+	signoff sim $(SIM_CONFIG) model --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(model_out)
+	$(PYTHON) scripts/model_records.py table $(model_out)/spec/model --range "$(RANGE)"
+	$(PYTHON) scripts/model_records.py records
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

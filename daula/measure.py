@@ -50,9 +50,9 @@ def noise_groups(densities):
     vectors extend a device total by '.' or '_' and are left out."""
     names = [name for name in densities
              if name.startswith("onoise") and name != "onoise_spectrum"]
+    present = set(names)
     totals = [name for name in names
-              if not any(other != name and name.startswith(other)
-                         and name[len(other)] in "._" for other in names)]
+              if not any(name[:cut] in present for cut, mark in enumerate(name) if mark in "._")]
 
     groups = {}
     for name in totals:

@@ -757,6 +757,12 @@ def build():
     draw.via(M2, M4, g2_x, g2_y, WIRE, b["gate"][3] - b["gate"][1])
     draw.hwire(M4, cc_g2[2] - 0.3, g2_x + 0.25, g2_y, 0.8)
 
+    # label the inner nets that the model drives
+    # The labels keep these names in an extraction that does not match the schematic.
+    draw.label(M4, "d1", (link[0] + link[2]) / 2, strap_y(link))
+    draw.label(M4, "xb_d2", (b["link"][0] + b["link"][2]) / 2, strap_y(b["link"]))
+    draw.label(M4, "g2", (cc_g2[2] + g2_x) / 2, g2_y)
+
     # run the outputs up
     outputs = {"OUTN": [], "OUTP": []}
     for half, net in ((a, "OUTN"), (b, "OUTP")):
@@ -780,6 +786,7 @@ def build():
     cascode_middle = {key: snap((h["cascode_left"].diff[1] + h["cascode_left"].diff[3]) / 2) for key, h in (("a", a), ("b", b))}
     draw.via(M2, M3, a["outer_left"], cascode_middle["a"], 0.3, 0.5)
     draw.via(M2, M3, b["outer_right"], cascode_middle["b"], 0.3, 0.5)
+    draw.label(M3, "vc", a["outer_left"], cascode_middle["a"])
 
     # place Rb1 under half A with its G1 end at the G1 column
     # Rb1 and Rb2 sit at their RF ends, so that the long wires to the mirror are on the

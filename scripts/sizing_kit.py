@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from functools import lru_cache
@@ -13,8 +14,12 @@ MIM_MIN_UM = 2.0
 MIM_MAX_UM = 30.0
 
 
-class SizingError(Exception):
-    pass
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from daula.kit import KitError, combined_folder, mim_parameters, mim_value  # noqa: E402,F401
+
+# Kit and sizing failures are reported alike
+SizingError = KitError
 
 
 @dataclass(frozen=True)
@@ -36,13 +41,6 @@ CORNERS = (
 
 def corner(name):
     return next(item for item in CORNERS if item.name == name)
-
-
-def combined_folder():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
-    if not (folder / "sky130.lib.spice").exists():
-        raise SizingError(f"kit library {folder / 'sky130.lib.spice'} not found (set PDK_ROOT)")
-    return folder
 
 
 def model_lines(item):
@@ -70,20 +68,6 @@ def header(item):
 
 
 @lru_cache(maxsize=None)
-def mim_parameters(passives):
-    """Area capacitance (F/um2) and edge growth (um) of cap_mim_m3_1 at a passive corner."""
-    name = {"typ": "nom", "low": "low", "high": "high"}[passives]
-    text = (combined_folder() / f"continuous/parameters_cap_{name}.spice").read_text()
-    values = {}
-    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        found = re.search(rf"^\.param {key} = \{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text, re.M)
-        if not found:
-            raise SizingError(f"{key} not found in parameters_cap_{name}.spice")
-        values[key] = float(found[1]) + float(found[2])
-    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
-
-
-@lru_cache(maxsize=None)
 def hipo_sheet(passives):
     """Sheet resistance (ohm/sq) of res_high_po at a passive corner."""
     name = {"typ": "nom", "low": "low", "high": "high"}[passives]
@@ -93,11 +77,6 @@ def hipo_sheet(passives):
     if not found:
         raise SizingError(f"sw_sky130_fd_pr__res_high_po_rs not found in parameters_res_{name}.spice")
     return float(found[1]) + float(found[2])
-
-
-def mim_value(width, length, passives="typ"):
-    area, edge = mim_parameters(passives)
-    return area * (width + edge) * (length + edge)
 
 
 @lru_cache(maxsize=None)

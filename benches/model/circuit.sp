@@ -1,0 +1,23 @@
+* Whole circuit for the model, with the core's inner nets brought out
+
+xmatch rfin g1 s1 0 lna_match
+xcore g1 s1 outp outn range ibias vdd 0 d1 vc g2 d2 lna_core_model
+vdd vdd 0 dc {vdd}
+
+* feed the antenna input
+* A 2 V source makes every phasor a ratio to the available voltage. ngspice takes a
+* resistor's noise temperature as its temp plus tnom, so temp=-10.15 gives 290 K.
+vsrc src 0 dc 0 ac 2
+rsrc src rfin 50 temp=-10.15
+
+* load with the mixer
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* sink the bias reference
+ibias vdd ibias dc 100u
+rbias vdd ibias 1meg
+
+* hold the range
+vrange range_drive 0 dc {range_level*vdd}
+rrange range_drive range 100

@@ -1,0 +1,710 @@
+"""Gain, noise and linearity model"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .kit import KitError, mim_value
+from .measure import balance, noise_groups
+from .output import OutputError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "model"
+SOURCE_OHMS = 50.0
+COIL_Q = 15.0
+COIL_CENTRES_HZ = (1217e6, 1582e6)
+BANDS = ("l2", "l1")
+RANGES = (0, 1)
+GPS_HZ = 1575.42e6
+SPACING_HZ = 10e6
+TONE_PAIRS_HZ = {"l2": 1210e6, "l1": 1570e6}
+BAND_EDGES_HZ = {"l2": (1207.14e6, 1227.6e6), "l1": (1561.098e6, 1602e6)}
+FIT_HALF_RANGE = 0.05
+FIT_DEGREE = 5
+INNER_NETS = ("d1", "vc", "g2", "xb_d2")
+MATCH_TOLERANCE = 0.02
+
+# Nodes that the linear deck probes, and the sources that it drives in turn
+INJECTED = ("d1", "s1", "d2", "outn", "outp")
+INJECTIONS = tuple(f"iinj_{node}" for node in INJECTED)
+HELD = ("vg1h", "vs1h")
+RUNS = {"rf": ("vsrc", *INJECTIONS, *HELD, "vsrcm", "iinj_g1m", "iinj_s1m"),
+        "low": INJECTIONS,
+        "gps": ("vsrc", "iinj_d1", "iinj_d2", *HELD)}
+CURRENTS = ("vg1h", "vs1h", "vd1h")
+STILL_HZ = 1e3
+
+
+class ModelError(Exception):
+    """A simulation of the model failed or its output can't be read."""
+
+
+@dataclass(frozen=True)
+class Element:
+    """A nonlinear current from node p to node n through the element, as a
+    polynomial in its controlling voltage, the difference of two nodes."""
+    name: str
+    label: str
+    p: str
+    n: str
+    control: tuple
+
+
+ELEMENTS = (
+    Element("m1", "M1 transconductance", "d1", "s1", ("g1", "s1")),
+    Element("m1_drain", "M1 drain conductance", "d1", "s1", ("d1", "s1")),
+    Element("m3", "M3 through d1", "outn", "d1", ("vc", "d1")),
+    Element("m2", "M2 transconductance", "d2", "0", ("g2", "0")),
+    Element("m2_drain", "M2 drain conductance", "d2", "0", ("d2", "0")),
+    Element("m4", "M4 through d2", "outp", "d2", ("vc", "d2")),
+    Element("load_n", "OUTN load and switch", "outn", "0", ("outn", "0")),
+    Element("load_p", "OUTP load and switch", "outp", "0", ("outp", "0")),
+)
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+# Simulation
+
+def core_with_inner_nets(netlist, folder):
+    """Copy lna_core with d1, vc, g2 and d2 brought out as ports."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+lna_core\s+([^\n]*)$(.*?)^\.ends\b[^\n]*$", text, re.M | re.S | re.I)
+    if not found:
+        raise ModelError(f"{netlist}: no subcircuit lna_core")
+    body = found[2]
+    for net in INNER_NETS:
+        if not re.search(rf"\s{net}(\s|$)", body, re.M):
+            raise ModelError(f"{netlist}: lna_core has no net {net}")
+    path = Path(folder) / "core_model.spice"
+    path.write_text(f"* lna_core from {netlist}, inner nets brought out\n"
+                    f".subckt lna_core_model {found[1].strip()} {' '.join(INNER_NETS)}{body}.ends lna_core_model\n")
+    return path
+
+
+def deck(title, header, core, fragments, parameters):
+    lines = [f"* {title}", f".include {header}", f".include {core}",
+             f".include {ROOT / 'netlist' / 'lna_match.spice'}"]
+    lines += [f".param {name}={value:.9g}" for name, value in parameters.items()]
+    lines += [(BENCHES / fragment).read_text() for fragment in fragments]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def run_ngspice(folder, name, text, timeout=900):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    progress(f"running {path}")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except FileNotFoundError:
+        raise ModelError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"ngspice ran over {timeout} s on {path}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M) or "singular matrix" in log.lower():
+        raise ModelError(f"ngspice failed on {path}, see {folder / (name + '.log')}")
+    return log
+
+
+def operating_points(log):
+    """Node voltages of the op deck, by range."""
+    points = {}
+    for part in re.split(r"^range (\d)\s*$", log, flags=re.M)[1:]:
+        if part.isdigit():
+            level = int(part)
+            continue
+        values = dict(re.findall(r"^v\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", part, re.M))
+        points[level] = {node: float(value) for node, value in values.items()}
+    for level in RANGES:
+        missing = {"g1", "s1", "d1", "vc", "g2", "d2", "outp", "outn"} - set(points.get(level, {}))
+        if missing:
+            raise ModelError(f"operating point of RANGE={level} lacks {', '.join(sorted(missing))}")
+    return points
+
+
+def simulate(folder, header, netlist):
+    """Run the op, linear and sweep decks of both ranges into folder."""
+    folder = Path(folder)
+    core = core_with_inner_nets(netlist, folder)
+    points = operating_points(run_ngspice(folder, "op", deck("Model operating point", header, core,
+                                                             ("circuit.sp", "op.sp"), {"range_level": 0})))
+    for level in RANGES:
+        held = {f"{node}_op": value for node, value in points[level].items()}
+        run_ngspice(folder / f"r{level}", "linear",
+                    deck("Model transfers", header, core, ("circuit.sp", "linear.sp"),
+                         {"range_level": level, **held}))
+        run_ngspice(folder / f"r{level}", "sweeps",
+                    deck("Model sweeps", header, core, ("sweeps.sp",), {"range_level": level, **held}))
+    (folder / "operating_points.json").write_text(json.dumps(points, indent=1))
+    return points
+
+
+# Reading the runs
+
+def polynomial(sweep, current):
+    """Coefficients 1 to 3 of the current against the swept deviation."""
+    inside = np.abs(sweep) <= FIT_HALF_RANGE + 1e-9
+    if inside.sum() < 2 * FIT_DEGREE:
+        raise ModelError(f"too few sweep points inside +-{FIT_HALF_RANGE} V")
+    return np.polynomial.polynomial.polyfit(sweep[inside], current[inside], FIT_DEGREE)[1:4]
+
+
+def coefficients(folder):
+    """Each element's polynomial from the DC sweeps of one range."""
+    sweeps = {}
+    for node in ("g1", "d1", "g2", "d2", "outn", "outp"):
+        data = read_wrdata(Path(folder) / f"sweep_{node}.txt")
+        sweeps[node] = (data[next(iter(data))], data)
+
+    # take each current from the holding sources
+    # A held node's source supplies what leaves it, less what the other held nodes bring in.
+    # A cascode's current reaches its output, so while its source node moves it is the current
+    # into the output, and the input device's is that plus the current into the source node.
+    swept_g1, data_g1 = sweeps["g1"]
+    swept_d1, data_d1 = sweeps["d1"]
+    swept_g2, data_g2 = sweeps["g2"]
+    swept_d2, data_d2 = sweeps["d2"]
+    swept_outn, data_outn = sweeps["outn"]
+    swept_outp, data_outp = sweeps["outp"]
+    return {
+        "m1": polynomial(swept_g1, data_g1["into_d1"]),
+        "m1_drain": polynomial(swept_d1, data_d1["into_d1"] + data_d1["into_outn"]),
+        "m3": polynomial(-swept_d1, data_d1["into_outn"]),
+        "m2": polynomial(swept_g2, data_g2["into_d2"]),
+        "m2_drain": polynomial(swept_d2, data_d2["into_d2"] + data_d2["into_outp"]),
+        "m4": polynomial(-swept_d2, data_d2["into_outp"]),
+        "load_n": polynomial(swept_outn, data_outn["into_outn"]),
+        "load_p": polynomial(swept_outp, data_outp["into_outp"]),
+    }
+
+
+class Transfers:
+    """Node phasors of the linear deck, per drive and sweep."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.frequency = {}
+        self.data = {}
+        for sweep, drives in RUNS.items():
+            for drive in drives:
+                table = read_wrdata(self.folder / f"{drive}_{sweep}.txt", complex_values=True)
+                self.frequency[sweep] = table["frequency"].real
+                self.data[drive, sweep] = table
+
+    def at(self, sweep, frequency):
+        found = np.flatnonzero(np.isclose(self.frequency[sweep], frequency, rtol=0, atol=1.0))
+        if len(found) != 1:
+            raise ModelError(f"{frequency / 1e6:.3f} MHz is not a point of sweep {sweep}")
+        return int(found[0])
+
+    def node(self, drive, sweep, name):
+        if name == "0":
+            return np.zeros(len(self.frequency[sweep]), dtype=complex)
+        key = f"i({name})" if name in CURRENTS else f"v({name})"
+        return self.data[drive, sweep][key]
+
+    def from_source(self, sweep, name):
+        """Phasor of a node per volt of available source voltage."""
+        return 2 * self.node("vsrc", sweep, name)
+
+    def from_current(self, sweep, name, p, n):
+        """Phasor of a node per ampere flowing from p to n through an element."""
+        into_n = self.node(f"iinj_{n}", sweep, name) if n != "0" else 0
+        into_p = self.node(f"iinj_{p}", sweep, name) if p != "0" else 0
+        return into_n - into_p
+
+
+def voltage(transfers, sweep, pair, element=None):
+    """A controlling or output voltage per volt of available source voltage, or per
+    ampere of an element's current."""
+    first, second = pair
+    if element is None:
+        return transfers.from_source(sweep, first) - (transfers.from_source(sweep, second) if second != "0" else 0)
+    result = transfers.from_current(sweep, first, element.p, element.n)
+    if second != "0":
+        result = result - transfers.from_current(sweep, second, element.p, element.n)
+    return result
+
+
+# Input network
+
+def coil_admittance(inductance, omega):
+    """The coil model: L with its series r, all across its parallel R, for Q = 15 at both band centres."""
+    low, high = (2 * math.pi * frequency for frequency in COIL_CENTRES_HZ)
+    series = inductance * low * high / (COIL_Q * (low + high))
+    parallel = COIL_Q * inductance * (low + high)
+    return 1 / (series + 1j * omega * inductance) + 1 / parallel
+
+
+def sizes():
+    """Plain numeric .param values of netlist/sizes.spice."""
+    values = {}
+    for name, number, suffix in re.findall(r"^\.param\s+(\w+)=([-+0-9.eE]+)([pnuf]?)\s*$",
+                                           (ROOT / "netlist" / "sizes.spice").read_text(), re.M):
+        values[name] = float(number) * {"": 1, "p": 1e-12, "n": 1e-9, "u": 1e-6, "f": 1e-15}[suffix]
+    return values
+
+
+def match_cells():
+    """Cell count of Cb, C2 and Cex in lna_match."""
+    text = (ROOT / "netlist" / "lna_match.spice").read_text()
+    counts = {name: len(re.findall(rf"^x{name}_\d+\s", text, re.M)) for name in ("cb", "c2", "cex")}
+    if not all(counts.values()):
+        raise ModelError(f"lna_match lacks cells of {[name for name, count in counts.items() if not count]}")
+    return counts
+
+
+def match_elements(passives):
+    """Element values of the input network at a capacitor corner."""
+    values, counts = sizes(), match_cells()
+    elements = {"l1": values["l1"], "l2": values["l2"], "ls": values["ls"]}
+    for name in ("cb", "c2", "cex"):
+        side = values[f"{name}_side"]
+        plate_side = side + 2 * values["mim_plate_enclosure"]
+        elements[name] = counts[name] * mim_value(side, side, passives)
+        elements[f"{name}_plate"] = counts[name] * (values["mim_plate_area"] * plate_side ** 2
+                                                     + 4 * values["mim_plate_fringe"] * plate_side)
+    return elements
+
+
+MATCH_NODES = ("rfin", "a", "b", "g1", "s1")
+
+
+def match_admittance(elements, omega):
+    """Nodal admittance of the input network with the source resistance on RFIN."""
+    index = {name: number for number, name in enumerate(MATCH_NODES)}
+    matrix = np.zeros((len(MATCH_NODES), len(MATCH_NODES)), dtype=complex)
+
+    def branch(first, second, admittance):
+        for node, sign in ((first, 1), (second, -1)):
+            if node is None:
+                continue
+            matrix[index[node], index[node]] += admittance
+            other = second if sign == 1 else first
+            if other is not None:
+                matrix[index[node], index[other]] -= admittance
+
+    capacitor = lambda value: 1j * omega * value  # noqa: E731
+    branch("rfin", None, 1 / SOURCE_OHMS)
+    branch("rfin", "a", capacitor(elements["cb"]))
+    branch("a", None, capacitor(elements["cb_plate"]))
+    branch("a", "b", capacitor(elements["c2"]))
+    branch("a", "b", coil_admittance(elements["l2"], omega))
+    branch("b", None, capacitor(elements["c2_plate"]))
+    branch("b", "g1", coil_admittance(elements["l1"], omega))
+    branch("g1", "s1", capacitor(elements["cex"]))
+    branch("s1", None, capacitor(elements["cex_plate"]))
+    branch("s1", None, coil_admittance(elements["ls"], omega))
+    return matrix
+
+
+def gate_transfer(elements, core_admittance, frequency):
+    """M1's gate and source voltages per volt of available source voltage.
+    core_admittance is the core's 2x2 admittance at G1 and S1."""
+    matrix = match_admittance(elements, 2 * math.pi * frequency)
+    ports = [MATCH_NODES.index("g1"), MATCH_NODES.index("s1")]
+    matrix[np.ix_(ports, ports)] += core_admittance
+
+    # drive RFIN from twice the available voltage behind the source resistance
+    current = np.zeros(len(MATCH_NODES), dtype=complex)
+    current[0] = 2 / SOURCE_OHMS
+    nodes = np.linalg.solve(matrix, current)
+    return nodes[ports[0]], nodes[ports[1]]
+
+
+def match_check(elements, transfers, sweep):
+    """Largest relative gap between the input network from its elements and the match simulated alone."""
+    gaps = []
+    for index, frequency in enumerate(transfers.frequency[sweep]):
+        matrix = match_admittance(elements, 2 * math.pi * frequency)
+        ports = [MATCH_NODES.index("g1"), MATCH_NODES.index("s1")]
+        impedance = np.linalg.inv(matrix)[np.ix_(ports, ports)]
+        simulated = np.array([[transfers.node(f"iinj_{row}m", sweep, f"{column}m")[index]
+                               for row in ("g1", "s1")] for column in ("g1", "s1")])
+        open_circuit = np.linalg.solve(matrix, np.eye(len(MATCH_NODES))[0] / SOURCE_OHMS)[ports]
+        simulated_open = np.array([transfers.node("vsrcm", sweep, f"{name}m")[index] for name in ("g1", "s1")])
+        gaps.append(np.abs(impedance - simulated).max() / np.abs(simulated).max())
+        gaps.append(np.abs(open_circuit - simulated_open).max() / np.abs(simulated_open).max())
+    return max(gaps)
+
+
+def m1_transadmittance(transfers, sweep, index):
+    """M1's drain current at RF per volt at G1 and at S1, with d1 held: its
+    transconductance, its capacitances and the wiring's coupling into d1."""
+    return tuple(-transfers.node(drive, sweep, "vd1h")[index] for drive in ("vg1h", "vs1h"))
+
+
+def core_admittance(transfers, sweep, index):
+    """Current into the core alone at G1 and S1 per volt at each, d1 held."""
+    return np.array([[-transfers.node(f"v{column}h", sweep, f"v{row}h")[index]
+                      for column in ("g1", "s1")] for row in ("g1", "s1")])
+
+
+# Gain chain
+
+def chain(transfers, polynomials, elements, sweep, index):
+    """The model's outputs per volt of available source voltage at one point:
+    the input network, M1, the cascode node d1, the balun ratio through Cc,
+    M2 and the output stage with its loads."""
+    frequency = transfers.frequency[sweep][index]
+    gate, source = gate_transfer(elements, core_admittance(transfers, sweep, index), frequency)
+
+    # M1 draws its current out of d1
+    # With d1 held M1 is a Norton source into d1. At RF its capacitances and the wiring add
+    # to the DC transconductance, so the chain takes that current from the held-d1 run and
+    # keeps the DC share beside it.
+    from_gate, from_source = m1_transadmittance(transfers, sweep, index)
+    drain_current = from_gate * gate + from_source * source
+    quasi_static = polynomials["m1"][0] * (gate - source)
+    d1_impedance = transfers.node("iinj_d1", sweep, "d1")[index]
+    d1 = -d1_impedance * drain_current
+
+    # half A: M3 passes M1's current to OUTN
+    outn = -transfers.node("iinj_d1", sweep, "outn")[index] * drain_current
+
+    # half B: Cc divides d1 onto g2, M2 draws its current through M4 from OUTP
+    balun_ratio = transfers.node("iinj_d1", sweep, "g2")[index] / d1_impedance
+    balun_current = polynomials["m2"][0] * balun_ratio * d1
+    outp = -transfers.node("iinj_d2", sweep, "outp")[index] * balun_current
+    return {"gate": gate - source, "d1": d1, "balun_ratio": balun_ratio, "outp": outp, "outn": outn,
+            "m1_rf_over_dc": abs(drain_current / quasi_static)}
+
+
+# Third-order intermodulation
+
+def nonlinear_responses(transfers, polynomials, first, second):
+    """Output IM3 per element at 2 f1 - f2 and 2 f2 - f1, per volt cubed of
+    available voltage in each tone, by the method of nonlinear currents."""
+    at = lambda sweep, frequency: transfers.at(sweep, frequency)  # noqa: E731
+    tone = {first: at("rf", first), second: at("rf", second)}
+    double = {first: at("rf", 2 * first), second: at("rf", 2 * second)}
+    spacing = at("low", second - first)
+    products = {"lower": (first, second, at("rf", 2 * first - second)),
+                "upper": (second, first, at("rf", 2 * second - first))}
+
+    # first-order controlling voltages
+    control = {element.name: voltage(transfers, "rf", element.control) for element in ELEMENTS}
+
+    # response of each controlling voltage to each element's current
+    def coupling(sweep, point):
+        return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
+                          for source in ELEMENTS] for target in ELEMENTS])
+
+    second_order = np.array([polynomials[element.name][1] for element in ELEMENTS])
+    third_order = np.array([polynomials[element.name][2] for element in ELEMENTS])
+    outputs = {}
+    for product, (near, far, point) in products.items():
+        near_voltage = np.array([control[element.name][tone[near]] for element in ELEMENTS])
+        far_voltage = np.array([control[element.name][tone[far]] for element in ELEMENTS])
+
+        # second-order currents at the tone spacing and at twice the near tone, and the voltages they set
+        spacing_current = second_order * near_voltage * np.conj(far_voltage)
+        double_current = second_order * near_voltage ** 2 / 2
+        spacing_voltage = coupling("low", spacing) @ spacing_current
+        double_voltage = coupling("rf", double[near]) @ double_current
+
+        # third-order currents of each element
+        current = (0.75 * third_order * near_voltage ** 2 * np.conj(far_voltage)
+                   + second_order * (near_voltage * spacing_voltage + np.conj(far_voltage) * double_voltage))
+        to_output = np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[point]
+                              for element in ELEMENTS])
+        outputs[product] = to_output * current
+    fundamentals = {frequency: voltage(transfers, "rf", ("outp", "outn"))[tone[frequency]]
+                    for frequency in (first, second)}
+    return fundamentals, outputs
+
+
+def intercept_dbm(fundamental, product):
+    """Input intercept (dBm of available power) from the output fundamental per
+    volt and the output IM3 per volt cubed."""
+    return 10 * math.log10(abs(fundamental) / abs(product) / (2 * SOURCE_OHMS) / 1e-3)
+
+
+def iip3(transfers, polynomials, first):
+    """Worst intercept over both tones and both products, and each element's own intercept."""
+    fundamentals, outputs = nonlinear_responses(transfers, polynomials, first, first + SPACING_HZ)
+    total = min(intercept_dbm(fundamental, outputs[product].sum())
+                for fundamental in fundamentals.values() for product in outputs)
+    weakest = min(abs(fundamental) for fundamental in fundamentals.values())
+    share = {element.name: max(abs(outputs[product][number]) for product in outputs)
+             for number, element in enumerate(ELEMENTS)}
+    own = {name: intercept_dbm(weakest, value) if value > 0 else math.inf for name, value in share.items()}
+    return total, own
+
+
+def compression_dbm(transfers, polynomials, frequency):
+    """Available input power (dBm) of one tone that lowers the gain by 1 dB, or
+    None when the third-order terms do not compress."""
+    tone = transfers.at("rf", frequency)
+    double = transfers.at("rf", 2 * frequency)
+    still = transfers.at("low", STILL_HZ)
+    control = np.array([voltage(transfers, "rf", element.control)[tone] for element in ELEMENTS])
+    second_order = np.array([polynomials[element.name][1] for element in ELEMENTS])
+    third_order = np.array([polynomials[element.name][2] for element in ELEMENTS])
+
+    def coupling(sweep, point):
+        return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
+                          for source in ELEMENTS] for target in ELEMENTS])
+
+    # second-order currents at DC and twice the tone, then the third-order current at the tone
+    still_voltage = coupling("low", still) @ (second_order * np.abs(control) ** 2 / 2)
+    double_voltage = coupling("rf", double) @ (second_order * control ** 2 / 2)
+    current = (0.75 * third_order * np.abs(control) ** 2 * control
+               + second_order * (2 * control * still_voltage + np.conj(control) * double_voltage))
+    to_output = np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[tone]
+                          for element in ELEMENTS])
+    ratio = (to_output @ current) / voltage(transfers, "rf", ("outp", "outn"))[tone]
+
+    # solve |1 + ratio s| = 10^(-1/20) for the least positive s, the squared available voltage
+    target = 10 ** (-1 / 10)
+    a, b, c = abs(ratio) ** 2, 2 * ratio.real, 1 - target
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0 or b >= 0:
+        return None
+    squared = (-b - math.sqrt(discriminant)) / (2 * a)
+    return 10 * math.log10(squared / (2 * SOURCE_OHMS) / 1e-3)
+
+
+# Noise
+
+def core_devices(netlist):
+    """Block of each device instance of the extracted lna_core, from its nets."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+lna_core\b.*?^\.ends", text, re.M | re.S | re.I)[0]
+    blocks = {}
+    for line in body.split("\n"):
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        name, nets = fields[0].lower(), [net.lower() for net in fields[1:5]]
+        model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
+        if "fet" in model:
+            drain, gate, source = nets[0], nets[1], nets[2]
+            pair = {drain, source}
+            if gate == "g1" and "d1" in pair:
+                blocks[name] = "M1"
+            elif gate == "vc" and "d1" in pair:
+                blocks[name] = "M3"
+            elif gate == "vc" and "xb_d2" in pair and "outp" in pair:
+                blocks[name] = "M4"
+            elif gate == "g2" and "xb_d2" in pair:
+                blocks[name] = "M2"
+            elif gate == "range_b" and "pfet" in model:
+                blocks[name] = "range switches"
+            else:
+                blocks[name] = "bias"
+        elif "res" in model:
+            pair = set(nets[:2])
+            if pair & {"outp", "outn", "xloadn_mid", "xloadp_mid"}:
+                blocks[name] = "loads"
+            elif "g1" in pair:
+                blocks[name] = "Rb1"
+            elif "g2" in pair:
+                blocks[name] = "Rb2"
+            else:
+                blocks[name] = "bias"
+    return blocks
+
+
+def noise_terms(folder, netlist, band):
+    """F - 1 of each block, and F, at each point of a band."""
+    data = read_wrdata(Path(folder) / f"noise_{band}.txt")
+    devices = core_devices(netlist)
+    points = len(data["frequency"])
+    terms = []
+    for point in range(points):
+        densities = {name: column[point] for name, column in data.items() if name.startswith("onoise")}
+        groups = noise_groups(densities)
+        total = float(data["onoise_spectrum"][point]) ** 2
+        if abs(sum(groups.values()) / total - 1) > 0.01:
+            raise ModelError(f"noise_{band}.txt: device terms add up to {sum(groups.values()) / total:.3f} "
+                             "of the total")
+        if "rsrc" not in groups:
+            raise ModelError(f"noise_{band}.txt: no term for the source resistor rsrc")
+        source = groups.pop("rsrc")
+        split = {}
+        for key, power in groups.items():
+            parts = key.split(".")
+            if parts[0] == "xcore":
+                block = devices.get(parts[1] if len(parts) > 1 else "", "bias")
+            elif parts[0] == "xmatch":
+                block = "coils"
+            else:
+                block = "bench"
+            split[block] = split.get(block, 0.0) + power / source
+        terms.append(split)
+    return data["frequency"], terms
+
+
+# Figures
+
+def evaluate(folder, netlist, passives):
+    """Every figure of the model from the runs in folder."""
+    folder = Path(folder)
+    elements = match_elements(passives)
+    result = {"passives": passives, "elements": elements, "ranges": {}}
+    for level in RANGES:
+        run = folder / f"r{level}"
+        transfers = Transfers(run)
+        polynomials = coefficients(run)
+        gap = match_check(elements, transfers, "rf")
+        if gap > MATCH_TOLERANCE:
+            raise ModelError(f"the input network from its elements is {gap:.1%} from the match simulated alone")
+        figures = {"match_gap": gap, "coefficients": {name: list(map(float, values))
+                                                      for name, values in polynomials.items()}}
+
+        # gain and balance over each band
+        grid = transfers.frequency["rf"]
+        for band, (low, high) in BAND_EDGES_HZ.items():
+            inside = np.flatnonzero((grid >= low) & (grid <= high))
+            points = [chain(transfers, polynomials, elements, "rf", index) for index in inside]
+            outp = np.array([point["outp"] for point in points])
+            outn = np.array([point["outn"] for point in points])
+            simulated = voltage(transfers, "rf", ("outp", "outn"))[inside]
+            amplitude, phase = balance(outp, outn)
+            figures[band] = {
+                "frequency": grid[inside].tolist(),
+                "gain_db": (20 * np.log10(np.abs(outp - outn))).tolist(),
+                "simulated_gain_db": (20 * np.log10(np.abs(simulated))).tolist(),
+                "gate_db": [20 * math.log10(abs(point["gate"])) for point in points],
+                "balun_ratio": [abs(point["balun_ratio"]) for point in points],
+                "m1_rf_over_dc": [point["m1_rf_over_dc"] for point in points],
+                "amplitude_db": amplitude.tolist(),
+                "phase_deg": phase.tolist(),
+            }
+
+        # gain at the GPS carrier against the whole circuit
+        point = chain(transfers, polynomials, elements, "gps", 0)
+        model_gain = 20 * math.log10(abs(point["outp"] - point["outn"]))
+        simulated_gain = 20 * math.log10(abs(voltage(transfers, "gps", ("outp", "outn"))[0]))
+        figures["gps"] = {"gain_db": model_gain, "simulated_gain_db": simulated_gain,
+                          "m1_rf_over_dc": point["m1_rf_over_dc"]}
+
+        # intercept at the two-tone pairs, and across the bands
+        for band, first in TONE_PAIRS_HZ.items():
+            total, own = iip3(transfers, polynomials, first)
+            figures[band]["iip3_dbm"] = total
+            figures[band]["iip3_own_dbm"] = own
+            figures[band]["sets_im3"] = min(own, key=own.get)
+        sweep = {}
+        for band, (low, high) in BAND_EDGES_HZ.items():
+            tones = [frequency for frequency in grid if low - SPACING_HZ <= frequency <= high
+                     and grid[0] <= frequency - SPACING_HZ and frequency + 2 * SPACING_HZ <= grid[-1]]
+            sweep[band] = [{"frequency_hz": float(first), "iip3_dbm": iip3(transfers, polynomials, first)[0],
+                            "p1db_dbm": compression_dbm(transfers, polynomials, first)} for first in tones]
+        figures["sweep"] = sweep
+
+        # noise of each block
+        for band in BANDS:
+            frequency, terms = noise_terms(run, netlist, band)
+            figures[band]["nf_db"] = [10 * math.log10(1 + sum(split.values())) for split in terms]
+            figures[band]["noise_terms"] = terms[len(terms) // 2]
+        result["ranges"][level] = figures
+    return result
+
+
+def figures(result):
+    """The bench's figures: RANGE=1 intercepts without a suffix, as the rows name them."""
+    ranges = result["ranges"]
+    found = {}
+    for band in BANDS:
+        found[f"iip3_{band}_dbm"] = ranges[1][band]["iip3_dbm"]
+    for band in BANDS:
+        found[f"iip3_{band}_r0_dbm"] = ranges[0][band]["iip3_dbm"]
+    found["gain_error_db"] = max(abs(ranges[level]["gps"]["gain_db"] - ranges[level]["gps"]["simulated_gain_db"])
+                                 for level in RANGES)
+    for level in RANGES:
+        found[f"gain_gps_r{level}_db"] = ranges[level]["gps"]["gain_db"]
+        found[f"tran_gain_gps_r{level}_db"] = ranges[level]["gps"]["simulated_gain_db"]
+    for level in RANGES:
+        for band in BANDS:
+            found[f"gain_{band}_r{level}_db"] = min(ranges[level][band]["gain_db"])
+    for band in BANDS:
+        found[f"nf_{band}_db"] = max(ranges[0][band]["nf_db"])
+    for level in RANGES:
+        for band in BANDS:
+            found[f"amp_imbalance_{band}_r{level}_db"] = max(map(abs, ranges[level][band]["amplitude_db"]))
+            found[f"phase_error_{band}_r{level}_deg"] = max(map(abs, ranges[level][band]["phase_deg"]))
+    for level, suffix in ((1, ""), (0, "_r0")):
+        for band in BANDS:
+            points = [point["p1db_dbm"] for point in ranges[level]["sweep"][band] if point["p1db_dbm"] is not None]
+            if points:
+                found[f"p1db_{band}{suffix}_dbm"] = min(points)
+    return found
+
+
+def describe(result):
+    """Lines for the log: each element's coefficients and own intercept, and which sets IM3."""
+    lines = []
+    for level, figures_of_range in result["ranges"].items():
+        lines.append(f"RANGE={level}: input network within {figures_of_range['match_gap']:.2%} of the match "
+                     "simulated alone")
+        lines.append(f"  M1's drain current at 1575.42 MHz is {figures_of_range['gps']['m1_rf_over_dc']:.3f} times "
+                     "its DC transconductance's")
+        lines.append(f"  {'element':22s} {'c1':>11s} {'c2':>11s} {'c3':>11s}  own IIP3 L2  own IIP3 L1 (dBm)")
+        for element in ELEMENTS:
+            first, second, third = figures_of_range["coefficients"][element.name]
+            own = [figures_of_range[band]["iip3_own_dbm"][element.name] for band in BANDS]
+            lines.append(f"  {element.label:22s} {first:11.4e} {second:11.4e} {third:11.4e}  "
+                         f"{own[0]:11.2f}  {own[1]:11.2f}")
+        for band in BANDS:
+            name = figures_of_range[band]["sets_im3"]
+            label = next(element.label for element in ELEMENTS if element.name == name)
+            lines.append(f"  {band.upper()}: IIP3 {figures_of_range[band]['iip3_dbm']:.2f} dBm, "
+                         f"{label} sets IM3")
+        for band in BANDS:
+            terms = figures_of_range[band]["noise_terms"]
+            ranked = ", ".join(f"{name} {value:.3f}" for name, value in sorted(terms.items(), key=lambda item: -item[1]))
+            lines.append(f"  {band.upper()} centre F - 1 by block: {ranked}")
+    return lines
+
+
+def bench():
+    """The sign-off's model bench at the corner that the environment names."""
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 1
+    passives = os.environ.get("SIGNOFF_CAP", "typ")
+    try:
+        simulate(folder, header, netlist)
+        result = evaluate(folder, netlist, passives)
+    except (ModelError, OutputError, KitError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    (Path(folder) / "model.json").write_text(json.dumps(result, indent=1, default=float))
+    for line in describe(result):
+        progress(line)
+    found = figures(result)
+    if not all(math.isfinite(value) for value in found.values()):
+        print("model: a figure is not finite", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["bench"])
+    parser.parse_args(argv)
+    return bench()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+"""Model tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from daula import model
+
+SPACING = model.SPACING_HZ
+FIRST = 1210e6
+
+
+class OneElement:
+    """Transfers of a memoryless stage: M1's gate sees the source with a gain of 2,
+    and M1's current reaches the output through 50 ohm. Every other element is idle."""
+
+    def __init__(self, gate_gain=2.0, ohms=50.0, first_order=0.04):
+        self.frequency = {"rf": np.arange(1190e6, 3250e6 + 1, 10e6), "low": np.array([1e3, 1e4, 1e5, 1e6, 1e7])}
+        self.gate_gain, self.ohms, self.first_order = gate_gain, ohms, first_order
+
+    def at(self, sweep, frequency):
+        return int(np.argmin(np.abs(self.frequency[sweep] - frequency)))
+
+    def from_source(self, sweep, name):
+        size = len(self.frequency[sweep])
+        values = {"g1": self.gate_gain, "outp": self.ohms * self.first_order * self.gate_gain}
+        return np.full(size, values.get(name, 0.0), dtype=complex)
+
+    def from_current(self, sweep, name, p, n):
+        size = len(self.frequency[sweep])
+        value = self.ohms if (name, p, n) == ("outp", "d1", "s1") else 0.0
+        return np.full(size, value, dtype=complex)
+
+
+def polynomials(first, third, second=0.0):
+    found = {element.name: np.zeros(3) for element in model.ELEMENTS}
+    found["m1"] = np.array([first, second, third])
+    return found
+
+
+def test_polynomial_recovers_a_known_cubic():
+    sweep = np.linspace(-0.05, 0.05, 21)
+    current = 1e-3 + 0.04 * sweep + 0.2 * sweep**2 - 0.5 * sweep**3
+    assert np.allclose(model.polynomial(sweep, current), [0.04, 0.2, -0.5], rtol=1e-6)
+
+
+def test_polynomial_needs_enough_points():
+    with pytest.raises(model.ModelError):
+        model.polynomial(np.linspace(-0.05, 0.05, 5), np.zeros(5))
+
+
+def test_intercept_of_known_amplitudes():
+    # 10 V/V out against 1 V/V^3 of IM3 meet at 10 V^2, 10/(2*50) W = 100 mW
+    assert model.intercept_dbm(10.0, 1.0) == pytest.approx(20.0)
+
+
+def test_memoryless_cubic_intercept():
+    # y = a1 x + a3 x^3 has its input intercept at x^2 = 4 a1 / (3 |a3|), and the gate gain of 2
+    # puts the available voltage at half of that
+    first, third, gate = 0.04, -0.6, 2.0
+    transfers = OneElement(gate_gain=gate, first_order=first)
+    total, own = model.iip3(transfers, polynomials(first, third), FIRST)
+    amplitude_squared = 4 * first / (3 * abs(third)) / gate**2
+    expected = 10 * math.log10(amplitude_squared / (2 * 50.0) / 1e-3)
+    assert total == pytest.approx(expected, abs=1e-9)
+    assert min(own, key=own.get) == "m1"
+
+
+def test_memoryless_cubic_compression_sits_below_the_intercept():
+    # a compressive cubic loses 1 dB 9.64 dB below its two-tone intercept
+    first, third = 0.04, -0.6
+    transfers = OneElement(first_order=first)
+    intercept, _ = model.iip3(transfers, polynomials(first, third), FIRST)
+    compression = model.compression_dbm(transfers, polynomials(first, third), FIRST)
+    assert intercept - compression == pytest.approx(9.64, abs=0.01)
+
+
+def test_expanding_cubic_does_not_compress():
+    transfers = OneElement()
+    assert model.compression_dbm(transfers, polynomials(0.04, 0.6), FIRST) is None
+
+
+def test_core_without_an_inner_net_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt lna_core G1 S1 OUTP OUTN RANGE IBIAS VDD VSS\n"
+                       "X0 OUTN vc xb_d2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                       "X1 g2 vc OUTP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    with pytest.raises(model.ModelError, match="no net d1"):
+        model.core_with_inner_nets(netlist, tmp_path)
+
+
+def test_missing_run_output_fails(tmp_path):
+    with pytest.raises(model.OutputError):
+        model.coefficients(tmp_path)
+
+
+def test_coil_has_q_of_15_at_both_centres():
+    for frequency in model.COIL_CENTRES_HZ:
+        admittance = model.coil_admittance(10e-9, 2 * math.pi * frequency)
+        impedance = 1 / admittance
+        assert impedance.imag / impedance.real == pytest.approx(15.0, rel=0.02)
