@@ -75,8 +75,15 @@ layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) layout/lna_core.py
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+datasheet: build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv
+	$(PYTHON) scripts/datasheet.py
+
+# Run the sign-off only when its tables are missing, not whenever a source is newer
+build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv &:
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
