@@ -102,7 +102,8 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | make blocks | DC sweeps of M1, M2, M3 and the output stage at BLOCK_CORNERS, with their first- to third-order coefficients and the IIP3 each implies |
 | make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, written to doc/crossings.rst; it is not part of CI and takes about half an hour |
 | make test | pytest, sign-off, pending list |
-| make model, make datasheet | not built yet; each stops with an error |
+| make datasheet | doc/datasheet.md and its plots from the sign-off run's tables, the model's figures, the core's area and the sweeps of datasheet/lna.toml (gain, NF, S11 and Rollett's K at the four corners). It runs the sign-off first only when its tables are missing, and stops with an error while the model's figures are missing |
+| make model | not built yet; stops with an error |
 
 ## Layout
 
@@ -125,13 +126,14 @@ Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tie
 | folder | contents |
 |---|---|
 | netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_bias, lna_core, lna, and the generated sizes.spice |
-| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, and the block sweeps in benches/blocks |
+| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, the block sweeps in benches/blocks and the datasheet's sweeps in benches/datasheet |
 | daula/ | measurement package: NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case |
-| scripts/ | tables, sizing, block coefficients and the crossings run |
+| scripts/ | tables, sizing, block coefficients, the crossings run and the datasheet |
 | layout/ | the gdstk script that draws lna_core |
 | signoff/ | the sign-off configurations of the LNA and of the drawn core, the copy of the locked limits and the pending list |
 | crossings/ | the configuration with the crossing corners, used by make sim and make crossings |
+| datasheet/ | the configuration with the datasheet's sweeps, used by make datasheet and not by CI |
 | tests/ | pytest tests, their decks in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes, design review, crossings record, plots |
+| doc/ | design notes, design review, crossings record, datasheet, plots |
 
-doc/gmid.png is written by scripts/tables.py, doc/layout.png by layout/lna_core.py and doc/crossings.rst by scripts/crossings.py.
+doc/gmid.png is written by scripts/tables.py, doc/layout.png by layout/lna_core.py, doc/crossings.rst by scripts/crossings.py, and doc/datasheet.md with doc/gain_nf.png, doc/s11.png and doc/rollett_k.png by scripts/datasheet.py.
