@@ -608,7 +608,9 @@ def document(context):
 
     # state the sources once
     lines += ["", "## Where the figures come from", "",
-              f"The tables come from the {run_name}. In the run of the LNA, lna_core is simulated as its "
+              f"The tables come from the {run_name}. The commit is the one at which this datasheet was "
+              "generated, and the run's netlists and layout are checked to be the ones in that tree. "
+              "In the run of the LNA, lna_core is simulated as its "
               "extracted layout (Magic, capacitance to substrate and between nets) and lna_match as its SPICE "
               "netlist, because the match holds the coils and is never drawn. The sign-off itself calls those "
               "rows \"met on the schematic\" because lna_match has no layout, and this datasheet labels them "
