@@ -77,8 +77,12 @@ model: build/size/sizes.spice build/layout/lna_core.gds
 	$(PYTHON) scripts/model_records.py table $(model_out)/spec/model --range "$(RANGE)"
 	$(PYTHON) scripts/model_records.py records
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+datasheet: build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv
+	$(PYTHON) scripts/datasheet.py
+
+# Run the sign-off only when its tables are missing, not whenever a source is newer
+build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv &:
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build
