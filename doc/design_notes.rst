@@ -176,3 +176,24 @@ checks, and that margin kept Ct at 0.862 pF. The solver's S11 target is now
 the L2 band moved from -6.74 to -6.84 dBm (``signoff sim`` of the noise and ac
 benches at the four corners, im3 at ss_hot). A target of -10.2 dB gave 4.21 dB
 but -7.07 dBm, less than 1 dB above the -8 dBm row, and was not kept.
+
+The mirror diode fault raises the model's IIP3
+----------------------------------------------
+
+The planned circuit fault, a mirror diode drawn with twice its fingers, was tried on the model
+bench at ss_hot by adding a second diode finger to a copy of the extracted lna_core. With M1 at
+half current the model's RANGE=1 IIP3 in L2 rose to -3.20 dBm, and with M2 at half current to
+-1.97 dBm, because less gain ahead of M2, or less current through M2, lowers the IM3 that M2 sets.
+Neither can fail a model row, so another slip must take its place. A strap that joins the boost
+switch's drain stripe to its VSS strap, which keeps Rboost out of circuit in RANGE=1, is being
+tried. No model fault is planted yet.
+
+Model gain against the circuit
+------------------------------
+
+The first model chain took M1, M2 and M3 from their DC polynomials and the node impedances from
+the circuit's AC, and missed the circuit's gain at 1575.42 MHz by 1.40 dB at tt. M2's polynomial
+had been swept with d2 free, so its DC slope already held M4's degeneration, which the chain then
+counted again (1.22 dB once d2 was held). M1's drain current at RF also carries its gate and source
+couplings into d1. The chain now takes M1 as a Norton source into d1 from a run of the core with d1
+held, and its input admittance from the same run, which brought the error to 0.32 dB at tt.

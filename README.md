@@ -99,11 +99,10 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | make layout | draws lna_core into build/layout/lna_core.gds from the kit's Magic device generators and layout/lna_core.py, and writes doc/layout.png |
 | make sim | every bench at one condition |
 | make mc | the balance bench over SEEDS mismatch seeds (40 by default) |
-| make blocks | DC sweeps of M1, M2, M3 and the output stage at BLOCK_CORNERS, with their first- to third-order coefficients and the IIP3 each implies |
 | make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, written to doc/crossings.rst; it is not part of CI and takes about half an hour |
 | make test | pytest, sign-off, pending list |
 | make datasheet | doc/datasheet.md and its plots from the sign-off run's tables, the model's figures, the core's area and the sweeps of datasheet/lna.toml (gain, NF, S11 and Rollett's K at the four corners). It runs the sign-off first only when its tables are missing, and stops with an error while the model's figures are missing |
-| make model | not built yet; stops with an error |
+| make model | the model bench (daula/model.py) at one condition (CORNER, VDD, TEMP) through crossings/lna.toml, with a table for RANGE, then scripts/model_records.py writes doc/model.rst from the sign-off run's model and im3 runs at the four corners (or runs them) |
 
 ## Layout
 
@@ -126,9 +125,9 @@ Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tie
 | folder | contents |
 |---|---|
 | netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_bias, lna_core, lna, and the generated sizes.spice |
-| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, the block sweeps in benches/blocks and the datasheet's sweeps in benches/datasheet |
+| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, the model's decks in benches/model and the datasheet's sweeps in benches/datasheet |
 | daula/ | measurement package: NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case |
-| scripts/ | tables, sizing, block coefficients, the crossings run and the datasheet |
+| scripts/ | tables, sizing, the crossings run, the model's records and the datasheet |
 | layout/ | the gdstk script that draws lna_core |
 | signoff/ | the sign-off configurations of the LNA and of the drawn core, the copy of the locked limits and the pending list |
 | crossings/ | the configuration with the crossing corners, used by make sim and make crossings |
