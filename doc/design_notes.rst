@@ -185,8 +185,11 @@ bench at ss_hot by adding a second diode finger to a copy of the extracted lna_c
 half current the model's RANGE=1 IIP3 in L2 rose to -3.20 dBm, and with M2 at half current to
 -1.97 dBm, because less gain ahead of M2, or less current through M2, lowers the IM3 that M2 sets.
 Neither can fail a model row, so another slip must take its place. A strap that joins the boost
-switch's drain stripe to its VSS strap, which keeps Rboost out of circuit in RANGE=1, is being
-tried. No model fault is planted yet.
+switch's drain stripe to its VSS strap, which keeps Rboost out of circuit in RANGE=1, was tried next
+at ss_hot. d1 then stays at 0.28 V in RANGE=1, yet the model gives -6.17 dBm in L2, where the
+two-tone bench of the first circuit's review gave -9.5 dBm without the boost. The model takes M2's
+gate and drain as separate polynomials and leaves out their cross term, which grows as M2 nears
+triode. No model fault is planted yet.
 
 Model gain against the circuit
 ------------------------------
