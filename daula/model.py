@@ -386,6 +386,23 @@ def chain(transfers, polynomials, elements, sweep, index):
 
 # Third-order intermodulation
 
+def coupling(transfers, sweep, point):
+    """Response of each element's controlling voltage to each element's current."""
+    return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
+                      for source in ELEMENTS] for target in ELEMENTS])
+
+
+def to_output(transfers, point):
+    """Differential output per ampere of each element's current at a grid point."""
+    return np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[point] for element in ELEMENTS])
+
+
+def orders(polynomials):
+    """Second- and third-order coefficients of every element."""
+    return (np.array([polynomials[element.name][1] for element in ELEMENTS]),
+            np.array([polynomials[element.name][2] for element in ELEMENTS]))
+
+
 def nonlinear_responses(transfers, polynomials, first, second):
     """Output IM3 per element at 2 f1 - f2 and 2 f2 - f1, per volt cubed of
     available voltage in each tone, by the method of nonlinear currents."""
@@ -399,13 +416,7 @@ def nonlinear_responses(transfers, polynomials, first, second):
     # first-order controlling voltages
     control = {element.name: voltage(transfers, "rf", element.control) for element in ELEMENTS}
 
-    # response of each controlling voltage to each element's current
-    def coupling(sweep, point):
-        return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
-                          for source in ELEMENTS] for target in ELEMENTS])
-
-    second_order = np.array([polynomials[element.name][1] for element in ELEMENTS])
-    third_order = np.array([polynomials[element.name][2] for element in ELEMENTS])
+    second_order, third_order = orders(polynomials)
     outputs = {}
     for product, (near, far, point) in products.items():
         near_voltage = np.array([control[element.name][tone[near]] for element in ELEMENTS])
@@ -414,15 +425,13 @@ def nonlinear_responses(transfers, polynomials, first, second):
         # second-order currents at the tone spacing and at twice the near tone, and the voltages they set
         spacing_current = second_order * near_voltage * np.conj(far_voltage)
         double_current = second_order * near_voltage ** 2 / 2
-        spacing_voltage = coupling("low", spacing) @ spacing_current
-        double_voltage = coupling("rf", double[near]) @ double_current
+        spacing_voltage = coupling(transfers, "low", spacing) @ spacing_current
+        double_voltage = coupling(transfers, "rf", double[near]) @ double_current
 
         # third-order currents of each element
         current = (0.75 * third_order * near_voltage ** 2 * np.conj(far_voltage)
                    + second_order * (near_voltage * spacing_voltage + np.conj(far_voltage) * double_voltage))
-        to_output = np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[point]
-                              for element in ELEMENTS])
-        outputs[product] = to_output * current
+        outputs[product] = to_output(transfers, point) * current
     fundamentals = {frequency: voltage(transfers, "rf", ("outp", "outn"))[tone[frequency]]
                     for frequency in (first, second)}
     return fundamentals, outputs
@@ -453,21 +462,14 @@ def compression_dbm(transfers, polynomials, frequency):
     double = transfers.at("rf", 2 * frequency)
     still = transfers.at("low", STILL_HZ)
     control = np.array([voltage(transfers, "rf", element.control)[tone] for element in ELEMENTS])
-    second_order = np.array([polynomials[element.name][1] for element in ELEMENTS])
-    third_order = np.array([polynomials[element.name][2] for element in ELEMENTS])
-
-    def coupling(sweep, point):
-        return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
-                          for source in ELEMENTS] for target in ELEMENTS])
+    second_order, third_order = orders(polynomials)
 
     # second-order currents at DC and twice the tone, then the third-order current at the tone
-    still_voltage = coupling("low", still) @ (second_order * np.abs(control) ** 2 / 2)
-    double_voltage = coupling("rf", double) @ (second_order * control ** 2 / 2)
+    still_voltage = coupling(transfers, "low", still) @ (second_order * np.abs(control) ** 2 / 2)
+    double_voltage = coupling(transfers, "rf", double) @ (second_order * control ** 2 / 2)
     current = (0.75 * third_order * np.abs(control) ** 2 * control
                + second_order * (2 * control * still_voltage + np.conj(control) * double_voltage))
-    to_output = np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[tone]
-                          for element in ELEMENTS])
-    ratio = (to_output @ current) / voltage(transfers, "rf", ("outp", "outn"))[tone]
+    ratio = (to_output(transfers, tone) @ current) / voltage(transfers, "rf", ("outp", "outn"))[tone]
 
     # solve |1 + ratio s| = 10^(-1/20) for the least positive s, the squared available voltage
     target = 10 ** (-1 / 10)
