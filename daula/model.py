@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,19 +101,16 @@ def deck(title, header, core, fragments, parameters):
     return "\n".join(lines) + "\n.end\n"
 
 
-def run_ngspice(folder, name, text, timeout=900):
+def run_ngspice(folder, name, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     progress(f"running {path}")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice ran over {timeout} s on {path}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M) or "singular matrix" in log.lower():
@@ -142,13 +140,18 @@ def simulate(folder, header, netlist):
     core = core_with_inner_nets(netlist, folder)
     points = operating_points(run_ngspice(folder, "op", deck("Model operating point", header, core,
                                                              ("circuit.sp", "op.sp"), {"range_level": 0})))
+
+    # run the four decks of both ranges two at a time
+    # The sign-off's own limit on the bench bounds their time.
+    runs = []
     for level in RANGES:
         held = {f"{node}_op": value for node, value in points[level].items()}
-        run_ngspice(folder / f"r{level}", "linear",
-                    deck("Model transfers", header, core, ("circuit.sp", "linear.sp"),
-                         {"range_level": level, **held}))
-        run_ngspice(folder / f"r{level}", "sweeps",
-                    deck("Model sweeps", header, core, ("sweeps.sp",), {"range_level": level, **held}))
+        runs.append((folder / f"r{level}", "linear", deck("Model transfers", header, core, ("circuit.sp", "linear.sp"),
+                                                          {"range_level": level, **held})))
+        runs.append((folder / f"r{level}", "sweeps", deck("Model sweeps", header, core, ("sweeps.sp",),
+                                                          {"range_level": level, **held})))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        list(pool.map(lambda run: run_ngspice(*run), runs))
     (folder / "operating_points.json").write_text(json.dumps(points, indent=1))
     return points
 
