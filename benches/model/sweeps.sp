@@ -27,7 +27,8 @@ vsweep_outp outp outp_op dc 0
 
 * solve tightly
 * At the default reltol of 1e-3 a few points of a sweep land microamperes off, which spoils c3.
-.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+* Tighter abstol and vntol as well sent ff_cold into source stepping for tens of minutes.
+.options reltol=1e-7
 
 .control
 set num_threads=1
