@@ -1,6 +1,7 @@
 """Gain, noise and linearity model"""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -51,24 +52,39 @@ class ModelError(Exception):
 @dataclass(frozen=True)
 class Element:
     """A nonlinear current from node p to node n through the element, as a
-    polynomial in its controlling voltage, the difference of two nodes."""
+    polynomial in its controlling voltages, each the difference of two nodes."""
     name: str
     label: str
     p: str
     n: str
-    control: tuple
+    controls: tuple
 
 
+# Each transistor's current is a polynomial in its gate and drain voltages together, so that the
+# cross terms near triode are kept. A cascode's controls are its gate and drain against d1 or d2.
 ELEMENTS = (
-    Element("m1", "M1 transconductance", "d1", "s1", ("g1", "s1")),
-    Element("m1_drain", "M1 drain conductance", "d1", "s1", ("d1", "s1")),
-    Element("m3", "M3 through d1", "outn", "d1", ("vc", "d1")),
-    Element("m2", "M2 transconductance", "d2", "0", ("g2", "0")),
-    Element("m2_drain", "M2 drain conductance", "d2", "0", ("d2", "0")),
-    Element("m4", "M4 through d2", "outp", "d2", ("vc", "d2")),
-    Element("load_n", "OUTN load and switch", "outn", "0", ("outn", "0")),
-    Element("load_p", "OUTP load and switch", "outp", "0", ("outp", "0")),
+    Element("m1", "M1", "d1", "s1", (("g1", "s1"), ("d1", "s1"))),
+    Element("m3", "M3 (cascode of half A)", "outn", "d1", (("vc", "d1"), ("outn", "d1"))),
+    Element("m2", "M2", "d2", "0", (("g2", "0"), ("d2", "0"))),
+    Element("m4", "M4 (cascode of half B)", "outp", "d2", (("vc", "d2"), ("outp", "d2"))),
+    Element("load_n", "OUTN load and switch", "outn", "0", (("outn", "0"),)),
+    Element("load_p", "OUTP load and switch", "outp", "0", (("outp", "0"),)),
 )
+
+
+
+def control_rows():
+    """Each element's rows in the list of every control voltage."""
+    rows, start = {}, 0
+    for element in ELEMENTS:
+        rows[element.name] = list(range(start, start + len(element.controls)))
+        start += len(element.controls)
+    return rows
+
+
+# Every control voltage of every element in one list, and each element's rows in it
+CONTROLS = tuple(pair for element in ELEMENTS for pair in element.controls)
+ROWS = control_rows()
 
 
 def progress(text):
@@ -158,41 +174,62 @@ def simulate(folder, header, netlist):
 
 # Reading the runs
 
-def polynomial(sweep, current):
-    """Coefficients 1 to 3 of the current against the swept deviation."""
-    inside = np.abs(sweep) <= FIT_HALF_RANGE + 1e-9
-    if inside.sum() < 2 * FIT_DEGREE:
-        raise ModelError(f"too few sweep points inside +-{FIT_HALF_RANGE} V")
-    return np.polynomial.polynomial.polyfit(sweep[inside], current[inside], FIT_DEGREE)[1:4]
+def exponents(count, degree):
+    """Exponents of every monomial in count variables of total degree 1 to degree."""
+    return [powers for powers in itertools.product(range(degree + 1), repeat=count) if 1 <= sum(powers) <= degree]
+
+
+def polynomial(controls, current):
+    """Coefficients of orders 1 to 3 of the current in its controlling voltages, keyed by
+    their exponents, from a least-squares fit of degree FIT_DEGREE over the sweep."""
+    controls = np.atleast_2d(np.asarray(controls, dtype=float))
+    powers = exponents(len(controls), FIT_DEGREE)
+    if controls.shape[1] < 2 * (len(powers) + 1):
+        raise ModelError(f"too few sweep points for a fit of degree {FIT_DEGREE} in {len(controls)} voltages")
+
+    # fit in voltages scaled to the sweep's half range, which keeps the system well conditioned
+    scaled = controls / FIT_HALF_RANGE
+    basis = np.column_stack([np.ones(controls.shape[1])] + [np.prod(scaled.T ** np.array(power), axis=1)
+                                                            for power in powers])
+    solution, *_ = np.linalg.lstsq(basis, current, rcond=None)
+    return {power: float(value) / FIT_HALF_RANGE ** sum(power)
+            for power, value in zip(powers, solution[1:]) if sum(power) <= 3}
+
+
+def grid(folder, first, second):
+    """Deviations of every held node and the currents into them, over one grid of sweeps."""
+    data = read_wrdata(Path(folder) / f"grid_{first}_{second}.txt")
+    # the grid is symmetric about the operating point, so each node's median is its held value
+    deviation = {node: data[f"v({node})"] - np.median(data[f"v({node})"])
+                 for node in ("g1", "d1", "g2", "d2", "outn", "outp")}
+    return deviation, data
 
 
 def coefficients(folder):
     """Each element's polynomial from the DC sweeps of one range."""
-    sweeps = {}
-    for node in ("g1", "d1", "g2", "d2", "outn", "outp"):
-        data = read_wrdata(Path(folder) / f"sweep_{node}.txt")
-        sweeps[node] = (data[next(iter(data))], data)
+    found = {}
+    for device, cascode, load, gate, drain, output in (("m1", "m3", "load_n", "g1", "d1", "outn"),
+                                                       ("m2", "m4", "load_p", "g2", "d2", "outp")):
+        # the input device over its gate and drain
+        # A held node's source supplies what leaves the node through the core. While the drain
+        # moves, the cascode's current reaches the output, so the device's current is what
+        # enters the drain and the output together.
+        moved, data = grid(folder, gate, drain)
+        found[device] = polynomial((moved[gate], moved[drain]), data[f"into_{drain}"] + data[f"into_{output}"])
 
-    # take each current from the holding sources
-    # A held node's source supplies what leaves it, less what the other held nodes bring in.
-    # A cascode's current reaches its output, so while its source node moves it is the current
-    # into the output, and the input device's is that plus the current into the source node.
-    swept_g1, data_g1 = sweeps["g1"]
-    swept_d1, data_d1 = sweeps["d1"]
-    swept_g2, data_g2 = sweeps["g2"]
-    swept_d2, data_d2 = sweeps["d2"]
-    swept_outn, data_outn = sweeps["outn"]
-    swept_outp, data_outp = sweeps["outp"]
-    return {
-        "m1": polynomial(swept_g1, data_g1["into_d1"]),
-        "m1_drain": polynomial(swept_d1, data_d1["into_d1"] + data_d1["into_outn"]),
-        "m3": polynomial(-swept_d1, data_d1["into_outn"]),
-        "m2": polynomial(swept_g2, data_g2["into_d2"]),
-        "m2_drain": polynomial(swept_d2, data_d2["into_d2"] + data_d2["into_outp"]),
-        "m4": polynomial(-swept_d2, data_d2["into_outp"]),
-        "load_n": polynomial(swept_outn, data_outn["into_outn"]),
-        "load_p": polynomial(swept_outp, data_outp["into_outp"]),
-    }
+        # the cascode over its source and drain, and the load over the output
+        # Over the cascode's grid the drain node passes the device's current less the cascode's,
+        # so the cascode's terms are the device's drain terms less the drain node's. The drain and
+        # output nodes together pass the device's and the load's currents, which are apart.
+        moved, data = grid(folder, drain, output)
+        controls = (-moved[drain], moved[output] - moved[drain])
+        passed = polynomial(controls, data[f"into_{drain}"])
+        found[cascode] = {power: -value + (found[device].get((0, power[0]), 0.0) * (-1) ** power[0]
+                                           if power[1] == 0 else 0.0)
+                          for power, value in passed.items()}
+        together = polynomial((moved[drain], moved[output]), data[f"into_{drain}"] + data[f"into_{output}"])
+        found[load] = {(power[1],): value for power, value in together.items() if power[0] == 0}
+    return found
 
 
 class Transfers:
@@ -372,7 +409,7 @@ def chain(transfers, polynomials, elements, sweep, index):
     # keeps the DC share beside it.
     from_gate, from_source = m1_transadmittance(transfers, sweep, index)
     drain_current = from_gate * gate + from_source * source
-    quasi_static = polynomials["m1"][0] * (gate - source)
+    quasi_static = polynomials["m1"][1, 0] * (gate - source)
     d1_impedance = transfers.node("iinj_d1", sweep, "d1")[index]
     d1 = -d1_impedance * drain_current
 
@@ -381,7 +418,7 @@ def chain(transfers, polynomials, elements, sweep, index):
 
     # half B: Cc divides d1 onto g2, M2 draws its current through M4 from OUTP
     balun_ratio = transfers.node("iinj_d1", sweep, "g2")[index] / d1_impedance
-    balun_current = polynomials["m2"][0] * balun_ratio * d1
+    balun_current = polynomials["m2"][1, 0] * balun_ratio * d1
     outp = -transfers.node("iinj_d2", sweep, "outp")[index] * balun_current
     return {"gate": gate - source, "d1": d1, "balun_ratio": balun_ratio, "outp": outp, "outn": outn,
             "m1_rf_over_dc": abs(drain_current / quasi_static)}
@@ -390,9 +427,9 @@ def chain(transfers, polynomials, elements, sweep, index):
 # Third-order intermodulation
 
 def coupling(transfers, sweep, point):
-    """Response of each element's controlling voltage to each element's current."""
-    return np.array([[voltage(transfers, sweep, target.control, element=source)[point]
-                      for source in ELEMENTS] for target in ELEMENTS])
+    """Response of every control voltage to each element's current."""
+    return np.array([[voltage(transfers, sweep, pair, element=source)[point] for source in ELEMENTS]
+                     for pair in CONTROLS])
 
 
 def to_output(transfers, point):
@@ -400,42 +437,76 @@ def to_output(transfers, point):
     return np.array([voltage(transfers, "rf", ("outp", "outn"), element=element)[point] for element in ELEMENTS])
 
 
-def orders(polynomials):
-    """Second- and third-order coefficients of every element."""
-    return (np.array([polynomials[element.name][1] for element in ELEMENTS]),
-            np.array([polynomials[element.name][2] for element in ELEMENTS]))
+def factors(power):
+    """The controls that a monomial multiplies, one entry per power."""
+    return [control for control, count in enumerate(power) for _ in range(count)]
+
+
+def second_order(polynomials, near, far):
+    """Each element's second-order current at near - far and at twice near.
+
+    near and far are every control's phasor in the tones. In phasors, a product u v of two
+    tones a and b has (Ua Vb* + Va Ub*)/2 at a - b and Ua Va / 2 at 2a."""
+    spacing, double = [], []
+    for element in ELEMENTS:
+        u, v = near[ROWS[element.name]], far[ROWS[element.name]]
+        at_spacing = at_double = 0
+        for power, value in polynomials[element.name].items():
+            if sum(power) == 2:
+                i, j = factors(power)
+                at_spacing += value * (u[i] * np.conj(v[j]) + u[j] * np.conj(v[i])) / 2
+                at_double += value * u[i] * u[j] / 2
+        spacing.append(at_spacing)
+        double.append(at_double)
+    return np.array(spacing), np.array(double)
+
+
+def third_order(polynomials, near, far, spacing, double):
+    """Each element's third-order current at 2 near - far, from its cubic terms and from its
+    quadratic terms mixing the tones with the second-order control voltages.
+
+    A product u v w has (Ua Va Wb* + Ua Wa Vb* + Va Wa Ub*)/4 at 2a - b, and a tone u with a
+    second-order s has (Ua S(a-b) + Ub* S(2a))/2."""
+    currents = []
+    for element in ELEMENTS:
+        rows = ROWS[element.name]
+        u, v, s, d = near[rows], far[rows], spacing[rows], double[rows]
+        total = 0
+        for power, value in polynomials[element.name].items():
+            if sum(power) == 3:
+                i, j, k = factors(power)
+                total += value * (u[i] * u[j] * np.conj(v[k]) + u[i] * u[k] * np.conj(v[j])
+                                  + u[j] * u[k] * np.conj(v[i])) / 4
+            elif sum(power) == 2:
+                i, j = factors(power)
+                total += value * (u[i] * s[j] + np.conj(v[i]) * d[j] + u[j] * s[i] + np.conj(v[j]) * d[i]) / 2
+        currents.append(total)
+    return np.array(currents)
+
+
+def product_currents(transfers, polynomials, near, far, spacing):
+    """Each element's current at 2 near - far per volt cubed of available voltage in each tone,
+    by the method of nonlinear currents. spacing names the sweep and point of near - far."""
+    tones = {frequency: transfers.at("rf", frequency) for frequency in (near, far)}
+    control = {frequency: np.array([voltage(transfers, "rf", pair)[tones[frequency]] for pair in CONTROLS])
+               for frequency in (near, far)}
+
+    # second-order currents at the spacing and at twice the near tone, and the voltages they set
+    spacing_current, double_current = second_order(polynomials, control[near], control[far])
+    spacing_voltage = coupling(transfers, *spacing) @ spacing_current
+    double_voltage = coupling(transfers, "rf", transfers.at("rf", 2 * near)) @ double_current
+    return third_order(polynomials, control[near], control[far], spacing_voltage, double_voltage)
 
 
 def nonlinear_responses(transfers, polynomials, first, second):
-    """Output IM3 per element at 2 f1 - f2 and 2 f2 - f1, per volt cubed of
-    available voltage in each tone, by the method of nonlinear currents."""
-    at = lambda sweep, frequency: transfers.at(sweep, frequency)  # noqa: E731
-    tone = {first: at("rf", first), second: at("rf", second)}
-    double = {first: at("rf", 2 * first), second: at("rf", 2 * second)}
-    spacing = at("low", second - first)
-    products = {"lower": (first, second, at("rf", 2 * first - second)),
-                "upper": (second, first, at("rf", 2 * second - first))}
-
-    # first-order controlling voltages
-    control = {element.name: voltage(transfers, "rf", element.control) for element in ELEMENTS}
-
-    second_order, third_order = orders(polynomials)
+    """Output IM3 per element at 2 f1 - f2 and 2 f2 - f1, per volt cubed of available
+    voltage in each tone."""
+    spacing = ("low", transfers.at("low", second - first))
     outputs = {}
-    for product, (near, far, point) in products.items():
-        near_voltage = np.array([control[element.name][tone[near]] for element in ELEMENTS])
-        far_voltage = np.array([control[element.name][tone[far]] for element in ELEMENTS])
-
-        # second-order currents at the tone spacing and at twice the near tone, and the voltages they set
-        spacing_current = second_order * near_voltage * np.conj(far_voltage)
-        double_current = second_order * near_voltage ** 2 / 2
-        spacing_voltage = coupling(transfers, "low", spacing) @ spacing_current
-        double_voltage = coupling(transfers, "rf", double[near]) @ double_current
-
-        # third-order currents of each element
-        current = (0.75 * third_order * near_voltage ** 2 * np.conj(far_voltage)
-                   + second_order * (near_voltage * spacing_voltage + np.conj(far_voltage) * double_voltage))
-        outputs[product] = to_output(transfers, point) * current
-    fundamentals = {frequency: voltage(transfers, "rf", ("outp", "outn"))[tone[frequency]]
+    for product, (near, far) in {"lower": (first, second), "upper": (second, first)}.items():
+        point = transfers.at("rf", 2 * near - far)
+        outputs[product] = to_output(transfers, point) * product_currents(transfers, polynomials, near, far, spacing)
+    fundamentals = {frequency: voltage(transfers, "rf", ("outp", "outn"))[transfers.at("rf", frequency)]
                     for frequency in (first, second)}
     return fundamentals, outputs
 
@@ -461,17 +532,11 @@ def iip3(transfers, polynomials, first):
 def compression_dbm(transfers, polynomials, frequency):
     """Available input power (dBm) of one tone that lowers the gain by 1 dB, or
     None when the third-order terms do not compress."""
+    # one tone is the two-tone case with both tones alike and the spacing near DC
+    # Its product 2a - a falls on the tone, and (Ua Va* + Va Ua*)/2 is twice the DC of u v.
     tone = transfers.at("rf", frequency)
-    double = transfers.at("rf", 2 * frequency)
-    still = transfers.at("low", STILL_HZ)
-    control = np.array([voltage(transfers, "rf", element.control)[tone] for element in ELEMENTS])
-    second_order, third_order = orders(polynomials)
-
-    # second-order currents at DC and twice the tone, then the third-order current at the tone
-    still_voltage = coupling(transfers, "low", still) @ (second_order * np.abs(control) ** 2 / 2)
-    double_voltage = coupling(transfers, "rf", double) @ (second_order * control ** 2 / 2)
-    current = (0.75 * third_order * np.abs(control) ** 2 * control
-               + second_order * (2 * control * still_voltage + np.conj(control) * double_voltage))
+    still = ("low", transfers.at("low", STILL_HZ))
+    current = product_currents(transfers, polynomials, frequency, frequency, still)
     ratio = (to_output(transfers, tone) @ current) / voltage(transfers, "rf", ("outp", "outn"))[tone]
 
     # solve |1 + ratio s| = 10^(-1/20) for the least positive s, the squared available voltage
@@ -569,8 +634,9 @@ def evaluate(folder, netlist, passives):
         gap = match_check(elements, transfers, "rf")
         if gap > MATCH_TOLERANCE:
             raise ModelError(f"the input network from its elements is {gap:.1%} from the match simulated alone")
-        figures = {"match_gap": gap, "coefficients": {name: list(map(float, values))
-                                                      for name, values in polynomials.items()}}
+        figures = {"match_gap": gap, "coefficients": {name: {"".join(map(str, power)): value
+                                                             for power, value in terms.items()}
+                                                      for name, terms in polynomials.items()}}
 
         # gain and balance over each band
         grid = transfers.frequency["rf"]
@@ -660,12 +726,12 @@ def describe(result):
                      "simulated alone")
         lines.append(f"  M1's drain current at 1575.42 MHz is {figures_of_range['gps']['m1_rf_over_dc']:.3f} times "
                      "its DC transconductance's")
-        lines.append(f"  {'element':22s} {'c1':>11s} {'c2':>11s} {'c3':>11s}  own IIP3 L2  own IIP3 L1 (dBm)")
+        lines.append("  coefficients in A/V^k, keyed by the powers of the gate (or source) and drain voltages")
         for element in ELEMENTS:
-            first, second, third = figures_of_range["coefficients"][element.name]
+            terms = figures_of_range["coefficients"][element.name]
             own = [figures_of_range[band]["iip3_own_dbm"][element.name] for band in BANDS]
-            lines.append(f"  {element.label:22s} {first:11.4e} {second:11.4e} {third:11.4e}  "
-                         f"{own[0]:11.2f}  {own[1]:11.2f}")
+            lines.append(f"  {element.label}: own IIP3 {own[0]:.2f} dBm (L2), {own[1]:.2f} dBm (L1)")
+            lines.append("    " + ", ".join(f"{power} {value:.3e}" for power, value in terms.items()))
         for band in BANDS:
             name = figures_of_range[band]["sets_im3"]
             label = next(element.label for element in ELEMENTS if element.name == name)

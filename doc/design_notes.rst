@@ -187,9 +187,27 @@ half current the model's RANGE=1 IIP3 in L2 rose to -3.20 dBm, and with M2 at ha
 Neither can fail a model row, so another slip must take its place. A strap that joins the boost
 switch's drain stripe to its VSS strap, which keeps Rboost out of circuit in RANGE=1, was tried next
 at ss_hot. d1 then stays at 0.28 V in RANGE=1, yet the model gives -6.17 dBm in L2, where the
-two-tone bench of the first circuit's review gave -9.5 dBm without the boost. The model takes M2's
-gate and drain as separate polynomials and leaves out their cross term, which grows as M2 nears
-triode. No model fault is planted yet.
+two-tone bench of the first circuit's review gave -9.5 dBm without the boost. The model took M2's
+gate and drain as separate polynomials and left out their cross term, which grows as M2 nears
+triode (next note). With the cross terms in, the same strap gives -9.68 dBm in L2 at ss_hot
+(``signoff sim`` of the model bench on the patched, extracted core, 2026-12-23), under the
+-8 dBm row, and it is the planted fault ``boost_strap``.
+
+The model missed M2's cross term near triode
+--------------------------------------------
+
+The model first took each transistor as two one-dimensional polynomials, one in its gate voltage and
+one in its drain voltage, from sweeps of one node at a time. Against the two-tone bench it read
+0.35 to 0.71 dB high at tt, ss_cold and ff_cold, but 2.35 dB (L2) and 2.15 dB (L1) high at ss_hot in
+RANGE=1 (CI run on a clean clone of 6903fc5, extracted core), where d2 sits nearest triode. The
+terms in the product of gate and drain voltages were missing: at ss_hot in RANGE=1 M2's current
+has 1.16e-2 A/V2 in vgs vds and 2.80e-2 A/V3 in vgs2 vds, against -9.93e-2 A/V3 in vgs3. Each
+transistor is now one polynomial in its gate and drain voltages together, fitted over an 11 by 11
+grid of +/-50 mV, and the cascodes take their gate and drain against d1 or d2 the same way. At
+ss_hot in RANGE=1 the model now gives -6.45 dBm (L2) and -3.86 dBm (L1) against -6.84 and
+-4.15 dBm on the transistors, gaps of +0.39 and +0.29 dB (``signoff sim`` of the model bench,
+2026-12-23, extracted core). Under the kit's HSPICE compatibility mode, which the sign-off sets, the
+four grids take about 150 s a range at ss_hot, against 36 s without it.
 
 Model gain against the circuit
 ------------------------------

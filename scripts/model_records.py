@@ -108,9 +108,10 @@ def records(runs, source):
              "These records come from the model of gain, noise and linearity (daula/model.py) at the four "
              "locked corners, with lna_core extracted and lna_match as SPICE. The model takes each "
              "element's first- to third-order polynomial from DC sweeps of the extracted core at the corner "
-             "and joins them through the circuit's small-signal transfers by the method of nonlinear "
-             "currents, with the second-order products at the tone spacing, near DC and at twice the tone. "
-             "Capacitive nonlinearity and the cross terms of M1's gate and drain are left out. The two-tone "
+             "(each transistor's in its gate and drain voltages together, with their cross terms, and each "
+             "load's in its output) and joins them through the circuit's small-signal transfers by the "
+             "method of nonlinear currents, with the second-order products at the tone spacing, near DC "
+             "and at twice the tone. Capacitive nonlinearity is left out. The two-tone "
              "figures come from the transistor bench benches/im3.sp in the same run (tones of -25 dBm, "
              "worst over both products). The records are made outside CI.", ""]
 

@@ -12,19 +12,20 @@ FIRST = 1210e6
 
 
 class OneElement:
-    """Transfers of a memoryless stage: M1's gate sees the source with a gain of 2,
-    and M1's current reaches the output through 50 ohm. Every other element is idle."""
+    """Transfers of a memoryless stage: M1's gate sees the source with a gain of 2, its drain
+    moves with drain_gain times the source, and M1's current reaches the output through 50 ohm.
+    Every other element is idle."""
 
-    def __init__(self, gate_gain=2.0, ohms=50.0, first_order=0.04):
+    def __init__(self, gate_gain=2.0, ohms=50.0, first_order=0.04, drain_gain=0.0):
         self.frequency = {"rf": np.arange(1190e6, 3250e6 + 1, 10e6), "low": np.array([1e3, 1e4, 1e5, 1e6, 1e7])}
-        self.gate_gain, self.ohms, self.first_order = gate_gain, ohms, first_order
+        self.gate_gain, self.ohms, self.first_order, self.drain_gain = gate_gain, ohms, first_order, drain_gain
 
     def at(self, sweep, frequency):
         return int(np.argmin(np.abs(self.frequency[sweep] - frequency)))
 
     def from_source(self, sweep, name):
         size = len(self.frequency[sweep])
-        values = {"g1": self.gate_gain, "outp": self.ohms * self.first_order * self.gate_gain}
+        values = {"g1": self.gate_gain, "d1": self.drain_gain, "outp": self.ohms * self.first_order * self.gate_gain}
         return np.full(size, values.get(name, 0.0), dtype=complex)
 
     def from_current(self, sweep, name, p, n):
@@ -33,16 +34,27 @@ class OneElement:
         return np.full(size, value, dtype=complex)
 
 
-def polynomials(first, third, second=0.0):
-    found = {element.name: np.zeros(3) for element in model.ELEMENTS}
-    found["m1"] = np.array([first, second, third])
+def polynomials(first, third, second=0.0, cross=None):
+    """M1 with the given gate terms and any cross terms, every other element idle."""
+    found = {element.name: {(1,) * len(element.controls): 0.0} for element in model.ELEMENTS}
+    found["m1"] = {(1, 0): first, (2, 0): second, (3, 0): third, **(cross or {})}
     return found
 
 
 def test_polynomial_recovers_a_known_cubic():
     sweep = np.linspace(-0.05, 0.05, 21)
     current = 1e-3 + 0.04 * sweep + 0.2 * sweep**2 - 0.5 * sweep**3
-    assert np.allclose(model.polynomial(sweep, current), [0.04, 0.2, -0.5], rtol=1e-6)
+    found = model.polynomial(sweep, current)
+    assert [found[(order,)] for order in (1, 2, 3)] == pytest.approx([0.04, 0.2, -0.5], rel=1e-6)
+
+
+def test_polynomial_recovers_cross_terms():
+    gate, drain = (axis.ravel() for axis in np.meshgrid(np.linspace(-0.05, 0.05, 11), np.linspace(-0.05, 0.05, 11)))
+    current = 0.04 * gate + 0.002 * drain + 0.03 * gate * drain - 0.1 * gate**2 * drain + 0.05 * gate * drain**2
+    found = model.polynomial((gate, drain), current)
+    expected = {(1, 0): 0.04, (0, 1): 0.002, (1, 1): 0.03, (2, 1): -0.1, (1, 2): 0.05}
+    for power in model.exponents(2, 3):
+        assert found[power] == pytest.approx(expected.get(power, 0.0), abs=1e-9)
 
 
 def test_polynomial_needs_enough_points():
@@ -79,6 +91,16 @@ def test_memoryless_cubic_compression_sits_below_the_intercept():
 def test_expanding_cubic_does_not_compress():
     transfers = OneElement()
     assert model.compression_dbm(transfers, polynomials(0.04, 0.6), FIRST) is None
+
+
+def test_cross_term_acts_as_a_cubic_along_the_drain():
+    # with the drain moving r times the gate, a term k x^2 y is a cubic k r x^3 in the gate
+    first, cross, ratio, gate = 0.04, -0.6, 0.5, 2.0
+    along = OneElement(gate_gain=gate, first_order=first, drain_gain=ratio * gate)
+    cubic = OneElement(gate_gain=gate, first_order=first)
+    with_cross, _ = model.iip3(along, polynomials(first, 0.0, cross={(2, 1): cross}), FIRST)
+    as_cubic, _ = model.iip3(cubic, polynomials(first, cross * ratio), FIRST)
+    assert with_cross == pytest.approx(as_cubic, abs=1e-9)
 
 
 def test_core_without_an_inner_net_fails(tmp_path):

@@ -35,14 +35,36 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* sweep each held node in turn
-foreach node g1 d1 g2 d2 outn outp
-  dc vsweep_{$node} -0.05 0.05 5m
-  let into_d1 = -i(vsweep_d1)
-  let into_d2 = -i(vsweep_d2)
-  let into_outn = -i(vsweep_outn)
-  let into_outp = -i(vsweep_outp)
-  wrdata sweep_{$node}.txt into_d1 into_d2 into_outn into_outp
-  destroy
-end
+* sweep each device's two held nodes over a grid
+* Each pair is a device's gate and drain, or a cascode's source and drain, so that the fit
+* holds the cross terms of the two voltages as well as each alone. The first source of a
+* nested dc is the inner loop.
+dc vsweep_g1 -0.05 0.05 10m vsweep_d1 -0.05 0.05 10m
+let into_d1 = -i(vsweep_d1)
+let into_d2 = -i(vsweep_d2)
+let into_outn = -i(vsweep_outn)
+let into_outp = -i(vsweep_outp)
+wrdata grid_g1_d1.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
+destroy
+dc vsweep_d1 -0.05 0.05 10m vsweep_outn -0.05 0.05 10m
+let into_d1 = -i(vsweep_d1)
+let into_d2 = -i(vsweep_d2)
+let into_outn = -i(vsweep_outn)
+let into_outp = -i(vsweep_outp)
+wrdata grid_d1_outn.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
+destroy
+dc vsweep_g2 -0.05 0.05 10m vsweep_d2 -0.05 0.05 10m
+let into_d1 = -i(vsweep_d1)
+let into_d2 = -i(vsweep_d2)
+let into_outn = -i(vsweep_outn)
+let into_outp = -i(vsweep_outp)
+wrdata grid_g2_d2.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
+destroy
+dc vsweep_d2 -0.05 0.05 10m vsweep_outp -0.05 0.05 10m
+let into_d1 = -i(vsweep_d1)
+let into_d2 = -i(vsweep_d2)
+let into_outn = -i(vsweep_outn)
+let into_outp = -i(vsweep_outp)
+wrdata grid_d2_outp.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
+destroy
 .endc
