@@ -63,8 +63,8 @@ M2 near triode set IM3 in the high-linearity range
 
 The two-tone bench gave an IIP3 of -9.50 dBm in the L2 band at ss_hot in
 RANGE=1, under the project's -8 dBm row, and RANGE=1 bought only about 1 dB
-over RANGE=0. The block fits of ``make blocks`` (fifth-order fits over
-+/-50 mV) put each block's own IIP3 at +11.0 dBm for M1, -10.4 dBm for M2,
+over RANGE=0. Block fits, fifth-order fits over +/-50 mV from a script that
+the model has since replaced, put each block's own IIP3 at +11.0 dBm for M1, -10.4 dBm for M2,
 -5.1 dBm for M3 through d1 and +17.0 dBm for the load. M2 set IM3 in both bands
 and both ranges, because its drain (M4's source) sat at 0.26 V, close to
 triode, and the loads never set that swing.
@@ -205,7 +205,7 @@ has 1.16e-2 A/V2 in vgs vds and 2.80e-2 A/V3 in vgs2 vds, against -9.93e-2 A/V3 
 transistor is now one polynomial in its gate and drain voltages together, fitted over an 11 by 11
 grid of +/-50 mV, and the cascodes take their gate and drain against d1 or d2 the same way. At
 ss_hot in RANGE=1 the model now gives -6.45 dBm (L2) and -3.86 dBm (L1) against -6.84 and
--4.15 dBm on the transistors, gaps of +0.39 and +0.29 dB (``signoff sim`` of the model bench,
+-4.15 dBm on the transistors, gaps of +0.40 and +0.29 dB (``signoff sim`` of the model bench,
 2026-12-23, extracted core). Under the kit's HSPICE compatibility mode, which the sign-off sets, the
 four grids take about 150 s a range at ss_hot, against 36 s without it.
 

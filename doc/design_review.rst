@@ -61,9 +61,16 @@ First review
      - A model IIP3 from M1 alone misses M2's third-order term, and RANGE moves
        neither gate swing.
      - risks rows
-     - The model takes M1, M2 and M3 and the output stage in each range.
-     - The model is not built yet. The finding stays open on the pending list.
-     - open
+     - The model (daula/model.py) takes M1, M3, M2 and M4, each as one polynomial in its gate and
+       drain voltages, and both loads with their switches in each range, on the extracted core.
+       The planned fault, the mirror diode with twice its fingers, raises the model's IIP3
+       (design notes), so the planted fault is the boost switch's drain strapped to VSS.
+     - model bench at every corner (rows ``iip3_l2``, ``iip3_l1`` and ``model_gain``), the
+       agreement table of doc/model.rst (``make model``), and the fault ``boost_strap``.
+     - fixed: the model's IIP3 lies within 0.83 dB of the two-tone bench at the four corners in
+       both ranges (largest gap +0.83 dB at tt, RANGE=0, L2; RANGE=1 gaps -0.39 to +0.40 dB), and
+       names M2 as the device that sets IM3 throughout (``make signoff`` at 55756d5, 2026-12-23,
+       lna_core extracted). The fault run fails ``iip3_l2`` at ss_hot with -9.68 dBm
    * - R6
      - DC-coupled 50 ohm output ports crushed the operating point of the
        stability bench.
@@ -146,7 +153,7 @@ transients and operating points run on copies of its benches.
        -8 dBm, because M2's drain sat near triode and the loads never set the
        input devices' swing.
      - blocks a row
-     - The block fits of ``make blocks`` named M2. In RANGE=1 a switch adds
+     - Block fits (a script since replaced by the model) named M2. In RANGE=1 a switch adds
        2 kohm under the VC replica, which lifts d1 and d2 by 0.13 to 0.22 V.
      - im3 bench (two tones of -25 dBm, 100 ns window, slope at -35 dBm),
        project rows ``tone_iip3_l2``, ``tone_iip3_l1`` and the two slope rows

@@ -27,6 +27,18 @@ def progress(text):
     print(f"model: {text}", flush=True)
 
 
+def revision():
+    """The commit whose tree the records are written from."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RecordError(f"git cannot name the commit: {error}") from None
+    return f"commit {head} with local changes" if changes else f"commit {head}"
+
+
 def read_result(path):
     path = Path(path)
     if not path.is_file():
@@ -51,7 +63,7 @@ def table(result, levels):
     for level in levels:
         figures = result["ranges"][level]
         lines.append(f"RANGE={level}")
-        lines.append(f"  {'MHz':>8s} {'gain dB':>8s} {'circuit':>8s} {'amp dB':>7s} {'deg':>6s} {'NF dB':>6s}")
+        lines.append(f"  {'MHz':>8s} {'gain dB':>8s} {'circuit':>8s} {'amp dB':>7s} {'deg':>6s}")
         for band in BANDS:
             data = figures[band]
             for index, frequency in enumerate(data["frequency"]):
@@ -214,7 +226,7 @@ def main():
         else:
             spec, source = simulate_corners(RECORDS), "signoff sim of the model and im3 benches"
         runs = gather(spec)
-        text = records(runs, f"{source} ({date.today().isoformat()})")
+        text = records(runs, f"{source} ({date.today().isoformat()}), written at {revision()}")
         (ROOT / "doc" / "model.rst").write_text(text + "\n")
         progress("wrote doc/model.rst")
         return 0

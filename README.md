@@ -40,7 +40,7 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` in the CI run on a clean clone of 2026-12-23 (563 s for the whole of CI), read from its spec table (build/signoff/lna/spec/values.csv). lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". No figure comes from the model, which is not built yet. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
+Every figure below comes from `make signoff` (both configurations in signoff/) at commit 55756d5 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -49,12 +49,13 @@ Every figure below comes from `signoff run signoff/lna.toml` in the CI run on a 
 | S11, both bands and ranges (dB) | at most -8 | -13.14 | -10.71 | -10.64 | -10.50 |
 | NF L2, RANGE=0 (dB) | at most 5 | 2.63 | 3.12 | 3.08 | 2.91 |
 | NF L1, RANGE=0 (dB) | at most 5 | 2.99 | 2.47 | 4.24 | 2.21 |
-| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 (worst 1.01 dB, 4.23 degrees) | | |
+| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 | | |
 | Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 18.3 | 16.3 | 27.1 | 12.6 |
 | supply current with IBIAS (mA) | at most 8 at tt | 6.87 | | | |
 | two-tone transient gain, RANGE=0 (dB) | at least 12 | 23.38 | 24.58 | 21.36 | 25.06 |
-| model IIP3, RANGE=1 | at least -8 dBm | not built | | | |
-| model gain error at 1575.42 MHz | at most 1 dB | not built | | | |
+| model IIP3, RANGE=1, L2 (dBm) | at least -8 | -4.17 | -4.55 | -6.45 | -4.36 |
+| model IIP3, RANGE=1, L1 (dBm) | at least -8 | -2.16 | -3.16 | -3.86 | -2.95 |
+| model gain against the transistors at 1575.42 MHz, worse range (dB) | at most 1 | 0.32 | 0.30 | 0.35 | 0.30 |
 | NF stretch (dB) | at most 3 at tt | 2.63 (L2), 2.99 (L1), met | | | |
 | notch at 1400 MHz (dB) | at least 10 at tt | 3.57, missed | | | |
 | two-tone IIP3 on the transistors, RANGE=1, L2 (dBm) | at least -8 | -3.95 | -4.35 | -6.84 | -3.97 |
@@ -68,7 +69,11 @@ Every figure below comes from `signoff run signoff/lna.toml` in the CI run on a 
 | bias copies against IBIAS, lna_bias alone as SPICE (%) | at most 5 | 2.85 | 4.39 | 2.02 | 4.20 |
 | gain from G1 of lna_core alone, extracted (dB) | at least 14 | 18.13 | 20.21 | 15.80 | 21.16 |
 
-The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same CI run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. The worst seed of the balance row is read from the 40 seeds' post.log files of that run. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+
+The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.83 dB of the two-tone transistor bench at the four corners in both ranges (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's drain strapped to VSS in the layout, which leaves M2 near triode in RANGE=1 and fails the model's IIP3 row.
+
+The IP holds no logic beyond the one inverter of lna_range, which is drawn in the core and judged by the range rows and LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
 At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-23, same netlists), every row of the specification is met: NF at most 4.60 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.86 dB, gain at least 20.81 dB, RANGE=1 IIP3 at least -5.51 dBm. The project's balance rows without mismatch miss at six of the eight crossings (amplitude up to 1.40 dB, phase up to 5.75 degrees), and are listed.
 
@@ -102,7 +107,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, written to doc/crossings.rst; it is not part of CI and takes about half an hour |
 | make test | pytest, sign-off, pending list |
 | make datasheet | doc/datasheet.md and its plots from the sign-off run's tables, the model's figures, the core's area and the sweeps of datasheet/lna.toml (gain, NF, S11 and Rollett's K at the four corners). It runs the sign-off first only when its tables are missing, and stops with an error while the model's figures are missing |
-| make model | the model bench (daula/model.py) at one condition (CORNER, VDD, TEMP) through crossings/lna.toml, with a table for RANGE, then scripts/model_records.py writes doc/model.rst from the sign-off run's model and im3 runs at the four corners (or runs them) |
+| make model | the model bench (daula/model.py) at one condition (CORNER, VDD, TEMP) through crossings/lna.toml, with a table of gain, balance, NF, IIP3 and P1dB for RANGE (both when it is not given), then scripts/model_records.py writes doc/model.rst from the sign-off run's model and im3 runs at the four corners, or runs them with `signoff sim` when they are missing; the records are not part of CI |
 
 ## Layout
 
@@ -126,13 +131,13 @@ Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tie
 |---|---|
 | netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_bias, lna_core, lna, and the generated sizes.spice |
 | benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, the model's decks in benches/model and the datasheet's sweeps in benches/datasheet |
-| daula/ | measurement package: NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case |
+| daula/ | measurement package (NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case) and the model of gain, noise and IIP3 |
 | scripts/ | tables, sizing, the crossings run, the model's records and the datasheet |
 | layout/ | the gdstk script that draws lna_core |
 | signoff/ | the sign-off configurations of the LNA and of the drawn core, the copy of the locked limits and the pending list |
 | crossings/ | the configuration with the crossing corners, used by make sim and make crossings |
 | datasheet/ | the configuration with the datasheet's sweeps, used by make datasheet and not by CI |
 | tests/ | pytest tests, their decks in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes, design review, crossings record, datasheet, plots |
+| doc/ | design notes, design review, crossings record, model records, datasheet, plots |
 
-doc/gmid.png is written by scripts/tables.py, doc/layout.png by layout/lna_core.py, doc/crossings.rst by scripts/crossings.py, and doc/datasheet.md with doc/gain_nf.png, doc/s11.png and doc/rollett_k.png by scripts/datasheet.py.
+doc/gmid.png is written by scripts/tables.py, doc/layout.png by layout/lna_core.py, doc/crossings.rst by scripts/crossings.py, doc/model.rst by scripts/model_records.py, and doc/datasheet.md with doc/gain_nf.png, doc/s11.png and doc/rollett_k.png by scripts/datasheet.py.
