@@ -608,8 +608,8 @@ def document(context):
 
     # state the sources once
     lines += ["", "## Where the figures come from", "",
-              f"The tables come from the {run_name}. The commit is the one at which this datasheet was "
-              "generated, and the run's netlists and layout are checked to be the ones in that tree. "
+              f"The tables come from the {run_name}. This datasheet was generated at commit "
+              f"{context['revision']}, and the run's netlists and layout are checked to be the ones in that tree. "
               "In the run of the LNA, lna_core is simulated as its "
               "extracted layout (Magic, capacitance to substrate and between nets) and lna_match as its SPICE "
               "netlist, because the match holds the coils and is never drawn. The sign-off itself calls those "
@@ -758,7 +758,7 @@ def main(argv=None):
         # name the runs
         revision = commit()
         dates = sorted({run_date(signoff / run / "spec/values.csv") for run in CONFIGS})
-        run_name = f"sign-off run of {' and '.join(dates)} at commit {revision}"
+        run_name = f"sign-off run of {' and '.join(dates)}"
         progress(run_name)
 
         # measure the core
@@ -772,7 +772,7 @@ def main(argv=None):
             sweeps = ROOT / "build/datasheet"
             run_sweeps(sweeps, corners, arguments.jobs)
         curves = read_curves(sweeps, corners)
-        sweep_name = f"datasheet sweeps of {run_date(sweep_files(sweeps, corners)[0])} at commit {revision}"
+        sweep_name = f"datasheet sweeps of {run_date(sweep_files(sweeps, corners)[0])}"
         for corner in corners:
             curve = curves[(corner, "r0")]
             sweep_gain = band_worst(curve["frequency"], curve["gain_db"], "l1", np.min)
@@ -791,7 +791,7 @@ def main(argv=None):
             raise DatasheetError(f"{plots['layout']} is missing; run make layout")
         plots = {name: os.path.relpath(path, out.parent) for name, path in plots.items()}
         text = document({"config": configs["lna"], "rows": rows, "model": model, "corners": corners,
-                         "run_name": run_name, "sweep_name": sweep_name, "area": (width, height),
+                         "run_name": run_name, "sweep_name": sweep_name, "revision": revision, "area": (width, height),
                          "plots": plots, "pending": pending,
                          "k_least": min((float(np.min(curves[(corner, level)]["k"])), corner, level)
                                         for corner in corners for level in RANGES)})
