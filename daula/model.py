@@ -37,11 +37,11 @@ MATCH_TOLERANCE = 0.02
 # Nodes that the linear deck probes, and the sources that it drives in turn
 INJECTED = ("d1", "s1", "d2", "outn", "outp")
 INJECTIONS = tuple(f"iinj_{node}" for node in INJECTED)
-HELD = ("vg1h", "vs1h")
+HELD = ("vg1h", "vs1h", "vg2h")
 RUNS = {"rf": ("vsrc", *INJECTIONS, *HELD, "vsrcm", "iinj_g1m", "iinj_s1m"),
         "low": INJECTIONS,
         "gps": ("vsrc", "iinj_d1", "iinj_d2", *HELD)}
-CURRENTS = ("vg1h", "vs1h", "vd1h")
+CURRENTS = ("vg1h", "vs1h", "vd1h", "vd2h")
 STILL_HZ = 1e3
 
 
@@ -388,6 +388,11 @@ def m1_transadmittance(transfers, sweep, index):
     return tuple(-transfers.node(drive, sweep, "vd1h")[index] for drive in ("vg1h", "vs1h"))
 
 
+def m2_transadmittance(transfers, sweep, index):
+    """M2's drain current at RF per volt at g2, with d2 held."""
+    return -transfers.node("vg2h", sweep, "vd2h")[index]
+
+
 def core_admittance(transfers, sweep, index):
     """Current into the core alone at G1 and S1 per volt at each, d1 held."""
     return np.array([[-transfers.node(f"v{column}h", sweep, f"v{row}h")[index]
@@ -417,11 +422,17 @@ def chain(transfers, polynomials, elements, sweep, index):
     outn = -transfers.node("iinj_d1", sweep, "outn")[index] * drain_current
 
     # half B: Cc divides d1 onto g2, M2 draws its current through M4 from OUTP
+    # M2 is a Norton source into d2, taken from the run with d2 held. A current put into d2 of the
+    # whole circuit also lifts g2 through M2's gate-drain capacitance, and M2 answers it, so the
+    # output stage divides that loop out of the transfer from d2 before it takes M2's current.
     balun_ratio = transfers.node("iinj_d1", sweep, "g2")[index] / d1_impedance
-    balun_current = polynomials["m2"][1, 0] * balun_ratio * d1
-    outp = -transfers.node("iinj_d2", sweep, "outp")[index] * balun_current
+    m2 = m2_transadmittance(transfers, sweep, index)
+    balun_current = m2 * balun_ratio * d1
+    loop = m2 * transfers.node("iinj_d2", sweep, "g2")[index]
+    outp = -transfers.node("iinj_d2", sweep, "outp")[index] / (1 - loop) * balun_current
     return {"gate": gate - source, "d1": d1, "balun_ratio": balun_ratio, "outp": outp, "outn": outn,
-            "m1_rf_over_dc": abs(drain_current / quasi_static)}
+            "m1_rf_over_dc": abs(drain_current / quasi_static),
+            "m2_rf_over_dc": abs(m2 / polynomials["m2"][1, 0]), "m2_loop": abs(loop)}
 
 
 # Third-order intermodulation
@@ -663,7 +674,8 @@ def evaluate(folder, netlist, passives):
         model_gain = 20 * math.log10(abs(point["outp"] - point["outn"]))
         simulated_gain = 20 * math.log10(abs(voltage(transfers, "gps", ("outp", "outn"))[0]))
         figures["gps"] = {"gain_db": model_gain, "simulated_gain_db": simulated_gain,
-                          "m1_rf_over_dc": point["m1_rf_over_dc"]}
+                          "m1_rf_over_dc": point["m1_rf_over_dc"], "m2_rf_over_dc": point["m2_rf_over_dc"],
+                          "m2_loop": point["m2_loop"]}
 
         # intercept at the two-tone pairs, and across the bands
         for band, first in TONE_PAIRS_HZ.items():
@@ -726,6 +738,8 @@ def describe(result):
                      "simulated alone")
         lines.append(f"  M1's drain current at 1575.42 MHz is {figures_of_range['gps']['m1_rf_over_dc']:.3f} times "
                      "its DC transconductance's")
+        lines.append(f"  M2's is {figures_of_range['gps']['m2_rf_over_dc']:.3f} times its DC transconductance's, and "
+                     f"its loop through the gate-drain capacitance is {figures_of_range['gps']['m2_loop']:.3f}")
         lines.append("  coefficients in A/V^k, keyed by the powers of the gate (or source) and drain voltages")
         for element in ELEMENTS:
             terms = figures_of_range["coefficients"][element.name]

@@ -218,3 +218,21 @@ had been swept with d2 free, so its DC slope already held M4's degeneration, whi
 counted again (1.22 dB once d2 was held). M1's drain current at RF also carries its gate and source
 couplings into d1. The chain now takes M1 as a Norton source into d1 from a run of the core with d1
 held, and its input admittance from the same run, which brought the error to 0.32 dB at tt.
+
+Model OUTP low by M2's own loop
+-------------------------------
+
+With the gain error at 0.30 to 0.35 dB, the model's amplitude imbalance read 0.62 dB at tt and 1.28 dB
+at ss_hot (RANGE=0), where the circuit's balance bench gives 0.04 and 0.59 dB, worst over both bands and ranges
+(``make signoff`` at 55756d5, 2026-12-23, extracted core). The chain's d1, g2 and OUTN agreed with the circuit's AC to
+0.01 dB, and OUTP alone was 0.69 to 0.72 dB low at both band centres and in both ranges. M2's own
+current per volt at g2, from a deck run once at ss_hot with g2 driven and d2 held, had the
+magnitude of its DC transconductance at 1580 MHz within 0.1 %, so the error lay in the output
+transfer. A current put into d2 of the whole circuit lifts g2 through
+M2's gate-drain capacitance, and M2 then takes part of that current back: the loop gain is about
+0.08, in phase. The chain took M2's current from the actual g2 and then passed it through a transfer
+that holds the same loop again. The chain now takes M2 as a Norton source into d2, from the held-d2
+run, and divides the loop out of the transfer from d2. On the ss_hot run OUTP moved to within
+0.03 dB of the circuit, the gain error fell from 0.35 to 0.01 dB, and the model's amplitude
+imbalance became 0.58 dB (L2, RANGE=0) against the balance bench's 0.59 dB (``signoff sim`` of the
+model bench, 2026-12-23, extracted core). The loop is 0.077 to 0.079 there, and the model prints it.
