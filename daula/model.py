@@ -503,8 +503,13 @@ def product_currents(transfers, polynomials, near, far, spacing):
                for frequency in (near, far)}
 
     # second-order currents at the spacing and at twice the near tone, and the voltages they set
+    # When near lies below far the spacing is negative, and a response there is the conjugate
+    # of the one at the positive spacing that the linear deck swept.
     spacing_current, double_current = second_order(polynomials, control[near], control[far])
-    spacing_voltage = coupling(transfers, *spacing) @ spacing_current
+    spacing_coupling = coupling(transfers, *spacing)
+    if near < far:
+        spacing_coupling = np.conj(spacing_coupling)
+    spacing_voltage = spacing_coupling @ spacing_current
     double_voltage = coupling(transfers, "rf", transfers.at("rf", 2 * near)) @ double_current
     return third_order(polynomials, control[near], control[far], spacing_voltage, double_voltage)
 
