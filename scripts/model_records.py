@@ -10,8 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from daula.model import BANDS, ELEMENTS, RANGES, TONE_PAIRS_HZ  # noqa: E402
+from datasheet import DatasheetError, commit  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SIGNOFF = ROOT / "build" / "signoff" / "lna" / "spec"
@@ -30,13 +32,9 @@ def progress(text):
 def revision():
     """The commit whose tree the records are written from."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise RecordError(f"git cannot name the commit: {error}") from None
-    return f"commit {head} with local changes" if changes else f"commit {head}"
+        return f"commit {commit()}"
+    except DatasheetError as error:
+        raise RecordError(str(error)) from None
 
 
 def read_result(path):
