@@ -189,9 +189,9 @@ switch's drain stripe to its VSS strap, which keeps Rboost out of circuit in RAN
 at ss_hot. d1 then stays at 0.28 V in RANGE=1, yet the model gives -6.17 dBm in L2, where the
 two-tone bench of the first circuit's review gave -9.5 dBm without the boost. The model took M2's
 gate and drain as separate polynomials and left out their cross term, which grows as M2 nears
-triode (next note). With the cross terms in, the same strap gives -9.68 dBm in L2 at ss_hot
-(``signoff sim`` of the model bench on the patched, extracted core, 2026-12-23), under the
--8 dBm row, and it is the planted fault ``boost_strap``.
+triode (next note). With the cross terms in, the same strap gives -9.69 dBm in L2 at ss_hot
+(the faults check of ``make signoff`` at a7f1389, 2026-12-23, on the patched, extracted core),
+under the -8 dBm row, and it is the planted fault ``boost_strap``.
 
 The model missed M2's cross term near triode
 --------------------------------------------
@@ -204,9 +204,9 @@ terms in the product of gate and drain voltages were missing: at ss_hot in RANGE
 has 1.16e-2 A/V2 in vgs vds and 2.80e-2 A/V3 in vgs2 vds, against -9.93e-2 A/V3 in vgs3. Each
 transistor is now one polynomial in its gate and drain voltages together, fitted over an 11 by 11
 grid of +/-50 mV, and the cascodes take their gate and drain against d1 or d2 the same way. At
-ss_hot in RANGE=1 the model now gives -6.45 dBm (L2) and -3.86 dBm (L1) against -6.84 and
--4.15 dBm on the transistors, gaps of +0.40 and +0.29 dB (``signoff sim`` of the model bench,
-2026-12-23, extracted core). Under the kit's HSPICE compatibility mode, which the sign-off sets, the
+ss_hot in RANGE=1 the model now gives -6.47 dBm (L2) and -3.87 dBm (L1) against -6.84 and
+-4.15 dBm on the transistors, gaps of +0.37 and +0.28 dB, and at the four corners in both ranges
+the gaps lie within 0.81 dB (``make signoff`` at a7f1389, 2026-12-23, extracted core; doc/model.rst). Under the kit's HSPICE compatibility mode, which the sign-off sets, the
 four grids take about 150 s a range at ss_hot, against 36 s without it.
 
 Model gain against the circuit

@@ -67,10 +67,10 @@ First review
        (design notes), so the planted fault is the boost switch's drain strapped to VSS.
      - model bench at every corner (rows ``iip3_l2``, ``iip3_l1`` and ``model_gain``), the
        agreement table of doc/model.rst (``make model``), and the fault ``boost_strap``.
-     - fixed: the model's IIP3 lies within 0.83 dB of the two-tone bench at the four corners in
-       both ranges (largest gap +0.83 dB at tt, RANGE=0, L2; RANGE=1 gaps -0.39 to +0.40 dB), and
-       names M2 as the device that sets IM3 throughout (``make signoff`` at 55756d5, 2026-12-23,
-       lna_core extracted). The fault run fails ``iip3_l2`` at ss_hot with -9.68 dBm
+     - fixed: the model's IIP3 lies within 0.81 dB of the two-tone bench at the four corners in
+       both ranges (largest gap +0.81 dB at tt, RANGE=0, L2; RANGE=1 gaps -0.37 to +0.37 dB), and
+       names M2 as the device that sets IM3 throughout (``make signoff`` at a7f1389, 2026-12-23,
+       lna_core extracted). The fault run fails ``iip3_l2`` at ss_hot with -9.69 dBm
    * - R6
      - DC-coupled 50 ohm output ports crushed the operating point of the
        stability bench.

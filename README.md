@@ -40,7 +40,7 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 ## Results
 
-Every figure below comes from `make signoff` (both configurations in signoff/) at commit 55756d5 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
+Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ Every figure below comes from `make signoff` (both configurations in signoff/) a
 | Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 18.3 | 16.3 | 27.1 | 12.6 |
 | supply current with IBIAS (mA) | at most 8 at tt | 6.87 | | | |
 | two-tone transient gain, RANGE=0 (dB) | at least 12 | 23.38 | 24.58 | 21.36 | 25.06 |
-| model IIP3, RANGE=1, L2 (dBm) | at least -8 | -4.17 | -4.55 | -6.45 | -4.36 |
-| model IIP3, RANGE=1, L1 (dBm) | at least -8 | -2.16 | -3.16 | -3.86 | -2.95 |
-| model gain against the transistors at 1575.42 MHz, worse range (dB) | at most 1 | 0.32 | 0.30 | 0.35 | 0.30 |
+| model IIP3, RANGE=1, L2 (dBm) | at least -8 | -4.15 | -4.51 | -6.47 | -4.34 |
+| model IIP3, RANGE=1, L1 (dBm) | at least -8 | -2.15 | -3.16 | -3.87 | -2.95 |
+| model gain against the transistors at 1575.42 MHz, worse range (dB) | at most 1 | 0.02 | 0.02 | 0.01 | 0.02 |
 | NF stretch (dB) | at most 3 at tt | 2.63 (L2), 2.99 (L1), met | | | |
 | notch at 1400 MHz (dB) | at least 10 at tt | 3.57, missed | | | |
 | two-tone IIP3 on the transistors, RANGE=1, L2 (dBm) | at least -8 | -3.95 | -4.35 | -6.84 | -3.97 |
@@ -71,7 +71,7 @@ Every figure below comes from `make signoff` (both configurations in signoff/) a
 
 The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
-The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.83 dB of the two-tone transistor bench at the four corners in both ranges (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's drain strapped to VSS in the layout, which leaves M2 near triode in RANGE=1 and fails the model's IIP3 row.
+The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's drain strapped to VSS in the layout, which leaves M2 near triode in RANGE=1 and fails the model's IIP3 row.
 
 The IP holds no logic beyond the one inverter of lna_range, which is drawn in the core and judged by the range rows and LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
