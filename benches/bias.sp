@@ -1,15 +1,18 @@
 Daula LNA bias mirror
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
+
 * place the mirror on its own
 * Device probes reach only the schematic, and lna_core will be extracted, so the mirror is
 * placed here without the core. Its DC loads are inside it (G1, G2 and VC draw no DC current).
 xbias ibias g1 g2 vc range_b vdd 0 lna_bias
 vdd vdd 0 dc {vdd}
 
-* sink the bias reference
-ibias vdd ibias dc 100u
-rbias vdd ibias 1meg
+* sink the bias reference through a sense source
+ibias vdd ibias_feed dc {ibias_ua*1u}
+rbias vdd ibias_feed 1meg
+vsense ibias_feed ibias dc 0
 
 * hold the high-gain range through the range driver
 xrange range range_b vdd 0 lna_range
@@ -21,7 +24,7 @@ set num_threads=1
 op
 
 * compare each copy with the current into IBIAS
-let reference = 100u + (v(vdd) - v(ibias))/1meg
+let reference = vsense#branch
 let copy_n0 = abs(@m.xbias.xn0.msky130_fd_pr__nfet_01v8[id])
 let copy_g1 = abs(@m.xbias.xp1.msky130_fd_pr__pfet_01v8[id])
 let copy_g2 = abs(@m.xbias.xp2.msky130_fd_pr__pfet_01v8[id])

@@ -1,6 +1,8 @@
 Daula LNA core bench
 .include ../netlist/lna_core.spice
 
+.param ibias_ua=100
+
 xdut g1 0 outp outn range ibias vdd 0 lna_core
 vdd vdd 0 dc {vdd}
 
@@ -14,7 +16,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * hold the high-gain range

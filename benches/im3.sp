@@ -1,6 +1,7 @@
 Daula LNA two-tone intermodulation
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
 .param range_level=1
 .param tone_dbm=-25
 .param tone_low=1210e6
@@ -22,7 +23,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * hold the range

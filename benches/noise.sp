@@ -1,6 +1,7 @@
 Daula LNA noise bench
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
 .param range_level=0
 
 xdut rfin outp outn range ibias vdd 0 lna
@@ -17,7 +18,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * hold the range

@@ -1,6 +1,7 @@
 Daula LNA stability bench
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
 .param range_level=0
 vdd vdd 0 dc {vdd}
 
@@ -20,7 +21,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * hold the range
@@ -33,7 +34,7 @@ vref_src ref_src 0 dc 0
 rref_src ref_src ref_rfin 50
 cref_loadp ref_outp 0 150f
 cref_loadn ref_outn 0 150f
-iref_bias vdd ref_ibias dc 100u
+iref_bias vdd ref_ibias dc {ibias_ua*1u}
 rref_bias vdd ref_ibias 1meg
 vref_range ref_range_drive 0 dc {range_level*vdd}
 rref_range ref_range_drive ref_range 100

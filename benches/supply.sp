@@ -1,6 +1,7 @@
 Daula LNA supply bench
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
 .param range_level=0
 
 xdut rfin outp outn range ibias vdd 0 lna
@@ -16,7 +17,7 @@ cloadn outn 0 150f
 
 * sink the bias reference from its own supply
 vref ref 0 dc {vdd}
-ibias ref ibias dc 100u
+ibias ref ibias dc {ibias_ua*1u}
 rbias ref ibias 1meg
 
 * hold the range

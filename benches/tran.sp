@@ -1,6 +1,8 @@
 Daula LNA two-tone transient
 .include ../netlist/lna.spice
 
+.param ibias_ua=100
+
 xdut rfin outp outn range ibias vdd 0 lna
 vdd vdd 0 dc {vdd}
 
@@ -14,7 +16,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * raise the range at 55 ns

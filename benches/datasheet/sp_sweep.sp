@@ -1,6 +1,7 @@
 Daula LNA S-parameter sweep for the datasheet
 .include ../../netlist/lna.spice
 
+.param ibias_ua=100
 .param range_level=0
 vdd vdd 0 dc {vdd}
 
@@ -20,7 +21,7 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * sink the bias reference
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 
 * hold the range
