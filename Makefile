@@ -1,6 +1,10 @@
 # Daula LNA
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SETUP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
@@ -30,11 +34,21 @@ corner_name = $(or $(corner_$(CORNER)_$(PASSIVES)),$(error no corner for CORNER=
 sim_out = build/sim/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 model_out = build/model/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 
-.PHONY: tables size sim mc crossings test pytest signoff pending layout model datasheet clean
+.PHONY: setup tables size sim mc crossings test pytest signoff pending layout model datasheet clean
+
+# Install the pinned Python packages into a folder of the project's own
+# The sign-off's post scripts call python3, which PATH finds in the same folder.
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@echo "setup: installing the packages of requirements.txt into $(VENV)"
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tables: build/tables/nfet_01v8.csv
 
-build/tables/nfet_01v8.csv: scripts/tables.py
+build/tables/nfet_01v8.csv: scripts/tables.py $(SETUP)
 	$(PYTHON) scripts/tables.py
 
 size: build/size/sizes.spice
@@ -43,23 +57,30 @@ size: build/size/sizes.spice
 build/size/sizes.spice: build/tables/nfet_01v8.csv $(wildcard scripts/*.py) $(filter-out netlist/sizes.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) scripts/size.py
 
-sim: build/size/sizes.spice build/layout/lna_core.gds
+# Run every bench even when an earlier one misses a row, and say at the end whether any did
+sim: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
 	@echo "sim: $(CORNER), $(PASSIVES) passives, $(VDD) V, $(TEMP) C (corner $(corner_name)), RANGE=$(or $(RANGE),0 and 1)"
-	$(if $(filter-out $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter-out $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(sim_out))
-	$(if $(filter $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range_level=$(or $(RANGE),0) --out $(sim_out)_range$(or $(RANGE),0))
+	@status=0; \
+	$(if $(filter-out $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter-out $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(sim_out) || status=1;) \
+	$(if $(filter $(SINGLE_RANGE),$(BENCHES)),signoff sim $(SIM_CONFIG) $(filter $(SINGLE_RANGE),$(BENCHES)) --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --at range_level=$(or $(RANGE),0) --out $(sim_out)_range$(or $(RANGE),0) || status=1;) \
+	for table in $(sim_out)/spec/table.md $(sim_out)_range$(or $(RANGE),0)/spec/table.md; do \
+		if [ -f $$table ]; then echo "sim: $$table"; cat $$table; else echo "sim: $$table is missing"; status=1; fi; \
+	done; \
+	if [ $$status = 0 ]; then echo "sim: every row met"; else echo "sim: a row missed or a bench failed (see above)"; fi; \
+	exit $$status
 
-mc: build/size/sizes.spice build/layout/lna_core.gds
+mc: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
 	signoff sim $(SIM_CONFIG) balance --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --samples $(SEEDS) --out build/mc/$(CORNER)_$(PASSIVES)_$(VDD)_$(TEMP)
 
-crossings: build/size/sizes.spice build/layout/lna_core.gds
+crossings: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
 	$(PYTHON) scripts/crossings.py
 
 test: pytest signoff
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -v tests
 
-signoff: build/size/sizes.spice build/layout/lna_core.gds
+signoff: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -69,15 +90,15 @@ pending:
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
+build/layout/lna_core.gds: $(SETUP) layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) layout/lna_core.py
 
-model: build/size/sizes.spice build/layout/lna_core.gds
+model: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
 	signoff sim $(SIM_CONFIG) model --corner $(corner_name) --at vdd=$(VDD) --at temp=$(TEMP) --out $(model_out)
 	$(PYTHON) scripts/model_records.py table $(model_out)/spec/model --range "$(RANGE)"
 	$(PYTHON) scripts/model_records.py records
 
-datasheet: build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv
+datasheet: $(SETUP) build/signoff/lna/spec/values.csv build/signoff/lna_core/spec/values.csv
 	$(PYTHON) scripts/datasheet.py
 
 # Run the sign-off only when its tables are missing, not whenever a source is newer

@@ -131,9 +131,19 @@ def two_tone(path, low):
     return np.array(inputs), np.array(fundamentals), np.array(products)
 
 
+def im3_ranges():
+    """The ranges that the im3 deck ran: both, unless the run set both_ranges to 0."""
+    text = os.environ.get("SIGNOFF_BOTH_RANGES", "1")
+    try:
+        both = float(text)
+    except ValueError:
+        raise OutputError(f"SIGNOFF_BOTH_RANGES is {text!r}, not a number") from None
+    return RANGES if both else ("r1",)
+
+
 def im3(folder):
     figures, slopes = {}, {}
-    for level in RANGES:
+    for level in im3_ranges():
         for band, low in TONE_PAIRS.items():
             runs = {power: two_tone(folder / f"im3_{low / 1e6:.0f}_{level}_{power}.txt", low)
                     for power in TONE_LEVELS}

@@ -257,3 +257,34 @@ def test_im3_garbled_output(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert not figures
     assert "outside the run" in error
+
+
+def test_im3_high_linearity_alone(tmp_path, monkeypatch, capsys):
+    print("only the RANGE=1 runs are read when both_ranges is 0")
+    two_tone_files(tmp_path)
+    for path in tmp_path.glob("im3_*_r0_*.txt"):
+        path.unlink()
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "0.0")
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 0
+    assert figures["iip3_l2_r1_dbm"] == pytest.approx(cubic_intercept(4.0, -160.0), abs=0.01)
+    assert "iip3_l2_r0_dbm" not in figures
+
+
+def test_im3_missing_range_run(tmp_path, monkeypatch, capsys):
+    print("a missing RANGE=0 run fails when both ranges were asked for")
+    two_tone_files(tmp_path)
+    (tmp_path / "im3_1210_r0_25.txt").unlink()
+    monkeypatch.delenv("SIGNOFF_BOTH_RANGES", raising=False)
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 1
+    assert not figures
+
+
+def test_im3_garbled_range_setting(tmp_path, monkeypatch, capsys):
+    print("a both_ranges setting that is no number fails")
+    two_tone_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "yes")
+    status, figures, error = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 1
+    assert "SIGNOFF_BOTH_RANGES" in error
