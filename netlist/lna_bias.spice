@@ -2,7 +2,6 @@
 
 .param rb1=10k
 .param rb2=1.4k
-.param rvc=3.2k
 .param rboost=2k
 .param rdrain_n=1.5k
 .param rdrain_p=4.5k
@@ -20,8 +19,8 @@ xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
 
 * pfet mirror
-* Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps 0.1 V
-* over its saturation voltage with VC at 1.41 V. Rp drops the diode's drain by 0.45 V to the
+* Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps its
+* saturation voltage with VC up to about 1.5 V. Rp drops the diode's drain by 0.45 V to the
 * middle of the copies' drain voltages, which splits the channel-length error between them.
 xrp pdrain pgate VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_p_l}
 xp0 pdrain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
@@ -58,20 +57,23 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={rb2_l}
 
 * cascode gate
-* A finger of M3 over 3.2 kohm: the replica's source sits where M1's drain must, so d1 is
-* about 0.32 V with M3's body effect copied. A lower d1 would push M1 and M2 toward triode at
-* ss_hot, and a higher VC would take the VC copy out of saturation at ss_cold.
-xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
-+ ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs boost VSS sky130_fd_pr__res_high_po w=0.69 l={rvc_l}
+* A finger of M2 at gate2, 4.8 um against M2's 4.0 um, carries IBIAS a little under its own
+* saturation current, so its drain sits at the edge of triode and follows M2's saturation voltage
+* over IBIAS and the corners. The diode-connected finger of M3 above it is narrowed to 0.9 um, so
+* its extra Vgs over M3 and M4 puts d1 and d2 about 0.1 V above that voltage. Its source sits near
+* d2, which copies the cascodes' body effect into VC.
+xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1
++ ad={0.9*0.29} as={0.9*0.29} pd={2*(0.9+0.29)} ps={2*(0.9+0.29)}
+xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1
++ ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
 
 * cascode gate boost
-* RANGE=1 opens the switch and adds 2 kohm under the replica, which lifts d1 and d2 by about
-* 0.2 V. Near 0.3 V, M1 and M2 border on triode and set IM3 at ss_hot. At 1.62 V the VC copy
-* leaves saturation in this range and VC stops short of the full lift, which is intended. A
-* lift all the way to VDD would move the balance by 1 dB at ff_cold.
-xrboost boost VSS VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
-xsw_boost boost RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
+* RANGE=1 opens the switch and puts 2 kohm between the diode and the replica, which lifts d1 and
+* d2 by IBIAS times 2 kohm. Near triode M2 sets IM3 at ss_hot. At 1.62 V the VC copy leaves
+* saturation in this range and VC stops short of the full lift, which is intended, because a
+* larger lift moves the balance at ff_cold.
+xrboost vcs rep VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
+xsw_boost vcs RANGE_B rep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={1*2*(5+0.29)} ps={2*2*(5+0.29)}
 
 * decoupling

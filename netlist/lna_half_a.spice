@@ -11,7 +11,7 @@ xm1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w={m1_wf*m1_nf} l={m1_l} nf={m1_nf}
 
 * cascode
 * Low gm/ID (about 6 S/A), so that its noise through d1, Cc and M2 stays small and
-* gm2/(gm3+gmb3) leaves room for Cc. Same finger as M4 and the VC replica in lna_bias.
+* gm2/(gm3+gmb3) leaves room for Cc. Same finger as M4 and the diode cascodes in lna_bias.
 xm3 OUTN VC D1 VSS sky130_fd_pr__nfet_01v8 w={30*1.55} l=0.15 nf=30
 + ad={15*1.55*0.29} as={16*1.55*0.29} pd={15*2*(1.55+0.29)} ps={16*2*(1.55+0.29)}
 .ends lna_half_a

@@ -44,7 +44,7 @@ CAPACITORS = ("c2", "cb", "cex")
 
 # Drawn res_high_po of the core: length parameter, resistance parameter, share of it, width (um)
 CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 0.69),
-                  ("rvc_l", "rvc", 1.0, 0.69), ("rboost_l", "rboost", 1.0, 0.69),
+                  ("rboost_l", "rboost", 1.0, 0.69),
                   ("rdrain_n_l", "rdrain_n", 1.0, 0.69), ("rdrain_p_l", "rdrain_p", 1.0, 0.69))
 RB2_CANDIDATES = (1.0e3, 1.3e3, 1.5e3, 2.0e3, 3.0e3)
 SCALE_ORDER = ("c2", "cex", "cb")
