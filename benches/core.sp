@@ -2,8 +2,9 @@ Daula LNA core bench
 .include ../netlist/lna_core.spice
 
 .param ibias_ua=100
+.param enable=1
 
-xdut g1 0 outp outn range ibias vdd 0 lna_core
+xdut g1 0 outp outn range en ibias vdd 0 lna_core
 vdd vdd 0 dc {vdd}
 
 * feed G1 through the source and a bench coupling capacitor
@@ -22,6 +23,10 @@ rbias vdd ibias 1meg
 * hold the high-gain range
 vrange range_drive 0 dc 0
 rrange range_drive range 100
+
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@ Daula LNA two-tone intermodulation
 .include ../netlist/lna.spice
 
 .param ibias_ua=100
+.param enable=1
 .param range_level=1
 .param tone_dbm=-25
 .param tone_low=1210e6
@@ -10,7 +11,7 @@ Daula LNA two-tone intermodulation
 * open-circuit peak of one tone of tone_dbm available power from 50 ohm
 .param tone_peak={sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
 
-xdut rfin outp outn range ibias vdd 0 lna
+xdut rfin outp outn range en ibias vdd 0 lna
 vdd vdd 0 dc {vdd}
 
 * feed two tones through the source resistance
@@ -29,6 +30,10 @@ rbias vdd ibias 1meg
 * hold the range
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
+
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 .control
 set num_threads=1

@@ -2,10 +2,11 @@ Daula LNA stability bench
 .include ../netlist/lna.spice
 
 .param ibias_ua=100
+.param enable=1
 .param range_level=0
 vdd vdd 0 dc {vdd}
 
-xdut rfin outp outn range ibias vdd 0 lna
+xdut rfin outp outn range en ibias vdd 0 lna
 
 * place the three ports
 * The output ports are joined through 1 nF, because a 50 ohm port to ground
@@ -28,8 +29,12 @@ rbias vdd ibias 1meg
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
 
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
+
 * build a reference copy in the ac fixture
-xref ref_rfin ref_outp ref_outn ref_range ref_ibias vdd 0 lna
+xref ref_rfin ref_outp ref_outn ref_range ref_en ref_ibias vdd 0 lna
 vref_src ref_src 0 dc 0
 rref_src ref_src ref_rfin 50
 cref_loadp ref_outp 0 150f
@@ -38,6 +43,8 @@ iref_bias vdd ref_ibias dc {ibias_ua*1u}
 rref_bias vdd ref_ibias 1meg
 vref_range ref_range_drive 0 dc {range_level*vdd}
 rref_range ref_range_drive ref_range 100
+vref_en ref_en_drive 0 dc {enable*vdd}
+rref_en ref_en_drive ref_en 100
 
 .control
 set num_threads=1

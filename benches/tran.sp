@@ -2,8 +2,9 @@ Daula LNA two-tone transient
 .include ../netlist/lna.spice
 
 .param ibias_ua=100
+.param enable=1
 
-xdut rfin outp outn range ibias vdd 0 lna
+xdut rfin outp outn range en ibias vdd 0 lna
 vdd vdd 0 dc {vdd}
 
 * feed two tones of -50 dBm available power
@@ -22,6 +23,10 @@ rbias vdd ibias 1meg
 * raise the range at 55 ns
 vrange range_drive 0 dc 0 pulse(0 {vdd} 55n 100p 100p 1 2)
 rrange range_drive range 100
+
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 .control
 set num_threads=1

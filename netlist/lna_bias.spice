@@ -6,7 +6,7 @@
 .param rdrain_n=1.5k
 .param rdrain_p=4.5k
 
-.subckt lna_bias IBIAS G1 G2 VC RANGE_B VDD VSS
+.subckt lna_bias IBIAS G1 G2 VC RANGE_B EN EN_B VDD VSS
 
 * reference
 * Wide and long, so the pair runs at low overdrive and keeps pgate high at ss_cold. No cascode
@@ -15,7 +15,13 @@
 xrn IBIAS nref VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_n_l}
 xd0 nref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
-xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
+xn0 ndrain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
++ ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
+
+* copy switch
+* xn0 shares the reference's gate, so with EN=0 it would still pull a copy of IBIAS from VDD.
+* Wide, so it drops only millivolts at 120 uA and the copy keeps its drain voltage.
+xen pgate EN ndrain VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
 
 * pfet mirror
@@ -31,6 +37,11 @@ xp2 gate2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
 xp3 VC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
+
+* mirror off
+* EN=0 lifts pgate to VDD, which turns every copy off
+xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * M1 diode
 * One finger of M1 at M1's 100 uA, so M1 mirrors it 30:1 at its own gm/ID. A finger of M3 on
@@ -75,6 +86,16 @@ xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1
 xrboost vcs rep VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
 xsw_boost vcs RANGE_B rep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={1*2*(5+0.29)} ps={2*2*(5+0.29)}
+
+* power-down clamps
+* EN=0 holds VC, gate1 and gate2 at VSS, so M1 to M4 are off. Narrow, because they only
+* hold nodes that the copies no longer feed.
+xoff_vc VC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoff_g1 gate1 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoff_g2 gate2 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * decoupling
 xcvc_1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3

@@ -5,11 +5,12 @@
 .include lna_half_b.spice
 .include lna_load.spice
 .include lna_range.spice
+.include lna_enable.spice
 .include lna_bias.spice
 
 .param cc=0.52p
 
-.subckt lna_core G1 S1 OUTP OUTN RANGE IBIAS VDD VSS
+.subckt lna_core G1 S1 OUTP OUTN RANGE EN IBIAS VDD VSS
 
 * amplifying halves
 xa G1 S1 d1 OUTN vc VSS lna_half_a
@@ -21,11 +22,12 @@ xb g2 OUTP vc VSS lna_half_b
 * capacitance on g2 would add to Cg2.
 xcc g2 d1 sky130_fd_pr__cap_mim_m3_1 w={cc_side} l={cc_side}
 
-* loads and range
+* loads, range and enable
 xloadn OUTN VDD range_b VSS lna_load
 xloadp OUTP VDD range_b VSS lna_load
 xrange RANGE range_b VDD VSS lna_range
+xenable EN en_b VDD VSS lna_enable
 
 * bias
-xbias IBIAS G1 g2 vc range_b VDD VSS lna_bias
+xbias IBIAS G1 g2 vc range_b EN en_b VDD VSS lna_bias
 .ends lna_core

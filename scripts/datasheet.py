@@ -64,6 +64,7 @@ PINS = (
     ("OUTP", "out", "differential output, positive side, to the mixer"),
     ("OUTN", "out", "differential output, negative side, to the mixer"),
     ("RANGE", "in", "CMOS level, 0 selects high gain, 1 selects high linearity"),
+    ("EN", "in", "CMOS level, 1 turns the amplifier on, 0 turns it off"),
     ("IBIAS", "in", f"reference current of {IBIAS_UA} uA, sunk by the IP"),
     ("VDD", "supply", "1.8 V"),
     ("VSS", "supply", "ground"),

@@ -34,8 +34,8 @@ def core_deck(item, root, prelude=()):
     lines = [f"* core operating point at {item.name}", header(item).rstrip(), *prelude,
              f".include {root / 'netlist/lna_core.spice'}",
              f"vsupply vdd 0 {item.vdd}", "ibias vdd ibias 100u", "rbias ibias vdd 1meg", "vrange range 0 0",
-             "vsource s1 0 0",
-             "xcore g1 s1 outp outn range ibias vdd 0 lna_core",
+             f"venable en_drive 0 {item.vdd}", "renable en_drive en 100", "vsource s1 0 0",
+             "xcore g1 s1 outp outn range en ibias vdd 0 lna_core",
              "coutp outp 0 150f", "coutn outn 0 150f", ".control", "op"]
     for instance in INSTANCES.values():
         for device in DEVICES:

@@ -2,9 +2,10 @@ Daula LNA ac sweep for the datasheet
 .include ../../netlist/lna.spice
 
 .param ibias_ua=100
+.param enable=1
 .param range_level=0
 
-xdut rfin outp outn range ibias vdd 0 lna
+xdut rfin outp outn range en ibias vdd 0 lna
 vdd vdd 0 dc {vdd}
 
 * feed the antenna input
@@ -23,6 +24,10 @@ rbias vdd ibias 1meg
 * hold the range
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
+
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 .control
 set num_threads=1

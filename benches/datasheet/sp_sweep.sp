@@ -2,10 +2,11 @@ Daula LNA S-parameter sweep for the datasheet
 .include ../../netlist/lna.spice
 
 .param ibias_ua=100
+.param enable=1
 .param range_level=0
 vdd vdd 0 dc {vdd}
 
-xdut rfin outp outn range ibias vdd 0 lna
+xdut rfin outp outn range en ibias vdd 0 lna
 
 * place the three ports
 * The output ports are joined through 1 nF, because a 50 ohm port to ground
@@ -27,6 +28,10 @@ rbias vdd ibias 1meg
 * hold the range
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
+
+* hold the enable
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * Whole circuit for the model, with the core's inner nets brought out
 
 xmatch rfin g1 s1 0 lna_match
-xcore g1 s1 outp outn range ibias vdd 0 d1 vc g2 d2 lna_core_model
+xcore g1 s1 outp outn range en ibias vdd 0 d1 vc g2 d2 lna_core_model
 vdd vdd 0 dc {vdd}
 
 * feed the antenna input
@@ -21,3 +21,8 @@ rbias vdd ibias 1meg
 * hold the range
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
+
+* hold the enable
+.param enable=1
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100

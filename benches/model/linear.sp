@@ -10,7 +10,7 @@ iinj_outp 0 outp dc 0 ac 0
 * drive the core alone at G1 and S1 with d1 held, and at g2 with d2 held
 * It gives the core's input admittance, M1's drain current at RF as a Norton source into d1,
 * and M2's as a Norton source into d2. g2 and d2 stay at rest while G1 and S1 are driven.
-xcore_held g1h s1h outph outnh range ibiash vdd 0 d1h vch g2h d2h lna_core_model
+xcore_held g1h s1h outph outnh range en ibiash vdd 0 d1h vch g2h d2h lna_core_model
 vg1h g1h 0 dc {g1_op} ac 0
 vs1h s1h 0 dc {s1_op} ac 0
 vd1h d1h 0 dc {d1_op} ac 0

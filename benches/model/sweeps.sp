@@ -1,11 +1,14 @@
 * DC sweeps of each nonlinear element about the operating point
 
-xcore g1 s1 outp outn range ibias vdd 0 d1 vc g2 d2 lna_core_model
+xcore g1 s1 outp outn range en ibias vdd 0 d1 vc g2 d2 lna_core_model
 vdd vdd 0 dc {vdd}
 ibias vdd ibias dc 100u
 rbias vdd ibias 1meg
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
+.param enable=1
+ven en_drive 0 dc {enable*vdd}
+ren en_drive en 100
 
 * hold every node at the operating point
 * Each node is held by its own source behind a zero-volt sweep source, and the current that
