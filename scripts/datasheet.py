@@ -6,6 +6,7 @@ import csv
 import fnmatch
 import hashlib
 import io
+import itertools
 import json
 import math
 import os
@@ -227,7 +228,14 @@ def margin(spec, value):
 def expected_places(spec, corners):
     if "samples" in spec:
         return None
-    return set(spec.get("corners", corners))
+    places = set(spec.get("corners", corners))
+
+    # name each combination of the row's parameters as the sign-off does ("ss_hot ibias_ua=80")
+    at = spec.get("at", {})
+    values = [value if isinstance(value, list) else [value] for value in at.values()]
+    settings = [" ".join(f"{name}={value}" for name, value in zip(at, combination))
+                for combination in itertools.product(*values)]
+    return {f"{place} {setting}".strip() for place in places for setting in settings}
 
 
 def build_rows(run, config, values, report, model):

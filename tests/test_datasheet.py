@@ -99,6 +99,8 @@ def test_rows():
         "idd": (6.9, "tt", EXTRACTED_CORE, "met"),
         "balance_amp_nominal": (0.6, "ss_cold", EXTRACTED_CORE, "missed"),
         "bias_copy": (4.4, "ss_cold", SCHEMATIC, "met"),
+        "bias_copy_ibias": (4.5, "ff_cold ibias_ua=120", SCHEMATIC, "met"),
+        "bias_headroom_ibias": (82, "ff_cold ibias_ua=80", SCHEMATIC, "met"),
         "iip3_l2": (-6.0, "ss_hot", MODEL, "met"),
         "model_gain": (0.8, "ss_hot", MODEL, "met"),
         "notch": (3.5, "tt", EXTRACTED_CORE, "missed"),
