@@ -92,6 +92,15 @@ TONES = {"l2": 1225e6, "l1": 1575e6}
 WINDOWS = {"r0": (10e-9, 50e-9), "r1": (60e-9, 100e-9)}
 
 
+def tone_gain_db(data, frequency, start, stop):
+    """Gain of one tone from v(src) to vout over a window, against the available voltage,
+    which is half the open-circuit source."""
+    time = data["time"]
+    output = tone(time, data["vout"], frequency, start, stop)
+    source = tone(time, data["v(src)"], frequency, start, stop)
+    return 20 * np.log10(abs(output) / (abs(source) / 2))
+
+
 def tran(folder):
     path = folder / "tran.txt"
     data = read_wrdata(path)
@@ -101,12 +110,33 @@ def tran(folder):
     figures = {}
     for level, (start, stop) in WINDOWS.items():
         for band, frequency in TONES.items():
-            output = tone(time, data["vout"], frequency, start, stop)
-            source = tone(time, data["v(src)"], frequency, start, stop)
-            # gain over the available voltage, half the open-circuit source
-            figures[f"gain_{band}_{level}_db"] = 20 * np.log10(abs(output) / (abs(source) / 2))
+            figures[f"gain_{band}_{level}_db"] = tone_gain_db(data, frequency, start, stop)
     figures = {"gain_db": worst([figures["gain_l2_r0_db"], figures["gain_l1_r0_db"]], "min"), **figures}
     return figures
+
+
+# The 40 ns window that ends 5 us after EN rises at 10 ns, as benches/turnon.sp places it
+TURN_ON_WINDOW = (4.97e-6, 5.01e-6)
+
+
+def turnon(folder):
+    figures, errors = {}, []
+    for level in RANGES:
+        gains = {}
+        for run in ("rise", "on"):
+            path = folder / f"turnon_{run}_{level}.txt"
+            data = read_wrdata(path)
+            progress(f"{path.name}, {len(data['time'])} points from {data['time'][0] * 1e6:.3f} us")
+            for band, frequency in TONES.items():
+                gains[run, band] = tone_gain_db(data, frequency, *TURN_ON_WINDOW)
+
+        # compare the gain 5 us after EN rises with the gain of the amplifier already on
+        for band in TONES:
+            error = gains["rise", band] - gains["on", band]
+            figures[f"gain_{band}_{level}_db"] = gains["on", band]
+            figures[f"error_{band}_{level}_db"] = error
+            errors.append(abs(error))
+    return {"gain_error_db": worst(errors, "max"), **figures}
 
 
 TONE_PAIRS = {"l2": 1210e6, "l1": 1570e6}
@@ -155,7 +185,8 @@ def im3(folder):
     return figures
 
 
-BENCHES = {"noise": noise, "stability": stability, "balance": balance, "tran": tran, "im3": im3}
+BENCHES = {"noise": noise, "stability": stability, "balance": balance, "tran": tran, "im3": im3,
+           "turnon": turnon}
 
 
 def main(argv=None):

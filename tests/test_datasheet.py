@@ -101,6 +101,7 @@ def test_rows():
         "bias_copy": (4.4, "ss_cold", SCHEMATIC, "met"),
         "bias_copy_ibias": (4.5, "ff_cold ibias_ua=120", SCHEMATIC, "met"),
         "bias_headroom_ibias": (82, "ff_cold ibias_ua=80", SCHEMATIC, "met"),
+        "off_current": (0.007, "ss_hot", EXTRACTED_CORE, "met"),
         "iip3_l2": (-6.0, "ss_hot", MODEL, "met"),
         "model_gain": (0.8, "ss_hot", MODEL, "met"),
         "notch": (3.5, "tt", EXTRACTED_CORE, "missed"),

@@ -257,3 +257,66 @@ def test_im3_garbled_output(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert not figures
     assert "outside the run" in error
+
+
+def turnon_files(folder, errors=None, on_gain=20.0):
+    """Turn-on runs whose tones reach on_gain (dB) with EN already high, and on_gain plus
+    errors[(range, band)] in the runs where EN rises."""
+    errors = errors or {}
+    start, stop = post.TURN_ON_WINDOW
+    time = np.arange(start - 20e-9, stop + 1e-9, 5e-12)
+    source = sum(2e-3 * np.sin(2 * np.pi * frequency * time) for frequency in post.TONES.values())
+    for level in post.RANGES:
+        for run in ("rise", "on"):
+            vout = np.full(len(time), 1.2)
+            for (band, frequency), phase in zip(post.TONES.items(), (0.7, -1.9)):
+                gain = on_gain + (errors.get((level, band), 0.0) if run == "rise" else 0.0)
+                vout += 10 ** (gain / 20) / 2 * 2e-3 * np.sin(2 * np.pi * frequency * time + phase)
+            write_table(folder / f"turnon_{run}_{level}.txt", ("time", time), {"vout": vout, "v(src)": source})
+
+
+def test_turnon(tmp_path, monkeypatch, capsys):
+    print("turn-on gain error from synthetic runs 0.3 dB short in one tone")
+    turnon_files(tmp_path, {("r0", "l1"): -0.3, ("r1", "l2"): 0.1})
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "turnon")
+    assert status == 0
+    assert figures["gain_l2_r0_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["gain_l1_r1_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["error_l1_r0_db"] == pytest.approx(-0.3, abs=0.01)
+    assert figures["error_l2_r1_db"] == pytest.approx(0.1, abs=0.01)
+    assert figures["error_l2_r0_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, -0.1), (0.1, -0.4)])
+def test_turnon_worse_error(tmp_path, monkeypatch, capsys, first, second):
+    print(f"turn-on errors of {first} and {second} dB give the larger magnitude")
+    turnon_files(tmp_path, {("r0", "l2"): first, ("r1", "l1"): second})
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "turnon")
+    assert status == 0
+    assert figures["gain_error_db"] == pytest.approx(max(abs(first), abs(second)), abs=0.01)
+
+
+def test_turnon_window_outside_run(tmp_path, monkeypatch, capsys):
+    print("a turn-on run that stops before 5 us fails")
+    turnon_files(tmp_path)
+    path = tmp_path / "turnon_rise_r1.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    status, figures, error = run(monkeypatch, capsys, tmp_path, "turnon")
+    assert status == 1
+    assert not figures
+    assert "outside the run" in error
+
+
+def test_turnon_garbled_output(tmp_path, monkeypatch, capsys):
+    print("a turn-on run with a garbled line fails")
+    turnon_files(tmp_path)
+    path = tmp_path / "turnon_on_r0.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures, error = run(monkeypatch, capsys, tmp_path, "turnon")
+    assert status == 1
+    assert not figures
+    assert "not a number" in error
