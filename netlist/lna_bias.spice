@@ -68,15 +68,17 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={rb2_l}
 
 * cascode gate
-* A finger of M2 at gate2, 4.8 um against M2's 4.0 um, carries IBIAS a little under its own
-* saturation current, so its drain sits at the edge of triode and follows M2's saturation voltage
-* over IBIAS and the corners. The diode-connected finger of M3 above it is narrowed to 0.9 um, so
-* its extra Vgs over M3 and M4 puts d1 and d2 about 0.1 V above that voltage. Its source sits near
-* d2, which copies the cascodes' body effect into VC.
-xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 nf=1
-+ ad={0.9*0.29} as={0.9*0.29} pd={2*(0.9+0.29)} ps={2*(0.9+0.29)}
-xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1
-+ ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
+* A finger of M2 at gate2, 6.5 um against M2's 4.0 um, carries IBIAS at about 60 % of its own
+* saturation current, so it sits in triode and its drain voltage follows M2's saturation voltage
+* over IBIAS and the corners. The diode-connected cascode above it, 1.1/0.3 um against M3's
+* 1.55/0.15 um fingers, needs more Vgs than M3 and M4, and that excess puts d1 and d2 about 0.1 V
+* above M2's saturation voltage. Its source sits near d2, which copies the cascodes' body effect
+* into VC. Its 0.3 um length keeps the mismatch spread of d2 near 15 mV, against about 40 mV
+* with a 0.15 um finger.
+xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 nf=1
++ ad={1.1*0.29} as={1.1*0.29} pd={2*(1.1+0.29)} ps={2*(1.1+0.29)}
+xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=1
++ ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * cascode gate boost
 * RANGE=1 opens the switch and puts 2 kohm between the diode and the replica, which lifts d1 and
