@@ -5,7 +5,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 SEEDS ?= 40
-BENCHES ?= ac noise stability balance supply tran im3 bias
+BENCHES ?= ac noise stability balance supply tran im3 bias off turnon
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RANGE ?=
