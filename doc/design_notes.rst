@@ -236,3 +236,286 @@ run, and divides the loop out of the transfer from d2. On the ss_hot run OUTP mo
 0.03 dB of the circuit, the gain error fell from 0.35 to 0.01 dB, and the model's amplitude
 imbalance became 0.58 dB (L2, RANGE=0) against the balance bench's 0.59 dB (``signoff sim`` of the
 model bench, 2026-12-23, extracted core). The loop is 0.077 to 0.079 there, and the model prints it.
+
+Cascode gate from a wide-swing replica
+--------------------------------------
+
+With VC made by a diode-connected cascode finger over 3.2 kohm (Rvc), d1 and d2
+sat at about IBIAS times Rvc. At ss_hot with IBIAS at 80 uA M2 kept only 75 mV
+over its saturation voltage, and the nominal amplitude balance reached 1.18 dB,
+against 0.34 dB at 100 uA. At ss_cold with 120 uA it reached 1.44 dB the other
+way (schematic, balance bench without mismatch).
+
+VC now comes from a replica column fed by the VC copy of the pfet mirror. A
+finger of M2 (``xr2``, 6.5 um against M2's 4.0 um) has its gate on gate2, so it
+carries IBIAS at about 60 % of its own saturation current and sits in triode. Its
+drain voltage follows M2's saturation voltage over IBIAS and the corners. Above it
+a diode-connected cascode (``xd3``, 1.1/0.3 um against M3's 1.55/0.15 um fingers)
+needs more Vgs than M3 and M4 at their current, and that excess is the margin that
+d1 and d2 keep over M2's saturation voltage. Its source sits near d2, so VC
+carries the body effect of M3 and M4. In RANGE=1 the boost switch opens and puts
+Rboost (2 kohm) between the diode and the replica, which lifts d1 and d2 by IBIAS
+times 2 kohm until the VC copy runs out of headroom at 1.62 V.
+
+The margins below are Vds - Vdsat from the bias bench, which places lna_bias with
+both halves and both loads (schematic, ``signoff sim signoff/lna.toml bias
+--schematic`` at the four corners, 2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, IBIAS
+     - d1, d2 (V)
+     - M1, M2 margin (mV)
+     - VC copy margin (mV)
+     - RANGE=1 d1, d2 (V)
+     - RANGE=1 M1, M2 margin (mV)
+     - RANGE=1 VC copy margin (mV)
+   * - tt, 80 uA
+     - 0.237, 0.239
+     - 147, 110
+     - 508
+     - 0.413, 0.416
+     - 328, 294
+     - 312
+   * - tt, 100 uA
+     - 0.265, 0.267
+     - 169, 129
+     - 427
+     - 0.480, 0.482
+     - 389, 352
+     - 189
+   * - tt, 120 uA
+     - 0.290, 0.292
+     - 188, 145
+     - 351
+     - 0.535, 0.539
+     - 440, 400
+     - 79
+   * - ss_cold, 80 uA
+     - 0.187, 0.187
+     - 109, 76
+     - 338
+     - 0.365, 0.364
+     - 291, 260
+     - 138
+   * - ss_cold, 100 uA
+     - 0.210, 0.209
+     - 126, 90
+     - 267
+     - 0.413, 0.413
+     - 334, 300
+     - 40
+   * - ss_cold, 120 uA
+     - 0.229, 0.229
+     - 140, 103
+     - 201
+     - 0.419, 0.419
+     - 334, 298
+     - -7
+   * - ss_hot, 80 uA
+     - 0.262, 0.262
+     - 148, 104
+     - 244
+     - 0.398, 0.398
+     - 288, 245
+     - 91
+   * - ss_hot, 100 uA
+     - 0.293, 0.293
+     - 171, 124
+     - 149
+     - 0.426, 0.427
+     - 307, 262
+     - 3
+   * - ss_hot, 120 uA
+     - 0.316, 0.317
+     - 187, 137
+     - 67
+     - 0.412, 0.413
+     - 285, 236
+     - -32
+   * - ff_cold, 80 uA
+     - 0.215, 0.219
+     - 154, 118
+     - 767
+     - 0.449, 0.453
+     - 396, 365
+     - 510
+   * - ff_cold, 100 uA
+     - 0.236, 0.241
+     - 172, 133
+     - 701
+     - 0.527, 0.531
+     - 471, 438
+     - 382
+   * - ff_cold, 120 uA
+     - 0.255, 0.260
+     - 188, 146
+     - 639
+     - 0.599, 0.605
+     - 542, 506
+     - 261
+
+M2's margin in RANGE=0 stays between 76 and 146 mV, against 75 to 331 mV with
+Rvc. The VC copy keeps at least 67 mV in RANGE=0. In RANGE=1 at 1.62 V it comes
+within 40 mV of its saturation voltage at 100 uA and leaves saturation at 120 uA,
+where the lift stops short as it did with Rvc.
+The bias bench prints these figures, and the project rows ``bias_headroom`` and
+``bias_headroom_ibias`` hold the least of them (M1 and M2 in both ranges, the VC
+copy in RANGE=0) at 50 mV or more.
+
+The nominal amplitude balance and the two-tone IIP3 (RANGE=1) moved as follows
+(schematic, balance bench with ``--samples 0`` and im3 bench, ``signoff sim`` on
+2026-12-24). Each balance figure is the worst over both bands and both ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - with Rvc
+     - with the replica
+   * - balance, ss_hot, 80 uA (dB)
+     - 1.18
+     - 0.74
+   * - balance, ff_cold, 120 uA (dB)
+     - 1.00
+     - 0.47
+   * - balance, worst over the four corners at 80, 100 and 120 uA (dB)
+     - 1.44 (ss_cold, 120 uA)
+     - 1.15 (ff_cold, 80 uA)
+   * - IIP3 L2 and L1, ss_hot, 80 uA (dBm)
+     - -7.69, -5.07
+     - -6.61, -4.13
+   * - IIP3 L2 and L1, ss_hot, 100 uA (dBm)
+     - -7.03, -4.39
+     - -6.53, -3.96
+   * - IIP3 L2 and L1, ss_hot, 120 uA (dBm)
+     - -7.33, -4.58
+     - -6.99, -4.28
+   * - mismatch seeds in the window, ss_cold, 100 uA
+     - 40 of 40
+     - 40 of 40 (amplitude sigma 0.20 dB)
+   * - mismatch seeds in the window, ss_hot, 80 uA
+     - 34 of 40
+     - 40 of 40
+
+Over the four corners, 80 to 120 uA and both ranges, the signed amplitude balance
+(OUTP over OUTN) now spans -1.15 to +0.76 dB, 1.90 dB in all, against -1.18 to
++1.44 dB (2.62 dB) with Rvc, so a re-centred Cc could hold it within 0.95 dB
+(schematic, AC runs of the balance bench's circuit).
+
+The cost is in RANGE=0 gain at the cold corners, where d1 fell most. In the L1
+band it fell by 0.53 dB at tt, 1.06 dB at ss_cold, 0.05 dB at ss_hot and 0.78 dB
+at ff_cold, which leaves at least 21.94 dB. NF in the L1 band rose by 0.08 dB at tt (3.03 dB,
+over the 3 dB stretch row) and fell by 0.02 dB at ss_hot (4.19 dB). These figures
+include the match that ``make size`` re-solved for the new operating point (ac
+and noise benches at the four corners, schematic, 2026-12-24).
+
+The alternatives below were tried first, each on a copy of the schematic with
+operating points at the four corners and IBIAS of 80 and 120 uA.
+
+1. A single diode of reduced aspect ratio from VSS, the classic wide-swing bias.
+   At its least width (0.42/0.15 um) VC took the VC copy out of saturation at
+   ss_hot, and at 0.6 um M2's margin ran from 68 to 144 mV. Not kept, because it
+   drops the copy of the cascodes' body effect.
+2. The replica under a full 1.55/0.15 um cascode finger with no margin element.
+   It collapsed into triode (next note).
+3. The replica under a 0.9/0.15 um diode and a 4.8 um replica. Margins of 82 to
+   122 mV and a balance span of 2.26 dB, but the spread of d2 over 40 mismatch
+   seeds was 37 to 46 mV and the locked mismatch row gave 39 of 40 at ss_cold
+   (note after next).
+4. A 1.55/0.15 um diode with 1.3 kohm in series as the margin. The margin grew
+   with IBIAS (100 to 211 mV), and the spread of d2 over mismatch was 60 mV.
+5. Longer diodes at the full width (0.18 to 0.3 um). The margin at ss_cold fell
+   to 56 mV at 0.3 um.
+6. Higher margins with 0.7 to 0.8 um diodes at 0.15 um narrowed the balance span
+   to 2.03 dB, but left the VC copy 5 to 42 mV at ss_hot with 120 uA.
+
+Replica collapsed into triode
+-----------------------------
+
+The first replica had the full cascode finger (1.55/0.15 um) over the M2 finger
+at gate2. d2 settled near 0.05 V at every corner and M2 ran at about 3 S/A.
+The replica's gate is gate2, which the M2 diode sets with its own drain at VC
+less a cascode Vgs. Without a margin between the two drains the replica and the
+M2 diode can only agree with both in triode, and the loop through gate2 and VC
+drives them there. The diode was narrowed so that its excess Vgs forms the
+margin, and the replica was widened so that it sits clearly in triode.
+
+Mismatch of a short cascode diode
+---------------------------------
+
+With a 0.9/0.15 um diode and a 4.8 um replica the bias bench over 40 mismatch
+seeds at ss_cold gave d2 from 0.163 to 0.406 V (sigma 46 mV), against 18 mV with
+Rvc, and the balance row at ss_cold kept 39 of 40 seeds (schematic). The small
+diode's Vth mismatch, and the replica near its knee, where its drain voltage
+moves most for a given current error, both reached d2. The diode is now
+1.1/0.3 um, four times the area, and the replica 6.5 um, further into triode.
+d2 spreads by 15 mV (0.184 to 0.249 V) and 40 of 40 seeds pass at ss_cold.
+
+Balance still follows IBIAS
+---------------------------
+
+With d1 and d2 held at their margin, the nominal amplitude balance still moves by
+0.96 to 1.19 dB from 80 to 120 uA at every corner in RANGE=0. At tt from 80 to
+120 uA, gm of M3 rose from 17.1 to 19.0 mS and gm of M2 from 26.6 to 32.7 mS
+(operating point, schematic), so the balance product gm2/(gm3 + gmb3) grew by
+0.95 dB. M3 and M4 run
+at about 6 S/A with 0.15 um, where velocity saturation leaves their gm almost
+flat with current, while M2 at 8 to 10 S/A follows it. The bias cannot remove
+this term without moving d2 against IBIAS, so it is left to the halves' sizing.
+
+Enable
+------
+
+EN=0 lifts the pfet mirror's gate to VDD through ``xpoff``, opens ``xen`` in
+the nfet copy's drain, and clamps VC, gate1 and gate2 to VSS through small nfets
+driven by EN_B from the enable inverter (lna_enable). RANGE keeps driving the
+load switches. ``xen`` is 64/0.15 um. At 4 um it dropped 122 mV at ss_hot with
+120 uA. At 64 um it drops 2 to 11 mV, and every copy stays within 4.51 % of IBIAS
+at 80, 100 and 120 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - current from VDD with EN=0, IBIAS at 120 uA, worse range (nA)
+     - 0.98
+     - 0.026
+     - 7.3
+     - 0.41
+   * - gain error 5 us after EN rises, both tones and ranges (dB)
+     - 0.00003
+     - 0.00002
+     - 0.00006
+     - 0.00035
+
+These come from the off and turnon benches (schematic, ``signoff sim`` at the
+four corners, 2026-12-24). At the crossings the off current is at most 0.20 uA
+(ff, 1.62 V, 105 C). Windows that end earlier on copies of the turnon bench give
+the gain within 0.5 dB of its final value at 1.0 us at tt and ss_hot and between
+1.0 and 1.5 us at ss_cold and ff_cold (1.14 and 1.23 dB short at 1 us, 0.14 and
+0.19 dB at 1.5 us), set by Rb1 charging Cb.
+
+Tone step of the turn-on bench
+------------------------------
+
+The first turn-on bench kept ngspice's default tolerances so that its 5 us run
+stayed short. In the tone window the step grew to about 85 ps, and the gain read
+1.0 dB low against a 5 ps step at tt. Both runs of the bench read low alike, so
+the error cancelled, but a gain that far off could hide a real difference. The
+bench now sets reltol to 1e-5, which keeps the step near 14 ps in the window and
+the gain within 0.02 dB of the 5 ps step, and its four runs take about 11 s at tt.
+
+Mirror copy at fast, hot and low supply with 120 uA
+---------------------------------------------------
+
+At the crossing of ff devices, 1.62 V, 105 C and high passives the copies reach
+5.15 % of IBIAS at 120 uA, over the project's 5 % (bias bench, schematic). The
+circuit with Rvc gave 5.25 % there, so the error is the mirror's channel-length
+error of the review of the boost (B2), now at the top of the reference's range.
+It is listed in signoff/pending.

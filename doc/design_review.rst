@@ -271,3 +271,70 @@ device at every process, supply and temperature in both ranges, a single
 operating point of the bias loop from forced starts and a 1 us supply ramp,
 VC settling within 135 ns of either RANGE edge, and the small-signal and
 transient RANGE=1 gains agreeing at ff_cold.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landing that drew lna_core and added the model was reviewed with runs on
+copies of its benches. The rows below are those that the bias carries. The
+others of that review (G2, G3, G4 and G6) are covered elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - d1 and d2 sat at about IBIAS times Rvc, so with 80 uA at ss_hot M2 neared
+       triode and the nominal amplitude balance reached 1.44 dB (extracted).
+     - blocks product use
+     - VC from a wide-swing replica: a finger of M2 at gate2 in triode under a
+       narrowed cascode diode, so d1 and d2 keep about 0.1 V over M2's
+       saturation voltage at any IBIAS.
+     - bias bench with project rows ``bias_headroom`` and
+       ``bias_headroom_ibias`` (80 and 120 uA), ``bias_copy_ibias``, and the
+       balance and im3 benches at 80 and 120 uA.
+     - fixed on the schematic: M2 keeps 76 to 146 mV in RANGE=0 over the four
+       corners and 80 to 120 uA, the balance at ss_hot with 80 uA is 0.74 dB and
+       40 of 40 seeds pass there (design notes, cascode gate from a wide-swing
+       replica). Balance still moves about 1 dB from 80 to 120 uA through the
+       halves' gm, and the rows at 80 and 120 uA for gain, NF, S11, IIP3 and
+       balance are not yet in the sign-off. Not yet run on the extracted core
+   * - G5
+     - With IBIAS removed the amplifier stayed half biased, and there was no
+       power-down.
+     - missing mode
+     - An input EN: EN=0 lifts the pfet mirror's gate to VDD, opens a switch in
+       the nfet copy's drain and clamps VC, gate1 and gate2 to VSS.
+     - off and turnon benches, project rows ``off_current`` (at most 1 uA) and
+       ``turn_on`` (within 0.5 dB 5 us after EN rises).
+     - fixed on the schematic: at most 7.3 nA from VDD at the locked corners
+       and 0.20 uA at the crossings, and a gain error under 0.001 dB at 5 us
+       (design notes, enable). Not yet run on the extracted core
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H3
+     - With EN=0 and IBIAS still sunk, xn0 would pull a copy of IBIAS from VDD
+       through the held-high pfet gate, about 120 uA.
+     - blocks a row of the plan
+     - A 64/0.15 um nfet driven by EN in series with xn0's drain.
+     - off bench at every corner with IBIAS at 120 uA, and ``bias_copy_ibias``.
+     - fixed on the schematic: the switch drops 2 to 11 mV at 120 uA and the
+       copies stay within 4.51 % of IBIAS at the locked corners

@@ -21,10 +21,14 @@ A dual-resonance series network matches both bands at once. One inductively dege
                             |  |             M2 diode
                             +--+--Ls-- VSS
                    g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
-                   vc <-- VC replica + Rvc + (2 kohm, switched in when RANGE=1)
+                   vc <-- cascode diode over an M2 replica at the edge of triode
+                          (2 kohm between them when RANGE=1)
+       EN --[inverter]--> mirror off, vc, g1 and g2 clamped to VSS when EN=0
 ```
 
-In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch under the cascode-gate replica adds 2 kohm, which lifts VC and so d1 and d2 by 0.13 to 0.22 V. At 0.26 V, M2's drain was close enough to triode to set the third-order intermodulation, and the loads alone do not move that swing.
+The cascode gate vc comes from a wide-swing replica: a finger of M2 with its gate on M2's bias runs in triode under a diode-connected cascode finger, whose extra Vgs holds d1 and d2 about 0.1 V above M2's saturation voltage at any IBIAS from 80 to 120 uA and at every corner. In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch in the replica column adds 2 kohm, which lifts d1 and d2 by IBIAS times 2 kohm until the VC copy runs out of headroom at 1.62 V. Near triode, M2's drain sets the third-order intermodulation, and the loads alone do not move that swing.
+
+EN=0 turns the amplifier off: the pfet mirror's gate goes to VDD, a switch in the nfet copy's drain opens, and vc, M1's bias and M2's bias are clamped to VSS, while RANGE keeps driving the load switches. The current from VDD is then at most 7.3 nA at the locked corners with IBIAS still sunk at 120 uA, and after EN rises the gain is within 0.5 dB of its final value in 1.5 us (schematic).
 
 The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
@@ -35,12 +39,15 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 | RFIN | in | antenna, 50 ohm, DC blocked inside |
 | OUTP, OUTN | out | differential output, each loaded by the mixer (150 fF) |
 | RANGE | in | CMOS level, 0 = high gain, 1 = high linearity |
-| IBIAS | in | reference current sunk by the IP, 100 uA |
+| EN | in | CMOS level, 1 = on, 0 = off (mirror off, cascode and input gates at VSS) |
+| IBIAS | in | reference current sunk by the IP, 100 uA (80 to 120 uA) |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) |
 
 ## Results
 
 Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
+
+The wide-swing cascode gate and EN came after this run, and lna_core's layout has not yet been redrawn for them, so no extracted figure exists for them. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -87,7 +94,7 @@ To run every bench at one condition (the figures and logs go to build/sim/):
 make sim CORNER=ss VDD=1.62 TEMP=-40 RANGE=0
 ```
 
-CORNER picks the process (tt, ss, ff, sf or fs), and VDD and TEMP are passed through. The passives follow the locked corners' pairing (high with ss when cold and with ff, low with ss when hot, typical with tt, sf and fs) unless you give `PASSIVES=low`, `high` or `typ`. The noise and supply benches run at the RANGE you give (0 by default). The ac, stability, balance, im3 and tran benches always cover both ranges, because their figures name the range.
+CORNER picks the process (tt, ss, ff, sf or fs), and VDD and TEMP are passed through. The passives follow the locked corners' pairing (high with ss when cold and with ff, low with ss when hot, typical with tt, sf and fs) unless you give `PASSIVES=low`, `high` or `typ`. The noise and supply benches run at the RANGE you give (0 by default). The ac, stability, balance, im3, tran, bias, off and turnon benches always cover both ranges, because their figures name the range or take the worse one.
 
 To pass the tests and the sign-off, as CI does:
 
@@ -117,7 +124,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 |---|---|
 | M1 and its mirror diode | two halves of 15 fingers with the diode finger between them |
 | M2 and its mirror diode | the same, with a dummy finger at each outer end |
-| M3, M4, the diode cascodes and the VC replica | one 1.55/0.15 um unit finger |
+| M3, M4 and the diode cascodes | one 1.55/0.15 um unit finger |
 | loads | one array of 16 units, mirrored about its centre, with a dummy at each end |
 | pfet mirror | 8 rows of 48 fingers, each row ordered ABCD DCBA three times, so the four copies share one centroid |
 | nfet reference | 4 rows, each ordered reference, copy, copy, reference |
@@ -129,8 +136,8 @@ Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tie
 
 | folder | contents |
 |---|---|
-| netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_bias, lna_core, lna, and the generated sizes.spice |
-| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias and core, the model's decks in benches/model and the datasheet's sweeps in benches/datasheet |
+| netlist/ | one subcircuit a file: coil, lna_match, lna_half_a, lna_half_b, lna_load, lna_range, lna_enable, lna_bias, lna_core, lna, and the generated sizes.spice |
+| benches/ | ngspice decks: ac, noise, stability, balance, supply, tran, im3, bias, off, turnon and core, the model's decks in benches/model and the datasheet's sweeps in benches/datasheet |
 | daula/ | measurement package (NF, mixed-mode S-parameters and Rollett's K with scikit-rf, balance, tone amplitudes and two-tone intercepts, worst case) and the model of gain, noise and IIP3 |
 | scripts/ | tables, sizing, the crossings run, the model's records and the datasheet |
 | layout/ | the gdstk script that draws lna_core |
