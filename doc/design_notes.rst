@@ -257,6 +257,11 @@ carries the body effect of M3 and M4. In RANGE=1 the boost switch opens and puts
 Rboost (2 kohm) between the diode and the replica, which lifts d1 and d2 by IBIAS
 times 2 kohm until the VC copy runs out of headroom at 1.62 V.
 
+The loop through gate2 and VC has one operating point. Operating points started
+from VC at 0, 0.9 and 1.6 V and gate2 at 0 and 1.2 V agree to the nanovolt at the
+four corners, and the turnon bench reaches the same gain as a run that starts
+with EN high.
+
 The margins below are Vds - Vdsat from the bias bench, which places lna_bias with
 both halves and both loads (schematic, ``signoff sim signoff/lna.toml bias
 --schematic`` at the four corners, 2026-12-24).

@@ -21,7 +21,7 @@ A dual-resonance series network matches both bands at once. One inductively dege
                             |  |             M2 diode
                             +--+--Ls-- VSS
                    g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
-                   vc <-- cascode diode over an M2 replica at the edge of triode
+                   vc <-- cascode diode over an M2 replica in triode
                           (2 kohm between them when RANGE=1)
        EN --[inverter]--> mirror off, vc, g1 and g2 clamped to VSS when EN=0
 ```
