@@ -40,8 +40,8 @@ ven en_drive 0 dc {enable*vdd} pulse({(1-rise)*enable*vdd} {enable*vdd} {edge} 1
 ren en_drive en 100
 
 * solve tightly
-* At the default reltol the step in the window grows to about 85 ps and reads 1 dB low at
-* 1575 MHz; at 1e-5 it stays near 14 ps and within 0.02 dB of a 5 ps step.
+* At the default reltol the step in the window grows to about 85 ps and the gain reads 1 dB
+* low. At 1e-5 the step stays near 14 ps and the gain within 0.02 dB of a 5 ps step.
 .options reltol=1e-5
 
 .control
