@@ -2,12 +2,11 @@
 
 .param rb1=10k
 .param rb2=1.4k
-.param rvc=3.2k
 .param rboost=2k
 .param rdrain_n=1.5k
 .param rdrain_p=4.5k
 
-.subckt lna_bias IBIAS G1 G2 VC RANGE_B VDD VSS
+.subckt lna_bias IBIAS G1 G2 VC RANGE_B EN EN_B VDD VSS
 
 * reference
 * Wide and long, so the pair runs at low overdrive and keeps pgate high at ss_cold. No cascode
@@ -16,12 +15,18 @@
 xrn IBIAS nref VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_n_l}
 xd0 nref IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
-xn0 pgate IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
+xn0 ndrain IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=16
++ ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
+
+* copy switch
+* xn0 shares the reference's gate, so with EN=0 it would still pull a copy of IBIAS from VDD.
+* Wide, so it drops only millivolts at 120 uA and the copy keeps its drain voltage.
+xen pgate EN ndrain VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
 + ad={8*4*0.29} as={9*4*0.29} pd={8*2*(4+0.29)} ps={9*2*(4+0.29)}
 
 * pfet mirror
-* Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps 0.1 V
-* over its saturation voltage with VC at 1.41 V. Rp drops the diode's drain by 0.45 V to the
+* Near weak inversion, so the diode needs about 1.16 V at ss_cold and the VC copy keeps its
+* saturation voltage with VC up to about 1.5 V. Rp drops the diode's drain by 0.45 V to the
 * middle of the copies' drain voltages, which splits the channel-length error between them.
 xrp pdrain pgate VSS sky130_fd_pr__res_high_po w=0.69 l={rdrain_p_l}
 xp0 pdrain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
@@ -32,6 +37,11 @@ xp2 gate2 pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
 xp3 VC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
+
+* mirror off
+* EN=0 lifts pgate to VDD, which turns every copy off
+xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * M1 diode
 * One finger of M1 at M1's 100 uA, so M1 mirrors it 30:1 at its own gm/ID. A finger of M3 on
@@ -58,21 +68,36 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={rb2_l}
 
 * cascode gate
-* A finger of M3 over 3.2 kohm: the replica's source sits where M1's drain must, so d1 is
-* about 0.32 V with M3's body effect copied. A lower d1 would push M1 and M2 toward triode at
-* ss_hot, and a higher VC would take the VC copy out of saturation at ss_cold.
-xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
-+ ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xrvc vcs boost VSS sky130_fd_pr__res_high_po w=0.69 l={rvc_l}
+* A finger of M2 at gate2, 6.5 um against M2's 4.0 um, carries IBIAS at about 60 % of its own
+* saturation current, so it sits in triode and its drain voltage follows M2's saturation voltage
+* over IBIAS and the corners. The diode-connected cascode above it, 1.1/0.3 um against M3's
+* 1.55/0.15 um fingers, needs more Vgs than M3 and M4, and that excess puts d1 and d2 about 0.1 V
+* above M2's saturation voltage. Its source sits near d2, which copies the cascodes' body effect
+* into VC. Its 0.3 um length keeps the mismatch spread of d2 near 15 mV, against about 40 mV
+* with a 0.15 um finger.
+xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 nf=1
++ ad={1.1*0.29} as={1.1*0.29} pd={2*(1.1+0.29)} ps={2*(1.1+0.29)}
+xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=1
++ ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * cascode gate boost
-* RANGE=1 opens the switch and adds 2 kohm under the replica, which lifts d1 and d2 by about
-* 0.2 V. Near 0.3 V, M1 and M2 border on triode and set IM3 at ss_hot. At 1.62 V the VC copy
-* leaves saturation in this range and VC stops short of the full lift, which is intended. A
-* lift all the way to VDD would move the balance by 1 dB at ff_cold.
-xrboost boost VSS VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
-xsw_boost boost RANGE_B VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
+* RANGE=1 opens the switch and puts 2 kohm between the diode and the replica, which lifts d1 and
+* d2 by IBIAS times 2 kohm. Near triode M2 sets IM3 at ss_hot. At 1.62 V the VC copy leaves
+* saturation in this range and VC stops short of the full lift, which is intended, because a
+* larger lift moves the balance at ff_cold.
+xrboost vcs rep VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
+xsw_boost vcs RANGE_B rep VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={1*2*(5+0.29)} ps={2*2*(5+0.29)}
+
+* power-down clamps
+* EN=0 holds VC, gate1 and gate2 at VSS, so M1 to M4 are off. Narrow, because they only
+* hold nodes that the copies no longer feed.
+xoff_vc VC EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoff_g1 gate1 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoff_g2 gate2 EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * decoupling
 xcvc_1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
