@@ -5,5 +5,13 @@
 
 .subckt lna RFIN OUTP OUTN RANGE IBIAS VDD VSS
 xmatch RFIN g1 s1 VSS lna_match
-xcore g1 s1 OUTP OUTN RANGE IBIAS VDD VSS lna_core
+
+* M1's gate poly
+* The core's extraction holds capacitance only, so M1's poly gate is estimated here, where every
+* bench simulates it. m1_rg = 48.2 ohm/sq * m1_wf / (m1_l * m1_nf * 12), with each finger contacted
+* at both ends (the distributed gate counts a twelfth of its squares, a third at one end). Cex stays
+* on the match's side.
+rg1 g1 gate1 {m1_rg}
+
+xcore gate1 s1 OUTP OUTN RANGE IBIAS VDD VSS lna_core
 .ends lna

@@ -1,7 +1,7 @@
 * Bias mirror
 
-.param rb1=10k
-.param rb2=1.4k
+.param rb1=20k
+.param rb2=630
 .param rvc=3.2k
 .param rboost=2k
 .param rdrain_n=1.5k
@@ -34,14 +34,17 @@ xp3 VC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=1 nf=96
 + ad={48*5*0.29} as={49*5*0.29} pd={48*2*(5+0.29)} ps={49*2*(5+0.29)}
 
 * M1 diode
-* One finger of M1 at M1's 100 uA, so M1 mirrors it 30:1 at its own gm/ID. A finger of M3 on
-* top holds its drain where d1 sits, because at L = 0.15 um the drain voltage alone moves the
-* current by a third.
+* Fingers of M1 sharing 100 uA at M1's own current a finger, so M1 mirrors it at its own gm/ID
+* (m1_diode_nf in sizes.spice). A finger of M3 on top holds its drain where d1 sits, because at
+* L = 0.15 um the drain voltage alone moves the current by a third.
 xcas1 gate1 VC dd1 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
 + ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xd1 dd1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w={m1_wf} l={m1_l} nf=1
-+ ad={m1_wf*0.29} as={m1_wf*0.29} pd={2*(m1_wf+0.29)} ps={2*(m1_wf+0.29)}
+xd1 dd1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w={m1_wf*m1_diode_nf} l={m1_l} nf={m1_diode_nf}
++ ad={floor((m1_diode_nf+1)/2)*m1_wf*0.29} as={(floor(m1_diode_nf/2)+1)*m1_wf*0.29}
++ pd={floor((m1_diode_nf+1)/2)*2*(m1_wf+0.29)} ps={(floor(m1_diode_nf/2)+1)*2*(m1_wf+0.29)}
 xcd1_1 gate1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* Rb1 at 20 kohm halves its noise against 10 kohm. With Cb it sets G1's settling at turn-on, about
+* 0.45 us a time constant.
 xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={rb1_l}
 
 * M2 diode
@@ -53,9 +56,9 @@ xd2 dd2 gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1
 xcd2_1 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
-* Rb2 with Cc + Cg2 leads by about 5 degrees at 1582 MHz, which cancels most of half B's
-* extra lag in both bands
-xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=0.69 l={rb2_l}
+* Rb2 with Cc + Csh + Cg2 leads by about 5 degrees at 1582 MHz, which cancels most of half B's
+* extra lag in both bands. At 630 ohm the 0.69 um width would fall under the kit's 0.5 um length.
+xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l={rb2_l}
 
 * cascode gate
 * A finger of M3 over 3.2 kohm: the replica's source sits where M1's drain must, so d1 is

@@ -5,6 +5,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -13,12 +14,14 @@ from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sizing_core import (L1_CENTRE_HZ, balance, core_operating_point, core_passives, gate_two, load_ra_share,  # noqa: E402
-                         netlist_params, planned_core, wire)
-from sizing_devices import choose_m1, load_tables, m1_operating_point, transit_frequency  # noqa: E402
+from sizing_core import (CC_FRINGE_FARADS, L1_CENTRE_HZ, balance, core_operating_point, core_passives,  # noqa: E402
+                         gate_oxide, gate_two, load_ra_share, netlist_params, planned_core, wire)
+from sizing_devices import (choose_m1, gate_resistance, load_tables, m1_operating_point,  # noqa: E402
+                            transit_frequency)
 from sizing_kit import (CORNERS, SizingError, corner, hipo_length, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
-                        plate_parameters, plate_value, run_corners)
-from sizing_network import (BANDS_HZ, CENTRES_HZ, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
+                        plate_parameters, plate_value, poly_sheet, run_corners)
+from sizing_network import (BANDS_HZ, CENTRES_HZ, COIL_Q, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
+                            coupling,
                             edge_s11_db, gate_gain_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
                             worst_s11_db)
 
@@ -26,7 +29,11 @@ ROOT = Path(__file__).resolve().parent.parent
 M1_DEVICE = "nfet_01v8"
 M1_LENGTH = 0.15
 M1_GM_ID = 14.0
-M1_FINGERS = 30
+M1_FINGERS = 64
+M1_DIODE_FINGERS = 2
+# Gate contacts at both ends of every finger of M1 and M2, as layout/lna_core.py draws them
+GATE_ENDS = 2
+M2_FINGER = {"w": 4.0, "l": 0.15}
 CT_RANGE = (0.8e-12, 1.5e-12)
 NOISE_WEIGHT = 1.0
 NF_BUDGET_DB = 4.3
@@ -43,10 +50,12 @@ SOLVE_RATIOS = ((0.884, 1.122),) * 3
 CAPACITORS = ("c2", "cb", "cex")
 
 # Drawn res_high_po of the core: length parameter, resistance parameter, share of it, width (um)
-CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 0.69),
+CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 1.41),
                   ("rvc_l", "rvc", 1.0, 0.69), ("rboost_l", "rboost", 1.0, 0.69),
                   ("rdrain_n_l", "rdrain_n", 1.0, 0.69), ("rdrain_p_l", "rdrain_p", 1.0, 0.69))
-RB2_CANDIDATES = (1.0e3, 1.3e3, 1.5e3, 2.0e3, 3.0e3)
+RB2_CANDIDATES = (0.5e3, 0.7e3, 1.0e3, 1.4e3, 2.0e3)
+SHUNT_CANDIDATES = (0.0, 0.2e-12, 0.4e-12, 0.6e-12, 0.8e-12)
+HEADROOM_TERMS = ("coils", "M1", "Rg1", "M2", "M3", "loads", "Rb1", "Rb2")
 SCALE_ORDER = ("c2", "cex", "cb")
 
 # Locked corners with their own passives, and the capacitor extremes at tt
@@ -68,19 +77,32 @@ NOISE_CALIBRATION = {
 }
 
 
+# Noise headroom: spiral coils for Ls and L2 at their hot Q, and the low bias reference
+HEADROOM_CORNER = "ss_hot"
+SPIRAL_Q = 6.5
+LOW_IBIAS_AMPS = 80e-6
+
+# The circuit of the sign-off run at a7f1389, the reference of the noise headroom: M1, its mirror
+# diode, the balun, the bias resistors and the match cells (count, side in um)
+REFERENCE = {"m1_wf": 9.55, "m1_nf": 30, "m1_diode_nf": 1, "cc": 0.52e-12, "csh": 0.0, "rb1": 10e3,
+             "rb2": 1.4e3, "l1": 13.52e-9, "l2": 0.510e-9, "ls": 1.26e-9,
+             "cells": {"c2": (18, 27.19), "cb": (18, 24.39), "cex": (1, 16.58)}}
+
+
 def gm1_needed(ct):
     """gm1 for M2 and M3 to add at most 0.3 to F, interpolated between 28 mS at 1.2 pF and 35 mS at 1.5 pF."""
     return 28e-3 + (ct - 1.2e-12) / 0.3e-12 * 7e-3
 
 
-def stage_from(m1, core, item):
+def stage_from(m1, core, item, rg1=0.0):
     m2, m3 = core["m2"], core["m3"]
     return Stage(
         gm1=m1["gm"], gmb1=m1["gmbs"], gds1=m1["gds"], cgs1=m1["cgs_total"], cgd1=m1["cgd_total"],
         csb1=m1["capbs"] + wire("s1"), cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
         cd1=m3["cgs_total"] + m3["capbs"] + wire("d1"), cg1_wire=wire("g1"), rb1=core["rb1"],
         cc=core["cc"], cg2=gate_two(core), rb2=core["rb2"], gm2=m2["gm"], gm3=m3["gm"],
-        loads=core["loads"], temp_c=item.temp, calibration=tuple(NOISE_CALIBRATION[item.name].items()))
+        loads=core["loads"], rg1=rg1, temp_c=item.temp,
+        calibration=tuple(NOISE_CALIBRATION[item.name].items()))
 
 
 def case_scale(ratios, passives):
@@ -261,7 +283,7 @@ def print_corner_table(match, stages, ratios):
 def print_noise(stages, match, ratios):
     print("NF split as F - 1 terms at the band edges, each locked corner with its own passives (calibrated")
     print("to the noise bench; channel gamma = 1.2 before calibration, flicker left out)")
-    terms = ("coils", "M1", "M2", "M3", "loads", "Rb1", "Rb2")
+    terms = HEADROOM_TERMS
     print(f"  {'corner':<8}{'MHz':>8}" + "".join(f"{term:>7}" for term in terms) + f"{'F':>7}{'NF dB':>7}")
     for name, stage in stages.items():
         scale = case_scale(ratios, corner(name).passives)
@@ -287,11 +309,14 @@ def corner_balance(core, name, frequency=L1_CENTRE_HZ, rb2=None):
 def print_balance(cores, source):
     print(f"Balance at the L1 centre, Cc, Rb2 and the loads at each corner's passives ({source})")
     print("  half B over half A from gm, gmb, gds and the output loads, with Rb shorted in RANGE=1")
-    print(f"  {'corner':<8}{'product':>9}{'Cg2 fF':>8}{'lead deg':>10}{'lag deg':>9}{'amp r0':>8}{'amp r1':>8}"
-          f"{'deg r0':>8}{'deg r1':>8}")
+    print(f"  Cc {cores['tt']['cc'] * 1e15:.0f} fF with its fringe, shunt {cores['tt']['csh'] * 1e15:.0f} fF, "
+          f"Rb2 {cores['tt']['rb2']:.0f} ohm at nominal; Cg2 is everything at g2 but Cc, the shunt at its corner")
+    print(f"  {'corner':<8}{'product':>9}{'Cg2 fF':>8}{'oxide':>7}{'lead deg':>10}{'lag deg':>9}{'amp r0':>8}"
+          f"{'amp r1':>8}{'deg r0':>8}{'deg r1':>8}")
     for name, core in cores.items():
         figures = corner_balance(core, name)
-        print(f"  {name:<8}{figures['product']:9.3f}{figures['cg2'] * 1e15:8.1f}{figures['lead_deg']:10.2f}"
+        print(f"  {name:<8}{figures['product']:9.3f}{figures['cg2'] * 1e15:8.1f}{gate_oxide(core) * 1e15:7.1f}"
+              f"{figures['lead_deg']:10.2f}"
               f"{figures['lag_deg']:9.2f}{figures['amp_r0_db']:8.2f}{figures['amp_r1_db']:8.2f}"
               f"{figures['phase_r0_deg']:8.2f}{figures['phase_r1_deg']:8.2f}")
 
@@ -317,6 +342,178 @@ def print_rb2_trade(match, stages, cores, ratios, candidates=RB2_CANDIDATES):
             mark = " *" if rb2 == chosen else ""
             print(f"  {rb2:8.0f}{name:>9}{term:9.3f}{noise:7.2f}{low['lead_deg']:9.2f}{high['lead_deg']:9.2f}"
                   + "".join(f"{value:8.2f}" for value in phases) + f"{max(abs(value) for value in phases):8.2f}{mark}")
+
+
+def with_balun(core, cc, csh, rb2):
+    return {**core, "cc": cc + CC_FRINGE_FARADS, "csh": csh, "rb2": rb2}
+
+
+def centred_cc(core_by_corner, csh, rb2):
+    """Cc that centres the model's RANGE=0 amplitude balance over the corners, by bisection."""
+    def middle(cc):
+        values = [corner_balance(with_balun(core, cc, csh, rb2), name)["amp_r0_db"]
+                  for name, core in core_by_corner.items()]
+        return (max(values) + min(values)) / 2
+
+    low, high = 0.1e-12, 5e-12
+    for _ in range(40):
+        cc = (low + high) / 2
+        low, high = (cc, high) if middle(cc) < 0 else (low, cc)
+    return (low + high) / 2
+
+
+def centred_rb2(core_by_corner, cc, csh):
+    """Rb2 that centres the model's phase error over both band edges, both ranges and the corners."""
+    edges = (BANDS_HZ["L2"][0], BANDS_HZ["L1"][1])
+
+    def middle(rb2):
+        values = [corner_balance(with_balun(core, cc, csh, rb2), name, frequency)[key]
+                  for name, core in core_by_corner.items() for frequency in edges
+                  for key in ("phase_r0_deg", "phase_r1_deg")]
+        return (max(values) + min(values)) / 2
+
+    low, high = 100.0, 20e3
+    for _ in range(40):
+        rb2 = math.sqrt(low * high)
+        low, high = (low, rb2) if middle(rb2) < 0 else (rb2, high)
+    return math.sqrt(low * high)
+
+
+def print_balun_trade(match, stages, cores, ratios, candidates=SHUNT_CANDIDATES):
+    """Cc and Rb2 for each MIM shunt on g2, with the balance spread and the noise they cost."""
+    chosen = cores["tt"]
+    edges = (BANDS_HZ["L2"][0], BANDS_HZ["L1"][1])
+    frequencies = np.concatenate([np.array(band) for band in BANDS_HZ.values()])
+    print("Balun against the MIM shunt on g2 (model): Cc centres the RANGE=0 amplitude over the corners, Rb2 the")
+    print("phase at 1207 and 1602 MHz. MIM share is Cc and the shunt over everything that Cc sees at g2. Spreads")
+    print("are over the corners, at the L1 centre for amplitude and at both edges for phase. NF and the terms at")
+    print(f"{HEADROOM_CORNER}, worst over both bands; d1 load is Cc in series with g2 at the L1 centre")
+    print(f"  {'shunt fF':>9}{'Cc fF':>7}{'Rb2 ohm':>8}{'MIM %':>7}{'amp r0':>14}{'amp r1':>14}{'phase deg':>14}"
+          f"{'d1 fF':>7}{'M3':>7}{'Rb2':>7}{'NF dB':>7}")
+    stage = stages[HEADROOM_CORNER]
+    scale = case_scale(ratios, corner(HEADROOM_CORNER).passives)
+    trials = [(csh, None, None) for csh in candidates]
+    trials.append((chosen["csh"], chosen["cc"] - CC_FRINGE_FARADS, chosen["rb2"]))
+    for csh, cc, rb2 in trials:
+        if cc is None:
+            cc = centred_cc(cores, csh, chosen["rb2"])
+            rb2 = centred_rb2(cores, cc, csh)
+            cc = centred_cc(cores, csh, rb2)
+        balun = {name: with_balun(core, cc, csh, rb2) for name, core in cores.items()}
+        figures = {name: [corner_balance(core, name, frequency) for frequency in (L1_CENTRE_HZ,) + edges]
+                   for name, core in balun.items()}
+        amp_r0 = [points[0]["amp_r0_db"] for points in figures.values()]
+        amp_r1 = [points[0]["amp_r1_db"] for points in figures.values()]
+        phases = [point[key] for points in figures.values() for point in points[1:]
+                  for key in ("phase_r0_deg", "phase_r1_deg")]
+        total = gate_two(balun["tt"])
+        share = (cc + CC_FRINGE_FARADS + csh) / (cc + CC_FRINGE_FARADS + total)
+        trial = replace(stage, cc=cc + CC_FRINGE_FARADS, cg2=gate_two(balun[HEADROOM_CORNER]), rb2=rb2)
+        split = noise_split(match, trial, frequencies, scale)
+        noise = float(noise_figure_db(match, trial, frequencies, scale).max())
+        omega = 2 * math.pi * L1_CENTRE_HZ
+        load = abs(coupling(trial, omega)) / omega
+        mark = " *" if (csh, rb2) == (chosen["csh"], chosen["rb2"]) and cc == chosen["cc"] - CC_FRINGE_FARADS else ""
+        print(f"  {csh * 1e15:9.0f}{cc * 1e15:7.0f}{rb2:8.0f}{100 * share:7.1f}"
+              f"{min(amp_r0):7.2f}{max(amp_r0):7.2f}{min(amp_r1):7.2f}{max(amp_r1):7.2f}"
+              f"{min(phases):7.2f}{max(phases):7.2f}{load * 1e15:7.0f}{float(split['M3'].max()):7.3f}"
+              f"{float(split['Rb2'].max()):7.3f}{noise:7.2f}{mark}")
+
+
+def spiral(match):
+    """The match with Ls and L2 as spirals at their hot Q, L1 left on the board."""
+    return replace(match, coil_q=(COIL_Q, SPIRAL_Q, SPIRAL_Q))
+
+
+def print_headroom(cases, ratios):
+    """F - 1 terms at the worst edge of each band, one row a case."""
+    scale = case_scale(ratios, corner(HEADROOM_CORNER).passives)
+    print(f"  {'case':<34}{'MHz':>7}" + "".join(f"{term:>7}" for term in HEADROOM_TERMS) + f"{'F - 1':>7}{'NF dB':>7}")
+    totals = {}
+    for label, match, stage in cases:
+        for band, edges in BANDS_HZ.items():
+            split = noise_split(match, stage, np.array(edges), scale)
+            total = sum(split.values())
+            index = int(np.argmax(total))
+            totals[(label, band)] = float(total[index])
+            print(f"  {label:<34}{edges[index] / 1e6:7.1f}" + "".join(f"{split[term][index]:7.3f}" for term in HEADROOM_TERMS)
+                  + f"{total[index]:7.3f}{10 * math.log10(1 + total[index]):7.2f}")
+    return totals
+
+
+def reference_match(layout):
+    """The match of the reference circuit, with its cells' bottom plates."""
+    cells = REFERENCE["cells"]
+    values = {name: count * mim_value(side, side) for name, (count, side) in cells.items()}
+    match = Match(l1=REFERENCE["l1"], l2=REFERENCE["l2"], ls=REFERENCE["ls"], **values)
+    reference_layout = ({name: count for name, (count, _) in cells.items()}, layout[1])
+    return with_plates(match, reference_layout, {name: side for name, (_, side) in cells.items()})
+
+
+def headroom(match, stages, cores, layout, ratios, work, tables, m1):
+    """The noise headroom items at the headroom corner, added one at a time to the reference circuit and
+    to this one: M1's gate resistance, this balun, spiral coils at their hot Q and the low reference."""
+    item = corner(HEADROOM_CORNER)
+    passives = {key: value for key, value in cores[item.name].items() if key not in ("m1", "m2", "m3", "m4")}
+    reference_passives = {**passives, "cc": REFERENCE["cc"] + CC_FRINGE_FARADS, "csh": REFERENCE["csh"],
+                          "rb1": REFERENCE["rb1"], "rb2": REFERENCE["rb2"]}
+    reference_sizes = [f".param {name}={REFERENCE[name]}" for name in ("m1_wf", "m1_nf", "m1_diode_nf")]
+    reference_fingers = m2_fingers(REFERENCE["m1_nf"], REFERENCE["m1_diode_nf"])
+    reference_sizes += [f".param m2_nf={reference_fingers}", f".param m3_nf={reference_fingers}"]
+    sizes = m1_sizes(m1) + core_geometry(ROOT)
+    print(f"size: simulating the core's operating point at {item.name} with IBIAS at "
+          f"{LOW_IBIAS_AMPS * 1e6:.0f} uA, and the reference circuit's at 100 and {LOW_IBIAS_AMPS * 1e6:.0f} uA",
+          flush=True)
+    runs = {"low": (sizes, LOW_IBIAS_AMPS), "reference": (reference_sizes + core_geometry(ROOT), 100e-6),
+            "reference low": (reference_sizes + core_geometry(ROOT), LOW_IBIAS_AMPS)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points = dict(zip(runs, pool.map(
+            lambda name: core_operating_point(item, ROOT, work / "headroom" / name.replace(" ", "_"), tables,
+                                              *runs[name]), runs)))
+    for name, devices in points.items():
+        print(f"size:   {name:<16} M1 id {devices['m1']['id'] * 1e3:.2f} mA, gm {devices['m1']['gm'] * 1e3:.1f} mS, "
+              f"M2 id {devices['m2']['id'] * 1e3:.2f} mA, gm {devices['m2']['gm'] * 1e3:.1f} mS", flush=True)
+
+    def stage_of(devices, core_passives, rg1):
+        core = {**devices, **core_passives}
+        return stage_from(devices["m1"], core, item, rg1)
+
+    reference_rg = gate_resistance(REFERENCE["m1_wf"], M1_LENGTH, REFERENCE["m1_nf"], GATE_ENDS)
+    before = reference_match(layout)
+    balun = {key: passives[key] for key in ("cc", "csh", "rb2")}
+    rg1 = stages[item.name].rg1
+    cases = {
+        "before": [
+            ("reference circuit", before, stage_of(points["reference"], reference_passives, 0.0)),
+            (f"+ M1 gate {reference_rg:.1f} ohm", before, stage_of(points["reference"], reference_passives, reference_rg)),
+            ("+ this balun", before, stage_of(points["reference"], {**reference_passives, **balun}, reference_rg)),
+            (f"+ Ls, L2 spirals at Q {SPIRAL_Q}", spiral(before),
+             stage_of(points["reference"], {**reference_passives, **balun}, reference_rg)),
+            (f"+ IBIAS {LOW_IBIAS_AMPS * 1e6:.0f} uA", spiral(before),
+             stage_of(points["reference low"], {**reference_passives, **balun}, reference_rg)),
+        ],
+        "after": [
+            (f"this circuit, M1 gate {rg1:.1f} ohm", match, stages[item.name]),
+            (f"+ Ls, L2 spirals at Q {SPIRAL_Q}", spiral(match), stages[item.name]),
+            (f"+ IBIAS {LOW_IBIAS_AMPS * 1e6:.0f} uA", spiral(match), stage_of(points["low"], passives, rg1)),
+        ],
+    }
+    print(f"NF headroom at {item.name} with its passives (model, calibrated): F - 1 terms at the worst edge of each")
+    print(f"band. Before is the circuit of a7f1389 (M1 {REFERENCE['m1_nf']} x {REFERENCE['m1_wf']} um, Cc "
+          f"{REFERENCE['cc'] * 1e12:.2f} pF, no shunt, Rb1 {REFERENCE['rb1'] / 1e3:.0f} kohm, Rb2 "
+          f"{REFERENCE['rb2'] / 1e3:.1f} kohm) with each item added in turn; after is this circuit. The spirals are a")
+    print("what-if: the circuit keeps its lumped coils at Q = 15")
+    totals = {}
+    for name, rows in cases.items():
+        print(f"  {name}")
+        totals[name] = print_headroom(rows, ratios)
+    for band in BANDS_HZ:
+        first = totals["before"][(cases["before"][0][0], band)]
+        last_before = totals["before"][(cases["before"][-1][0], band)]
+        circuit = totals["after"][(cases["after"][0][0], band)]
+        last_after = totals["after"][(cases["after"][-1][0], band)]
+        print(f"  {band}: F - 1 {first:.3f} before, {circuit:.3f} for this circuit; with every item "
+              f"{last_before:.3f} before and {last_after:.3f} after, {last_before - last_after:.3f} recovered")
 
 
 def calibrate(folder, match, stages, ratios):
@@ -363,15 +560,32 @@ def core_geometry(root):
     """Drawn lengths of the core's resistors and the side of Cc, on the 0.01 um grid that the layout
     uses, so that the schematic and the extracted core hold the same devices."""
     params = netlist_params(root)
-    missing = [name for _, name, _, _ in CORE_RESISTORS if name not in params] + ([] if "cc" in params else ["cc"])
+    missing = [name for _, name, _, _ in CORE_RESISTORS if name not in params]
+    missing += [name for name in ("cc", "csh") if name not in params]
     if missing:
         raise SizingError(f"the netlists give no numeric .param for {', '.join(missing)}")
-    lines = ["* Core geometry: res_high_po lengths and the Cc side (um), from the kit's head, sheet and MIM",
-             "* figures at nominal"]
+    lines = ["* Core geometry: res_high_po lengths and the sides of Cc and the shunt on g2 (um), from the",
+             "* kit's head, sheet and MIM figures at nominal"]
     for length, name, share, width in CORE_RESISTORS:
         lines.append(f".param {length}={hipo_length(params[name] * share, width):.2f}")
     lines.append(f".param cc_side={mim_side(params['cc'], 1):.2f}")
+    lines.append(f".param csh_side={mim_side(params['csh'], 1):.2f}")
     return lines
+
+
+def m1_sizes(m1):
+    """M1's finger, its count and the mirror diode's finger count, and the finger count of M2 and of
+    the cascodes, as .param lines. M2's diode and the VC replica are one finger each at 100 uA, so M2,
+    M3 and M4 take one finger for each 100 uA of M1 and sit at their diodes' density."""
+    fingers = m2_fingers(m1["nf"], m1["diode_nf"])
+    return [f".param m1_wf={m1['wf']:.2f}", f".param m1_nf={m1['nf']}", f".param m1_diode_nf={m1['diode_nf']}",
+            f".param m1_l={m1['l']:.2f}", f".param m2_nf={fingers}", f".param m3_nf={fingers}"]
+
+
+def m2_fingers(m1_fingers, diode_fingers):
+    if m1_fingers % diode_fingers:
+        raise SizingError(f"M1's {m1_fingers} fingers are no whole multiple of its {diode_fingers} diode fingers")
+    return m1_fingers // diode_fingers
 
 
 def write_sizes(path, m1, match, sides, counts, ct, real_part):
@@ -379,10 +593,12 @@ def write_sizes(path, m1, match, sides, counts, ct, real_part):
     area, fringe = figures["typ"]
     lines = [
         "* Generated by scripts/size.py: do not edit, run make size",
-        f"* M1 {m1['device']}, {m1['nf']} fingers of 100 uA, gm/ID {m1['gm_id']:.2f} S/A at tt",
-        f".param m1_wf={m1['wf']:.2f}",
-        f".param m1_nf={m1['nf']}",
-        f".param m1_l={m1['l']:.2f}",
+        f"* M1 {m1['device']}, {m1['nf']} fingers of {m1['finger_amps'] * 1e6:.0f} uA, gm/ID {m1['gm_id']:.2f} S/A "
+        f"at tt, and its mirror diode of {m1['diode_nf']} such fingers",
+        *m1_sizes(m1),
+        f"* M1's poly gate, {GATE_ENDS == 2 and 'both ends' or 'one end'} contacted: {poly_sheet():.1f} ohm/sq * "
+        f"{m1['wf']:.2f} / ({m1['l']:.2f} * {m1['nf']} * {12 if GATE_ENDS == 2 else 3}) (ohm)",
+        f".param m1_rg={m1['rg']:.3f}",
         f"* Dual-resonance match, Ct = {ct * 1e12:.3f} pF, gm1*Ls/Ct = {real_part:.1f} ohm, "
         f"tank {1 / (2 * math.pi * math.sqrt(match.l2 * match.c2)) / 1e6:.0f} MHz at nominal",
         f".param l1={match.l1 * 1e9:.2f}n",
@@ -418,10 +634,18 @@ def main():
 
     # Read the tables and pick M1's finger
     tables = load_tables(arguments.tables)
-    m1 = choose_m1(tables, M1_DEVICE, M1_LENGTH, M1_GM_ID, M1_FINGERS)
-    print(f"size: M1 {m1['device']} L={m1['l']} um, {m1['nf']} x {m1['wf']:.2f} um fingers at 100 uA: "
-          f"gm/ID {m1['gm_id']:.2f} S/A, gm {m1['gm'] * 1e3:.1f} mS, fT {m1['ft_hz'] / 1e9:.1f} GHz (tables, tt)",
-          flush=True)
+    m1 = choose_m1(tables, M1_DEVICE, M1_LENGTH, M1_GM_ID, M1_FINGERS, M1_DIODE_FINGERS)
+    print(f"size: M1 {m1['device']} L={m1['l']} um, {m1['nf']} x {m1['wf']:.2f} um fingers at "
+          f"{m1['finger_amps'] * 1e6:.0f} uA: gm/ID {m1['gm_id']:.2f} S/A, gm {m1['gm'] * 1e3:.1f} mS, "
+          f"fT {m1['ft_hz'] / 1e9:.1f} GHz (tables, tt); mirror diode {m1['diode_nf']} fingers", flush=True)
+
+    # Estimate the poly gate resistance of M1 and M2
+    m1["rg"] = gate_resistance(m1["wf"], m1["l"], m1["nf"], GATE_ENDS)
+    one_end = gate_resistance(m1["wf"], m1["l"], m1["nf"], 1)
+    m2_count = m2_fingers(m1["nf"], m1["diode_nf"])
+    m2_gate = gate_resistance(M2_FINGER["w"], M2_FINGER["l"], m2_count, GATE_ENDS)
+    print(f"size: gate poly at {poly_sheet():.1f} ohm/sq: M1 {m1['rg']:.2f} ohm contacted at both ends "
+          f"({one_end:.2f} at one end), M2 {m2_gate:.2f} ohm ({m2_count} x {M2_FINGER['w']} um)", flush=True)
 
     # Simulate M1's bias at each corner
     print("size: simulating M1's bias at " + ", ".join(item.name for item in CORNERS), flush=True)
@@ -438,8 +662,8 @@ def main():
         planned = planned_core(tables)
         passives = core_passives(ROOT)
         missing = [key for key in ("cc", "rb1", "rb2", "loads") if key not in passives]
-        # Give the core its geometry here, because the committed sizes may predate a new resistor
-        geometry = core_geometry(ROOT)
+        # Give the core this run's M1 and geometry, because the committed sizes may predate them
+        geometry = m1_sizes(m1) + core_geometry(ROOT)
         points = run_corners(lambda item: core_operating_point(item, ROOT, work / "core", tables, geometry), CORNERS)
         cores = {name: {**{key: planned[key] for key in missing}, **devices, **passives}
                  for name, devices in points.items()}
@@ -464,7 +688,7 @@ def main():
         for name, figures in m1_points.items():
             print(f"size:   {name:<8} core M1 id {figures['id'] * 1e3:.2f} mA, gm {figures['gm'] * 1e3:.1f} mS, "
                   f"Vds {figures['vds']:.3f} V, Vgs {figures['vgs']:.3f} V", flush=True)
-    stages = {item.name: stage_from(m1_points[item.name], cores[item.name], item) for item in CORNERS}
+    stages = {item.name: stage_from(m1_points[item.name], cores[item.name], item, m1["rg"]) for item in CORNERS}
     stage = stages["tt"]
 
     # Solve the match over every capacitor and gm case, with the kit's ratios for a 28 um cell
@@ -512,6 +736,9 @@ def main():
     print_noise(stages, match, ratios)
     print_balance(cores, core_source)
     print_rb2_trade(match, stages, cores, ratios)
+    if "m1" in cores["tt"]:
+        print_balun_trade(match, stages, cores, ratios)
+        headroom(match, stages, cores, layout, ratios, work, tables, m1)
     if arguments.calibrate:
         calibrate(arguments.calibrate, match, stages, ratios)
 

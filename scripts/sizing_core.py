@@ -10,7 +10,7 @@ from sizing_kit import SizingError, header, printed_values, run_ngspice
 
 INSTANCES = {"m1": "xa.xm1", "m3": "xa.xm3", "m2": "xb.xm2", "m4": "xb.xm4"}
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
-PASSIVES = {"cc": "cc", "rb1": "rb1", "rb2": "rb2", "loads": "rload"}
+PASSIVES = {"cc": "cc", "csh": "csh", "rb1": "rb1", "rb2": "rb2", "loads": "rload"}
 WIRE_FARADS = 20e-15
 
 # Wiring of the drawn core to ground at each node (F), from signoff extract of lna_core with the
@@ -28,12 +28,14 @@ MIXER_FARADS = 150e-15
 
 
 
-def core_deck(item, root, prelude=()):
+def core_deck(item, root, sizes=(), ibias_amps=100e-6):
     # Leave the match out and ground S1, because Ls's series loss would tie this operating
     # point to the match values of the last run and make size would not repeat itself.
-    lines = [f"* core operating point at {item.name}", header(item).rstrip(), *prelude,
-             f".include {root / 'netlist/lna_core.spice'}",
-             f"vsupply vdd 0 {item.vdd}", "ibias vdd ibias 100u", "rbias ibias vdd 1meg", "vrange range 0 0",
+    # The sizes follow the include, because a later .param replaces the committed one.
+    lines = [f"* core operating point at {item.name}", header(item).rstrip(),
+             f".include {root / 'netlist/lna_core.spice'}", *sizes,
+             f"vsupply vdd 0 {item.vdd}", f"ibias vdd ibias {ibias_amps:.4g}", "rbias ibias vdd 1meg",
+             "vrange range 0 0",
              "vsource s1 0 0",
              "xcore g1 s1 outp outn range ibias vdd 0 lna_core",
              "coutp outp 0 150f", "coutn outn 0 150f", ".control", "op"]
@@ -45,8 +47,8 @@ def core_deck(item, root, prelude=()):
     return "\n".join(lines) + "\n"
 
 
-def core_operating_point(item, root, folder, tables, prelude=()):
-    log = run_ngspice(Path(folder) / item.name, "core_op", core_deck(item, root, prelude))
+def core_operating_point(item, root, folder, tables, sizes=(), ibias_amps=100e-6):
+    log = run_ngspice(Path(folder) / item.name, "core_op", core_deck(item, root, sizes, ibias_amps))
     values = printed_values(log)
     devices = {}
     for role, instance in INSTANCES.items():
@@ -138,19 +140,25 @@ def source_node(m2, m4, wire_farads=WIRE_FARADS):
     return m2["capbd"] + m2["cgd_total"] + m4["cgs_total"] + m4["capbs"] + wire_farads
 
 
-def gate_two(core):
+def gate_oxide(core):
+    """M2's gate capacitance with its Miller share, and the wiring at g2."""
     m2, m4 = core["m2"], core["m4"]
     miller = 1 + m2["gm"] / (m4["gm"] + m4["gmbs"])
     return m2["cgs_total"] + m2["cgd_total"] * miller + wire("g2")
 
 
+def gate_two(core, cc_ratio=1.0):
+    """Everything at g2 to ground: M2's gate, the wiring and the MIM shunt."""
+    return gate_oxide(core) + core.get("csh", 0.0) * cc_ratio
+
+
 def balance(core, frequency=L1_CENTRE_HZ, rb2=None, cc_ratio=1.0, res_ratio=1.0):
     """Balance product, the phase lead and lag, and half B over half A in amplitude and phase in each
-    range. cc_ratio and res_ratio scale Cc, Rb2 and the loads to a passive corner."""
+    range. cc_ratio and res_ratio scale Cc, the shunt, Rb2 and the loads to a passive corner."""
     m2, m3, m4 = core["m2"], core["m3"], core["m4"]
     rb2 = (core["rb2"] if rb2 is None else rb2) * res_ratio
     cc = core["cc"] * cc_ratio
-    cg2 = gate_two(core)
+    cg2 = gate_two(core, cc_ratio)
     product = m2["gm"] * cc / ((m3["gm"] + m3["gmbs"]) * (cc + cg2))
     omega = 2 * math.pi * frequency
     lead = math.degrees(math.atan(1 / (omega * rb2 * (cc + cg2))))

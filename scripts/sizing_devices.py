@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing_kit import SizingError, header, printed_values, run_ngspice
+from sizing_kit import SizingError, header, poly_sheet, printed_values, run_ngspice
 
-FINGER_AMPS = 100e-6
+DIODE_AMPS = 100e-6
 DIFFUSION_UM = 0.29
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vds", "vgs", "vdsat", "vth", "cgg", "cgd", "capbd", "capbs")
 
@@ -65,14 +65,26 @@ def instance_text(name, drain, gate, source, body, device, width, length, finger
             f"nf={fingers} ad={areas['ad']:.4f} as={areas['as']:.4f} pd={areas['pd']:.4f} ps={areas['ps']:.4f}")
 
 
-def choose_m1(tables, device, length, gm_id, fingers):
-    """Finger width for the wanted gm/ID at 100 uA a finger, and what the tables give for it."""
+def gate_resistance(width, length, fingers, ends=2, sheet=None):
+    """Effective series resistance (ohm) of a multi-finger poly gate. A finger of width W and length L
+    holds W/L squares spread along the channel, which count as a third of them when contacted at one
+    end and a twelfth when contacted at both: R = Rsheet * W / (L * nf * (3 or 12))."""
+    if ends not in (1, 2):
+        raise SizingError(f"a gate finger is contacted at one or both ends, not {ends}")
+    sheet = poly_sheet() if sheet is None else sheet
+    return sheet * width / (length * fingers * (3 if ends == 1 else 12))
+
+
+def choose_m1(tables, device, length, gm_id, fingers, diode_fingers=1):
+    """Finger width for the wanted gm/ID with the mirror diode's current shared by its fingers,
+    and what the tables give for it."""
+    finger_amps = DIODE_AMPS / diode_fingers
     rows = tables[device]
     density = lookup(rows, length, "gm_id", gm_id, "id_per_w")
-    width = round(FINGER_AMPS / density * 20) / 20
-    density = FINGER_AMPS / width
+    width = round(finger_amps / density * 20) / 20
+    density = finger_amps / width
     result = {"device": device, "l": length, "wf": width, "nf": fingers, "w": width * fingers,
-              "id": FINGER_AMPS * fingers}
+              "diode_nf": diode_fingers, "finger_amps": finger_amps, "id": finger_amps * fingers}
     for name in ("gm_id", "ft_hz", "gmb_gm", "gm_gds", "cgg_per_w", "cgd_per_w", "vgs", "vdsat"):
         result[name] = lookup(rows, length, "id_per_w", density, name)
     result["gm"] = result["gm_id"] * result["id"]
@@ -82,8 +94,8 @@ def choose_m1(tables, device, length, gm_id, fingers):
 
 def m1_deck(item, m1):
     lines = [f"* M1 bias at {item.name}", header(item).rstrip(),
-             f"vsupply vdd 0 {item.vdd}", f"ibias vdd gd {FINGER_AMPS}",
-             instance_text("xdiode", "gd", "gd", "0", "0", m1["device"], m1["wf"], m1["l"], 1),
+             f"vsupply vdd 0 {item.vdd}", f"ibias vdd gd {DIODE_AMPS}",
+             instance_text("xdiode", "gd", "gd", "0", "0", m1["device"], m1["wf"], m1["l"], m1["diode_nf"]),
              "rb1 gd g1 10k", "ed1 d1 0 gd 0 1",
              instance_text("xm1", "d1", "g1", "0", "0", m1["device"], m1["wf"], m1["l"], m1["nf"]),
              ".control", "op"]

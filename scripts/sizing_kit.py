@@ -92,10 +92,8 @@ def plate_parameters():
     """Met3 area (F/um2) and fringe (F/um) capacitance to substrate at the typical, low and high
     capacitance variants of Magic's ngspice extraction style, and the met3 enclosure of a MIM (um)."""
     text = magic_tech()
-    style = text[text.index("style ngspice"):]
-    style = style[:style.index("\nend")]
     variants = {"typ": "(),(orig),(si)", "low": "(hrlc),(lrlc)", "high": "(hrhc),(lrhc)"}
-    blocks = re.split(r"^variants\s+(\S+)\s*$", style, flags=re.M)
+    blocks = extraction_blocks()
     figures = {}
     for passives, names in variants.items():
         for number in range(1, len(blocks) - 1, 2):
@@ -111,6 +109,25 @@ def plate_parameters():
     if not found:
         raise SizingError("met3 enclosure of mimcap (capm.3) not found in sky130A.tech")
     return figures, int(found[1]) * 1e-3
+
+
+def extraction_blocks():
+    """Variant names and text of each block of Magic's ngspice extraction style."""
+    text = magic_tech()
+    style = text[text.index("style ngspice"):]
+    style = style[:style.index("\nend")]
+    return re.split(r"^variants\s+(\S+)\s*$", style, flags=re.M)
+
+
+@lru_cache(maxsize=None)
+def poly_sheet():
+    """Sheet resistance (ohm/sq) of unsilicided gate poly, typical variant of the ngspice extraction style."""
+    blocks = extraction_blocks()
+    for number in range(1, len(blocks) - 1, 2):
+        found = re.search(r"^\s*resist\s+\(allpolynonres\)/active\s+([0-9.]+)", blocks[number + 1], re.M)
+        if blocks[number] == "(),(orig),(si)" and found:
+            return float(found[1]) * 1e-3
+    raise SizingError("poly sheet resistance (allpolynonres) of the typical variant not found in sky130A.tech")
 
 
 def plate_value(side, passives="typ"):
@@ -160,7 +177,7 @@ def run_ngspice(folder, name, body, timeout=600):
 
 
 def run_corners(function, items):
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         return dict(zip([item.name for item in items], pool.map(function, items)))
 
 

@@ -28,6 +28,7 @@ class Match:
     plates: tuple = (0.0, 0.0, 0.0)
     plate_nodes: tuple = ("b", "s1", "a")
     plate_spread: tuple = ((1.0, 1.0),) * 3
+    coil_q: tuple = (COIL_Q, COIL_Q, COIL_Q)
 
 
 @dataclass(frozen=True)
@@ -50,17 +51,27 @@ class Stage:
     gm2: float
     gm3: float
     loads: float
+    rg1: float = 0.0
     temp_c: float = 27.0
     calibration: tuple = ()
 
 
-def coil_losses(inductance):
-    series = inductance * OMEGA1 * OMEGA2 / (COIL_Q * (OMEGA1 + OMEGA2))
-    parallel = COIL_Q * inductance * (OMEGA1 + OMEGA2)
+def coil_losses(inductance, quality=COIL_Q):
+    series = inductance * OMEGA1 * OMEGA2 / (quality * (OMEGA1 + OMEGA2))
+    parallel = quality * inductance * (OMEGA1 + OMEGA2)
     return series, parallel
 
 
-NODES = ("rfin", "a", "b", "g1", "s1", "d1", "l2_mid", "l1_mid", "ls_mid")
+def coils(match):
+    """Each coil's nodes (first, middle, second), inductance and Q: L2, L1 and Ls."""
+    q1, q2, qs = match.coil_q
+    return (("a", "l2_mid", "b", match.l2, q2), ("b", "l1_mid", "g1", match.l1, q1),
+            ("s1", "ls_mid", None, match.ls, qs))
+
+
+# g1 is the match's side of M1's gate resistance and gate the core's side
+NODES = ("rfin", "a", "b", "g1", "gate", "s1", "d1", "l2_mid", "l1_mid", "ls_mid")
+SHORT_OHMS = 1e-3
 INDEX = {name: number for number, name in enumerate(NODES)}
 
 
@@ -78,22 +89,22 @@ def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=
             if row is not None and column is not None:
                 matrix[..., INDEX[row], INDEX[column]] += sign * value
 
-    def coil(first, middle, second, inductance):
-        series, parallel = coil_losses(inductance)
-        branch(first, middle, 1 / (1j * omega * inductance))
-        branch(middle, second, 1 / series)
-        branch(first, second, 1 / parallel)
-
     if source:
         branch("rfin", None, 1 / SOURCE_OHMS)
     branch("rfin", "a", 1j * omega * match.cb * kb)
-    coil("a", "l2_mid", "b", match.l2)
+    for first, middle, second, inductance, quality in coils(match):
+        series, parallel = coil_losses(inductance, quality)
+        branch(first, middle, 1 / (1j * omega * inductance))
+        branch(middle, second, 1 / series)
+        branch(first, second, 1 / parallel)
     branch("a", "b", 1j * omega * match.c2 * k2)
-    coil("b", "l1_mid", "g1", match.l1)
-    branch("g1", "s1", 1j * omega * (match.cex * kx + stage.cgs1))
-    branch("g1", None, 1j * omega * stage.cg1_wire + 1 / stage.rb1)
-    branch("g1", "d1", 1j * omega * stage.cgd1)
-    coil("s1", "ls_mid", None, match.ls)
+
+    # Cex on the match's side of the gate resistance, M1 and its bias on the core's
+    branch("g1", "s1", 1j * omega * match.cex * kx)
+    branch("g1", "gate", 1 / max(stage.rg1, SHORT_OHMS))
+    branch("gate", "s1", 1j * omega * stage.cgs1)
+    branch("gate", None, 1j * omega * stage.cg1_wire + 1 / stage.rb1)
+    branch("gate", "d1", 1j * omega * stage.cgd1)
 
     # Bottom plates of C2, Cex and Cb, each at its own capacitance corner
     for plate, node, (low, high), ratio in zip(match.plates, match.plate_nodes, match.plate_spread, (k2, kx, kb)):
@@ -104,7 +115,7 @@ def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=
 
     # Drain current of M1 from d1 to s1
     gm, gmb = stage.gm1 * gm_scale, stage.gmb1 * gm_scale
-    g, s, d = INDEX["g1"], INDEX["s1"], INDEX["d1"]
+    g, s, d = INDEX["gate"], INDEX["s1"], INDEX["d1"]
     matrix[..., d, g] += gm
     matrix[..., d, s] -= gm + gmb
     matrix[..., s, g] -= gm
@@ -131,7 +142,7 @@ def gate_gain_db(match, stage, frequency, scale=(1.0, 1.0, 1.0)):
     """M1's gate-source swing over the available source voltage, which sets M1's share of IM3."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     impedance = np.linalg.inv(admittance(match, stage, omega, scale, source=True))
-    swing = impedance[..., INDEX["g1"], INDEX["rfin"]] - impedance[..., INDEX["s1"], INDEX["rfin"]]
+    swing = impedance[..., INDEX["gate"], INDEX["rfin"]] - impedance[..., INDEX["s1"], INDEX["rfin"]]
     return 20 * np.log10(2 * np.abs(swing) / SOURCE_OHMS)
 
 
@@ -191,20 +202,21 @@ def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), calibrated=True)
     source = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS * np.abs(to_d1("rfin") * output_per_d1) ** 2
     chip = 4 * BOLTZMANN * kelvin
 
-    coils = 0.0
-    for first, middle, second, inductance in (("a", "l2_mid", "b", match.l2), ("b", "l1_mid", "g1", match.l1),
-                                              ("s1", "ls_mid", None, match.ls)):
-        series, parallel = coil_losses(inductance)
-        coils = coils + chip / series * np.abs(to_d1(middle, second) * output_per_d1) ** 2
-        coils = coils + chip / parallel * np.abs(to_d1(first, second) * output_per_d1) ** 2
+    coil_noise = 0.0
+    for first, middle, second, inductance, quality in coils(match):
+        series, parallel = coil_losses(inductance, quality)
+        coil_noise = coil_noise + chip / series * np.abs(to_d1(middle, second) * output_per_d1) ** 2
+        coil_noise = coil_noise + chip / parallel * np.abs(to_d1(first, second) * output_per_d1) ** 2
     g2_admittance = 1j * omega * stage.cg2 + 1 / stage.rb2 + 1 / (1 / (1j * omega * stage.cc) + 1 / d1_load)
     densities = {
-        "coils": coils,
+        "coils": coil_noise,
         "M1": chip * CHANNEL_GAMMA * stage.gm1 * np.abs(to_d1("d1", "s1") * output_per_d1) ** 2,
+        "Rg1": (chip / stage.rg1 * np.abs(to_d1("g1", "gate") * output_per_d1) ** 2 if stage.rg1 > 0
+                else np.zeros_like(omega)),
         "M2": chip * CHANNEL_GAMMA * stage.gm2 * np.ones_like(omega),
         "M3": chip * CHANNEL_GAMMA * stage.gm3 * np.abs(m3_output) ** 2,
         "loads": 2 * chip / stage.loads * np.ones_like(omega),
-        "Rb1": chip / stage.rb1 * np.abs(to_d1("g1") * output_per_d1) ** 2,
+        "Rb1": chip / stage.rb1 * np.abs(to_d1("gate") * output_per_d1) ** 2,
         "Rb2": chip / stage.rb2 * np.abs(stage.gm2 / g2_admittance) ** 2,
     }
     factors = dict(stage.calibration) if calibrated else {}

@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from size import match_layout  # noqa: E402
-from sizing_kit import SizingError, corner, header, plate_parameters, plate_value  # noqa: E402
+from sizing_devices import gate_resistance  # noqa: E402
+from sizing_kit import SizingError, corner, header, plate_parameters, plate_value, poly_sheet  # noqa: E402
 
 # Typical met3 figures of the kit's ngspice extraction style (aF/um2, aF/um) and the capm.3 enclosure
 AREA_AF = 12.37
@@ -89,3 +90,28 @@ def test_layout_reads_counts_and_plate_nodes(tmp_path):
 def test_layout_rejects_a_plate_off_the_bottom_node(tmp_path, cex_line, plate_line):
     with pytest.raises(SizingError):
         match_layout(write_match(tmp_path, cex_line, plate_line))
+
+
+def test_poly_sheet_from_the_kit():
+    print(f"poly sheet resistance: {poly_sheet()} ohm/sq")
+    assert poly_sheet() == pytest.approx(48.2)
+
+
+def test_gate_resistance_of_a_known_finger():
+    # 30 fingers of 9.55/0.15 um hold 63.67 squares each: 3069 ohm, a twelfth of it over 30 fingers
+    both = gate_resistance(9.55, 0.15, 30, ends=2, sheet=48.2)
+    one = gate_resistance(9.55, 0.15, 30, ends=1, sheet=48.2)
+    print(f"30 x 9.55 um: {both:.3f} ohm at both ends, {one:.3f} ohm at one end")
+    assert both == pytest.approx(8.5243, rel=1e-4)
+    assert one == pytest.approx(4 * both)
+
+
+def test_gate_resistance_scales_with_the_finger():
+    # Halving the finger and doubling the count quarters the resistance
+    assert gate_resistance(4.775, 0.15, 60, sheet=48.2) == pytest.approx(gate_resistance(9.55, 0.15, 30, sheet=48.2) / 4)
+    assert gate_resistance(9.55, 0.15, 30) == pytest.approx(gate_resistance(9.55, 0.15, 30, sheet=48.2))
+
+
+def test_gate_resistance_rejects_other_contacts():
+    with pytest.raises(SizingError):
+        gate_resistance(9.55, 0.15, 30, ends=3)
