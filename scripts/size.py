@@ -70,10 +70,10 @@ CROSSING_NOISE_DB = 4.8
 # Noise bench over this model, term by term, at the L1 centre (signoff sim noise on the schematic at
 # each corner). Refit them with --calibrate after the core changes.
 NOISE_CALIBRATION = {
-    "tt": {"coils": 0.994, "M1": 1.449, "M2": 1.145, "M3": 0.496, "loads": 1.129, "Rb1": 0.998, "Rb2": 0.945},
-    "ss_cold": {"coils": 0.950, "M1": 1.497, "M2": 1.109, "M3": 0.570, "loads": 0.958, "Rb1": 0.912, "Rb2": 0.746},
-    "ss_hot": {"coils": 1.022, "M1": 1.578, "M2": 1.248, "M3": 0.543, "loads": 1.384, "Rb1": 1.143, "Rb2": 1.300},
-    "ff_cold": {"coils": 0.948, "M1": 1.417, "M2": 1.033, "M3": 0.407, "loads": 1.020, "Rb1": 0.883, "Rb2": 0.648},
+    "tt": {"coils": 0.998, "M1": 1.466, "Rg1": 1.001, "M2": 1.191, "M3": 0.506, "loads": 1.106, "Rb1": 0.999, "Rb2": 1.143},
+    "ss_cold": {"coils": 0.953, "M1": 1.494, "Rg1": 0.963, "M2": 1.178, "M3": 0.557, "loads": 0.960, "Rb1": 0.912, "Rb2": 0.920},
+    "ss_hot": {"coils": 1.026, "M1": 1.552, "Rg1": 1.039, "M2": 1.257, "M3": 0.593, "loads": 1.303, "Rb1": 1.146, "Rb2": 1.522},
+    "ff_cold": {"coils": 0.952, "M1": 1.397, "Rg1": 0.964, "M2": 1.109, "M3": 0.360, "loads": 1.026, "Rb1": 0.883, "Rb2": 0.805},
 }
 
 
@@ -522,7 +522,10 @@ def calibrate(folder, match, stages, ratios):
     from daula.measure import noise_groups
     from daula.output import read_wrdata
 
+    # Devices placed in lna itself group under xdut, and the gate resistance is the only one
     def term_of(instance):
+        if instance == "xdut":
+            return "Rg1"
         name = instance.removeprefix("xdut.")
         if name.startswith("xmatch.xl"):
             return "coils"
