@@ -501,8 +501,9 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
     print(f"NF headroom at {item.name} with its passives (model, calibrated): F - 1 terms at the worst edge of each")
     print(f"band. Before is the circuit of a7f1389 (M1 {REFERENCE['m1_nf']} x {REFERENCE['m1_wf']} um, Cc "
           f"{REFERENCE['cc'] * 1e12:.2f} pF, no shunt, Rb1 {REFERENCE['rb1'] / 1e3:.0f} kohm, Rb2 "
-          f"{REFERENCE['rb2'] / 1e3:.1f} kohm) with each item added in turn; after is this circuit. The spirals are a")
-    print("what-if: the circuit keeps its lumped coils at Q = 15")
+          f"{REFERENCE['rb2'] / 1e3:.1f} kohm)")
+    print("with each item added in turn, and after is this circuit. The spirals are a what-if, because the")
+    print("circuit keeps its lumped coils at Q = 15")
     totals = {}
     for name, rows in cases.items():
         print(f"  {name}")
