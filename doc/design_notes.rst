@@ -236,3 +236,300 @@ run, and divides the loop out of the transfer from d2. On the ss_hot run OUTP mo
 0.03 dB of the circuit, the gain error fell from 0.35 to 0.01 dB, and the model's amplitude
 imbalance became 0.58 dB (L2, RANGE=0) against the balance bench's 0.59 dB (``signoff sim`` of the
 model bench, 2026-12-23, extracted core). The loop is 0.077 to 0.079 there, and the model prints it.
+
+Balun of like parts
+-------------------
+
+The balun's divider is now a ratio of MIM capacitors. A 0.40 pF MIM shunt
+(``xcsh``) sits from g2 to VSS with its bottom plate on VSS, and Cc is
+1.41 pF, so of the 2.0 pF that Cc sees at g2 only M2's gate and its wiring
+(about 0.23 pF) are gate oxide. The MIM corner then moves numerator and
+denominator together. Rb2 is 630 ohm, which keeps the lead near 5 degrees at
+1582 MHz with the larger capacitance at g2, and its noise falls with that
+capacitance. ``make size`` prints the trade for shunts of 0 to 0.8 pF, with Cc
+and Rb2 centred by its model at each, and marks the chosen values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt (pF)
+     - Cc (pF)
+     - Rb2 (ohm)
+     - MIM share at g2
+     - Model amplitude, RANGE=0 (dB)
+     - Load on d1 (fF)
+     - NF at ss_hot (dB)
+   * - 0
+     - 0.51
+     - 1565
+     - 70 %
+     - -0.65 to 0.65
+     - 165
+     - 3.82
+   * - 0.2
+     - 0.98
+     - 875
+     - 84 %
+     - -0.51 to 0.51
+     - 309
+     - 3.81
+   * - 0.4
+     - 1.44
+     - 604
+     - 89 %
+     - -0.46 to 0.46
+     - 453
+     - 3.84
+   * - 0.8
+     - 2.36
+     - 372
+     - 93 %
+     - -0.42 to 0.42
+     - 740
+     - 3.95
+
+The larger Cc loads d1 (Cc in series with g2, 0.45 pF at 0.4 pF of shunt
+against 0.17 pF before), which costs 0.016 of F - 1 at ss_hot in L1 on the
+model (0.03 dB). The model's phase error over both band edges, both ranges
+and the corners spans 7.5 degrees with or without the shunt, once Rb2 is
+re-centred.
+
+With the balance bench on the schematic (``signoff sim signoff/lna.toml
+balance --corner C --schematic``, 40 mismatch seeds, 2026-12-24 at 884a816),
+both project rows without mismatch hold at the four locked corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude (dB)
+     - Phase (degrees)
+     - Seeds in the window
+     - Amplitude before (dB)
+     - Phase before (degrees)
+   * - tt
+     - 0.19
+     - 2.50
+     - 40 of 40
+     - 0.26
+     - 4.29
+   * - ss_cold
+     - 0.47
+     - 3.36
+     - 40 of 40
+     - 0.91
+     - 3.00
+   * - ss_hot
+     - 0.46
+     - 3.19
+     - 40 of 40
+     - 0.34
+     - 5.38
+   * - ff_cold
+     - 0.46
+     - 2.94
+     - 40 of 40
+     - 0.27
+     - 3.53
+
+"Before" is the same bench on the schematic of 9f52bca. The schematic of
+lna_core carries no wiring, so the extracted figures will differ. With the
+layout's wiring estimates of ``make size`` added to a copy of the schematic
+(g2 19.5 fF, d2 37 fF, d1 23 fF, the Cc fringe 24.7 fF and the outputs), the
+amplitude moves by -0.06 dB to at most 0.52 dB (ss_hot) and the phase by about
+-1.3 degrees to at most 4.72 degrees (ss_cold, L1, RANGE=0). No single Rb2
+meets 4 degrees on both, because their phase ranges together span 8.2 degrees
+at 570 ohm. Rb2 is centred on the schematic, and you must re-centre Cc and Rb2
+on the extraction of the redrawn core with the balance and Rb2 tables of
+``make size`` (about 560 ohm centres the wiring estimate).
+
+Balance with a larger shunt
+---------------------------
+
+Shunts of 0.6 and 0.8 pF (Cc 1.86 and 2.32 pF) were tried with the balance
+bench at the four corners (schematic, 60 fingers in M1). The amplitude ranged
+over -0.58 to 0.34 dB and -0.55 to 0.35 dB, against -0.47 to 0.42 dB at
+0.4 pF, so the spread stays near 0.9 dB once the divider is mostly MIM. The
+rest comes from the devices: ss_cold in RANGE=0 sits highest, and ss_hot in
+RANGE=0, where M2 is near triode, and ff_cold in RANGE=1 sit lowest. The larger
+shunts load d1 more and cost up to 0.11 dB of NF at ss_hot, so 0.4 pF was
+kept.
+
+Balance at ff with low passives
+-------------------------------
+
+The like parts leave the crossing at ff, 1.98 V, -40 C with low passives
+almost where it was: 20 of 40 seeds in the window and -1.50 dB without
+mismatch (schematic, ``signoff sim crossings/lna.toml balance --corner
+ff_low``). The shunt removed the MIM share of that error. The rest follows the
+resistor corner, and the balance bench shows it by putting single resistors
+of a copy back to their high-corner values at ff_low: Rvc moves the amplitude
+by 0.35 dB (d1 and d2 sit at 0.29 V against 0.37 V at ff_cold, so M3's gm
+rises and M2's falls), the loads by 0.38 dB in RANGE=0 and Rb2 by 0.08 dB.
+With every resistor at its high value the amplitude is -0.68 dB. The wide-swing
+cascode gate, which holds d1 and d2 at a fixed margin over the input devices'
+saturation voltage, takes the Rvc part away. The case stays on the pending
+list.
+
+The same cause moves the balance with IBIAS, because d1 and d2 follow
+IBIAS times Rvc. At 80 uA the amplitude reaches 1.33 dB at ss_hot and 1.34 dB
+at ff_cold, and at 120 uA 1.04 dB at ss_cold, while the phase stays under
+3.6 degrees (schematic, ``--at ibias_ua=80,120``, no mismatch).
+
+Rb2 below the kit's shortest resistor
+-------------------------------------
+
+At 620 ohm and 0.69 um width Rb2 came out 0.20 um long, under the 0.5 um that
+the kit's res_high_po generator allows, because the head resistance alone is
+about 410 ohm at that width. Rb2 is now 1.41 um wide (1.53 um long at
+630 ohm).
+
+More current lowered d1 and d2
+------------------------------
+
+M1 at 64 fingers of 50 uA with M2 at 32 fingers, and the cascodes still at 30
+fingers of 1.55 um, widened the amplitude spread on the schematic from 0.89 to
+1.07 dB (-0.61 dB at ss_hot in RANGE=0). The cascodes ran at 113 uA a finger
+against the VC replica's 100 uA, so d1 sat 12 mV lower at ss_hot and M2 came
+closer to triode. M3 and M4 now take one finger for each 100 uA of M1
+(``m3_nf`` in sizes.spice), so they run at the replica's density, d1 is back at
+0.28 V at ss_hot and the spread is 0.94 dB.
+
+Gate resistance
+---------------
+
+Capacitance-only extraction leaves out the poly of the gates. ``make size``
+estimates M1's from the drawn finger, contacted at both ends as
+layout/lna_core.py draws it, with the poly sheet resistance of the kit's
+sky130A.tech (48.2 ohm/sq): R = 48.2 W / (12 L nf), or a third of the squares
+instead of a twelfth when a finger is contacted at one end. It writes the
+value into sizes.spice as ``m1_rg`` and lna places it between lna_match's G1 and
+lna_core's G1, so every bench simulates it and Cex stays on the match's side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Both ends (ohm)
+     - One end (ohm)
+   * - M1 before
+     - 30 x 9.55 um
+     - 8.52
+     - 34.1
+   * - M1
+     - 64 x 4.8 um
+     - 2.01
+     - 8.03
+   * - M2
+     - 32 x 4.0 um
+     - 3.35
+     - 13.4
+
+M2's gate resistance lies in series with g2's 2.0 pF, about 50 ohm at
+1.6 GHz, and is stated in lna_half_b but not simulated. On the noise bench M1's
+gate resistance gives 0.019 of F - 1 at ss_hot at 1582 MHz, within 4 % of the
+model.
+
+Noise headroom
+--------------
+
+The next step adds, at ss_hot in L1, M1's gate resistance, spiral coils for Ls
+and L2 at a hot Q of 6.5, the balun's load on d1 and IBIAS at 80 uA. ``make
+size`` prints each item added in turn to the circuit of a7f1389 (before) and to
+this one (after), from the model calibrated to the noise bench, with the core's
+operating point simulated at 100 and 80 uA. The spirals are a what-if, because
+the circuit keeps its lumped coils at Q = 15. F - 1 at the worst edge of L1
+(1561 MHz) and L2 (1228 MHz), ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - L1 before
+     - L1 after
+     - L2 before
+     - L2 after
+   * - the circuit
+     - 1.659
+     - 1.423
+     - 1.016
+     - 0.914
+   * - with 8.5 ohm of gate (before only)
+     - 1.796
+     -
+     - 1.136
+     -
+   * - with the balun (before only)
+     - 1.812
+     -
+     - 1.116
+     -
+   * - with spirals at Q = 6.5
+     - 2.060
+     - 1.645
+     - 1.306
+     - 1.081
+   * - with IBIAS at 80 uA
+     - 2.262 (5.13 dB)
+     - 1.817 (4.50 dB)
+     - 1.436
+     - 1.199
+
+"After" holds its own gate resistance (2.0 ohm) and balun. Every item in, the
+circuit recovers 0.445 of F - 1 in L1 and 0.237 in L2. In L1 the circuit
+itself goes from 1.659 to 1.423, and at ss_hot the after terms are coils
+0.507, M1 0.368, Rg1 0.021, M2 0.269, M3 0.066, loads 0.125, Rb1 0.022 and Rb2
+0.045. The levers were:
+
+- M1 at 64 fingers of 4.8 um at 50 uA (gm/ID 14 S/A), which quarters the gate
+  resistance against 30 fingers of 9.55 um and raises M1 from 3.2 to 3.4 mA at
+  tt. M2, M3 and M4 follow at 32 fingers, and the mirror diode is two of M1's
+  fingers (``m1_diode_nf``). The supply is 7.29 mA at tt with IBIAS (supply
+  bench, schematic), which leaves 0.71 mA under the specification's 8 mA for the
+  cascode replica and the enable. 66 fingers gave 0.48 of F - 1 but would need
+  33 fingers in M2, which cannot be drawn in two halves.
+- Rb1 at 20 kohm against 10 kohm, which halves its term. With Cb it sets G1's
+  settling at turn-on, about 0.45 us a time constant.
+- The shunt on g2, which lowers Rb2's term from 0.107 to 0.045.
+- Ct, which ``make size`` re-solves with the S11 target and checks unchanged
+  (0.869 pF against 0.845 pF).
+
+A finger of gm/ID 16 S/A (8.65 um) gave the same F - 1 as 4.8 um at 66 fingers
+but 3.5 ohm of gate and a transit frequency of 12.4 GHz against 19.1 GHz, so
+it was not kept.
+
+On the schematic the noise bench gives, against the same bench on 9f52bca
+(``signoff sim signoff/lna.toml noise --schematic``, 2026-12-24 at 884a816):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF L2 (dB)
+     - NF L1 (dB)
+     - L1 before (dB)
+   * - tt
+     - 2.51
+     - 2.80
+     -
+   * - ss_cold
+     - 3.17
+     - 2.32
+     -
+   * - ss_hot
+     - 2.91
+     - 3.86
+     - 4.20
+   * - ff_cold
+     - 3.10
+     - 2.23
+     -
+   * - ss_hot, IBIAS 80 uA
+     - 3.16
+     - 4.13
+     - 4.45
+
+The higher gain costs the RANGE=1 two-tone IIP3 at ss_hot 0.31 dB in L2:
+-7.34 dBm against -7.03 dBm on the schematic of 9f52bca (im3 bench), 0.66 dB
+over the project's -8 dBm row.

@@ -18,13 +18,15 @@ A dual-resonance series network matches both bands at once. One inductively dege
  RFIN --Cb--[L2 || C2]--L1--+--M1      d1 --Cc--+-- g2 ---M2
                             |  |                |          |
                           Cex  s1            Rb2 to       VSS
-                            |  |             M2 diode
-                            +--+--Ls-- VSS
+                            |  |             M2 diode,
+                            +--+--Ls-- VSS   Csh to VSS
                    g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
                    vc <-- VC replica + Rvc + (2 kohm, switched in when RANGE=1)
 ```
 
 In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch under the cascode-gate replica adds 2 kohm, which lifts VC and so d1 and d2 by 0.13 to 0.22 V. At 0.26 V, M2's drain was close enough to triode to set the third-order intermodulation, and the loads alone do not move that swing.
+
+Cc works against a MIM shunt (Csh) from g2 to VSS, so the balance ratio Cc/(Cc + Csh + Cg2) is mostly MIM over MIM and does not follow the MIM corner against M2's gate oxide. The capacitance-only extraction leaves out M1's poly gate, so `make size` estimates its resistance from the drawn fingers and lna places it between the match and the core.
 
 The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
@@ -100,7 +102,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | target | does |
 |---|---|
 | make tables | gm/ID, fT and current density of nfet_01v8 and nfet_01v8_lvt at several lengths (tt, 27 C) into build/tables, and doc/gmid.png |
-| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11 and NF table at the capacitor corners, the NF split and the balance and Rb2 tables, and writes netlist/sizes.spice with the drawn lengths of the core's resistors and Cc's side |
+| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11 and NF table at the capacitor corners, the NF split, the balance, Rb2 and shunt tables and the NF headroom at ss_hot (the gate resistance, spiral coils at their hot Q and IBIAS at 80 uA, before and after), and writes netlist/sizes.spice with M1's fingers and gate resistance, the finger counts of its diode, M2 and the cascodes, the drawn lengths of the core's resistors and the sides of Cc and the shunt |
 | make layout | draws lna_core into build/layout/lna_core.gds from the kit's Magic device generators and layout/lna_core.py, and writes doc/layout.png |
 | make sim | every bench at one condition |
 | make mc | the balance bench over SEEDS mismatch seeds (40 by default) |
