@@ -3,8 +3,8 @@
 .subckt lna_half_a G1 S1 D1 OUTN VC VSS
 
 * input device
-* Fingers of 4.8 um at 50 uA (gm/ID 14 S/A), 64 of them, give gm1 near 47 mS at 3.2 mA. Short
-* fingers keep the poly gate near 2 ohm (m1_rg in lna), and the current above the first 3.0 mA
+* Fingers of 4.8 um at 50 uA (gm/ID 14 S/A), 64 of them, give gm1 near 47 mS at tt. Short
+* fingers keep the poly gate near 2 ohm (m1_rg in lna), and the 0.2 mA over 30 fingers of 100 uA
 * buys NF at ss_hot within the supply row. Its diode in lna_bias is two of these fingers.
 xm1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w={m1_wf*m1_nf} l={m1_l} nf={m1_nf}
 + ad={floor((m1_nf+1)/2)*m1_wf*0.29} as={(floor(m1_nf/2)+1)*m1_wf*0.29}

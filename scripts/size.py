@@ -395,6 +395,7 @@ def print_balun_trade(match, stages, cores, ratios, candidates=SHUNT_CANDIDATES)
     trials = [(csh, None, None) for csh in candidates]
     trials.append((chosen["csh"], chosen["cc"] - CC_FRINGE_FARADS, chosen["rb2"]))
     for csh, cc, rb2 in trials:
+        # Centre Cc and Rb2 for a candidate shunt, or take the netlist's values
         if cc is None:
             cc = centred_cc(cores, csh, chosen["rb2"])
             rb2 = centred_rb2(cores, cc, csh)
@@ -436,7 +437,8 @@ def print_headroom(cases, ratios):
             total = sum(split.values())
             index = int(np.argmax(total))
             totals[(label, band)] = float(total[index])
-            print(f"  {label:<34}{edges[index] / 1e6:7.1f}" + "".join(f"{split[term][index]:7.3f}" for term in HEADROOM_TERMS)
+            print(f"  {label:<34}{edges[index] / 1e6:7.1f}"
+                  + "".join(f"{split[term][index]:7.3f}" for term in HEADROOM_TERMS)
                   + f"{total[index]:7.3f}{10 * math.log10(1 + total[index]):7.2f}")
     return totals
 
@@ -461,6 +463,8 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
     reference_fingers = m2_fingers(REFERENCE["m1_nf"], REFERENCE["m1_diode_nf"])
     reference_sizes += [f".param m2_nf={reference_fingers}", f".param m3_nf={reference_fingers}"]
     sizes = m1_sizes(m1) + core_geometry(ROOT)
+
+    # Simulate this core at the low reference, and the reference circuit at both
     print(f"size: simulating the core's operating point at {item.name} with IBIAS at "
           f"{LOW_IBIAS_AMPS * 1e6:.0f} uA, and the reference circuit's at 100 and {LOW_IBIAS_AMPS * 1e6:.0f} uA",
           flush=True)
@@ -478,6 +482,7 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
         core = {**devices, **core_passives}
         return stage_from(devices["m1"], core, item, rg1)
 
+    # Add each item in turn
     reference_rg = gate_resistance(REFERENCE["m1_wf"], M1_LENGTH, REFERENCE["m1_nf"], GATE_ENDS)
     before = reference_match(layout)
     balun = {key: passives[key] for key in ("cc", "csh", "rb2")}
@@ -485,7 +490,8 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
     cases = {
         "before": [
             ("reference circuit", before, stage_of(points["reference"], reference_passives, 0.0)),
-            (f"+ M1 gate {reference_rg:.1f} ohm", before, stage_of(points["reference"], reference_passives, reference_rg)),
+            (f"+ M1 gate {reference_rg:.1f} ohm", before,
+             stage_of(points["reference"], reference_passives, reference_rg)),
             ("+ this balun", before, stage_of(points["reference"], {**reference_passives, **balun}, reference_rg)),
             (f"+ Ls, L2 spirals at Q {SPIRAL_Q}", spiral(before),
              stage_of(points["reference"], {**reference_passives, **balun}, reference_rg)),
@@ -498,6 +504,8 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
             (f"+ IBIAS {LOW_IBIAS_AMPS * 1e6:.0f} uA", spiral(match), stage_of(points["low"], passives, rg1)),
         ],
     }
+
+    # Print the split and what the levers recovered
     print(f"NF headroom at {item.name} with its passives (model, calibrated): F - 1 terms at the worst edge of each")
     print(f"band. Before is the circuit of a7f1389 (M1 {REFERENCE['m1_nf']} x {REFERENCE['m1_wf']} um, Cc "
           f"{REFERENCE['cc'] * 1e12:.2f} pF, no shunt, Rb1 {REFERENCE['rb1'] / 1e3:.0f} kohm, Rb2 "
