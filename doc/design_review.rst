@@ -264,7 +264,7 @@ runs on a copy of the schematic.
      - None beyond the Cc re-centring. The binding mismatch row holds at
        ss_cold, and the case is listed.
      - the crossings, and the listed miss in signoff/pending.
-     - listed in signoff/pending: the crossings were run without mismatch, so this case was not run again. The mismatch row at ss_cold gives 40 of 40 seeds (worst 1.01 dB and 4.23 degrees) in the CI run on a clean clone of 2026-12-23
+     - listed in signoff/pending: the crossings were run without mismatch, so this case was not run again. The mismatch row at ss_cold gives 40 of 40 seeds (worst 1.01 dB and 4.23 degrees) in the CI run on a clean clone of 2026-12-23. With the MIM shunt on g2 the case gives 20 of 40 seeds and -1.50 dB without mismatch (schematic, balance bench at ff_low at 884a816), because the rest of the error follows the resistor corner (design notes, balance at ff with low passives)
 
 Also checked and found sound by the review of the boost: headroom of every
 device at every process, supply and temperature in both ranges, a single
