@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,47 +17,60 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 
-# Netlist parameters
+# Netlist sizes
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from sizing_core import netlist_params  # noqa: E402
 
-
-def capacitor_nodes(name):
-    """The (top plate, bottom plate) nodes of a cap_mim_m3_1 instance in lna_core."""
-    for line in (ROOT / "netlist" / "lna_core.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == name:
-            return words[1], words[2]
-    sys.exit(f"lna_core: no instance {name} in netlist/lna_core.spice")
-
-
 P = netlist_params(ROOT)
 
+
+def instance(block, name):
+    """The nodes, model and evaluated w, l and nf of an instance in netlist/BLOCK.spice."""
+    text = re.sub(r"\n\+", " ", (ROOT / "netlist" / f"{block}.spice").read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == name:
+            model = next(i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            found = {"nodes": words[1:model], "model": words[model].removeprefix("sky130_fd_pr__"), "nf": 1}
+            for key, value in re.findall(r"\b(w|l|nf)=(\{[^}]*\}|\S+)", line):
+                found[key] = float(eval(value.strip("{}"), {"__builtins__": {}}, P))
+            return found
+    sys.exit(f"lna_core: no instance {name} in netlist/{block}.spice")
+
+
+def bias(name):
+    return instance("lna_bias", name)
+
+
+def device(item, fingers=None, **options):
+    """The Magic generator and its parameters for a netlist instance. A transistor keeps its finger
+    width and may be drawn with another number of fingers."""
+    if item["model"] == "res_high_po":
+        return f"res_high_po_{item['w']:.2f}".replace(".", "p"), {"l": item["l"]}
+    if item["model"].startswith("cap_mim"):
+        return item["model"], {"w": item["w"], "l": item["l"]}
+    nf = int(item["nf"])
+    return item["model"], {"w": item["w"] / nf, "l": item["l"], "nf": nf if fingers is None else fingers, **options}
+
+
 # Device sizes
-# Totals as in the schematic. The numeric .params come from the netlists, and the rest are
-# the schematic's literal sizes. M1 and M2 are drawn as two halves with their mirror diode
-# finger between them, and LVS merges the halves. M2's halves carry a dummy finger at their
-# outer ends. M1 and the cascodes go without, because Magic gives a dummy's shorted terminals
-# the whole node's diffusion area, which would count the junctions on S1, d1 and d2 twice in
-# the extracted netlist. M2's dummies sit on VSS.
-M1 = {"w": P["m1_wf"] * P["m1_nf"], "l": P["m1_l"], "nf": int(P["m1_nf"])}
-M2 = {"w": 30 * 4.0, "l": 0.15, "nf": 30}
-CASCODE = {"w": 30 * 1.55, "l": 0.15, "nf": 30}
-REFERENCE = {"w": 64.0, "l": 2.0, "nf": 16}
-MIRROR = {"w": 480.0, "l": 1.0, "nf": 96}
-SWITCH = {"w": 240.0, "l": 0.15, "nf": 60}
-BOOST_SWITCH = {"w": 10.0, "l": 0.15, "nf": 2}
-INVERTER_P = {"w": 4.0, "l": 0.15, "nf": 2}
-INVERTER_N = {"w": 2.0, "l": 0.15, "nf": 2}
-DECAP_SIDE = 22.3
+# M1 and M2 are drawn as two halves with their mirror devices between them, and LVS merges the
+# halves. M2's halves carry a dummy finger at their outer ends. M1 and the cascodes go without,
+# because Magic gives a dummy's shorted terminals the whole node's diffusion area, which would
+# count the junctions on S1, d1 and d2 twice in the extracted netlist. M2's dummies sit on VSS.
+XM1 = instance("lna_half_a", "xm1")
+XM2 = instance("lna_half_b", "xm2")
+XM3 = instance("lna_half_a", "xm3")
+REFERENCE = bias("xd0")
+MIRROR = bias("xp0")
 
 # Folded arrays
 # The reference pair and the four mirror copies share one finger cell a row, with a dummy
 # finger at each end. Every drain stripe serves two fingers, and each row reads the same
 # both ways, so every copy has its centroid at the middle of the array.
 REFERENCE_ROWS = 4
-REFERENCE_ROW_ORDER = ["nref", "pgate", "pgate", "nref"]
+REFERENCE_ROW_ORDER = ["nref", "ndrain", "ndrain", "nref"]
 MIRROR_ROWS = 8
 MIRROR_NETS = ["pdrain", "gate1", "gate2", "vc"]
 MIRROR_ROW_ORDER = (MIRROR_NETS + MIRROR_NETS[::-1]) * 3
@@ -66,41 +80,64 @@ MIRROR_ROW_ORDER = (MIRROR_NETS + MIRROR_NETS[::-1]) * 3
 LOAD_HALF = ["na", "pa", "na", "pb", "nb", "pa", "na", "pa"]
 LOAD_ORDER = ["dummy"] + LOAD_HALF + LOAD_HALF[::-1] + ["dummy"]
 
+# Bias switches: cell, source, drain and gate nets
+BIAS_SWITCHES = [
+    ("copy_switch", "ndrain", "pgate", "en"),
+    ("boost_switch", "rep", "vcs", "range_b"),
+    ("enable_n", "VSS", "en_b", "en"),
+    ("clamp_vc", "VSS", "vc", "en_b"),
+    ("clamp_gate1", "VSS", "gate1", "en_b"),
+    ("clamp_gate2", "VSS", "gate2", "en_b"),
+]
+MIRROR_SWITCHES = [
+    ("mirror_off", "VDD", "pgate", "en"),
+    ("enable_p", "VDD", "en_b", "en"),
+]
 
-def finger(size, fingers=None):
-    fingers = size.get("nf", 1) if fingers is None else fingers
-    return {"w": size["w"] / size.get("nf", 1), "l": size["l"], "nf": fingers}
-
-
-if any(REFERENCE_ROWS * 2 * REFERENCE_ROW_ORDER.count(net) != REFERENCE["nf"] for net in ("nref", "pgate")) \
+if any(REFERENCE_ROWS * 2 * REFERENCE_ROW_ORDER.count(net) != REFERENCE["nf"] for net in ("nref", "ndrain")) \
         or any(MIRROR_ROWS * 2 * MIRROR_ROW_ORDER.count(net) != MIRROR["nf"] for net in MIRROR_NETS):
     sys.exit("lna_core: the reference and mirror rows do not add up to the schematic's fingers")
-if M1["nf"] % 2 or M2["nf"] % 2 or CASCODE["nf"] % 2:
+if XM1["nf"] % 2 or XM2["nf"] % 2 or XM3["nf"] % 2:
     sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
 
 DEVICES = {
-    "m1_half": ("nfet_01v8", finger(M1, M1["nf"] // 2)),
-    "m1_diode": ("nfet_01v8", finger(M1, 1)),
-    "m2_half": ("nfet_01v8", finger(M2, M2["nf"] // 2 + 1)),
-    "m2_diode": ("nfet_01v8", finger(M2, 1)),
-    "cascode_half": ("nfet_01v8", finger(CASCODE, CASCODE["nf"] // 2)),
-    "cascode_unit": ("nfet_01v8", finger(CASCODE, 1)),
-    "reference": ("nfet_01v8", finger(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2)),
-    "mirror": ("pfet_01v8", finger(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2)),
-    "switch": ("pfet_01v8", finger(SWITCH)),
-    "boost_switch": ("nfet_01v8", finger(BOOST_SWITCH)),
-    "inverter_p": ("pfet_01v8", finger(INVERTER_P)),
-    "inverter_n": ("nfet_01v8", finger(INVERTER_N)),
-    "load_unit": ("res_high_po_5p73", {"l": P["rload_unit_l"]}),
-    "rb1": ("res_high_po_0p69", {"l": P["rb1_l"]}),
-    "rb2": ("res_high_po_0p69", {"l": P["rb2_l"]}),
-    "rvc": ("res_high_po_0p69", {"l": P["rvc_l"]}),
-    "rboost": ("res_high_po_0p69", {"l": P["rboost_l"]}),
-    "rdrain_n": ("res_high_po_0p69", {"l": P["rdrain_n_l"]}),
-    "rdrain_p": ("res_high_po_0p69", {"l": P["rdrain_p_l"]}),
-    "cc": ("cap_mim_m3_1", {"w": P["cc_side"], "l": P["cc_side"]}),
-    "decap": ("cap_mim_m3_1", {"w": DECAP_SIDE, "l": DECAP_SIDE}),
+    "m1_half": device(XM1, int(XM1["nf"]) // 2),
+    "m1_diode": device(bias("xd1")),
+    "m2_half": device(XM2, int(XM2["nf"]) // 2 + 1),
+    "m2_diode": device(bias("xd2")),
+    "replica": device(bias("xr2"), topc=0),
+    "cascode_half": device(XM3, int(XM3["nf"]) // 2),
+    "cascode_unit": device(bias("xcas1")),
+    "vc_diode": device(bias("xd3"), botc=0),
+    "reference": device(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2),
+    "mirror": device(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2),
+    "copy_switch": device(bias("xen")),
+    "boost_switch": device(bias("xsw_boost")),
+    "clamp_vc": device(bias("xoff_vc")),
+    "clamp_gate1": device(bias("xoff_g1")),
+    "clamp_gate2": device(bias("xoff_g2")),
+    "mirror_off": device(bias("xpoff")),
+    "enable_p": device(instance("lna_enable", "xp")),
+    "enable_n": device(instance("lna_enable", "xn")),
+    "switch": device(instance("lna_load", "xsw")),
+    "inverter_p": device(instance("lna_range", "xp")),
+    "inverter_n": device(instance("lna_range", "xn")),
+    "load_unit": device(instance("lna_load", "xrb_1")),
+    "rb1": device(bias("xrb1")),
+    "rb2": device(bias("xrb2")),
+    "rboost": device(bias("xrboost")),
+    "rdrain_n": device(bias("xrn")),
+    "rdrain_p": device(bias("xrp")),
+    "cc": device(instance("lna_core", "xcc")),
+    "shunt": device(instance("lna_core", "xcsh")),
+    "decap": device(bias("xcd1_1")),
 }
+
+# Gate straps
+# At 0.15 um the generator contacts each finger at one end only, alternating. M1's cells get a
+# poly strap along each row of gate pads, so every finger is contacted at both ends as the gate
+# resistance in sizes.spice assumes.
+BOTH_ENDS = ("m1_half", "m1_diode")
 
 
 # Layers
@@ -156,7 +193,20 @@ def generate_cells():
     for name in DEVICES:
         library = gdstk.read_gds(str(CELLS / f"{name}.gds"), unit=1e-6)
         cells[name] = next(cell for cell in library.cells if cell.name == name)
+    for name in BOTH_ENDS:
+        strap_gate_ends(cells[name])
     return cells
+
+
+def strap_gate_ends(cell):
+    """Run a poly strap along each row of gate pads, over every finger's end."""
+    poly = layer_boxes(cell, POLY)
+    diff = union_box(layer_boxes(cell, DIFF))
+    heads = [box for box in poly if box[3] - box[1] < 0.5]
+    x0, x1 = min(box[0] for box in poly), max(box[2] for box in poly)
+    for row in ([box for box in heads if box[1] > diff[3]], [box for box in heads if box[3] < diff[1]]):
+        y0, y1 = min(box[1] for box in row), max(box[3] for box in row)
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=POLY[0], datatype=POLY[1]))
 
 
 def layer_boxes(cell, layer):
@@ -276,13 +326,16 @@ def stripe_centre(stripe):
     return (stripe[0] + stripe[2]) / 2
 
 
-def strap(draw, device, indices, y0, y1, extend_left=0.0, extend_right=0.0):
-    """Join the chosen source and drain stripes with a met2 strap between y0 and y1."""
+def strap(draw, device, indices, y0, y1, reach=()):
+    """Join the chosen source and drain stripes with a met2 strap between y0 and y1 that also
+    reaches under a via at each x of `reach`."""
     centres = [stripe_centre(device.stripes[i]) for i in indices]
     for x in centres:
         draw.rect(M1, x - 0.13, y0, x + 0.13, y1)
         draw.cuts(M1, x - 0.075, y0 + 0.085, x + 0.075, y1 - 0.085)
-    return draw.rect(M2, min(centres) - 0.13 - extend_left, y0, max(centres) + 0.13 + extend_right, y1)
+    x0 = min([x - 0.13 for x in centres] + [x - WIRE / 2 for x in reach])
+    x1 = max([x + 0.13 for x in centres] + [x + WIRE / 2 for x in reach])
+    return draw.rect(M2, x0, y0, x1, y1)
 
 
 def gate_bar(draw, pads, side, reach=0.2, x0=None, x1=None):
@@ -336,15 +389,18 @@ def tap_ring(draw, x0, y0, x1, y1, kind, width=0.29):
 
 ROW_GAP = 2.4      # diffusion to diffusion between the input and cascode rows
 COLUMN_GAP = 1.5   # between a half array and its diode finger, room for one met3 column
+SUB_GAP = 1.2      # between the diode and the VC replica, room for the replica's drain column
 MARGIN = 1.6       # device to guard ring
 
 
-def band(device, where, height=None, inset=0.2):
-    """The y span of a met2 strap band inside a device's diffusion."""
+def band(device, where, height=None):
+    """The y span of a met2 strap band inside a device's diffusion, inset from its edge by 0.2 um
+    or less on a narrow finger, so that two bands fit."""
     y0, y1 = device.diff[1], device.diff[3]
     if height is None:
         height = min(1.0, (y1 - y0 - 1.0) / 2)
     height = max(height, 0.32)
+    inset = min(0.2, snap((y1 - y0 - 2 * height - 0.3) / 2))
     if where == "bottom":
         return snap(y0 + inset), snap(y0 + inset + height)
     return snap(y1 - inset - height), snap(y1 - inset)
@@ -362,12 +418,31 @@ def even(device, start):
 
 def split_stripes(device, side, dummy):
     """Source and drain stripes of a half array with its sources outermost, whose outer end
-    finger may be a dummy."""
-    odds = list(range(1, len(device.stripes), 2))
-    evens = list(range(0, len(device.stripes), 2))
-    if side == "left":
-        return ([0] + odds, evens[1:]) if dummy else (evens, odds)
-    return (odds + [len(device.stripes) - 1], evens[:-1]) if dummy else (odds, evens)
+    finger may be a dummy on the source."""
+    count = len(device.stripes)
+    real = list(range(1, count) if dummy and side == "left" else range(count - 1) if dummy else range(count))
+    outer = real[0] if side == "left" else real[-1]
+    sources = [i for i in real if (i - outer) % 2 == 0]
+    drains = [i for i in real if (i - outer) % 2]
+    if dummy:
+        sources.append(0 if side == "left" else count - 1)
+    return sorted(sources), drains
+
+
+def terminals(device):
+    """Drain and source stripes of a single device, with a source stripe at its right end."""
+    sources = list(range(len(device.stripes) - 1, -1, -2))
+    return [i for i in range(len(device.stripes)) if i not in sources], sources
+
+
+def gate_frame(draw, device):
+    """Join a device's gate pads with a bar on each side and close the bars into a met1 frame."""
+    left, right = snap(device.diff[0] - 0.7), snap(device.diff[2] + 0.7)
+    bar_top = gate_bar(draw, device.gate_top, "top", x0=left - 0.15, x1=right + 0.15)
+    bar_bottom = gate_bar(draw, device.gate_bottom, "bottom", x0=left - 0.15, x1=right + 0.15)
+    for outer in (left, right):
+        draw.rect(M1, outer - 0.15, bar_bottom[1], outer + 0.15, bar_top[3])
+    return bar_top, bar_bottom
 
 
 def outer_gate(draw, bar, outer, reach_to):
@@ -379,32 +454,41 @@ def outer_gate(draw, bar, outer, reach_to):
     draw.rect(M2, outer - 0.15, min(bar[1], reach_to), outer + 0.15, max(bar[3], reach_to))
 
 
-def draw_half(top, draw, cells, x, y, lower, diode, dummies):
-    """Draw one amplifying half: the input row with its diode finger between two half arrays,
-    and the cascode row above with its unit finger over the diode. Returns the ring box and pins."""
+def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
+    """Draw one amplifying half: the input row with its mirror devices between two half arrays,
+    and the cascode row above at y_upper. `middle` pairs each device of the input row's middle with
+    the one above it, and its first pair, the mirror diode under its cascode unit, is wired here.
+    Returns the ring box and pins."""
     pins = {}
 
-    # place both rows in common slots, so that the cascode row lines up with the input row
     def width(name):
         box = union_box(layer_boxes(cells[name], DIFF))
         return box[2] - box[0]
 
+    def height(name):
+        box = union_box(layer_boxes(cells[name], DIFF))
+        return box[3] - box[1]
+
+    # place both rows in common slots, so that the cascode row lines up with the input row
     slot = max(width(lower), width("cascode_half"))
-    slot_diode = max(width(diode), width("cascode_unit"))
+    widths = [max(width(below), width(above)) for below, above in middle]
     x_left = x
     x_middle = snap(x + slot + COLUMN_GAP)
-    x_right = snap(x_middle + slot_diode + COLUMN_GAP)
+    centres = [snap(x_middle + sum(widths[:k]) + k * SUB_GAP + widths[k] / 2) for k in range(len(middle))]
+    x_right = snap(x_middle + sum(widths) + (len(middle) - 1) * SUB_GAP + COLUMN_GAP)
+    y = snap(y_upper - ROW_GAP - max(height(name) for name in [lower] + [below for below, _ in middle]))
     left = place_mos(top, cells[lower], snap(x_left + (slot - width(lower)) / 2), y)
-    middle = place_mos(top, cells[diode], snap(x_middle + (slot_diode - width(diode)) / 2), y)
     right = place_mos(top, cells[lower], snap(x_right + (slot - width(lower)) / 2), y)
-    y_upper = left.diff[3] + ROW_GAP
+    middles = [place_mos(top, cells[below], snap(x_c - width(below) / 2), y) for x_c, (below, _) in zip(centres, middle)]
     cascode_left = place_mos(top, cells["cascode_half"], snap(x_left + (slot - width("cascode_half")) / 2), y_upper)
-    unit = place_mos(top, cells["cascode_unit"], snap(x_middle + (slot_diode - width("cascode_unit")) / 2), y_upper)
     cascode_right = place_mos(top, cells["cascode_half"], snap(x_right + (slot - width("cascode_half")) / 2), y_upper)
+    units = [place_mos(top, cells[above], snap(x_c - width(above) / 2), y_upper + height("cascode_half") - height(above))
+             for x_c, (_, above) in zip(centres, middle)]
+    diode, unit = middles[0], units[0]
 
     gap_left = snap(x_left + slot + COLUMN_GAP / 2)
-    gap_right = snap(x_middle + slot_diode + COLUMN_GAP / 2)
-    column = snap(x_middle + slot_diode / 2)
+    gap_right = snap(x_right - COLUMN_GAP / 2)
+    column = centres[0]
 
     # join input gates
     outer_left = snap(x_left - 0.7)
@@ -425,9 +509,10 @@ def draw_half(top, draw, cells, x, y, lower, diode, dummies):
     gate_wire = draw.rect(M2, outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])
     pins["gate"] = gate_wire
 
-    # join the diode gate to the column on the left
-    diode_bar = gate_bar(draw, middle.gate_top, "top", x0=gap_left - 0.2)
-    gate_bar(draw, middle.gate_bottom, "bottom")
+    # join the middle gates, and the diode's to the column on the left
+    # Every device under the middle shares the diode's gate.
+    diode_bar = gate_bar(draw, diode.gate_top, "top", x0=gap_left - 0.2)
+    gate_bar(draw, [pad for device in middles for pad in device.gate_bottom], "bottom")
     pins["diode_gate"] = diode_bar
 
     # strap the input row
@@ -437,17 +522,16 @@ def draw_half(top, draw, cells, x, y, lower, diode, dummies):
         sources, drains = split_stripes(device, side, dummies)
         pins.setdefault("source", []).append(strap(draw, device, sources, *low))
         pins.setdefault("drain", []).append(strap(draw, device, drains, *high))
-    diode_low = band(middle, "bottom")
-    diode_high = band(middle, "top")
-    strap(draw, middle, [0], *diode_high, extend_right=middle.stripes[1][2] - middle.stripes[0][2])
-    strap(draw, middle, [1], *diode_low, extend_right=gap_right - middle.stripes[1][2] + 0.2)
+    diode_low = band(diode, "bottom")
+    diode_high = band(diode, "top")
+    strap(draw, diode, terminals(diode)[0], *diode_high, reach=[column])
+    for device in middles:
+        strap(draw, device, terminals(device)[1], *diode_low, reach=[gap_right])
 
     # join cascode gates
-    upper_devices = (cascode_left, unit, cascode_right)
-    pads_top = [p for d in upper_devices for p in d.gate_top]
-    pads_bottom = [p for d in upper_devices for p in d.gate_bottom]
-    cascode_top = gate_bar(draw, pads_top, "top")
-    cascode_bottom = gate_bar(draw, pads_bottom, "bottom")
+    upper_devices = [cascode_left, *units, cascode_right]
+    cascode_top = gate_bar(draw, [p for d in upper_devices for p in d.gate_top], "top")
+    cascode_bottom = gate_bar(draw, [p for d in upper_devices for p in d.gate_bottom], "bottom")
     for outer in (outer_left, outer_right):
         outer_gate(draw, cascode_top, outer, strap_y(cascode_bottom))
         outer_gate(draw, cascode_bottom, outer, strap_y(cascode_top))
@@ -459,36 +543,38 @@ def draw_half(top, draw, cells, x, y, lower, diode, dummies):
         sources, drains = split_stripes(device, side, False)
         strap(draw, device, sources, *c_low)
         pins.setdefault("output", []).append(strap(draw, device, drains, *c_high))
-    strap(draw, unit, [0], *c_low, extend_right=unit.stripes[1][2] - unit.stripes[0][2])
-    strap(draw, unit, [1], *c_high, extend_left=unit.stripes[1][0] - gap_left + 0.2)
+    unit_drains, unit_sources = terminals(unit)
+    strap(draw, unit, unit_sources, *c_low, reach=[column])
+    strap(draw, unit, unit_drains, *c_high, reach=[gap_left])
 
     # join the diode drain to the unit source
-    draw.via(M2, M3, column, (diode_high[0] + diode_high[1]) / 2, 0.5, diode_high[1] - diode_high[0])
-    draw.via(M2, M3, column, (c_low[0] + c_low[1]) / 2, 0.5, c_low[1] - c_low[0])
+    draw.via(M2, M3, column, strap_y(diode_high), 0.5, diode_high[1] - diode_high[0])
+    draw.via(M2, M3, column, strap_y(c_low), 0.5, c_low[1] - c_low[0])
     draw.vwire(M3, column, diode_high[0], c_low[1], 0.5)
 
     # join the drains to the cascode sources, and both sides together
+    # The columns sit over the cascode halves, the narrower of the two rows.
     link_y = snap((left.diff[3] + cascode_left.diff[1]) / 2)
-    for device, strap_high, strap_low in ((left, high, c_low), (right, high, c_low)):
+    links = []
+    for device in (cascode_left, cascode_right):
         xs = [stripe_centre(device.stripes[i]) for i in spread(device, 3)]
         for x_wire in xs:
-            draw.via(M2, M3, x_wire, (strap_high[0] + strap_high[1]) / 2, 0.5, strap_high[1] - strap_high[0])
-            draw.via(M2, M3, x_wire, (strap_low[0] + strap_low[1]) / 2, 0.5, strap_low[1] - strap_low[0])
-            draw.vwire(M3, x_wire, strap_high[0], strap_low[1], 0.5)
+            draw.via(M2, M3, x_wire, strap_y(high), 0.5, high[1] - high[0])
+            draw.via(M2, M3, x_wire, strap_y(c_low), 0.5, c_low[1] - c_low[0])
+            draw.vwire(M3, x_wire, high[0], c_low[1], 0.5)
         draw.via(M3, M4, xs[1], link_y, 0.5, 0.5)
-    link_x0 = stripe_centre(left.stripes[spread(left, 3)[1]]) - 0.4
-    link_x1 = stripe_centre(right.stripes[spread(right, 3)[1]]) + 0.4
-    pins["link"] = draw.hwire(M4, link_x0, link_x1, link_y, 0.8)
+        links.append(xs[1])
+    pins["link"] = draw.hwire(M4, links[0] - 0.4, links[1] + 0.4, link_y, 0.8)
 
     # mark the columns and edges for the caller
     inner = union_box([left.bbox, right.bbox, cascode_left.bbox, cascode_right.bbox,
                        (outer_left - 0.15, cascode_bottom[1], outer_right + 0.15, cascode_top[3]),
                        (outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])])
     ring = (inner[0] - MARGIN, inner[1] - MARGIN, inner[2] + MARGIN, inner[3] + MARGIN)
-    pins.update(left=left, right=right, middle=middle, unit=unit, cascode_left=cascode_left,
+    pins.update(left=left, right=right, middles=middles, units=units, centres=centres, cascode_left=cascode_left,
                 cascode_right=cascode_right, gap_left=gap_left, gap_right=gap_right, column=column,
-                low=low, high=high, c_high=c_high, diode_low=diode_low, ring=ring,
-                outer_left=outer_left, outer_right=outer_right, link_y=link_y)
+                low=low, high=high, c_low=c_low, c_high=c_high, diode_low=diode_low, ring=ring,
+                cascode_top=cascode_top, outer_left=outer_left, outer_right=outer_right, link_y=link_y)
     return pins
 
 
@@ -589,11 +675,40 @@ class Tracks:
         return min(self.y.values())
 
 
-def join_stripe_to_bar(draw, stripe, bar):
-    """Tie a diode's drain stripe to its gate bar above, in met1 without a notch."""
-    x1 = bar[0] + 0.05 if stripe[2] < bar[0] else stripe[2]
-    draw.rect(M1, stripe[0], stripe[3] - 0.05, max(x1, stripe[2]), bar[1] + 0.05)
-    draw.rect(M1, stripe[0], bar[1], bar[2], bar[3])
+def join_stripe_to_bar(draw, stripe, bar, pad):
+    """Tie a diode's drain stripe to its gate bar above, in met1 over the gate pad beside it,
+    so that no notch is left between them."""
+    draw.rect(M1, stripe[0], stripe[3] - 0.05, stripe[2], bar[3])
+    draw.rect(M1, min(stripe[0], pad[0]), pad[1], max(stripe[2], pad[2]), bar[3])
+
+
+def draw_switches(top, draw, tracks, cells, switches, x, y_top):
+    """Place small transistors in a row, top-aligned at y_top, each in a frame of gate bars, and
+    take their drains, gates and sources to the tracks. A source on a supply is left for the caller
+    to drop to its ring. Returns the outlines and those drops."""
+    outlines, drops = [], []
+    for name, source, drain, gate in switches:
+        diff = union_box(layer_boxes(cells[name], DIFF))
+        device = place_mos(top, cells[name], x, y_top - (diff[3] - diff[1]))
+        bar_top, bar_bottom = gate_frame(draw, device)
+        drains, sources = terminals(device)
+        x_source = snap(device.diff[0] - 0.7)
+        x_drain = stripe_centre(device.stripes[drains[len(drains) // 2]])
+        x_gate = snap(bar_top[2] - 0.3)
+        source_strap = strap(draw, device, sources, *band(device, "bottom"), reach=[x_source])
+        drain_strap = strap(draw, device, drains, *band(device, "top"))
+        draw.via(M2, M3, x_drain, strap_y(drain_strap), WIRE, drain_strap[3] - drain_strap[1])
+        tracks.land(drain, x_drain, strap_y(drain_strap))
+        draw.via(M1, M3, x_gate, strap_y(bar_top), 0.32, bar_top[3] - bar_top[1])
+        tracks.land(gate, x_gate, strap_y(bar_top))
+        if source in ("VSS", "VDD"):
+            drops.append((x_source, strap_y(source_strap), source_strap))
+        else:
+            draw.via(M2, M3, x_source, strap_y(source_strap), WIRE, source_strap[3] - source_strap[1])
+            tracks.land(source, x_source, strap_y(source_strap))
+        outlines.append(union_box([device.bbox, bar_top, bar_bottom]))
+        x = snap(device.diff[2] + 2.6)
+    return outlines, drops
 
 
 def tie_dummy(draw, pad, stripe):
@@ -701,24 +816,23 @@ def build():
     vss_left, vss_right, vdd_right = [], [], []
 
     # draw half A
-    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m1_diode", dummies=False)
+    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", [("m1_diode", "cascode_unit")], dummies=False)
     ring_a = tap_ring(draw, *a["ring"], "p")
     side_a = ring_sides(ring_a)
 
-    # place Cc between d1 and g2
+    # place Cc beside half A, level with its top
     # The schematic decides which node takes the bottom plate (its second node), and the cell
     # is turned so that the plate's met4 strip faces that node.
-    rows_middle = (a["left"].diff[1] + a["cascode_left"].diff[3]) / 2
     (_, cy0), (_, cy1) = cells["cc"].bounding_box()
-    bottom_on_d1 = capacitor_nodes("xcc")[1].lower() == "d1"
-    cc = Mim(top, cells["cc"], ring_a[2] + 1.6, rows_middle - (cy1 - cy0) / 2, mirror=bottom_on_d1)
+    bottom_on_d1 = instance("lna_core", "xcc")["nodes"][1].lower() == "d1"
+    cc = Mim(top, cells["cc"], ring_a[2] + 1.6, ring_a[3] - (cy1 - cy0), mirror=bottom_on_d1)
     cc_d1, cc_g2 = (cc.strip, cc.top_plate) if bottom_on_d1 else (cc.top_plate, cc.strip)
 
-    # draw half B with its cascode row level with half A's
-    m2_width = DEVICES["m2_half"][1]["w"]
-    b_x = cc.bbox[2] + 6.0 + 0.29 + MARGIN + 0.85
-    b_y = a["cascode_left"].diff[1] - ROW_GAP - m2_width
-    b = draw_half(top, draw, cells, b_x, b_y, "m2_half", "m2_diode", dummies=True)
+    # draw half B with its cascode row level with half A's, right of the shunt's place
+    (sx0, sy0), (sx1, sy1) = cells["shunt"].bounding_box()
+    b_x = cc.bbox[2] + 1.6 + (sx1 - sx0) + 1.5 + 0.29 + MARGIN + 0.85
+    b = draw_half(top, draw, cells, b_x, 0.0, "m2_half", [("m2_diode", "cascode_unit"), ("replica", "vc_diode")],
+                  dummies=True)
     ring_b = tap_ring(draw, *b["ring"], "p")
     side_b = ring_sides(ring_b)
 
@@ -740,7 +854,7 @@ def build():
             draw.via(M2, M4, snap(box[0] + fraction * (box[2] - box[0])), s1_y, WIRE, s1_height)
     draw.rect(M4, x_edge, a["low"][0], a["source"][1][2], a["low"][1])
 
-    # tie the diode sources and half B's sources to the rings
+    # tie the middle sources and half B's sources to the rings
     for half, side in ((a, side_a), (b, side_b)):
         drop(draw, half["gap_right"], strap_y(half["diode_low"]),
              (0, half["diode_low"][0], 0, half["diode_low"][1]), side["bottom"])
@@ -751,11 +865,15 @@ def build():
     # join d1 and g2 to Cc
     link = a["link"]
     draw.rect(M4, link[2] - 0.5, link[1], cc_d1[0] + 0.3, link[3])
-    g2_x = snap(ring_b[0] - 3.0)
+    g2_x = b["outer_left"]
     g2_y = strap_y(b["gate"])
-    draw.rect(M2, g2_x - 0.25, b["gate"][1], b["gate"][0] + 0.1, b["gate"][3])
     draw.via(M2, M4, g2_x, g2_y, WIRE, b["gate"][3] - b["gate"][1])
     draw.hwire(M4, cc_g2[2] - 0.3, g2_x + 0.25, g2_y, 0.8)
+
+    # place the shunt beside Cc, under g2's wire, with its top plate joined to Cc's
+    shunt = Mim(top, cells["shunt"], cc.bbox[2] + 1.6, g2_y - 1.2 - (sy1 - sy0))
+    y_join = (max(shunt.top_plate[1], cc_g2[1]) + 0.5, min(shunt.top_plate[3], cc_g2[3]) - 0.5)
+    draw.rect(M4, cc_g2[2] - 0.3, y_join[0], shunt.top_plate[0] + 0.3, y_join[1])
 
     # label the inner nets that the model drives
     # The labels keep these names in an extraction that does not match the schematic.
@@ -805,22 +923,29 @@ def build():
     x_bridge = snap((a["gap_right"] + ring_a[2]) / 2)
     draw.rect(M1, x_bridge - 0.5, ring_rb1[3] - 0.29, x_bridge + 0.5, ring_a[1] + 0.29)
 
-    # place Rb2 under the g2 stack, between Cc and half B
+    # place Rb2 under half B with its g2 end under the g2 column
     rb2_cell = cells["rb2"]
     (rx0, ry0), (rx1, ry1) = rb2_cell.bounding_box()
-    rb2 = Resistor(top, rb2_cell, g2_x - (rx1 - rx0) / 2, g2_y - 2.0 - (ry1 - ry0))
+    rb2 = Resistor(top, rb2_cell, g2_x - (rx1 - rx0) / 2, ring_b[1] - 1.0 - 0.29 - 0.8 - (ry1 - ry0))
     ring_rb2 = group_ring(draw, [rb2.bbox], "p", margin=0.8)
     x_g2_end, y_g2_end = centre(rb2.top)
     draw.via(M1, M3, x_g2_end, y_g2_end, 0.5, 0.5)
     column(draw, g2_x, g2_y, y_g2_end)
     x_gate2_end, y_gate2_end = centre(rb2.bottom)
     draw.via(M1, M3, x_gate2_end, y_gate2_end, 0.5, 0.5)
-    y_bridge = strap_y(ring_rb2)
-    draw.rect(M1, ring_rb2[2] - 0.29, y_bridge - 0.5, ring_b[0] + 0.29, y_bridge + 0.5)
+    x_bridge = snap(ring_rb2[2] - 0.8)
+    draw.rect(M1, x_bridge - 0.5, ring_rb2[3] - 0.29, x_bridge + 0.5, ring_b[1] + 0.29)
+
+    # tie the shunt's bottom plate to VSS at Rb2's ring
+    side_rb2 = ring_sides(ring_rb2)
+    y_shunt = strap_y(ring_rb2)
+    draw.hwire(M4, shunt.strip[0], side_rb2["left"] + 0.25, y_shunt, 1.0)
+    draw.via(M1, M4, side_rb2["left"], y_shunt, 0.29, 1.0)
 
     # bias channel
-    tracks = Tracks(draw, ["gate2", "gate1", "vc", "pgate", "pdrain", "ibias", "nref", "vcs", "boost", "range_b"],
-                    min(ring_rb1[1], ring_rb2[1], ring_b[1]) - 1.2)
+    tracks = Tracks(draw, ["gate2", "gate1", "vc", "rep", "vcs", "pgate", "pdrain", "ibias", "nref", "ndrain",
+                           "en", "en_b", "range_b"],
+                    min(ring_rb1[1], ring_rb2[1], ring_b[1], cc.bbox[1], shunt.bbox[1]) - 1.2)
     tracks.land("gate1", x_gate1_end, y_gate1_end)
     tracks.land("gate2", x_gate2_end, y_gate2_end)
     tracks.land("gate1", a["gap_left"], strap_y(a["c_high"]))
@@ -828,79 +953,65 @@ def build():
     tracks.land("vc", a["outer_left"], cascode_middle["a"])
     tracks.land("vc", b["outer_right"], cascode_middle["b"])
 
+    # wire the VC replica beside the M2 diode
+    # The replica's drain column runs between the diode and the replica, and the cascode diode's
+    # source column over the replica's source.
+    replica, vc_diode = b["middles"][1], b["units"][1]
+    x_rep = snap((b["centres"][0] + b["centres"][1]) / 2)
+    rep_strap = strap(draw, replica, terminals(replica)[0], *band(replica, "top"), reach=[x_rep])
+    draw.via(M2, M3, x_rep, strap_y(rep_strap), WIRE, rep_strap[3] - rep_strap[1])
+    tracks.land("rep", x_rep, strap_y(rep_strap))
+    vc_drain, vc_source = terminals(vc_diode)
+    join_stripe_to_bar(draw, vc_diode.stripes[vc_drain[0]], b["cascode_top"], vc_diode.gate_top[0])
+    vcs_strap = strap(draw, vc_diode, vc_source, *band(vc_diode, "bottom"))
+    x_vcs = stripe_centre(vc_diode.stripes[vc_source[0]])
+    draw.via(M2, M3, x_vcs, strap_y(vcs_strap), WIRE, vcs_strap[3] - vcs_strap[1])
+    tracks.land("vcs", x_vcs, strap_y(vcs_strap))
+
     # place the reference pair below the channel
     bias_top = tracks.bottom - 1.0 - 0.29 - MARGIN
     reference = draw_array(top, draw, cells["reference"], ring_a[0] + 0.29 + MARGIN + 0.85, bias_top - 0.3,
                            REFERENCE_ROWS, REFERENCE_ROW_ORDER, "VSS")
-    for net in ("nref", "pgate"):
+    for net in ("nref", "ndrain"):
         for x_column in array_columns(draw, reference, net, range(len(reference["stripes"][net]))):
             tracks.land(net, x_column, strap_y(reference["bands"][-1][net]))
     ibias_bar = reference["top_bar"]
     x_ibias = stripe_centre(reference["rows"][0].stripes[3])
     draw.via(M1, M3, x_ibias, strap_y(ibias_bar), 0.32, ibias_bar[3] - ibias_bar[1])
     tracks.land("ibias", x_ibias, strap_y(ibias_bar))
-    tracks.xs["ibias"].append(x_edge + 0.25)
-    ibias_y = tracks.y["ibias"]
+    for net in ("ibias", "en"):
+        tracks.xs[net].append(x_edge + 0.25)
 
-    # place the VC replica and the boost switch beside it
-    row_top = reference["rows"][0].diff[3]
-    xd3 = place_mos(top, cells["cascode_unit"], reference["box"][2] + 2.4, row_top - DEVICES["cascode_unit"][1]["w"])
-    vc_bar = gate_bar(draw, xd3.gate_top, "top", x0=xd3.stripes[0][0] - 1.0)
-    join_stripe_to_bar(draw, xd3.stripes[0], vc_bar)
-    gate_bar(draw, xd3.gate_bottom, "bottom")
-    vcs_strap = strap(draw, xd3, [1], *band(xd3, "bottom"))
-    x_vcs = stripe_centre(xd3.stripes[1])
-    draw.via(M2, M3, x_vcs, strap_y(vcs_strap), WIRE, vcs_strap[3] - vcs_strap[1])
-    tracks.land("vcs", x_vcs, strap_y(vcs_strap))
-    x_vc_bar = snap(vc_bar[0] + 0.25)
-    draw.via(M1, M3, x_vc_bar, strap_y(vc_bar), 0.32, vc_bar[3] - vc_bar[1])
-    tracks.land("vc", x_vc_bar, strap_y(vc_bar))
-
-    boost_switch = place_mos(top, cells["boost_switch"], xd3.diff[2] + 2.6, row_top - DEVICES["boost_switch"][1]["w"])
-    s_left, s_right = boost_switch.diff[0], boost_switch.diff[2]
-    s_top = gate_bar(draw, boost_switch.gate_top, "top", x0=s_left - 0.85, x1=s_right + 0.85)
-    s_bottom = gate_bar(draw, boost_switch.gate_bottom, "bottom", x0=s_left - 0.85, x1=s_right + 0.85)
-    for outer in (s_left - 0.7, s_right + 0.7):
-        draw.rect(M1, outer - 0.15, s_bottom[1], outer + 0.15, s_top[3])
-    boost_vss = strap(draw, boost_switch, [0, 2], *band(boost_switch, "bottom", 0.5), extend_left=1.0)
-    boost_drain = strap(draw, boost_switch, [1], *band(boost_switch, "top", 0.5))
-    x_boost = stripe_centre(boost_switch.stripes[1])
-    draw.via(M2, M3, x_boost, strap_y(boost_drain), WIRE, boost_drain[3] - boost_drain[1])
-    tracks.land("boost", x_boost, strap_y(boost_drain))
-    x_range_b = snap(s_top[2] - 0.3)
-    draw.via(M1, M3, x_range_b, strap_y(s_top), 0.32, s_top[3] - s_top[1])
-    tracks.land("range_b", x_range_b, strap_y(s_top))
-
-    ring_reference = group_ring(draw, [reference["box"], xd3.bbox, vc_bar, boost_switch.bbox, s_top, s_bottom], "p")
+    # place the copy switch, boost switch, enable nfet and clamps beside it
+    outlines, drops = draw_switches(top, draw, tracks, cells, BIAS_SWITCHES, reference["box"][2] + 2.4,
+                                    reference["rows"][0].diff[3])
+    ring_reference = group_ring(draw, [reference["box"]] + outlines, "p")
     side_reference = ring_sides(ring_reference)
     for x_column in array_columns(draw, reference, "VSS", (1, 3, 5)):
         draw.via(M1, M3, x_column, side_reference["bottom"], WIRE, 0.29)
         column(draw, x_column, side_reference["bottom"], strap_y(reference["bands"][0]["VSS"]))
-    drop(draw, snap(stripe_centre(boost_switch.stripes[0]) - 0.85), strap_y(boost_vss), boost_vss, side_reference["bottom"])
+    for x_drop, y_strap, source_strap in drops:
+        drop(draw, x_drop, y_strap, source_strap, side_reference["top"])
 
     # place the bias resistors in a row, top ends up
     # Each bottom end is brought up through the gap to its right, so no column passes a pad.
-    resistors = [("rdrain_n", "ibias", "nref"), ("rdrain_p", "pgate", "pdrain"),
-                 ("rvc", "vcs", "boost"), ("rboost", "boost", "VSS")]
+    resistors = [("rdrain_n", "ibias", "nref"), ("rdrain_p", "pgate", "pdrain"), ("rboost", "vcs", "rep")]
     x_resistor = ring_reference[2] + 1.5 + 0.29 + 0.8
     resistor_pitch = 1.27 + 1.3
-    placed = []
+    outlines = []
     for i, (name, upper_net, lower_net) in enumerate(resistors):
         (_, ry0), (_, ry1) = cells[name].bounding_box()
         resistor = Resistor(top, cells[name], x_resistor + i * resistor_pitch, bias_top - (ry1 - ry0))
         x_top, y_top = centre(resistor.top)
         draw.via(M1, M3, x_top, y_top, 0.5, 0.5)
         tracks.land(upper_net, x_top, y_top)
-        if lower_net != "VSS":
-            x_lane = snap(resistor.bbox[2] + 0.65)
-            y_low = centre(resistor.bottom)[1]
-            draw.rect(M1, resistor.bottom[0], resistor.bottom[1], x_lane + 0.25, resistor.bottom[3])
-            draw.via(M1, M3, x_lane, y_low, 0.5, 0.5)
-            tracks.land(lower_net, x_lane, y_low)
-        placed.append(resistor)
-    ring_resistors = group_ring(draw, [r.bbox for r in placed], "p", margin=0.8)
-    vss_end = placed[-1].bottom
-    draw.rect(M1, vss_end[0], ring_resistors[1], vss_end[2], vss_end[1] + 0.1)
+        x_lane = snap(resistor.bbox[2] + 0.65)
+        y_low = centre(resistor.bottom)[1]
+        draw.rect(M1, resistor.bottom[0], resistor.bottom[1], x_lane + 0.25, resistor.bottom[3])
+        draw.via(M1, M3, x_lane, y_low, 0.5, 0.5)
+        tracks.land(lower_net, x_lane, y_low)
+        outlines += [resistor.bbox, (x_lane - 0.25, y_low - 0.25, x_lane + 0.25, y_low + 0.25)]
+    ring_resistors = group_ring(draw, outlines, "p", margin=0.8)
     y_bridge = snap((ring_resistors[1] + ring_resistors[3]) / 2)
     draw.rect(M1, ring_reference[2] - 0.29, y_bridge - 0.5, ring_resistors[0] + 0.29, y_bridge + 0.5)
 
@@ -913,7 +1024,7 @@ def build():
     upper_top = snap(min(ring_reference[1], ring_resistors[1]) - 1.2 - 0.9)
     upper = [Mim(top, decap, x_gate2 + 1.6 + i * decap_pitch, upper_top - (dy1 - dy0)) for i in range(2)]
 
-    # place the pfet mirror
+    # place the pfet mirror, with the mirror's off switch and the enable pfet at its right
     mirror = draw_array(top, draw, cells["mirror"],
                         max(ring_resistors[2], upper[-1].bbox[2]) + 1.6 + 0.29 + MARGIN + 0.85, bias_top - 0.3,
                         MIRROR_ROWS, MIRROR_ROW_ORDER, "VDD", tap="n")
@@ -933,8 +1044,12 @@ def build():
     x_pgate = stripe_centre(mirror["rows"][0].stripes[3])
     draw.via(M1, M3, x_pgate, strap_y(pgate_bar), 0.32, pgate_bar[3] - pgate_bar[1])
     tracks.land("pgate", x_pgate, strap_y(pgate_bar))
-    ring_mirror = group_ring(draw, [mirror["box"]], "n")
+    outlines, drops = draw_switches(top, draw, tracks, cells, MIRROR_SWITCHES, mirror["box"][2] + 1.6,
+                                    mirror["rows"][0].diff[3])
+    ring_mirror = group_ring(draw, [mirror["box"]] + outlines, "n")
     side_mirror = ring_sides(ring_mirror)
+    for x_drop, y_strap, source_strap in drops:
+        drop(draw, x_drop, y_strap, source_strap, side_mirror["top"])
     for x_column in array_columns(draw, mirror, "VDD", (4, 10, 16, 22)):
         draw.via(M1, M3, x_column, side_mirror["bottom"], WIRE, 0.29)
         column(draw, x_column, side_mirror["bottom"], strap_y(mirror["bands"][0]["VDD"]))
@@ -1014,15 +1129,7 @@ def build():
     switch_n = place_mos(top, switch_cell, array_x0 + array_width / 4 - switch_width / 2, y_switch)
     switch_p = place_mos(top, switch_cell, array_x0 + 3 * array_width / 4 - switch_width / 2, y_switch)
     inverter_p = place_mos(top, cells["inverter_p"], (switch_n.diff[2] + switch_p.diff[0]) / 2 - 0.625, y_switch)
-    bars = {}
-    for device in (switch_n, switch_p, inverter_p):
-        outer_l = snap(device.diff[0] - 0.7)
-        outer_r = snap(device.diff[2] + 0.7)
-        bar_top = gate_bar(draw, device.gate_top, "top", x0=outer_l - 0.15, x1=outer_r + 0.15)
-        bar_bottom = gate_bar(draw, device.gate_bottom, "bottom", x0=outer_l - 0.15, x1=outer_r + 0.15)
-        for outer in (outer_l, outer_r):
-            draw.rect(M1, outer - 0.15, bar_bottom[1], outer + 0.15, bar_top[3])
-        bars[id(device)] = (bar_top, bar_bottom)
+    bars = {id(device): gate_frame(draw, device) for device in (switch_n, switch_p, inverter_p)}
     range_b_y = strap_y(bars[id(switch_n)][1])
     range_y = snap(max(bars[id(switch_n)][0][3], bars[id(switch_p)][0][3]) + 0.8)
 
@@ -1046,13 +1153,13 @@ def build():
                      0.32, bar_bottom[3] - bar_bottom[1])
 
     # strap the inverter pfet
-    inv_vdd = strap(draw, inverter_p, [0, 2], *band(inverter_p, "bottom", 0.4), extend_left=1.0)
+    x_inv_vdd = snap(stripe_centre(inverter_p.stripes[0]) - 0.85)
+    inv_vdd = strap(draw, inverter_p, [0, 2], *band(inverter_p, "bottom", 0.4), reach=[x_inv_vdd])
     inv_out = strap(draw, inverter_p, [1], *band(inverter_p, "top", 0.4))
     x_out = stripe_centre(inverter_p.stripes[1])
     draw.via(M2, M3, x_out, strap_y(inv_out), WIRE, 0.4)
     column(draw, x_out, strap_y(inv_out), range_b_y)
     draw.via(M2, M3, x_out, range_b_y, WIRE, 0.43)
-    x_inv_vdd = snap(stripe_centre(inverter_p.stripes[0]) - 0.85)
     draw.via(M2, M3, x_inv_vdd, strap_y(inv_vdd), WIRE, 0.4)
     vdd_columns.append((x_inv_vdd, strap_y(inv_vdd)))
     inv_bar_top = bars[id(inverter_p)][0]
@@ -1066,12 +1173,10 @@ def build():
 
     # place the inverter nfet in a ring of its own
     inverter_n = place_mos(top, cells["inverter_n"], ring_switch[2] + 2.0 + 0.29 + 1.0 + 0.85, y_switch)
-    n_top = gate_bar(draw, inverter_n.gate_top, "top", x0=inverter_n.diff[0] - 0.85, x1=inverter_n.diff[2] + 0.85)
-    n_bottom = gate_bar(draw, inverter_n.gate_bottom, "bottom", x0=inverter_n.diff[0] - 0.85, x1=inverter_n.diff[2] + 0.85)
-    for outer in (inverter_n.diff[0] - 0.7, inverter_n.diff[2] + 0.7):
-        draw.rect(M1, outer - 0.15, n_bottom[1], outer + 0.15, n_top[3])
-    n_vss = strap(draw, inverter_n, [0, 2], *band(inverter_n, "bottom", 0.32, inset=0.03), extend_left=1.0)
-    n_out = strap(draw, inverter_n, [1], *band(inverter_n, "top", 0.32, inset=0.03))
+    n_top, n_bottom = gate_frame(draw, inverter_n)
+    x_n_vss = snap(stripe_centre(inverter_n.stripes[0]) - 0.85)
+    n_vss = strap(draw, inverter_n, [0, 2], *band(inverter_n, "bottom", 0.32), reach=[x_n_vss])
+    n_out = strap(draw, inverter_n, [1], *band(inverter_n, "top", 0.32))
     x_n_out = stripe_centre(inverter_n.stripes[1])
     x_range_n = snap(n_top[2] - 0.3)
     ring_inverter = group_ring(draw, [inverter_n.bbox, n_top, n_bottom,
@@ -1082,7 +1187,7 @@ def build():
     draw.via(M2, M3, x_n_out, range_b_y, WIRE, 0.43)
     draw.via(M1, M2, x_range_n, strap_y(n_top), 0.32, n_top[3] - n_top[1])
     draw.rect(M2, x_range_n - 0.16, n_top[1], x_range_n + 0.16, range_y + 0.2)
-    drop(draw, snap(stripe_centre(inverter_n.stripes[0]) - 0.85), strap_y(n_vss), n_vss, side_inverter["bottom"])
+    drop(draw, x_n_vss, strap_y(n_vss), n_vss, side_inverter["bottom"])
     x_right_edge = snap(max(ring_inverter[2], ring_load[2], ring_b[2], x_gate1 + 0.5, ring_mirror[2] + 1.0) + 2.0)
 
     # take RANGE_B down the right side to the boost switch
@@ -1133,7 +1238,8 @@ def build():
     # label the ports
     draw.label(M2, "G1", x_edge + 0.3, strap_y(g1_wire))
     draw.label(M4, "S1", x_edge + 0.5, s1_y)
-    draw.label(M2, "IBIAS", x_edge + 0.3, ibias_y)
+    draw.label(M2, "IBIAS", x_edge + 0.3, tracks.y["ibias"])
+    draw.label(M2, "EN", x_edge + 0.3, tracks.y["en"])
     draw.label(M2, "RANGE", x_right_edge + 3.2, range_y)
     draw.label(M2, "OUTP", max(bus_x["OUTP"]), bus_y["OUTP"])
     draw.label(M2, "OUTN", max(bus_x["OUTN"]), bus_y["OUTN"])
