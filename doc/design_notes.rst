@@ -191,7 +191,8 @@ two-tone bench of the first circuit's review gave -9.5 dBm without the boost. Th
 gate and drain as separate polynomials and left out their cross term, which grows as M2 nears
 triode (next note). With the cross terms in, the same strap gives -9.69 dBm in L2 at ss_hot
 (the faults check of ``make signoff`` at a7f1389, 2026-12-23, on the patched, extracted core),
-under the -8 dBm row, and it is the planted fault ``boost_strap``.
+under the -8 dBm row, and it was the planted fault ``boost_strap`` until the core was redrawn
+(note "Boost fault in the redrawn core").
 
 The model missed M2's cross term near triode
 --------------------------------------------
@@ -822,3 +823,140 @@ On the schematic the noise bench gives, against the same bench on 9f52bca
 The higher gain costs the RANGE=1 two-tone IIP3 at ss_hot 0.31 dB in L2:
 -7.34 dBm against -7.03 dBm on the schematic of 9f52bca (im3 bench), 0.66 dB
 over the project's -8 dBm row.
+
+Redrawn core
+------------
+
+The core was redrawn for the wide-swing cascode gate, the enable, the MIM
+shunt on g2 and M1's 64 fingers. It measures 164.7 x 157.5 um (25,938 um2),
+against 157.1 x 148.5 um (23,337 um2) before. Most of the growth is Cc, now
+1.41 pF against 0.52 pF, and the shunt beside it. ``signoff run
+signoff/lna_core.toml`` ends SIGNOFF PASS at 027e5c0: no DRC error in the
+kit's KLayout deck or Magic's rules, 58 devices and 9 ports matched by LVS,
+and the fault ``cc_on_outn`` caught by LVS (OUTN takes Cc's bottom plate).
+
+The figures below come from the extracted core with lna_match as SPICE, one
+``signoff sim signoff/lna.toml BENCH --corner C`` run each at 027e5c0, except
+the gain from G1, which is the core bench of that sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - gain from G1, lna_core alone (dB)
+     - 18.28
+     - 19.44
+     - 16.33
+     - 19.01
+   * - gain L2 and L1, RANGE=0 (dB)
+     -
+     -
+     - 24.56, 21.74
+     -
+   * - S11, worst (dB)
+     -
+     -
+     - -11.78
+     -
+   * - range step (dB)
+     -
+     -
+     - 7.09 to 7.40
+     -
+   * - NF L2 and L1, RANGE=0 (dB)
+     -
+     -
+     - 2.92, 4.04
+     -
+   * - balance seeds in the window
+     -
+     - 35 of 40
+     -
+     -
+   * - amplitude without mismatch (dB)
+     - 0.59
+     - 0.96
+     - 0.44
+     - 1.01
+   * - phase without mismatch (degrees)
+     - 3.78
+     - 4.90
+     - 3.15
+     - 4.50
+   * - model IIP3 L2 and L1, RANGE=1 (dBm)
+     -
+     -
+     - -6.74, -4.05
+     -
+
+The balance rows run the balance bench (40 seeds at ss_cold, ``--samples 0``
+at the other corners). OUTP is low at every corner and in both ranges. On the
+schematic of the same commit the amplitude is 0.47, 0.75, 0.29 and 0.96 dB and
+the phase 2.50, 3.19, 3.20 and 2.76 degrees at tt, ss_cold, ss_hot and
+ff_cold, and 40 of 40 seeds pass at ss_cold. The wiring therefore costs 0.05
+to 0.21 dB of amplitude and up to 1.7 degrees of phase lag on OUTP, most of it
+from d2 (41 fF), while the schematic's own offset of OUTP is larger. The
+mismatch row misses at ss_cold (35 of 40, amplitude 0.64 to 2.09 dB) until Cc
+and Rb2 are re-centred on this extraction with the wiring in
+scripts/sizing_core.py.
+
+Gate fingers contacted at one end
+---------------------------------
+
+The kit's Magic generator contacts a multi-finger device with gates under
+0.26 um at alternate ends, so each of M1's fingers had a contact at one end
+only. Its poly then came to about 48.2 W / (3 L nf), four times the
+``m1_rg`` that ``make size`` writes for fingers contacted at both ends. M1's
+half arrays and its diode now carry a poly strap along each row of gate
+pads, which reaches every finger's open end from the contacts of its
+neighbours. The strap's 0.48 um to each neighbouring pad adds about 35 ohm to a
+1.54 kohm finger, so the gate comes to about 2.1 ohm against the 2.0 ohm of
+``m1_rg``. Magic's sky130A.tech also gives 152 ohm for each poly contact, and
+M1's 64 pads in parallel add about 2.4 ohm that ``m1_rg`` leaves out.
+
+Resistor lane on its guard ring
+-------------------------------
+
+The first LVS of the redrawn core found the replica's drain (rep) shorted to
+VSS. Rboost's lower end is brought up through a met3 column in the gap to its
+right, and the via's met1 pad there reached the guard ring, which enclosed the
+resistors alone by 0.8 um. In the old core this resistor's lower end sat on VSS,
+so no lane was drawn there. The ring now encloses the lanes' vias too.
+
+Replica's open gate pad
+-----------------------
+
+The replica finger (6.5 um) is taller than M2's row, so its top gate pad was
+left unconnected, and its met1 (0.067 um2) broke the 0.083 um2 minimum area
+(met1.6) in both decks. The replica is now drawn with its bottom contact only,
+where it shares the M2 diode's gate bar.
+
+Cc's extracted fringe follows its area
+--------------------------------------
+
+Magic extracts a coupling between d1 and g2 beside the MIM device itself:
+62.1 fF for Cc at 26.4 um against 23.4 fF at 15.97 um, about 0.09 fF/um2 of
+plate area in both, so it grows with the area and not with the perimeter. The
+shunt carries the same term to VSS (about 17 fF), which stays in g2's wiring.
+The signed-off benches simulate both, and ``make size`` adds the Cc term to Cc
+(``CC_FRINGE_FARADS``).
+
+Boost fault in the redrawn core
+-------------------------------
+
+The boost switch now sits between the cascode diode's source (vcs) and the
+replica's drain (rep), and it is drawn by the same code as the other switches
+of the bias, so the old slip, a bottom strap over the switch's drain stripe
+as well, can no longer be made to it alone. Made by hand on a copy, that
+strap joins vcs to rep and keeps Rboost out of circuit in RANGE=1, and the
+model gives -9.64 dBm in L2 at ss_hot. The planted fault ``boost_gate`` is
+now the boost switch's gate taken to the EN track in the table of bias
+switches, whose row above takes EN. With EN high the switch stays on in
+RANGE=1, and the model gives -9.26 dBm in L2 and -6.48 dBm in L1 at ss_hot,
+against -6.74 and -4.05 dBm on the core as drawn (``signoff sim
+signoff/lna.toml model --corner ss_hot`` on patched copies of 027e5c0, after
+``make layout``, extracted core).

@@ -49,7 +49,7 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
 
-The wide-swing cascode gate and EN came after this run, and lna_core's layout has not yet been redrawn for them, so no extracted figure exists for them. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
+The wide-swing cascode gate and EN came after this run. lna_core has since been redrawn for them, and its extracted figures from single benches are in the design notes (section "Redrawn core"), where the balance rows miss at ss_cold until Cc and Rb2 are re-centred on the new extraction. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The wide-swing cascode gate and EN came after this run, and lna_core's layout ha
 
 The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
-The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's drain strapped to VSS in the layout, which leaves M2 near triode in RANGE=1 and fails the model's IIP3 row.
+The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's gate taken to EN in the layout, which keeps Rboost shorted in RANGE=1, leaves M2 near triode and fails the model's IIP3 row.
 
 The IP holds no logic beyond the one inverter of lna_range, which is drawn in the core and judged by the range rows and LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
@@ -120,19 +120,19 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 
 ## Layout
 
-`make layout` draws lna_core (both halves, Cc, the loads, the range switches and inverter, and the bias with its decoupling MIMs) in 157.1 x 148.5 um (23,337 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. From top to bottom the core holds the range switches, the load array, half A, Cc and half B, a routing channel, the bias row and the decoupling MIMs.
+`make layout` draws lna_core (both halves with their mirror devices and the VC replica, Cc and its shunt, the loads, the range switches and inverter, and the bias with its enable, switches, clamps and decoupling MIMs) in 164.7 x 157.5 um (25,938 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. Every size is read from the netlists (sizes.spice and the instance lines), so a resize is drawn on the next `make layout`. From top to bottom the core holds the range switches, the load array, half A, Cc, the shunt and half B, a routing channel, the bias row and the decoupling MIMs.
 
 | matching | how it is drawn |
 |---|---|
-| M1 and its mirror diode | two halves of 15 fingers with the diode finger between them |
-| M2 and its mirror diode | the same, with a dummy finger at each outer end |
-| M3, M4 and the diode cascodes | one 1.55/0.15 um unit finger |
+| M1 and its mirror diode | two equal halves with the diode's two fingers between them, every finger's gate contacted at both ends |
+| M2, its mirror diode and the VC replica | two equal halves with a dummy finger at each outer end, and the diode finger and the replica finger (xr2) between them |
+| M3, M4 and the cascodes of the bias | one 1.55/0.15 um unit finger, each diode cascode over its diode between the halves, and the VC diode (xd3) in half B's cascode row over the replica |
 | loads | one array of 16 units, mirrored about its centre, with a dummy at each end |
 | pfet mirror | 8 rows of 48 fingers, each row ordered ABCD DCBA three times, so the four copies share one centroid |
 | nfet reference | 4 rows, each ordered reference, copy, copy, reference |
-| Cc | beside d1 and g2, with its met3 bottom plate on d1 |
+| Cc and the shunt | side by side between the halves with their top plates joined on g2, Cc's met3 bottom plate on d1 and the shunt's on VSS |
 
-Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
+Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. The copy switch (xen), the boost switch, the enable inverter's nfet and the three clamps sit in the reference pair's ring, and the mirror's off switch with the enable inverter's pfet in the mirror's ring. EN enters on the left edge below IBIAS. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
 
 ## Layout of the project
 
