@@ -539,9 +539,10 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
     # strap the cascode row
     c_low = band(cascode_left, "bottom")
     c_high = band(cascode_left, "top")
+    cascode_sources = []
     for device, side in ((cascode_left, "left"), (cascode_right, "right")):
         sources, drains = split_stripes(device, side, False)
-        strap(draw, device, sources, *c_low)
+        cascode_sources.append(strap(draw, device, sources, *c_low))
         pins.setdefault("output", []).append(strap(draw, device, drains, *c_high))
     unit_drains, unit_sources = terminals(unit)
     strap(draw, unit, unit_sources, *c_low, reach=[column])
@@ -552,12 +553,13 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
     draw.via(M2, M3, column, strap_y(c_low), 0.5, c_low[1] - c_low[0])
     draw.vwire(M3, column, diode_high[0], c_low[1], 0.5)
 
-    # join the drains to the cascode sources, and both sides together
-    # The columns sit over the cascode halves, the narrower of the two rows.
+    # join the drains to the cascode sources where both straps run, and both sides together
     link_y = snap((left.diff[3] + cascode_left.diff[1]) / 2)
     links = []
-    for device in (cascode_left, cascode_right):
-        xs = [stripe_centre(device.stripes[i]) for i in spread(device, 3)]
+    for drain_strap, source_strap in zip(pins["drain"], cascode_sources):
+        x0 = max(drain_strap[0], source_strap[0]) + WIRE / 2
+        x1 = min(drain_strap[2], source_strap[2]) - WIRE / 2
+        xs = [snap(x0 + k * (x1 - x0) / 2) for k in range(3)]
         for x_wire in xs:
             draw.via(M2, M3, x_wire, strap_y(high), 0.5, high[1] - high[0])
             draw.via(M2, M3, x_wire, strap_y(c_low), 0.5, c_low[1] - c_low[0])
@@ -943,9 +945,10 @@ def build():
     draw.via(M1, M4, side_rb2["left"], y_shunt, 0.29, 1.0)
 
     # bias channel
+    # The channel keeps 2 um from the MIMs, because met3 must clear a bottom plate by 1.34 um.
     tracks = Tracks(draw, ["gate2", "gate1", "vc", "rep", "vcs", "pgate", "pdrain", "ibias", "nref", "ndrain",
                            "en", "en_b", "range_b"],
-                    min(ring_rb1[1], ring_rb2[1], ring_b[1], cc.bbox[1], shunt.bbox[1]) - 1.2)
+                    min(ring_rb1[1] - 1.2, ring_rb2[1] - 1.2, ring_b[1] - 1.2, cc.bbox[1] - 2.0, shunt.bbox[1] - 2.0))
     tracks.land("gate1", x_gate1_end, y_gate1_end)
     tracks.land("gate2", x_gate2_end, y_gate2_end)
     tracks.land("gate1", a["gap_left"], strap_y(a["c_high"]))
