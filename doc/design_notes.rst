@@ -828,15 +828,15 @@ Redrawn core
 ------------
 
 The core was redrawn for the wide-swing cascode gate, the enable, the MIM
-shunt on g2 and M1's 64 fingers. It measures 164.7 x 157.5 um (25,938 um2),
+shunt on g2 and M1's 64 fingers. It measures 164.7 x 158.3 um (26,070 um2),
 against 157.1 x 148.5 um (23,337 um2) before. Most of the growth is Cc, now
 1.41 pF against 0.52 pF, and the shunt beside it. ``signoff run
-signoff/lna_core.toml`` ends SIGNOFF PASS at 027e5c0: no DRC error in the
+signoff/lna_core.toml`` ends SIGNOFF PASS at b29d2f6: no DRC error in the
 kit's KLayout deck or Magic's rules, 58 devices and 9 ports matched by LVS,
 and the fault ``cc_on_outn`` caught by LVS (OUTN takes Cc's bottom plate).
 
 The figures below come from the extracted core with lna_match as SPICE, one
-``signoff sim signoff/lna.toml BENCH --corner C`` run each at 027e5c0, except
+``signoff sim signoff/lna.toml BENCH --corner C`` run each at b29d2f6, except
 the gain from G1, which is the core bench of that sign-off.
 
 .. list-table::
@@ -851,7 +851,7 @@ the gain from G1, which is the core bench of that sign-off.
      - 18.28
      - 19.44
      - 16.33
-     - 19.01
+     - 19.00
    * - gain L2 and L1, RANGE=0 (dB)
      -
      -
@@ -860,7 +860,7 @@ the gain from G1, which is the core bench of that sign-off.
    * - S11, worst (dB)
      -
      -
-     - -11.78
+     - -11.79
      -
    * - range step (dB)
      -
@@ -874,18 +874,18 @@ the gain from G1, which is the core bench of that sign-off.
      -
    * - balance seeds in the window
      -
-     - 35 of 40
+     - 40 of 40
      -
      -
    * - amplitude without mismatch (dB)
-     - 0.59
+     - 0.60
      - 0.96
      - 0.44
      - 1.01
    * - phase without mismatch (degrees)
      - 3.78
-     - 4.90
-     - 3.15
+     - 4.91
+     - 3.16
      - 4.50
    * - model IIP3 L2 and L1, RANGE=1 (dBm)
      -
@@ -895,14 +895,37 @@ the gain from G1, which is the core bench of that sign-off.
 
 The balance rows run the balance bench (40 seeds at ss_cold, ``--samples 0``
 at the other corners). OUTP is low at every corner and in both ranges. On the
-schematic of the same commit the amplitude is 0.47, 0.75, 0.29 and 0.96 dB and
-the phase 2.50, 3.19, 3.20 and 2.76 degrees at tt, ss_cold, ss_hot and
-ff_cold, and 40 of 40 seeds pass at ss_cold. The wiring therefore costs 0.05
-to 0.21 dB of amplitude and up to 1.7 degrees of phase lag on OUTP, most of it
-from d2 (41 fF), while the schematic's own offset of OUTP is larger. The
-mismatch row misses at ss_cold (35 of 40, amplitude 0.64 to 2.09 dB) until Cc
-and Rb2 are re-centred on this extraction with the wiring in
-scripts/sizing_core.py.
+schematic the amplitude is 0.47, 0.75, 0.29 and 0.96 dB and the phase 2.50,
+3.19, 3.20 and 2.76 degrees at tt, ss_cold, ss_hot and ff_cold, and 40 of 40
+seeds pass at ss_cold. The wiring therefore costs 0.05 to 0.21 dB of
+amplitude and up to 1.7 degrees of phase lag on OUTP, while the schematic's
+own offset of OUTP is larger. By hand, d2's 41 fF of wiring against M4's
+1/gm accounts for about 1.2 degrees of the lag. Cc and Rb2 are to be
+re-centred on this extraction with the wiring in scripts/sizing_core.py.
+
+Mismatch seeds follow the extraction's device order
+---------------------------------------------------
+
+At 027e5c0 the balance bench at ss_cold on the extracted core passed 35 of 40
+seeds (amplitude 0.64 to 2.09 dB, sigma 0.31 dB), under the locked 38 of 40.
+b29d2f6 moved only the drain-link columns of each half and the channel by
+0.8 um, and Magic numbered the devices differently. The same nominal (0.96 dB,
+4.91 degrees) then passed 40 of 40 (0.58 to 1.46 dB, sigma 0.20 dB). The draws
+land on other devices, so a single run of 40 seeds shows the row's margin at
+ss_cold with an error of several seeds, and a nominal near 1 dB leaves little.
+
+Resizes tried on the drawn core
+-------------------------------
+
+To check that a resize is drawn without help, ``make layout`` and the core's
+sign-off were run on copies with M2 at 28, 36 and 40 fingers of 3.5, 4.4 and
+7.0 um, M3 and M4 at 30 to 40 fingers, Cc from 24.0 to 30.0 um, the shunt
+from 11.0 to 18.0 um and Rb2 from 1.0 to 2.0 um. Two failed DRC at first. A
+larger shunt brought the channel's top track within 1.34 um of its met3
+bottom plate (capm.11 in Magic, capm.2b_a in KLayout), and cascode halves wider
+than M2's put the outer drain-link vias beside M2's drain strap (met2.2). The
+channel now keeps 2 um from the MIMs, the links sit where both straps run, and
+every copy ends SIGNOFF PASS.
 
 Gate fingers contacted at one end
 ---------------------------------
@@ -956,7 +979,8 @@ strap joins vcs to rep and keeps Rboost out of circuit in RANGE=1, and the
 model gives -9.64 dBm in L2 at ss_hot. The planted fault ``boost_gate`` is
 now the boost switch's gate taken to the EN track in the table of bias
 switches, whose row above takes EN. With EN high the switch stays on in
-RANGE=1, and the model gives -9.26 dBm in L2 and -6.48 dBm in L1 at ss_hot,
+RANGE=1, and the model gives -9.26 dBm in L2 and -6.47 dBm in L1 at ss_hot,
 against -6.74 and -4.05 dBm on the core as drawn (``signoff sim
-signoff/lna.toml model --corner ss_hot`` on patched copies of 027e5c0, after
-``make layout``, extracted core).
+signoff/lna.toml model --corner ss_hot`` at b29d2f6 after ``make layout`` on a
+patched copy, extracted core). The hand-made strap was run the same way on
+027e5c0.

@@ -47,9 +47,9 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 ## Results
 
-Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
+Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core of that run is 157.1 x 148.5 um (23,337 um2).
 
-The wide-swing cascode gate and EN came after this run. lna_core has since been redrawn for them, and its extracted figures from single benches are in the design notes (section "Redrawn core"), where the balance rows miss at ss_cold until Cc and Rb2 are re-centred on the new extraction. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
+The wide-swing cascode gate and EN came after this run. lna_core has since been redrawn for them, and its extracted figures from single benches are in the design notes (section "Redrawn core"), where the balance rows without mismatch miss until Cc and Rb2 are re-centred on the new extraction. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 
 ## Layout
 
-`make layout` draws lna_core (both halves with their mirror devices and the VC replica, Cc and its shunt, the loads, the range switches and inverter, and the bias with its enable, switches, clamps and decoupling MIMs) in 164.7 x 157.5 um (25,938 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. Every size is read from the netlists (sizes.spice and the instance lines), so a resize is drawn on the next `make layout`. From top to bottom the core holds the range switches, the load array, half A, Cc, the shunt and half B, a routing channel, the bias row and the decoupling MIMs.
+`make layout` draws lna_core (both halves with their mirror devices and the VC replica, Cc and its shunt, the loads, the range switches and inverter, and the bias with its enable, switches, clamps and decoupling MIMs) in 164.7 x 158.3 um (26,070 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. Every size is read from the netlists (sizes.spice and the instance lines), so a resize is drawn on the next `make layout`. From top to bottom the core holds the range switches, the load array, half A, Cc, the shunt and half B, a routing channel, the bias row and the decoupling MIMs.
 
 | matching | how it is drawn |
 |---|---|
