@@ -29,11 +29,17 @@ ROOT = Path(__file__).resolve().parent.parent
 M1_DEVICE = "nfet_01v8"
 M1_LENGTH = 0.15
 M1_GM_ID = 14.0
-M1_FINGERS = 64
+M1_FINGERS = 68
 M1_DIODE_FINGERS = 2
 # Gate contacts at both ends of every finger of M1 and M2, as layout/lna_core.py draws them
 GATE_ENDS = 2
-M2_FINGER = {"w": 4.0, "l": 0.15}
+# M2 and the cascodes: finger (um) and count. M3 and M4 take one finger for each 100 uA of M1, and M2
+# its own count. The bleed in lna_core sets how much of M1's current M3 carries, so that M2 and M3
+# balance at one gm/ID.
+M2_FINGER = {"w": 3.3, "l": 0.15}
+M2_FINGERS = 32
+CASCODE_FINGER = {"w": 2.5, "l": 0.2}
+M4_FINGER_W = 4.5
 CT_RANGE = (0.8e-12, 1.5e-12)
 NOISE_WEIGHT = 1.0
 NF_BUDGET_DB = 4.3
@@ -50,12 +56,12 @@ SOLVE_RATIOS = ((0.884, 1.122),) * 3
 CAPACITORS = ("c2", "cb", "cex")
 
 # Drawn res_high_po of the core: length parameter, resistance parameter, share of it, width (um)
-CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 1.41),
-                  ("rboost_l", "rboost", 1.0, 0.69),
+CORE_RESISTORS = (("rload_unit_l", "rload", 1.5, 5.73), ("rb1_l", "rb1", 1.0, 0.69), ("rb2_l", "rb2", 1.0, 5.73),
+                  ("rboost_l", "rboost", 1.0, 0.69), ("rbleed_l", "rbleed", 1.0, 0.69),
                   ("rdrain_n_l", "rdrain_n", 1.0, 0.69), ("rdrain_p_l", "rdrain_p", 1.0, 0.69))
 RB2_CANDIDATES = (0.5e3, 0.7e3, 1.0e3, 1.4e3, 2.0e3)
 SHUNT_CANDIDATES = (0.0, 0.2e-12, 0.4e-12, 0.6e-12, 0.8e-12)
-HEADROOM_TERMS = ("coils", "M1", "Rg1", "M2", "M3", "loads", "Rb1", "Rb2")
+HEADROOM_TERMS = ("coils", "M1", "Rg1", "M2", "M3", "loads", "Rb1", "Rb2", "bleed")
 SCALE_ORDER = ("c2", "cex", "cb")
 
 # Locked corners with their own passives, and the capacitor extremes at tt
@@ -70,10 +76,10 @@ CROSSING_NOISE_DB = 4.8
 # Noise bench over this model, term by term, at the L1 centre (signoff sim noise on the schematic at
 # each corner). Refit them with --calibrate after the core changes.
 NOISE_CALIBRATION = {
-    "tt": {"coils": 0.998, "M1": 1.466, "Rg1": 1.001, "M2": 1.191, "M3": 0.506, "loads": 1.106, "Rb1": 0.999, "Rb2": 1.143},
-    "ss_cold": {"coils": 0.953, "M1": 1.494, "Rg1": 0.963, "M2": 1.178, "M3": 0.557, "loads": 0.960, "Rb1": 0.912, "Rb2": 0.920},
-    "ss_hot": {"coils": 1.026, "M1": 1.552, "Rg1": 1.039, "M2": 1.257, "M3": 0.593, "loads": 1.303, "Rb1": 1.146, "Rb2": 1.522},
-    "ff_cold": {"coils": 0.952, "M1": 1.397, "Rg1": 0.964, "M2": 1.109, "M3": 0.360, "loads": 1.026, "Rb1": 0.883, "Rb2": 0.805},
+    "tt": {"coils": 0.997, "M1": 1.486, "Rg1": 1.002, "M2": 1.280, "M3": 0.612, "loads": 1.049, "Rb1": 1.000, "Rb2": 1.812, "bleed": 0.958},
+    "ss_cold": {"coils": 0.952, "M1": 1.517, "Rg1": 0.963, "M2": 1.239, "M3": 0.641, "loads": 0.919, "Rb1": 0.912, "Rb2": 1.537, "bleed": 0.870},
+    "ss_hot": {"coils": 1.026, "M1": 1.535, "Rg1": 1.039, "M2": 1.385, "M3": 0.789, "loads": 1.207, "Rb1": 1.147, "Rb2": 2.347, "bleed": 1.118},
+    "ff_cold": {"coils": 0.951, "M1": 1.518, "Rg1": 0.964, "M2": 1.233, "M3": 0.365, "loads": 0.950, "Rb1": 0.883, "Rb2": 1.359, "bleed": 0.845},
 }
 
 
@@ -86,7 +92,8 @@ LOW_IBIAS_AMPS = 80e-6
 # diode, the balun, the bias resistors and the match cells (count, side in um)
 REFERENCE = {"m1_wf": 9.55, "m1_nf": 30, "m1_diode_nf": 1, "cc": 0.52e-12, "csh": 0.0, "rb1": 10e3,
              "rb2": 1.4e3, "l1": 13.52e-9, "l2": 0.510e-9, "ls": 1.26e-9,
-             "cells": {"c2": (18, 27.19), "cb": (18, 24.39), "cex": (1, 16.58)}}
+             "cells": {"c2": (18, 27.19), "cb": (18, 24.39), "cex": (1, 16.58)},
+             "fingers": {"m2_wf": 4.0, "m3_wf": 1.55, "m3_l": 0.15, "m4_wf": 1.55, "dummy_wf": 0.42}}
 
 
 def gm1_needed(ct):
@@ -101,7 +108,7 @@ def stage_from(m1, core, item, rg1=0.0):
         csb1=m1["capbs"] + wire("s1"), cdb1=m1["capbd"], g3=m3["gm"] + m3["gmbs"],
         cd1=m3["cgs_total"] + m3["capbs"] + wire("d1"), cg1_wire=wire("g1"), rb1=core["rb1"],
         cc=core["cc"], cg2=gate_two(core), rb2=core["rb2"], gm2=m2["gm"], gm3=m3["gm"],
-        loads=core["loads"], rg1=rg1, temp_c=item.temp,
+        loads=core["loads"], rg1=rg1, rbleed=core.get("rbleed", 0.0), temp_c=item.temp,
         calibration=tuple(NOISE_CALIBRATION[item.name].items()))
 
 
@@ -458,18 +465,23 @@ def headroom(match, stages, cores, layout, ratios, work, tables, m1):
     item = corner(HEADROOM_CORNER)
     passives = {key: value for key, value in cores[item.name].items() if key not in ("m1", "m2", "m3", "m4")}
     reference_passives = {**passives, "cc": REFERENCE["cc"] + CC_FRINGE_FARADS, "csh": REFERENCE["csh"],
-                          "rb1": REFERENCE["rb1"], "rb2": REFERENCE["rb2"]}
+                          "rb1": REFERENCE["rb1"], "rb2": REFERENCE["rb2"], "rbleed": 0.0}
     reference_sizes = [f".param {name}={REFERENCE[name]}" for name in ("m1_wf", "m1_nf", "m1_diode_nf")]
-    reference_fingers = m2_fingers(REFERENCE["m1_nf"], REFERENCE["m1_diode_nf"])
+    reference_fingers = cascode_fingers(REFERENCE["m1_nf"], REFERENCE["m1_diode_nf"])
     reference_sizes += [f".param m2_nf={reference_fingers}", f".param m3_nf={reference_fingers}"]
+    reference_sizes += [f".param {name}={value}" for name, value in REFERENCE["fingers"].items()]
+
+    # The reference has neither bleed nor output dummy. The bleed is made long enough to carry no
+    # current, and the dummy, off at DC, keeps the kit's least width.
+    reference_sizes += [f".param rbleed_l={hipo_length(1e9, 0.69):.0f}"]
     sizes = m1_sizes(m1) + core_geometry(ROOT)
 
     # Simulate this core at the low reference, and the reference circuit at both
     print(f"size: simulating the core's operating point at {item.name} with IBIAS at "
           f"{LOW_IBIAS_AMPS * 1e6:.0f} uA, and the reference circuit's at 100 and {LOW_IBIAS_AMPS * 1e6:.0f} uA",
           flush=True)
-    runs = {"low": (sizes, LOW_IBIAS_AMPS), "reference": (reference_sizes + core_geometry(ROOT), 100e-6),
-            "reference low": (reference_sizes + core_geometry(ROOT), LOW_IBIAS_AMPS)}
+    runs = {"low": (sizes, LOW_IBIAS_AMPS), "reference": (core_geometry(ROOT) + reference_sizes, 100e-6),
+            "reference low": (core_geometry(ROOT) + reference_sizes, LOW_IBIAS_AMPS)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         points = dict(zip(runs, pool.map(
             lambda name: core_operating_point(item, ROOT, work / "headroom" / name.replace(" ", "_"), tables,
@@ -541,7 +553,7 @@ def calibrate(folder, match, stages, ratios):
         if name.startswith("xcore.xload"):
             return "loads"
         return {"xcore.xa.xm1": "M1", "xcore.xb.xm2": "M2", "xcore.xb.xm4": "M2", "xcore.xa.xm3": "M3",
-                "xcore.xbias.xrb1": "Rb1", "xcore.xbias.xrb2": "Rb2"}.get(name, "rest")
+                "xcore.xbias.xrb1": "Rb1", "xcore.xbias.xrb2": "Rb2", "xcore.xrbleed": "bleed"}.get(name, "rest")
 
     reference = 4 * 1.380649e-23 * 290.0 * 50.0
     print(f"size: calibrating against {folder}")
@@ -573,28 +585,40 @@ def core_geometry(root):
     uses, so that the schematic and the extracted core hold the same devices."""
     params = netlist_params(root)
     missing = [name for _, name, _, _ in CORE_RESISTORS if name not in params]
-    missing += [name for name in ("cc", "csh") if name not in params]
+    missing += [name for name in ("cc",) if name not in params]
     if missing:
         raise SizingError(f"the netlists give no numeric .param for {', '.join(missing)}")
-    lines = ["* Core geometry: res_high_po lengths and the sides of Cc and the shunt on g2 (um), from the",
+    cells = coupling_cells(root)
+    lines = [f"* Core geometry: res_high_po lengths and the side of each of Cc's {cells} cells (um), from the",
              "* kit's head, sheet and MIM figures at nominal"]
     for length, name, share, width in CORE_RESISTORS:
         lines.append(f".param {length}={hipo_length(params[name] * share, width):.2f}")
-    lines.append(f".param cc_side={mim_side(params['cc'], 1):.2f}")
-    lines.append(f".param csh_side={mim_side(params['csh'], 1):.2f}")
+    lines.append(f".param cc_side={mim_side(params['cc'], cells):.2f}")
     return lines
 
 
+def coupling_cells(root):
+    """Number of cap_mim_m3_1 cells (xcc_N) that make up Cc in lna_core."""
+    text = (root / "netlist/lna_core.spice").read_text()
+    cells = len(re.findall(r"^xcc_\d+\s+g2\s+d1\s+sky130_fd_pr__cap_mim_m3_1\s", text, re.M | re.I))
+    if not cells:
+        raise SizingError("lna_core.spice has no xcc_N cap_mim_m3_1 cells from g2 to d1")
+    return cells
+
+
 def m1_sizes(m1):
-    """M1's finger, its count and the mirror diode's finger count, and the finger count of M2 and of
-    the cascodes, as .param lines. M2's diode and the VC replica are one finger each at 100 uA, so M2,
-    M3 and M4 take one finger for each 100 uA of M1 and sit at their diodes' density."""
-    fingers = m2_fingers(m1["nf"], m1["diode_nf"])
+    """M1's finger, its count and the mirror diode's finger count, and the fingers of M2 and of the
+    cascodes, as .param lines. The diode cascodes are one cascode finger each at 100 uA, so M3 and M4
+    take one finger for each 100 uA of M1 and sit near their diodes' density. M2's fingers each carry
+    100 uA from the M2 diode, one finger of M2, and the output dummy is M4's finger less M3's."""
     return [f".param m1_wf={m1['wf']:.2f}", f".param m1_nf={m1['nf']}", f".param m1_diode_nf={m1['diode_nf']}",
-            f".param m1_l={m1['l']:.2f}", f".param m2_nf={fingers}", f".param m3_nf={fingers}"]
+            f".param m1_l={m1['l']:.2f}", f".param m2_wf={M2_FINGER['w']:.2f}", f".param m2_nf={M2_FINGERS}",
+            f".param m3_wf={CASCODE_FINGER['w']:.2f}", f".param m3_l={CASCODE_FINGER['l']:.2f}",
+            f".param m3_nf={cascode_fingers(m1['nf'], m1['diode_nf'])}", f".param m4_wf={M4_FINGER_W:.2f}",
+            f".param dummy_wf={M4_FINGER_W - CASCODE_FINGER['w']:.2f}"]
 
 
-def m2_fingers(m1_fingers, diode_fingers):
+def cascode_fingers(m1_fingers, diode_fingers):
     if m1_fingers % diode_fingers:
         raise SizingError(f"M1's {m1_fingers} fingers are no whole multiple of its {diode_fingers} diode fingers")
     return m1_fingers // diode_fingers
@@ -654,10 +678,9 @@ def main():
     # Estimate the poly gate resistance of M1 and M2
     m1["rg"] = gate_resistance(m1["wf"], m1["l"], m1["nf"], GATE_ENDS)
     one_end = gate_resistance(m1["wf"], m1["l"], m1["nf"], 1)
-    m2_count = m2_fingers(m1["nf"], m1["diode_nf"])
-    m2_gate = gate_resistance(M2_FINGER["w"], M2_FINGER["l"], m2_count, GATE_ENDS)
+    m2_gate = gate_resistance(M2_FINGER["w"], M2_FINGER["l"], M2_FINGERS, GATE_ENDS)
     print(f"size: gate poly at {poly_sheet():.1f} ohm/sq: M1 {m1['rg']:.2f} ohm contacted at both ends "
-          f"({one_end:.2f} at one end), M2 {m2_gate:.2f} ohm ({m2_count} x {M2_FINGER['w']} um)", flush=True)
+          f"({one_end:.2f} at one end), M2 {m2_gate:.2f} ohm ({M2_FINGERS} x {M2_FINGER['w']} um)", flush=True)
 
     # Simulate M1's bias at each corner
     print("size: simulating M1's bias at " + ", ".join(item.name for item in CORNERS), flush=True)

@@ -10,7 +10,7 @@ from sizing_kit import SizingError, header, printed_values, run_ngspice
 
 INSTANCES = {"m1": "xa.xm1", "m3": "xa.xm3", "m2": "xb.xm2", "m4": "xb.xm4"}
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
-PASSIVES = {"cc": "cc", "csh": "csh", "rb1": "rb1", "rb2": "rb2", "loads": "rload"}
+PASSIVES = {"cc": "cc", "csh": "csh", "rb1": "rb1", "rb2": "rb2", "loads": "rload", "rbleed": "rbleed"}
 WIRE_FARADS = 20e-15
 
 # Wiring of the drawn core to ground at each node (F), from signoff extract of lna_core with the
@@ -85,6 +85,7 @@ def core_passives(root):
     found = {key: params[name] for key, name in PASSIVES.items() if name in params}
     if "cc" in found:
         found["cc"] += CC_FRINGE_FARADS
+    found.setdefault("csh", 0.0)
     found["ra_share"] = load_ra_share(root)
     return found
 

@@ -52,6 +52,7 @@ class Stage:
     gm3: float
     loads: float
     rg1: float = 0.0
+    rbleed: float = 0.0
     temp_c: float = 27.0
     calibration: tuple = ()
 
@@ -110,7 +111,7 @@ def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=
     for plate, node, (low, high), ratio in zip(match.plates, match.plate_nodes, match.plate_spread, (k2, kx, kb)):
         branch(node, None, 1j * omega * plate * np.where(ratio < 1, low, np.where(ratio > 1, high, 1.0)))
     branch("s1", None, 1j * omega * stage.csb1)
-    branch("d1", None, stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega))
+    branch("d1", None, stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega) + bleed(stage))
     branch("d1", "s1", stage.gds1)
 
     # Drain current of M1 from d1 to s1
@@ -126,6 +127,11 @@ def admittance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0, source=
 def coupling(stage, omega):
     """Admittance of Cc into g2 (Cg2 in parallel with Rb2)."""
     return 1 / (1 / (1j * omega * stage.cc) + 1 / (1j * omega * stage.cg2 + 1 / stage.rb2))
+
+
+def bleed(stage):
+    """Conductance of the cascode bleed from d1 to VDD, or none."""
+    return 1 / stage.rbleed if stage.rbleed > 0 else 0.0
 
 
 def input_impedance(match, stage, omega, scale=(1.0, 1.0, 1.0), gm_scale=1.0):
@@ -196,7 +202,7 @@ def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), calibrated=True)
     # Differential output current per volt at d1, and its response to M3's own noise
     g2_per_d1 = 1 / (1 + (1j * omega * stage.cg2 + 1 / stage.rb2) / (1j * omega * stage.cc))
     output_per_d1 = stage.g3 + stage.gm2 * g2_per_d1
-    d1_load = stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega)
+    d1_load = stage.g3 + 1j * omega * (stage.cdb1 + stage.cd1) + coupling(stage, omega) + bleed(stage)
     m3_output = 1 - output_per_d1 / d1_load
 
     source = 4 * BOLTZMANN * NOISE_KELVIN / SOURCE_OHMS * np.abs(to_d1("rfin") * output_per_d1) ** 2
@@ -218,6 +224,7 @@ def noise_split(match, stage, frequency, scale=(1.0, 1.0, 1.0), calibrated=True)
         "loads": 2 * chip / stage.loads * np.ones_like(omega),
         "Rb1": chip / stage.rb1 * np.abs(to_d1("gate") * output_per_d1) ** 2,
         "Rb2": chip / stage.rb2 * np.abs(stage.gm2 / g2_admittance) ** 2,
+        "bleed": chip * bleed(stage) * np.abs(to_d1("d1") * output_per_d1) ** 2,
     }
     factors = dict(stage.calibration) if calibrated else {}
     return {name: density / source * factors.get(name, 1.0) for name, density in densities.items()}
