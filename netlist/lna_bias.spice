@@ -1,8 +1,8 @@
 * Bias mirror
 
 .param rb1=20k
-.param rb2=630
-.param rboost=2k
+.param rb2=420
+.param rboost=1.5k
 .param rdrain_n=1.5k
 .param rdrain_p=4.5k
 
@@ -47,8 +47,8 @@ xpoff pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 * Fingers of M1 sharing 100 uA at M1's own current a finger, so M1 mirrors it at its own gm/ID
 * (m1_diode_nf in sizes.spice). A finger of M3 on top holds its drain where d1 sits, because at
 * L = 0.15 um the drain voltage alone moves the current by a third.
-xcas1 gate1 VC dd1 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
-+ ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
+xcas1 gate1 VC dd1 VSS sky130_fd_pr__nfet_01v8 w={m3_wf} l={m3_l} nf=1
++ ad={m3_wf*0.29} as={m3_wf*0.29} pd={2*(m3_wf+0.29)} ps={2*(m3_wf+0.29)}
 xd1 dd1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w={m1_wf*m1_diode_nf} l={m1_l} nf={m1_diode_nf}
 + ad={floor((m1_diode_nf+1)/2)*m1_wf*0.29} as={(floor(m1_diode_nf/2)+1)*m1_wf*0.29}
 + pd={floor((m1_diode_nf+1)/2)*2*(m1_wf+0.29)} ps={(floor(m1_diode_nf/2)+1)*2*(m1_wf+0.29)}
@@ -59,33 +59,35 @@ xrb1 gate1 G1 VSS sky130_fd_pr__res_high_po w=0.69 l={rb1_l}
 
 * M2 diode
 * One finger of M2 under a finger of M4, so M2 runs at its own gm/ID rather than M1's
-xcas2 gate2 VC dd2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=0.15 nf=1
-+ ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)}
-xd2 dd2 gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=1
-+ ad={4.0*0.29} as={4.0*0.29} pd={2*(4.0+0.29)} ps={2*(4.0+0.29)}
+xcas2 gate2 VC dd2 VSS sky130_fd_pr__nfet_01v8 w={m4_wf} l={m3_l} nf=1
++ ad={m4_wf*0.29} as={m4_wf*0.29} pd={2*(m4_wf+0.29)} ps={2*(m4_wf+0.29)}
+xd2 dd2 gate2 VSS VSS sky130_fd_pr__nfet_01v8 w={m2_wf} l=0.15 nf=1
++ ad={m2_wf*0.29} as={m2_wf*0.29} pd={2*(m2_wf+0.29)} ps={2*(m2_wf+0.29)}
 xcd2_1 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
-* Rb2 with Cc + Csh + Cg2 leads by about 5 degrees at 1582 MHz, which cancels most of half B's
-* extra lag in both bands. At 630 ohm the 0.69 um width would fall under the kit's 0.5 um length.
-xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=1.41 l={rb2_l}
+* Rb2 with Cc + Cg2 leads by about 4 degrees at 1582 MHz, which cancels most of half B's extra
+* lag in both bands. It takes the load unit's width, so the body rather than the head contact sets
+* most of its 420 ohm. At 0.69 um the heads alone come to about 410 ohm.
+xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l={rb2_l}
 
 * cascode gate
-* A finger of M2 at gate2, 6.5 um against M2's 4.0 um, carries IBIAS at about 60 % of its own
-* saturation current, so it sits in triode and its drain voltage follows M2's saturation voltage
-* over IBIAS and the corners. The diode-connected cascode above it, 1.1/0.3 um against M3's
-* 1.55/0.15 um fingers, needs more Vgs than M3 and M4, and that excess puts d1 and d2 about 0.1 V
-* above M2's saturation voltage. Its source sits near d2, which copies the cascodes' body effect
+* A finger of M2 at gate2, 5.36 um against M2's 3.3 um (the same 1.625 ratio as before), carries
+* IBIAS at about 60 % of its own saturation current, so it sits in triode and its drain voltage
+* follows M2's saturation voltage over IBIAS and the corners. The diode-connected cascode above it,
+* 1.25/0.3 um against M3's 2.5/0.2 um fingers, needs more Vgs than M3 and M4, and that excess puts d1
+* and d2 about 0.2 V above M2's saturation voltage. At 1.1 um it left the VC copy 45 mV at ss_hot
+* with 120 uA. Its source sits near d2, which copies the cascodes' body effect
 * into VC. Its 0.3 um length keeps the mismatch spread of d2 near 15 mV, against about 40 mV
 * with a 0.15 um finger.
-xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 nf=1
-+ ad={1.1*0.29} as={1.1*0.29} pd={2*(1.1+0.29)} ps={2*(1.1+0.29)}
-xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=1
-+ ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 nf=1
++ ad={1.25*0.29} as={1.25*0.29} pd={2*(1.25+0.29)} ps={2*(1.25+0.29)}
+xr2 rep gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.36 l=0.15 nf=1
++ ad={5.36*0.29} as={5.36*0.29} pd={2*(5.36+0.29)} ps={2*(5.36+0.29)}
 
 * cascode gate boost
-* RANGE=1 opens the switch and puts 2 kohm between the diode and the replica, which lifts d1 and
-* d2 by IBIAS times 2 kohm. Near triode M2 sets IM3 at ss_hot. At 1.62 V the VC copy leaves
+* RANGE=1 opens the switch and puts 1.5 kohm between the diode and the replica, which lifts d1 and
+* d2 by IBIAS times 1.5 kohm. Near triode M2 sets IM3 at ss_hot. At 1.62 V the VC copy leaves
 * saturation in this range and VC stops short of the full lift, which is intended, because a
 * larger lift moves the balance at ff_cold.
 xrboost vcs rep VSS sky130_fd_pr__res_high_po w=0.69 l={rboost_l}
