@@ -822,3 +822,321 @@ On the schematic the noise bench gives, against the same bench on 9f52bca
 The higher gain costs the RANGE=1 two-tone IIP3 at ss_hot 0.31 dB in L2:
 -7.34 dBm against -7.03 dBm on the schematic of 9f52bca (im3 bench), 0.66 dB
 over the project's -8 dBm row.
+
+Balance over IBIAS and the corners
+----------------------------------
+
+With the replica holding d1 and d2, the nominal amplitude balance still rose by
+1.0 to 1.2 dB from IBIAS at 80 to 120 uA at every corner, and the corners
+spread it by another 0.7 dB (-1.64 to +0.29 dB over the four corners, the three
+currents and both ranges). At tt in RANGE=0, M1's current went from 2.74 to
+4.04 mA, gm of M2 from 28.3 to 34.9 mS and gm + gmb of M3 from 20.6 to
+22.7 mS (operating point of the balance bench's circuit, schematic). The
+balance follows gm2 against the cascode's transconductance, and the two grew as
+the 0.54 and the 0.25 power of the current. Four causes add up:
+
+- M3 ran at 6.7 to 5.0 S/A and M2 at 10.3 to 8.6 S/A. The lower the gm/ID, the
+  slower gm rises with current, whatever the length.
+- M3's gds against the 133 ohm RANGE=0 load lowers its current gain, and more
+  so at high current.
+- M3's drain voltage falls by about 0.25 V from 80 to 120 uA with the load
+  drop, while the replica lifts M2's margin by about 35 mV.
+- The corners move the inversion levels of both devices, and the weakest
+  inversion (ff_cold) widens the gap between them.
+
+So the fix must put M2 and M3 at one gm/ID. The product gm2 Cc/((gm3 + gmb3)(Cc
++ Cg2)) then needs more current in M2 than in M3, by about (1 + gmb3/gm3)/k
+with k = Cc/(Cc + Cg2). The attempts below were each run with the balance bench
+without mismatch at the four corners, 80, 100 and 120 uA and both ranges
+(schematic, ``signoff sim signoff/lna.toml balance --schematic --samples 0
+--at ibias_ua=80,100,120``, 2026-12-24). Span is the highest less the lowest
+signed amplitude (OUTP over OUTN) over all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Amplitude (dB)
+     - Span (dB)
+     - Phase (degrees)
+     - Kept
+   * - before (M2 32 x 4.0 um, M3 and M4 32 x 1.55/0.15 um, 0.4 pF shunt)
+     - -1.64 to +0.29
+     - 1.92
+     - -3.28 to +3.36
+     -
+   * - 1. shunt removed, Cc 2 pF, M2 at 2.5 um
+     - -1.25 to +0.29
+     - 1.54
+     - -2.83 to +3.72
+     - no
+   * - 2. cascodes of 2.5/0.15 um, Cc 2 pF, no shunt
+     - -0.97 to +0.69
+     - 1.67
+     - -4.32 to +3.03
+     - no
+   * - 2. cascodes of 3.0/0.35 um, Cc 2 pF, no shunt
+     - -0.39 to +1.92
+     - 2.30
+     - -4.05 to +0.79
+     - no
+   * - 3. M2 of 36 cascode fingers (1.55/0.15 um), M1 at 60 fingers
+     - -3.76 to -1.00
+     - 2.76
+     - -2.18 to +4.22
+     - no
+   * - 4. M1 60, M2 34 x 3.0 um, M3 30 x 3.0/0.2 um, M4 4.5 um, Cc 4 pF
+     - -0.66 to 0.00
+     - 0.66
+     - -5.66 to -0.41
+     - no
+   * - 4. the same with M1 64 and M3 32 x 2.5/0.2 um, Cc 3 pF
+     - -0.78 to +0.16
+     - 0.94
+     - -3.64 to +4.58
+     - no
+   * - 5. bleed of 1.5 kohm into d1 (chosen, below)
+     - -0.33 to +0.46
+     - 0.79
+     - -2.56 to +2.93
+     - yes
+
+1. Without the shunt and with a larger Cc, k rises from about 0.69 to 0.91, and
+   M2 can run at a lower gm/ID. The IBIAS term fell to 1.04 dB at most, but M2
+   came near triode in RANGE=0 and the ranges differed by up to 1.02 dB.
+2. Wider or longer cascodes were swept on a grid (M3 from 1.55 to 3.0 um at 0.15
+   to 0.35 um, M2 from 2.0 to 4.0 um). Length alone buys little, because gm's
+   rise with current is set by gm/ID at any length. No point came under a 1.20 dB
+   span, and the narrow M2 that gave it left the product 2.2 dB short.
+3. M2 of M3's finger and density, with the ratio carried by 36 fingers against
+   30, needs a saturation voltage that the stack cannot give at 1.62 V. M2 sat
+   30 to 70 mV from triode in RANGE=0.
+4. Carrying the ratio by M2's current alone met the span, but M1 had to drop to
+   60 fingers within the supply row, and ``make size`` then put F - 1 at ss_hot
+   in L1 at 1.61 against 1.47. With M1 at 64 fingers the product fell short
+   again and the VC copy kept only 46 mV at ss_hot with 120 uA.
+
+The chosen circuit takes the current ratio from a resistor. Rbleed (1.5 kohm,
+res_high_po, from VDD to d1 in lna_core) feeds about 1 mA of M1's 3.7 mA, so M3
+carries about 2.7 mA against M2's 3.4 mA, and both run at one gm/ID (8.1 and
+8.6 S/A at tt, 9.5 and 9.6 at 80 uA, 10.9 and 10.9 at ff_cold with 80 uA). The
+bleed does not follow IBIAS, so it takes 34 % of M1's current at 80 uA and 23 %
+at 120 uA, which lowers M3's gm at 80 uA and offsets the rest of M2's faster
+rise. Its noise is about 3 % of M1's on the noise bench, and it draws no supply
+current of its own, because it is part of M1's current. Note that OUTN sits
+about 90 mV above OUTP at DC.
+
+The rest of the change follows from the bleed:
+
+- M1 has 68 fingers (3.7 mA at tt), for the noise headroom below. M3 and M4 take
+  34 fingers of 2.5/0.2 and 4.5/0.2 um, and M2 32 fingers of 3.3 um. At 0.2 um
+  the cascodes' gds no longer turns the RANGE=0 load into a range term.
+- M4's wider finger lifts d2 about 50 mV over d1 and takes more of M2's current
+  from M2's gds. An off nfet on OUTN (``xdummy``, M4's finger less M3's) gives
+  both outputs the same drain capacitance. Without it the phase error spread
+  over 8.1 degrees, against 6.4 degrees with it (M2 at 3.2 um, Rb2 300 ohm).
+- Cc is three MIM cells of 1 pF, and the shunt is gone. M2's gate and wiring are
+  0.17 pF of the 3.2 pF at g2, so the MIM corner moves k by about 0.05 dB.
+- Rb2 is 420 ohm at the load unit's width, and Rboost 1.5 kohm. The replica is
+  5.36 um against M2's 3.3 um, and the cascode diode 1.25/0.3 um. At 1.1 um the
+  diode left the VC copy 45 mV at ss_hot with 120 uA.
+
+The nominal balance of the chosen circuit, signed amplitude of OUTP over OUTN in
+RANGE=0 and RANGE=1 (dB), is below. L2 and L1 agree within 0.1 dB, and the phase
+error is at most 2.93 degrees (ss_hot, 120 uA, RANGE=1). The run is the balance
+bench without mismatch (schematic, 2026-12-24, at b90f7ef).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 80 uA
+     - 100 uA
+     - 120 uA
+   * - tt
+     - +0.40 / +0.45
+     - +0.26 / +0.31
+     - +0.29 / +0.32
+   * - ss_cold
+     - +0.08 / +0.24
+     - +0.01 / +0.15
+     - +0.09 / +0.17
+   * - ss_hot
+     - +0.37 / +0.46
+     - +0.26 / +0.33
+     - +0.33 / +0.29
+   * - ff_cold
+     - -0.27 / -0.27
+     - -0.31 / -0.33
+     - -0.22 / -0.25
+
+With the wiring of the last extraction (``LAYOUT_FARADS`` and the Cc fringe in
+scripts/sizing_core.py) added to a copy of the schematic, the amplitude runs
+from -0.39 to +0.40 dB and the phase from -3.34 to +2.38 degrees. Cc is left
+0.06 dB high on the schematic for that reason. The redrawn core carries a larger
+Cc, wider cascodes, the bleed and the dummy, so you must check both rows again
+on its extraction and re-centre Cc and Rb2 there.
+
+Over 40 mismatch seeds (balance bench, schematic, same commit) every corner
+keeps all seeds in the window of 1.5 dB and 180 +- 10 degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seeds in the window
+     - Amplitude (dB)
+     - Sigma (dB)
+     - Phase (degrees)
+   * - ss_cold
+     - 40 of 40
+     - 0.06 to 0.96
+     - 0.23
+     - 1.88 to 3.04
+   * - tt
+     - 40 of 40
+     - 0.04 to 1.03
+     - 0.24
+     - 1.84 to 2.22
+   * - ss_hot
+     - 40 of 40
+     - 0.08 to 0.94
+     - 0.21
+     - 2.47 to 2.90
+   * - ss_hot, 80 uA
+     - 40 of 40
+     - 0.10 to 1.25
+     - 0.28
+     - 1.99 to 2.63
+   * - ff_cold
+     - 40 of 40
+     - 0.07 to 1.23
+     - 0.30
+     - 1.71 to 2.83
+   * - ff_low (crossings/lna.toml)
+     - 40 of 40
+     - 0.10 to 1.40
+     - 0.32
+     - 3.90 to 4.34
+
+At ff_low the nominal amplitude is -0.43 dB, against -1.50 dB before, and the
+phase error 4.14 degrees, over the project's 4 degrees at a crossing.
+
+The other benches on the schematic at the same commit (``signoff sim`` one bench
+at a time, four corners unless named), against the same benches on the circuit
+before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Now
+     - Before
+   * - gain, RANGE=0, least (L2, L1) (dB)
+     - 25.59, 23.16 (ss_hot)
+     - 25.16, 22.58 (ss_hot)
+   * - S11, worst over both bands and ranges (dB)
+     - -9.46 (ss_hot)
+     - -10.32 (ss_hot)
+   * - two-tone IIP3, RANGE=1, ss_hot (L2, L1) (dBm)
+     - -4.56, -2.54
+     - -7.14, -4.51
+   * - two-tone IIP3, RANGE=1, ss_hot at 80 and 120 uA, L2 (dBm)
+     - -4.98, -4.44
+     - -7.08, -7.71
+   * - supply current at tt (mA)
+     - 7.54
+     - 7.29
+   * - Rollett's K, least, and \|Delta\|, most
+     - 23.5 (ff_cold), 0.56
+     -
+   * - bias copy (%) and headroom (mV), 80 to 120 uA
+     - 4.52 at most, 101.7 at least
+     - 4.51 at most, 67 at least
+   * - turn-on gain error at 5 us (dB), off current (uA)
+     - 0.0011, 0.015
+     - 0.0004, 0.0073
+   * - two-tone transient gain at tt (dB)
+     - 24.85
+     -
+
+``make size`` solves the match for the new core with a lower Ct (0.869 against
+0.887 pF) within its own -10.3 dB target, and the bench reads S11 0.86 dB worse
+at ss_hot. The supply current rises by the four fingers of M1 and stays 0.46 mA
+under the specification's 8 mA.
+
+Rb1 at 40 kohm would halve its noise term (0.012 of F - 1 at ss_hot), but the
+turn-on bench then gave 0.90 dB at 5 us at ss_cold, over the 0.5 dB row, and
+30 kohm gave 0.30 dB. Rb1 stays at 20 kohm.
+
+Noise headroom with the bleed
+-----------------------------
+
+The bleed lowers the gm that M2 needs, and M1 takes four more fingers. ``make
+size`` prints the headroom split at ss_hot against the circuit of a7f1389, with
+the calibration refitted to the noise bench of the new core (``scripts/size.py
+--calibrate``, 2026-12-24). F - 1 at the worst edge of each band (model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - L1 before
+     - L1 after
+     - L2 before
+     - L2 after
+   * - the circuit
+     - 1.758
+     - 1.373
+     - 1.089
+     - 0.877
+   * - with every item (gate, balun, spirals, 80 uA)
+     - 2.168 (5.01 dB)
+     - 1.718 (4.34 dB)
+     - 1.390
+     - 1.128
+
+The circuit recovers 0.450 of F - 1 in L1 and 0.262 in L2. The after terms in L1
+at ss_hot are coils 0.513, M1 0.336, Rg1 0.020, M2 0.243, M3 0.072, loads
+0.105, Rb1 0.023, Rb2 0.049 and bleed 0.010. The refit raises the factors of M2,
+M3 and Rb2 at ss_hot (Rb2's from 1.52 to 2.35), which lifts the reference from
+1.655 to 1.758. With the
+previous calibration the same circuit recovers 0.440 against 2.089, so the
+figure does not rest on the refit. Note that "with every item" adds this
+balun to the reference, and the new balun, with k near 0.95, lowers the
+reference's own M2 and Rb2 terms, so the recovered figure is smaller than the
+circuit's own gain in F - 1.
+
+The noise bench gives (schematic, ``signoff sim signoff/lna.toml noise
+--schematic``, and ``--at ibias_ua=80`` at ss_hot, at b90f7ef):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - NF L2 (dB)
+     - NF L1 (dB)
+     - L1 before (dB)
+   * - tt
+     - 2.45
+     - 2.75
+     - 2.80
+   * - ss_cold
+     - 3.11
+     - 2.30
+     - 2.32
+   * - ss_hot
+     - 2.83
+     - 3.77
+     - 3.86
+   * - ff_cold
+     - 3.11
+     - 2.28
+     - 2.23
+   * - ss_hot, IBIAS 80 uA
+     - 3.03
+     - 3.99
+     - 4.13
+
+At ss_hot the model's circuit row gives 3.75 dB at 1561 MHz against 3.77 dB on
+the bench.
