@@ -18,19 +18,20 @@ A dual-resonance series network matches both bands at once. One inductively dege
  RFIN --Cb--[L2 || C2]--L1--+--M1      d1 --Cc--+-- g2 ---M2
                             |  |                |          |
                           Cex  s1            Rb2 to       VSS
-                            |  |             M2 diode,
-                            +--+--Ls-- VSS   Csh to VSS
+                            |  |             M2 diode
+                            +--+--Ls-- VSS
+                   d1 <-- Rbleed <-- VDD
                    g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
                    vc <-- cascode diode over an M2 replica in triode
-                          (2 kohm between them when RANGE=1)
+                          (1.5 kohm between them when RANGE=1)
        EN --[inverter]--> mirror off, vc, g1 and g2 clamped to VSS when EN=0
 ```
 
-The cascode gate vc comes from a wide-swing replica: a finger of M2 with its gate on M2's bias runs in triode under a diode-connected cascode finger, whose extra Vgs holds d1 and d2 about 0.1 V above M2's saturation voltage at any IBIAS from 80 to 120 uA and at every corner. In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch in the replica column adds 2 kohm, which lifts d1 and d2 by IBIAS times 2 kohm until the VC copy runs out of headroom at 1.62 V. Near triode, M2's drain sets the third-order intermodulation, and the loads alone do not move that swing.
+The cascode gate vc comes from a wide-swing replica: a finger of M2 with its gate on M2's bias runs in triode under a diode-connected cascode finger, whose extra Vgs holds d1 and d2 about 0.2 V above M2's saturation voltage at any IBIAS from 80 to 120 uA and at every corner. In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch in the replica column adds 1.5 kohm, which lifts d1 and d2 by IBIAS times 1.5 kohm until the VC copy runs out of headroom at 1.62 V. Near triode, M2's drain sets the third-order intermodulation, and the loads alone do not move that swing.
 
 EN=0 turns the amplifier off: the pfet mirror's gate goes to VDD, a switch in the nfet copy's drain opens, and vc, M1's bias and M2's bias are clamped to VSS, while RANGE keeps driving the load switches. The current from VDD is then at most 7.3 nA at the locked corners with IBIAS still sunk at 120 uA, and after EN rises the gain is within 0.5 dB of its final value in 1.5 us (schematic).
 
-Cc works against a MIM shunt (Csh) from g2 to VSS, so the balance ratio Cc/(Cc + Csh + Cg2) is mostly MIM over MIM and does not follow the MIM corner against M2's gate oxide. The capacitance-only extraction leaves out M1's poly gate, so `make size` estimates its resistance from the drawn fingers and lna places it between the match and the core.
+A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of M1's current, so M3 carries less current than M2 and the two run at one gm/ID. Their gm then follow IBIAS and the corners alike, and the amplitude balance stays within 0.5 dB from 80 to 120 uA at every locked corner (schematic). Cc is 3 pF in three MIM cells against about 0.17 pF of M2's gate and wiring, so the ratio Cc/(Cc + Cg2) barely follows the MIM corner against the gate oxide. An off nfet on OUTN matches the drain capacitance of M4's wider fingers, and OUTN sits about 90 mV above OUTP at DC. The capacitance-only extraction leaves out M1's poly gate, so `make size` estimates its resistance from the drawn fingers and lna places it between the match and the core.
 
 The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
@@ -49,7 +50,7 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core is 157.1 x 148.5 um (23,337 um2).
 
-The wide-swing cascode gate and EN came after this run, and lna_core's layout has not yet been redrawn for them, so no extracted figure exists for them. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica" and "Enable"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.51 %), the headroom rows (at least 67 mV), the off current (at most 7.3 nA) and the turn-on gain error at 5 us (at most 0.0004 dB).
+The wide-swing cascode gate, EN and the bleed that holds the balance over IBIAS came after this run, and lna_core's layout has not yet been redrawn for them, so no extracted figure exists for them. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica", "Enable", "Balance over IBIAS and the corners" and "Noise headroom with the bleed"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.52 %), the headroom rows (at least 101.7 mV), the off current (at most 15.5 nA), the turn-on gain error at 5 us (at most 0.0011 dB), the balance without mismatch at 80, 100 and 120 uA (-0.33 to +0.46 dB, at most 2.93 degrees) and 40 of 40 mismatch seeds at each corner and at ss_hot with 80 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -109,7 +110,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | target | does |
 |---|---|
 | make tables | gm/ID, fT and current density of nfet_01v8 and nfet_01v8_lvt at several lengths (tt, 27 C) into build/tables, and doc/gmid.png |
-| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11 and NF table at the capacitor corners, the NF split, the balance, Rb2 and shunt tables and the NF headroom at ss_hot (the gate resistance, spiral coils at their hot Q and IBIAS at 80 uA, before and after), and writes netlist/sizes.spice with M1's fingers and gate resistance, the finger counts of its diode, M2 and the cascodes, the drawn lengths of the core's resistors and the sides of Cc and the shunt |
+| make size | solves the match and M1's bias from the tables and the core's operating point, prints the S11 and NF table at the capacitor corners, the NF split, the balance, Rb2 and shunt tables and the NF headroom at ss_hot (the gate resistance, spiral coils at their hot Q and IBIAS at 80 uA, before and after), and writes netlist/sizes.spice with M1's fingers and gate resistance, the fingers of its diode, M2, the cascodes and the output dummy, the drawn lengths of the core's resistors and the side of Cc's cells |
 | make layout | draws lna_core into build/layout/lna_core.gds from the kit's Magic device generators and layout/lna_core.py, and writes doc/layout.png |
 | make sim | every bench at one condition |
 | make mc | the balance bench over SEEDS mismatch seeds (40 by default) |
