@@ -43,6 +43,7 @@ CROSSINGS = (
 MISMATCH = tuple(crossing for crossing in CROSSINGS if crossing.name in ("ff_cold_low", "ff_hot_low"))
 MISMATCH_BENCH = "balance"
 SEEDS = 40
+NOMINAL_UA = 100
 
 
 def load(path):
@@ -68,8 +69,10 @@ def stretch_rows():
 
 def run(crossing, names, out, samples=0, suffix=""):
     folder = out / f"{crossing.name}{suffix}"
+    # Hold IBIAS at 100 uA, because the rows at 80 and 120 uA would triple the two-tone runs
     command = ["signoff", "sim", CONFIG, *names, "--corner", crossing.corner, "--samples", str(samples),
-               "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "--out", str(folder)]
+               "--at", f"vdd={crossing.vdd}", "--at", f"temp={crossing.temp}", "--at", f"ibias_ua={NOMINAL_UA}",
+               "--out", str(folder)]
     print(f"crossings: {crossing.name}: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
@@ -147,7 +150,7 @@ def write(path, results, stretch, project, mismatch):
              "The locked corners pair the passives with the devices for each row's worst case. The crossings "
              "below are the other combinations that the specification's ranges allow. Each was run once with "
              f"`signoff sim {CONFIG}` on every bench of the LNA but the whole-circuit transient, without "
-             f"mismatch, outside CI, on {date.today().isoformat()}. lna_core is its extracted layout and "
+             f"mismatch and with IBIAS at {NOMINAL_UA} uA, outside CI, on {date.today().isoformat()}. lna_core is its extracted layout and "
              "lna_match its SPICE netlist. The netlist column gives signoff sim's own word, which is "
              "'schematic' while any cell (here lna_match, which is never drawn) has no layout. "
              "The status of each row is the one that signoff sim printed. Stretch rows are listed too and "
