@@ -21,6 +21,7 @@ MAGICRC = f"{PDK_ROOT}/sky130A/libs.tech/magic/sky130A.magicrc"
 
 sys.path.insert(0, str(ROOT / "scripts"))
 from sizing_core import netlist_params  # noqa: E402
+from sizing_devices import GATE_CONTACTS  # noqa: E402
 
 P = netlist_params(ROOT)
 
@@ -43,6 +44,12 @@ def bias(name):
     return instance("lna_bias", name)
 
 
+def parallel_cells(block, stem):
+    """Every instance stem_1, stem_2, ... of netlist/BLOCK.spice."""
+    text = (ROOT / "netlist" / f"{block}.spice").read_text()
+    return [instance(block, name.lower()) for name in re.findall(rf"^({stem}_\d+)\s", text, re.M | re.I)]
+
+
 def device(item, fingers=None, **options):
     """The Magic generator and its parameters for a netlist instance. A transistor keeps its finger
     width and may be drawn with another number of fingers."""
@@ -55,13 +62,16 @@ def device(item, fingers=None, **options):
 
 
 # Device sizes
-# M1 and M2 are drawn as two halves with their mirror devices between them, and LVS merges the
-# halves. M2's halves carry a dummy finger at their outer ends. M1 and the cascodes go without,
-# because Magic gives a dummy's shorted terminals the whole node's diffusion area, which would
-# count the junctions on S1, d1 and d2 twice in the extracted netlist. M2's dummies sit on VSS.
+# M1 to M4 and the output dummy are drawn as two halves, and LVS merges the halves. M2's halves
+# carry a dummy finger at their outer ends. M1 and the cascodes go without, because Magic gives a
+# dummy's shorted terminals the whole node's diffusion area, which would count the junctions on
+# S1, d1 and d2 twice in the extracted netlist. M2's dummies sit on VSS.
 XM1 = instance("lna_half_a", "xm1")
 XM2 = instance("lna_half_b", "xm2")
 XM3 = instance("lna_half_a", "xm3")
+XM4 = instance("lna_half_b", "xm4")
+XDUMMY = instance("lna_core", "xdummy")
+CC = parallel_cells("lna_core", "xcc")
 REFERENCE = bias("xd0")
 MIRROR = bias("xp0")
 
@@ -97,8 +107,13 @@ MIRROR_SWITCHES = [
 if any(REFERENCE_ROWS * 2 * REFERENCE_ROW_ORDER.count(net) != REFERENCE["nf"] for net in ("nref", "ndrain")) \
         or any(MIRROR_ROWS * 2 * MIRROR_ROW_ORDER.count(net) != MIRROR["nf"] for net in MIRROR_NETS):
     sys.exit("lna_core: the reference and mirror rows do not add up to the schematic's fingers")
-if XM1["nf"] % 2 or XM2["nf"] % 2 or XM3["nf"] % 2:
-    sys.exit("lna_core: M1, M2, M3 and M4 need an even number of fingers to be drawn in halves")
+if any(item["nf"] % 2 for item in (XM1, XM2, XM3, XM4, XDUMMY)):
+    sys.exit("lna_core: M1 to M4 and the output dummy need an even number of fingers to be drawn in halves")
+if XDUMMY["nf"] != XM3["nf"] or XDUMMY["l"] != XM3["l"]:
+    sys.exit("lna_core: the output dummy must have M3's fingers and length to line up with M3 under OUTN's columns")
+if not CC or any([node.lower() for node in item["nodes"]] != ["g2", "d1"] or item["w"] != CC[0]["w"]
+                 or item["l"] != CC[0]["l"] for item in CC):
+    sys.exit("lna_core: Cc must be equal cap_mim_m3_1 cells xcc_N from g2 to d1, with their bottom plates on d1")
 
 DEVICES = {
     "m1_half": device(XM1, int(XM1["nf"]) // 2),
@@ -106,8 +121,11 @@ DEVICES = {
     "m2_half": device(XM2, int(XM2["nf"]) // 2 + 1),
     "m2_diode": device(bias("xd2")),
     "replica": device(bias("xr2"), topc=0),
-    "cascode_half": device(XM3, int(XM3["nf"]) // 2),
-    "cascode_unit": device(bias("xcas1")),
+    "m3_half": device(XM3, int(XM3["nf"]) // 2),
+    "m4_half": device(XM4, int(XM4["nf"]) // 2),
+    "dummy_half": device(XDUMMY, int(XDUMMY["nf"]) // 2),
+    "m3_unit": device(bias("xcas1")),
+    "m4_unit": device(bias("xcas2")),
     "vc_diode": device(bias("xd3"), botc=0),
     "reference": device(REFERENCE, 2 * len(REFERENCE_ROW_ORDER) + 2),
     "mirror": device(MIRROR, 2 * len(MIRROR_ROW_ORDER) + 2),
@@ -128,16 +146,17 @@ DEVICES = {
     "rboost": device(bias("xrboost")),
     "rdrain_n": device(bias("xrn")),
     "rdrain_p": device(bias("xrp")),
-    "cc": device(instance("lna_core", "xcc")),
-    "shunt": device(instance("lna_core", "xcsh")),
+    "cc": device(CC[0]),
+    "rbleed": device(instance("lna_core", "xrbleed")),
     "decap": device(bias("xcd1_1")),
 }
 
-# Gate straps
-# At 0.15 um the generator contacts each finger at one end only, alternating. M1's cells get a
-# poly strap along each row of gate pads, so every finger is contacted at both ends as the gate
-# resistance in sizes.spice assumes.
-BOTH_ENDS = ("m1_half", "m1_diode")
+# Gate straps: cell, and whether its end fingers stay off the strap
+# At 0.15 um the generator contacts each finger at one end only, alternating. M1's and M2's cells
+# get a poly strap along each row of gate pads, so every finger is contacted at both ends as make
+# size assumes. M2's end fingers stay off the strap, because one of them is a dummy on VSS, so
+# one finger of each half keeps a contact at one end only.
+BOTH_ENDS = {"m1_half": False, "m1_diode": False, "m2_half": True}
 
 
 # Layers
@@ -193,19 +212,36 @@ def generate_cells():
     for name in DEVICES:
         library = gdstk.read_gds(str(CELLS / f"{name}.gds"), unit=1e-6)
         cells[name] = next(cell for cell in library.cells if cell.name == name)
-    for name in BOTH_ENDS:
-        strap_gate_ends(cells[name])
+    for name, free_ends in BOTH_ENDS.items():
+        strap_gate_ends(cells[name], free_ends)
+
+    # check M1's gate contacts against the count in m1_rg
+    drawn = 2 * gate_contacts(cells["m1_half"]), gate_contacts(cells["m1_diode"])
+    wanted = GATE_CONTACTS * XM1["nf"], GATE_CONTACTS * bias("xd1")["nf"]
+    if drawn != wanted:
+        sys.exit(f"lna_core: M1 and its diode are drawn with {drawn} gate contacts, and m1_rg counts {wanted}")
     return cells
 
 
-def strap_gate_ends(cell):
-    """Run a poly strap along each row of gate pads, over every finger's end."""
+def gate_contacts(cell):
+    """Poly contacts outside a transistor's diffusion."""
+    diff = union_box(layer_boxes(cell, DIFF))
+    return sum(1 for box in layer_boxes(cell, LICON) if box[1] > diff[3] or box[3] < diff[1])
+
+
+def strap_gate_ends(cell, free_ends=False):
+    """Run a poly strap along each row of gate pads, over every finger's end, or over every finger
+    but the two at the ends."""
     poly = layer_boxes(cell, POLY)
     diff = union_box(layer_boxes(cell, DIFF))
+    gates = sorted((box for box in poly if box[3] - box[1] >= 0.5), key=lambda box: box[0])
+    if free_ends:
+        poly = [box for box in poly if gates[1][0] - 0.2 < (box[0] + box[2]) / 2 < gates[-2][2] + 0.2]
+        gates = gates[1:-1]
     heads = [box for box in poly if box[3] - box[1] < 0.5]
-    x0, x1 = min(box[0] for box in poly), max(box[2] for box in poly)
     for row in ([box for box in heads if box[1] > diff[3]], [box for box in heads if box[3] < diff[1]]):
-        y0, y1 = min(box[1] for box in row), max(box[3] for box in row)
+        x0, _, x1, _ = union_box(row + gates)
+        _, y0, _, y1 = union_box(row)
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=POLY[0], datatype=POLY[1]))
 
 
@@ -226,21 +262,17 @@ def union_box(boxes):
 class Placed:
     """A device cell placed in the top cell, with its terminals in top-cell coordinates."""
 
-    def __init__(self, top, cell, x, y, mirror=False, turn=False):
+    def __init__(self, top, cell, x, y, turn=False):
         self.cell = cell
-        self.x, self.y, self.mirror, self.turn = x, y, mirror, turn
-        if mirror:
-            top.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
-        elif turn:
+        self.x, self.y, self.turn = x, y, turn
+        if turn:
             top.add(gdstk.Reference(cell, (x, y), rotation=math.pi / 2))
         else:
             top.add(gdstk.Reference(cell, (x, y)))
         self.bbox = self.box(*[v for pair in cell.bounding_box() for v in pair])
 
     def box(self, x0, y0, x1, y1):
-        if self.mirror:
-            x0, x1 = -x1, -x0
-        elif self.turn:
+        if self.turn:
             x0, y0, x1, y1 = -y1, x0, -y0, x1
         return (snap(x0 + self.x), snap(y0 + self.y), snap(x1 + self.x), snap(y1 + self.y))
 
@@ -454,10 +486,11 @@ def outer_gate(draw, bar, outer, reach_to):
     draw.rect(M2, outer - 0.15, min(bar[1], reach_to), outer + 0.15, max(bar[3], reach_to))
 
 
-def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
+def draw_half(top, draw, cells, x, y_upper, lower, upper, middle, dummies, cover=None):
     """Draw one amplifying half: the input row with its mirror devices between two half arrays,
     and the cascode row above at y_upper. `middle` pairs each device of the input row's middle with
     the one above it, and its first pair, the mirror diode under its cascode unit, is wired here.
+    A `cover` cell is drawn over each cascode half as an off device on its drain.
     Returns the ring box and pins."""
     pins = {}
 
@@ -470,7 +503,7 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
         return box[3] - box[1]
 
     # place both rows in common slots, so that the cascode row lines up with the input row
-    slot = max(width(lower), width("cascode_half"))
+    slot = max(width(lower), width(upper))
     widths = [max(width(below), width(above)) for below, above in middle]
     x_left = x
     x_middle = snap(x + slot + COLUMN_GAP)
@@ -480,9 +513,9 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
     left = place_mos(top, cells[lower], snap(x_left + (slot - width(lower)) / 2), y)
     right = place_mos(top, cells[lower], snap(x_right + (slot - width(lower)) / 2), y)
     middles = [place_mos(top, cells[below], snap(x_c - width(below) / 2), y) for x_c, (below, _) in zip(centres, middle)]
-    cascode_left = place_mos(top, cells["cascode_half"], snap(x_left + (slot - width("cascode_half")) / 2), y_upper)
-    cascode_right = place_mos(top, cells["cascode_half"], snap(x_right + (slot - width("cascode_half")) / 2), y_upper)
-    units = [place_mos(top, cells[above], snap(x_c - width(above) / 2), y_upper + height("cascode_half") - height(above))
+    cascode_left = place_mos(top, cells[upper], snap(x_left + (slot - width(upper)) / 2), y_upper)
+    cascode_right = place_mos(top, cells[upper], snap(x_right + (slot - width(upper)) / 2), y_upper)
+    units = [place_mos(top, cells[above], snap(x_c - width(above) / 2), y_upper + height(upper) - height(above))
              for x_c, (_, above) in zip(centres, middle)]
     diode, unit = middles[0], units[0]
 
@@ -543,7 +576,7 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
     for device, side in ((cascode_left, "left"), (cascode_right, "right")):
         sources, drains = split_stripes(device, side, False)
         cascode_sources.append(strap(draw, device, sources, *c_low))
-        pins.setdefault("output", []).append(strap(draw, device, drains, *c_high))
+        pins.setdefault("output", []).append([strap(draw, device, drains, *c_high)])
     unit_drains, unit_sources = terminals(unit)
     strap(draw, unit, unit_sources, *c_low, reach=[column])
     strap(draw, unit, unit_drains, *c_high, reach=[gap_left])
@@ -568,11 +601,34 @@ def draw_half(top, draw, cells, x, y_upper, lower, middle, dummies):
         links.append(xs[1])
     pins["link"] = draw.hwire(M4, links[0] - 0.4, links[1] + 0.4, link_y, 0.8)
 
+    # place the cover over the cascodes, finger over finger, its drains under the output columns
+    # Its sources are tied to its gate frame in met1, and the frame to the ring above.
+    frames = []
+    if cover:
+        y_cover = snap(cascode_left.diff[3] + ROW_GAP)
+        for device, side, output in ((cascode_left, "left", pins["output"][0]), (cascode_right, "right", pins["output"][1])):
+            cover_half = place_mos(top, cells[cover], device.diff[0], y_cover)
+            bar_top, bar_bottom = gate_frame(draw, cover_half)
+            sources, drains = split_stripes(cover_half, side, False)
+            for i in sources:
+                stripe = cover_half.stripes[i]
+                join_stripe_to_bar(draw, stripe, bar_top, min(cover_half.gate_top, key=lambda pad: abs(
+                    stripe_centre(pad) - stripe_centre(stripe))))
+            output.append(strap(draw, cover_half, drains, *band(cover_half, "bottom")))
+            frames.append((cover_half, bar_top, bar_bottom))
+
     # mark the columns and edges for the caller
     inner = union_box([left.bbox, right.bbox, cascode_left.bbox, cascode_right.bbox,
                        (outer_left - 0.15, cascode_bottom[1], outer_right + 0.15, cascode_top[3]),
-                       (outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])])
+                       (outer_left - 0.15, bars[0][1], outer_right + 0.15, bars[0][3])]
+                      + [box for frame in frames for box in (frame[0].bbox, frame[1], frame[2])])
     ring = (inner[0] - MARGIN, inner[1] - MARGIN, inner[2] + MARGIN, inner[3] + MARGIN)
+
+    # take the cover frames up to the ring
+    for cover_half, bar_top, _ in frames:
+        for outer in (cover_half.diff[0] - 0.7, cover_half.diff[2] + 0.7):
+            draw.rect(M1, outer - 0.15, bar_top[1], outer + 0.15, ring[3] + 0.145)
+
     pins.update(left=left, right=right, middles=middles, units=units, centres=centres, cascode_left=cascode_left,
                 cascode_right=cascode_right, gap_left=gap_left, gap_right=gap_right, column=column,
                 low=low, high=high, c_low=c_low, c_high=c_high, diode_low=diode_low, ring=ring,
@@ -598,9 +654,15 @@ class Resistor(Placed):
 
 
 class Mim(Placed):
-    def __init__(self, top, cell, x, y, mirror=False):
-        (x0, y0), (x1, _) = cell.bounding_box()
-        super().__init__(top, cell, snap(x + x1 if mirror else x - x0), snap(y - y0), mirror=mirror)
+    """A MIM cell placed by the lower left corner of its bounding box, upright with its bottom
+    plate's met4 strip on the right, or turned a quarter left so that the strip runs along the top."""
+
+    def __init__(self, top, cell, x, y, turn=False):
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        if turn:
+            super().__init__(top, cell, snap(x + y1), snap(y - x0), turn=True)
+        else:
+            super().__init__(top, cell, snap(x - x0), snap(y - y0))
         self.plate = union_box(self.boxes(METAL[M3]))
         metal4 = sorted(self.boxes(METAL[M4]), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         self.strip, self.top_plate = metal4[0], metal4[-1]
@@ -817,23 +879,40 @@ def build():
     draw = Drawing(top)
     vss_left, vss_right, vdd_right = [], [], []
 
-    # draw half A
-    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", [("m1_diode", "cascode_unit")], dummies=False)
-    ring_a = tap_ring(draw, *a["ring"], "p")
+    # draw half A, its cascodes under the output dummy
+    a = draw_half(top, draw, cells, 0.0, 0.0, "m1_half", "m3_half", [("m1_diode", "m3_unit")], dummies=False,
+                  cover="dummy_half")
+    link = a["link"]
+
+    # place the bleed in half A's ring left of the arrays, its d1 end level with the d1 link
+    # It sits on the far side from g2, so neither its body nor its VDD wire couples into g2.
+    (bx0, by0), (bx1, _) = cells["rbleed"].bounding_box()
+    bleed_pad = sorted(layer_boxes(cells["rbleed"], METAL[M1]), key=lambda box: box[1])[0]
+    bleed = Resistor(top, cells["rbleed"], a["outer_left"] - 0.15 - 1.0 - (bx1 - bx0),
+                     strap_y(link) - (strap_y(bleed_pad) - by0))
+    ring_a = tap_ring(draw, min(a["ring"][0], bleed.bbox[0] - 0.8), *a["ring"][1:], "p")
     side_a = ring_sides(ring_a)
+    x_bleed, y_bleed = centre(bleed.bottom)
+    draw.via(M1, M4, x_bleed, y_bleed, 0.5, 0.5)
+    draw.rect(M4, x_bleed - 0.25, link[1], link[0] + 0.5, link[3])
+    x_bleed_vdd, y_bleed_vdd = centre(bleed.top)
+    draw.via(M1, M4, x_bleed_vdd, y_bleed_vdd, 0.5, 0.5)
 
-    # place Cc beside half A, level with its top
-    # The schematic decides which node takes the bottom plate (its second node), and the cell
-    # is turned so that the plate's met4 strip faces that node.
-    (_, cy0), (_, cy1) = cells["cc"].bounding_box()
-    bottom_on_d1 = instance("lna_core", "xcc")["nodes"][1].lower() == "d1"
-    cc = Mim(top, cells["cc"], ring_a[2] + 1.6, ring_a[3] - (cy1 - cy0), mirror=bottom_on_d1)
-    cc_d1, cc_g2 = (cc.strip, cc.top_plate) if bottom_on_d1 else (cc.top_plate, cc.strip)
+    # place Cc's cells in a row right of half A, turned so that the met4 strips of their bottom
+    # plates line up along the top, level with the d1 link
+    # d1 runs along the strips from the left and g2 across the top plates from the right, so every
+    # cell sees the same length of wire between the two.
+    (cx0, cy0), (_, cy1) = cells["cc"].bounding_box()
+    strip = max(layer_boxes(cells["cc"], METAL[M4]), key=lambda box: box[0])
+    y_cc = snap(strap_y(link) - (stripe_centre(strip) - cx0))
+    cc_pitch = snap(cy1 - cy0 + 1.6)
+    cc = [Mim(top, cells["cc"], ring_a[2] + 1.6 + k * cc_pitch, y_cc, turn=True) for k in range(len(CC))]
+    cc_right = cc[-1].bbox[2]
+    draw.rect(M4, link[2] - 0.5, cc[0].strip[1], cc[-1].strip[2], cc[0].strip[1] + 2.0)
 
-    # draw half B with its cascode row level with half A's, right of the shunt's place
-    (sx0, sy0), (sx1, sy1) = cells["shunt"].bounding_box()
-    b_x = cc.bbox[2] + 1.6 + (sx1 - sx0) + 1.5 + 0.29 + MARGIN + 0.85
-    b = draw_half(top, draw, cells, b_x, 0.0, "m2_half", [("m2_diode", "cascode_unit"), ("replica", "vc_diode")],
+    # draw half B with its cascode row level with half A's, right of Cc
+    b_x = cc_right + 1.6 + 0.29 + MARGIN + 0.85
+    b = draw_half(top, draw, cells, b_x, 0.0, "m2_half", "m4_half", [("m2_diode", "m4_unit"), ("replica", "vc_diode")],
                   dummies=True)
     ring_b = tap_ring(draw, *b["ring"], "p")
     side_b = ring_sides(ring_b)
@@ -864,33 +943,29 @@ def build():
         for i in spread(device, 4):
             drop(draw, stripe_centre(device.stripes[i]), strap_y(box), box, side_b["bottom"])
 
-    # join d1 and g2 to Cc
-    link = a["link"]
-    draw.rect(M4, link[2] - 0.5, link[1], cc_d1[0] + 0.3, link[3])
+    # join g2 to Cc's top plates
     g2_x = b["outer_left"]
     g2_y = strap_y(b["gate"])
     draw.via(M2, M4, g2_x, g2_y, WIRE, b["gate"][3] - b["gate"][1])
-    draw.hwire(M4, cc_g2[2] - 0.3, g2_x + 0.25, g2_y, 0.8)
-
-    # place the shunt beside Cc, under g2's wire, with its top plate joined to Cc's
-    shunt = Mim(top, cells["shunt"], cc.bbox[2] + 1.6, g2_y - 1.2 - (sy1 - sy0))
-    y_join = (max(shunt.top_plate[1], cc_g2[1]) + 0.5, min(shunt.top_plate[3], cc_g2[3]) - 0.5)
-    draw.rect(M4, cc_g2[2] - 0.3, y_join[0], shunt.top_plate[0] + 0.3, y_join[1])
+    draw.hwire(M4, cc[-1].top_plate[2] - 0.3, g2_x + 0.25, g2_y, 0.8)
+    for left, right in zip(cc, cc[1:]):
+        draw.rect(M4, left.top_plate[2] - 0.3, g2_y - 2.0, right.top_plate[0] + 0.3, g2_y + 2.0)
 
     # label the inner nets that the model drives
     # The labels keep these names in an extraction that does not match the schematic.
     draw.label(M4, "d1", (link[0] + link[2]) / 2, strap_y(link))
     draw.label(M4, "xb_d2", (b["link"][0] + b["link"][2]) / 2, strap_y(b["link"]))
-    draw.label(M4, "g2", (cc_g2[2] + g2_x) / 2, g2_y)
+    draw.label(M4, "g2", (cc[-1].top_plate[2] + g2_x) / 2, g2_y)
 
     # run the outputs up
     outputs = {"OUTN": [], "OUTP": []}
     for half, net in ((a, "OUTN"), (b, "OUTP")):
-        for box, device in zip(half["output"], (half["cascode_left"], half["cascode_right"])):
+        for straps, device in zip(half["output"], (half["cascode_left"], half["cascode_right"])):
             for i in spread(device, 4):
                 x = stripe_centre(device.stripes[i])
-                draw.via(M2, M3, x, strap_y(box), WIRE, box[3] - box[1])
-                outputs[net].append((x, strap_y(box)))
+                for box in straps:
+                    draw.via(M2, M3, x, strap_y(box), WIRE, box[3] - box[1])
+                outputs[net].append((x, strap_y(straps[0])))
 
     # bring G1 out to its port
     g1_y = strap_y(a["gate"])
@@ -925,30 +1000,27 @@ def build():
     x_bridge = snap((a["gap_right"] + ring_a[2]) / 2)
     draw.rect(M1, x_bridge - 0.5, ring_rb1[3] - 0.29, x_bridge + 0.5, ring_a[1] + 0.29)
 
-    # place Rb2 under half B with its g2 end under the g2 column
+    # place Rb2 under half B with its g2 end near the g2 column, clear of Cc
     rb2_cell = cells["rb2"]
     (rx0, ry0), (rx1, ry1) = rb2_cell.bounding_box()
-    rb2 = Resistor(top, rb2_cell, g2_x - (rx1 - rx0) / 2, ring_b[1] - 1.0 - 0.29 - 0.8 - (ry1 - ry0))
+    rb2 = Resistor(top, rb2_cell, max(g2_x - (rx1 - rx0) / 2, cc_right + 1.6 + 0.29 + 0.8),
+                   ring_b[1] - 1.0 - 0.29 - 0.8 - (ry1 - ry0))
     ring_rb2 = group_ring(draw, [rb2.bbox], "p", margin=0.8)
     x_g2_end, y_g2_end = centre(rb2.top)
     draw.via(M1, M3, x_g2_end, y_g2_end, 0.5, 0.5)
     column(draw, g2_x, g2_y, y_g2_end)
+    draw.hwire(M3, min(g2_x, x_g2_end) - 0.25, max(g2_x, x_g2_end) + 0.25, y_g2_end, 0.5)
     x_gate2_end, y_gate2_end = centre(rb2.bottom)
     draw.via(M1, M3, x_gate2_end, y_gate2_end, 0.5, 0.5)
     x_bridge = snap(ring_rb2[2] - 0.8)
     draw.rect(M1, x_bridge - 0.5, ring_rb2[3] - 0.29, x_bridge + 0.5, ring_b[1] + 0.29)
 
-    # tie the shunt's bottom plate to VSS at Rb2's ring
-    side_rb2 = ring_sides(ring_rb2)
-    y_shunt = strap_y(ring_rb2)
-    draw.hwire(M4, shunt.strip[0], side_rb2["left"] + 0.25, y_shunt, 1.0)
-    draw.via(M1, M4, side_rb2["left"], y_shunt, 0.29, 1.0)
-
     # bias channel
     # The channel keeps 2 um from the MIMs, because met3 must clear a bottom plate by 1.34 um.
     tracks = Tracks(draw, ["gate2", "gate1", "vc", "rep", "vcs", "pgate", "pdrain", "ibias", "nref", "ndrain",
                            "en", "en_b", "range_b"],
-                    min(ring_rb1[1] - 1.2, ring_rb2[1] - 1.2, ring_b[1] - 1.2, cc.bbox[1] - 2.0, shunt.bbox[1] - 2.0))
+                    min(ring_rb1[1] - 1.2, ring_rb2[1] - 1.2, ring_b[1] - 1.2,
+                        min(cell.bbox[1] for cell in cc) - 2.0))
     tracks.land("gate1", x_gate1_end, y_gate1_end)
     tracks.land("gate2", x_gate2_end, y_gate2_end)
     tracks.land("gate1", a["gap_left"], strap_y(a["c_high"]))
@@ -1212,6 +1284,7 @@ def build():
     draw.vwire(M4, x_vdd, core_bottom, core_top, 1.2)
     rail_y = side_switch["top"]
     draw.rect(M4, x_vss_left - 0.5, rail_y - 0.6, x_vdd + 0.6, rail_y + 1.2)
+    draw.vwire(M4, x_bleed_vdd, y_bleed_vdd, rail_y, 0.8)
     for x_column, y_strap in vdd_columns:
         column(draw, x_column, y_strap, rail_y + 0.6)
         draw.via(M3, M4, x_column, rail_y + 0.6, WIRE, 0.5)
