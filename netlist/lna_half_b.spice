@@ -5,8 +5,9 @@
 * balun device
 * One finger of m2_wf for each 100 uA of M1 (m2_nf), so half B carries M1's current and M2 runs
 * at M3's gm/ID, which carries gm2 Cc / ((gm3 + gmb3)(Cc + Cg2)) to one with the bleed. One finger
-* of it is the M2 diode in lna_bias. Its poly gate, contacted at both ends, is about 3 ohm in
-* series with g2's 3.2 pF, so it is left out.
+* of it is the M2 diode in lna_bias. Its gate, poly contacted at both ends and one contact a
+* finger, comes to about 8 ohm against M2's own gate capacitance of about 0.15 pF, under a degree
+* at 1.6 GHz, so it is left out.
 xm2 d2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w={m2_nf*m2_wf} l=0.15 nf={m2_nf}
 + ad={floor((m2_nf+1)/2)*m2_wf*0.29} as={(floor(m2_nf/2)+1)*m2_wf*0.29}
 + pd={floor((m2_nf+1)/2)*2*(m2_wf+0.29)} ps={(floor(m2_nf/2)+1)*2*(m2_wf+0.29)}

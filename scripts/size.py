@@ -16,10 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sizing_core import (CC_FRINGE_FARADS, L1_CENTRE_HZ, balance, core_operating_point, core_passives,  # noqa: E402
                          gate_oxide, gate_two, load_ra_share, netlist_params, planned_core, wire)
-from sizing_devices import (choose_m1, gate_resistance, load_tables, m1_operating_point,  # noqa: E402
-                            transit_frequency)
+from sizing_devices import (GATE_CONTACTS, choose_m1, gate_resistance, load_tables,  # noqa: E402
+                            m1_operating_point, transit_frequency)
 from sizing_kit import (CORNERS, SizingError, corner, hipo_length, hipo_sheet, mim_side, mim_square, mim_value,  # noqa: E402
-                        plate_parameters, plate_value, poly_sheet, run_corners)
+                        gate_contact, plate_parameters, plate_value, poly_sheet, run_corners)
 from sizing_network import (BANDS_HZ, CENTRES_HZ, COIL_Q, GM_SPREAD, Match, Stage, band_points, coil_losses,  # noqa: E402
                             coupling,
                             edge_s11_db, gate_gain_db, input_impedance, noise_figure_db, noise_split, reflection, scaling_cases,
@@ -632,8 +632,10 @@ def write_sizes(path, m1, match, sides, counts, ct, real_part):
         f"* M1 {m1['device']}, {m1['nf']} fingers of {m1['finger_amps'] * 1e6:.0f} uA, gm/ID {m1['gm_id']:.2f} S/A "
         f"at tt, and its mirror diode of {m1['diode_nf']} such fingers",
         *m1_sizes(m1),
-        f"* M1's poly gate, {GATE_ENDS == 2 and 'both ends' or 'one end'} contacted: {poly_sheet():.1f} ohm/sq * "
-        f"{m1['wf']:.2f} / ({m1['l']:.2f} * {m1['nf']} * {12 if GATE_ENDS == 2 else 3}) (ohm)",
+        f"* M1's poly gate, {GATE_ENDS == 2 and 'both ends' or 'one end'} contacted, and its "
+        f"{GATE_CONTACTS * m1['nf']} gate contacts of {gate_contact():.1f} ohm:",
+        f"* {poly_sheet():.1f} ohm/sq * {m1['wf']:.2f} / ({m1['l']:.2f} * {m1['nf']} * {12 if GATE_ENDS == 2 else 3}) "
+        f"+ {gate_contact():.1f} / {GATE_CONTACTS * m1['nf']} (ohm)",
         f".param m1_rg={m1['rg']:.3f}",
         f"* Dual-resonance match, Ct = {ct * 1e12:.3f} pF, gm1*Ls/Ct = {real_part:.1f} ohm, "
         f"tank {1 / (2 * math.pi * math.sqrt(match.l2 * match.c2)) / 1e6:.0f} MHz at nominal",
@@ -675,12 +677,14 @@ def main():
           f"{m1['finger_amps'] * 1e6:.0f} uA: gm/ID {m1['gm_id']:.2f} S/A, gm {m1['gm'] * 1e3:.1f} mS, "
           f"fT {m1['ft_hz'] / 1e9:.1f} GHz (tables, tt); mirror diode {m1['diode_nf']} fingers", flush=True)
 
-    # Estimate the poly gate resistance of M1 and M2
+    # Estimate the gate resistance of M1 and M2, poly and contacts
     m1["rg"] = gate_resistance(m1["wf"], m1["l"], m1["nf"], GATE_ENDS)
     one_end = gate_resistance(m1["wf"], m1["l"], m1["nf"], 1)
+    contacts = gate_contact() / (GATE_CONTACTS * m1["nf"])
     m2_gate = gate_resistance(M2_FINGER["w"], M2_FINGER["l"], M2_FINGERS, GATE_ENDS)
-    print(f"size: gate poly at {poly_sheet():.1f} ohm/sq: M1 {m1['rg']:.2f} ohm contacted at both ends "
-          f"({one_end:.2f} at one end), M2 {m2_gate:.2f} ohm ({M2_FINGERS} x {M2_FINGER['w']} um)", flush=True)
+    print(f"size: gate poly at {poly_sheet():.1f} ohm/sq and {gate_contact():.1f} ohm a contact: M1 {m1['rg']:.2f} ohm "
+          f"contacted at both ends, {contacts:.2f} of it in {GATE_CONTACTS * m1['nf']} contacts ({one_end:.2f} at one "
+          f"end), M2 {m2_gate:.2f} ohm ({M2_FINGERS} x {M2_FINGER['w']} um)", flush=True)
 
     # Simulate M1's bias at each corner
     print("size: simulating M1's bias at " + ", ".join(item.name for item in CORNERS), flush=True)

@@ -16,11 +16,10 @@ WIRE_FARADS = 20e-15
 # Wiring of the drawn core at each node (F), from signoff extract of lna_core with the layout of
 # layout/lna_core.py. Each node takes its capacitance to every other net, less its couplings to the
 # nodes listed before it, so each coupling counts once. Coupling from d1 to S1 and across Cc is left
-# out, because d1 is a low-impedance node and the Cc fringe is added to Cc itself. The shunt's own
-# fringe stays in g2.
-LAYOUT_FARADS = {"g1": 38.7e-15, "s1": 5.4e-15, "d1": 32.8e-15, "g2": 42.3e-15, "d2": 41.4e-15,
-                 "outn": 32.1e-15, "outp": 31.2e-15}
-CC_FRINGE_FARADS = 62.1e-15
+# out, because d1 is a low-impedance node and the Cc fringe is added to Cc itself.
+LAYOUT_FARADS = {"g1": 40.3e-15, "s1": 5.1e-15, "d1": 58.9e-15, "g2": 24.0e-15, "d2": 56.7e-15,
+                 "outn": 51.7e-15, "outp": 37.6e-15}
+CC_FRINGE_FARADS = 133.1e-15
 JUNCTION_PER_UM = 0.16e-15
 PLANNED = {"gm_id_m3": 6.0, "gm_id_m2": 8.0, "gm_id_m4": 6.0, "amps": 3.0e-3, "length": 0.15,
            "rb1": 10e3, "loads": 150.0}

@@ -6,10 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from sizing_kit import SizingError, header, poly_sheet, printed_values, run_ngspice
+from sizing_kit import SizingError, gate_contact, header, poly_sheet, printed_values, run_ngspice
 
 DIODE_AMPS = 100e-6
 DIFFUSION_UM = 0.29
+# The kit's Magic generator draws one poly contact on each finger, at alternate ends, and
+# layout/lna_core.py stops if M1's cells hold another count
+GATE_CONTACTS = 1
 QUANTITIES = ("gm", "gmbs", "gds", "id", "vds", "vgs", "vdsat", "vth", "cgg", "cgd", "capbd", "capbs")
 
 
@@ -65,14 +68,16 @@ def instance_text(name, drain, gate, source, body, device, width, length, finger
             f"nf={fingers} ad={areas['ad']:.4f} as={areas['as']:.4f} pd={areas['pd']:.4f} ps={areas['ps']:.4f}")
 
 
-def gate_resistance(width, length, fingers, ends=2, sheet=None):
-    """Effective series resistance (ohm) of a multi-finger poly gate. A finger of width W and length L
-    holds W/L squares spread along the channel, which count as a third of them when contacted at one
-    end and a twelfth when contacted at both: R = Rsheet * W / (L * nf * (3 or 12))."""
+def gate_resistance(width, length, fingers, ends=2, sheet=None, contact=None):
+    """Effective series resistance (ohm) of a multi-finger poly gate with its contacts. A finger of width W
+    and length L holds W/L squares spread along the channel, which count as a third of them when
+    contacted at one end and a twelfth when contacted at both. The gate contacts, GATE_CONTACTS a
+    finger, add in parallel: R = Rsheet * W / (L * nf * (3 or 12)) + Rcontact / (GATE_CONTACTS * nf)."""
     if ends not in (1, 2):
         raise SizingError(f"a gate finger is contacted at one or both ends, not {ends}")
     sheet = poly_sheet() if sheet is None else sheet
-    return sheet * width / (length * fingers * (3 if ends == 1 else 12))
+    contact = gate_contact() if contact is None else contact
+    return sheet * width / (length * fingers * (3 if ends == 1 else 12)) + contact / (GATE_CONTACTS * fingers)
 
 
 def choose_m1(tables, device, length, gm_id, fingers, diode_fingers=1):

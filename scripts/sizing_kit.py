@@ -130,6 +130,18 @@ def poly_sheet():
     raise SizingError("poly sheet resistance (allpolynonres) of the typical variant not found in sky130A.tech")
 
 
+def gate_contact():
+    """Resistance (ohm) of one gate contact, the poly contact (licon) and the mcon above it, typical
+    variant of the ngspice extraction style."""
+    blocks = extraction_blocks()
+    for number in range(1, len(blocks) - 1, 2):
+        licon = re.search(r"^\s*contact\s+pc,xpc\s+([0-9.]+)", blocks[number + 1], re.M)
+        mcon = re.search(r"^\s*contact\s+mcon\s+([0-9.]+)", blocks[number + 1], re.M)
+        if blocks[number] == "(),(orig),(si)" and licon and mcon:
+            return (float(licon[1]) + float(mcon[1])) * 1e-3
+    raise SizingError("poly contact and mcon resistance of the typical variant not found in sky130A.tech")
+
+
 def plate_value(side, passives="typ"):
     """Estimated met3 bottom plate to substrate of one square cap_mim_m3_1 cell of this side (um)."""
     figures, enclosure = plate_parameters()

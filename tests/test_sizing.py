@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from size import match_layout  # noqa: E402
 from sizing_devices import gate_resistance  # noqa: E402
-from sizing_kit import SizingError, corner, header, plate_parameters, plate_value, poly_sheet  # noqa: E402
+from sizing_kit import (SizingError, corner, gate_contact, header, plate_parameters, plate_value,  # noqa: E402
+                        poly_sheet)
 
 # Typical met3 figures of the kit's ngspice extraction style (aF/um2, aF/um) and the capm.3 enclosure
 AREA_AF = 12.37
@@ -97,19 +98,28 @@ def test_poly_sheet_from_the_kit():
     assert poly_sheet() == pytest.approx(48.2)
 
 
+def test_gate_contact_from_the_kit():
+    print(f"gate contact: {gate_contact()} ohm")
+    assert gate_contact() == pytest.approx(152.0 + 9.3)
+
+
 def test_gate_resistance_of_a_known_finger():
-    # 30 fingers of 9.55/0.15 um hold 63.67 squares each: 3069 ohm, a twelfth of it over 30 fingers
-    both = gate_resistance(9.55, 0.15, 30, ends=2, sheet=48.2)
-    one = gate_resistance(9.55, 0.15, 30, ends=1, sheet=48.2)
-    print(f"30 x 9.55 um: {both:.3f} ohm at both ends, {one:.3f} ohm at one end")
-    assert both == pytest.approx(8.5243, rel=1e-4)
-    assert one == pytest.approx(4 * both)
+    # 68 fingers of 4.80/0.15 um hold 32 squares each: 1543 ohm, a twelfth of it over 68 fingers
+    # (1.890 ohm), and 68 contacts of 161.3 ohm in parallel add 2.372 ohm
+    both = gate_resistance(4.80, 0.15, 68, ends=2, sheet=48.2, contact=161.3)
+    one = gate_resistance(4.80, 0.15, 68, ends=1, sheet=48.2, contact=161.3)
+    print(f"68 x 4.80 um: {both:.3f} ohm at both ends, {one:.3f} ohm at one end")
+    assert both == pytest.approx(4.2623, rel=1e-4)
+    assert one - 161.3 / 68 == pytest.approx(4 * (both - 161.3 / 68))
 
 
 def test_gate_resistance_scales_with_the_finger():
-    # Halving the finger and doubling the count quarters the resistance
-    assert gate_resistance(4.775, 0.15, 60, sheet=48.2) == pytest.approx(gate_resistance(9.55, 0.15, 30, sheet=48.2) / 4)
-    assert gate_resistance(9.55, 0.15, 30) == pytest.approx(gate_resistance(9.55, 0.15, 30, sheet=48.2))
+    # Halving the finger and doubling the count quarters the poly and halves the contacts
+    assert gate_resistance(4.775, 0.15, 60, sheet=48.2, contact=0.0) == pytest.approx(
+        gate_resistance(9.55, 0.15, 30, sheet=48.2, contact=0.0) / 4)
+    assert gate_resistance(4.775, 0.15, 60, sheet=0.0, contact=161.3) == pytest.approx(
+        gate_resistance(9.55, 0.15, 30, sheet=0.0, contact=161.3) / 2)
+    assert gate_resistance(9.55, 0.15, 30) == pytest.approx(gate_resistance(9.55, 0.15, 30, sheet=48.2, contact=161.3))
 
 
 def test_gate_resistance_rejects_other_contacts():
