@@ -1,7 +1,7 @@
 * Bias mirror
 
 .param rb1=20k
-.param rb2=420
+.param rb2=500
 .param rboost=1.5k
 .param rdrain_n=1.5k
 .param rdrain_p=4.5k
@@ -68,7 +68,7 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * Rb2 with Cc + Cg2 leads by about 4 degrees at 1582 MHz, which cancels most of half B's extra
 * lag in both bands. It takes the load unit's width, so the body rather than the head contact sets
-* most of its 420 ohm. At 0.69 um the heads alone come to about 410 ohm.
+* most of its 500 ohm. At 0.69 um the heads alone come to about 410 ohm.
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l={rb2_l}
 
 * cascode gate

@@ -8,7 +8,7 @@
 .include lna_enable.spice
 .include lna_bias.spice
 
-.param cc=3.0p
+.param cc=2.5p
 .param rbleed=1.5k
 
 .subckt lna_core G1 S1 OUTP OUTN RANGE EN IBIAS VDD VSS

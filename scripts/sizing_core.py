@@ -17,9 +17,9 @@ WIRE_FARADS = 20e-15
 # layout/lna_core.py. Each node takes its capacitance to every other net, less its couplings to the
 # nodes listed before it, so each coupling counts once. Coupling from d1 to S1 and across Cc is left
 # out, because d1 is a low-impedance node and the Cc fringe is added to Cc itself.
-LAYOUT_FARADS = {"g1": 40.3e-15, "s1": 5.1e-15, "d1": 58.9e-15, "g2": 24.0e-15, "d2": 56.7e-15,
-                 "outn": 51.7e-15, "outp": 37.6e-15}
-CC_FRINGE_FARADS = 133.1e-15
+LAYOUT_FARADS = {"g1": 40.2e-15, "s1": 5.1e-15, "d1": 54.3e-15, "g2": 25.1e-15, "d2": 56.7e-15,
+                 "outn": 51.3e-15, "outp": 37.3e-15}
+CC_FRINGE_FARADS = 111.6e-15
 JUNCTION_PER_UM = 0.16e-15
 PLANNED = {"gm_id_m3": 6.0, "gm_id_m2": 8.0, "gm_id_m4": 6.0, "amps": 3.0e-3, "length": 0.15,
            "rb1": 10e3, "loads": 150.0}
