@@ -64,15 +64,19 @@ First review
      - The model (daula/model.py) takes M1, M3, M2 and M4, each as one polynomial in its gate and
        drain voltages, and both loads with their switches in each range, on the extracted core.
        The planned fault, the mirror diode with twice its fingers, raises the model's IIP3
-       (design notes), so the planted fault keeps Rboost out of circuit in RANGE=1, at first by
+       (design notes), so the planted fault kept Rboost out of circuit in RANGE=1, at first by
        the boost switch's drain strapped to VSS and in the redrawn core by its gate taken to EN.
+       With the bleed the boost no longer sets the row, and the fault drops the VC diode's
+       source to VSS.
      - model bench at every corner (rows ``iip3_l2``, ``iip3_l1`` and ``model_gain``), the
-       agreement table of doc/model.rst (``make model``), and the fault ``boost_gate``.
+       agreement table of doc/model.rst (``make model``), and the fault ``vc_diode_source``.
      - fixed: the model's IIP3 lies within 0.81 dB of the two-tone bench at the four corners in
        both ranges (largest gap +0.81 dB at tt, RANGE=0, L2; RANGE=1 gaps -0.37 to +0.37 dB), and
        names M2 as the device that sets IM3 throughout (``make signoff`` at a7f1389, 2026-12-23,
        lna_core extracted). The fault run fails ``iip3_l2`` at ss_hot with -9.69 dBm, and
-       ``boost_gate`` with -9.26 dBm on the redrawn core (design notes)
+       ``boost_gate`` with -9.26 dBm on the redrawn core. On the core drawn for the bleed
+       ``boost_gate`` gives -5.86 dBm and is not caught, and ``vc_diode_source`` gives
+       -8.39 dBm (design notes)
    * - R6
      - DC-coupled 50 ohm output ports crushed the operating point of the
        stability bench.
