@@ -1302,3 +1302,250 @@ The noise bench gives (schematic, ``signoff sim signoff/lna.toml noise
 
 At ss_hot the model's circuit row gives 3.75 dB at 1561 MHz against 3.77 dB on
 the bench.
+
+Core drawn for the bleed
+------------------------
+
+The core is drawn for the circuit with the bleed: Cc in three cells of
+20.26 um, the bleed, the output dummy, M3 and M4 from fingers of their own, and
+the new M1, M2 and bias devices. It measures 161.3 x 163.5 um (26,371 um2),
+against 164.7 x 158.3 um (26,070 um2) for the core with the shunt. ``signoff
+run signoff/lna_core.toml`` ends SIGNOFF PASS at 8b6cb4e: no DRC error in the
+kit's KLayout deck or Magic's rules, 61 devices and 9 ports matched by LVS, and
+the fault ``cc_on_outn`` caught by LVS.
+
+Cc's cells are turned so that the met4 strips of their bottom plates line up
+along the top of the row, level with half A's d1 link, and their top plates are
+bridged side to side. d1 enters the strips from the left and g2 the top plates
+from the right, so every cell sees the same length of wire. The output dummy is
+drawn as two halves over M3's halves, finger over finger, and OUTN's met3
+columns take the drain straps of both. The bleed sits in half A's ring on the
+side away from Cc, with its d1 end level with the link and its VDD end taken up
+to the rail in met4.
+
+The extraction gives the wiring below, which scripts/sizing_core.py now holds
+(``signoff extract signoff/lna_core.toml`` at 8b6cb4e). Each node takes its
+capacitance to every other net less its couplings to the nodes before it, and
+d1 leaves out S1 and Cc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - g1
+     - s1
+     - d1
+     - g2
+     - d2
+     - OUTN
+     - OUTP
+   * - Wiring (fF)
+     - 40.2
+     - 5.1
+     - 54.3
+     - 25.1
+     - 56.7
+     - 51.3
+     - 37.3
+
+Cc's fringe from d1 to g2 is 111.6 fF, 0.091 fF/um2 of plate area as before,
+and d1 carries Cc's met3 bottom plates (31.7 fF to VSS). OUTN's wiring to VSS
+is larger than OUTP's, because the dummy's drain strap runs beside its VSS
+stripes, while OUTP couples more to d2 through M4's wider straps. Over every
+net the two outputs carry 67.8 and 68.1 fF.
+
+The benches on the extracted core at 8b6cb4e, one ``signoff sim
+signoff/lna.toml BENCH --corner C`` each with lna_match as SPICE, except the
+gain from G1, which is the core bench of the sign-off above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+   * - gain from G1, lna_core alone (dB)
+     - tt, ss_cold, ss_hot, ff_cold
+     - 19.20, 20.60, 17.22, 19.94
+   * - gain L2 and L1, RANGE=0 (dB)
+     - ss_hot
+     - 25.45, 22.74
+   * - S11, worst over both bands and ranges (dB)
+     - ss_hot
+     - -10.55
+   * - range step (dB)
+     - ss_hot
+     - 7.33 to 7.70
+   * - NF L2 and L1, RANGE=0 (dB)
+     - ss_hot
+     - 2.85, 3.83
+   * - two-tone IIP3 L2 and L1, RANGE=1 (dBm)
+     - ss_hot
+     - -4.85, -2.76
+   * - two-tone IIP3 L2 and L1, RANGE=0 (dBm)
+     - ss_hot
+     - -6.92, -4.52
+   * - IM3 slope, RANGE=1 (dB/dB)
+     - ss_hot
+     - 2.95 to 2.97
+   * - model IIP3 L2 and L1, RANGE=1 (dBm)
+     - ss_hot
+     - -5.01, -2.86
+   * - model gain against the transistors (dB)
+     - ss_hot
+     - 0.02
+   * - supply current (mA)
+     - tt
+     - 7.54
+
+M2's gates contacted at one end
+-------------------------------
+
+``make size`` takes the fingers of M1 and M2 as contacted at both ends, but the
+earlier core strapped M1 alone, so M2's fingers kept the generator's single
+contact at alternate ends, about 16 ohm against 7.8 ohm with the contacts. M2's
+half cell now gets the poly strap too, over every finger but the two at its
+ends, because one of them is the dummy on VSS. The first strap ran each row over
+the pads of both rows and came within 0.15 um of the dummy's pad (poly.2 in both
+decks). Each row's strap now spans its own pads and the inner fingers, 0.24 um
+from the dummy's pad.
+
+Gate contacts in M1's gate resistance
+-------------------------------------
+
+Each of M1's fingers carries one poly contact, at alternate ends, and the poly
+strap joins them. Magic's sky130A.tech (ngspice style, typical variant) gives
+152 ohm for a poly contact (``contact pc,xpc 152000`` in milliohm) and 9.3 ohm
+for the mcon over it, so M1's 68 contacts in parallel add 161.3 / 68 =
+2.37 ohm. ``make size`` now adds this term to the poly's, with both figures read
+from the kit, and layout/lna_core.py stops if M1's cells hold another number of
+gate contacts than the term counts. m1_rg goes from 1.890 to 4.262 ohm. At
+ss_hot in L1 the Rg1 term of F - 1 rises from 0.020 to 0.048 (model), and
+``make size`` solves the match again with it (Ct 0.821 pF).
+
+Balance on the extracted core
+-----------------------------
+
+The first extraction of the core drawn for the bleed (Cc 3.0 pF, Rb2 420 ohm,
+at 320c212) met both balance rows, with the amplitude from -0.31 to +0.47 dB and
+the phase from -2.58 to +2.20 degrees. The amplitude left 0.03 dB at tt with
+80 uA while ff_cold sat at -0.31 dB. Cc went to 2.5 pF, which lowers
+Cc/(Cc + Cg2) by about 0.09 dB, and Rb2 to 500 ohm, which holds Rb2 (Cc + Cg2)
+and so the phase lead where they were. ``make size``'s balun table gives 2.59 pF
+and 437 ohm as the model's centre, which looks at RANGE=0 and 100 uA alone.
+
+The table gives the signed amplitude of OUTP over OUTN (dB) and the phase of
+OUTP against -OUTN (degrees), each the value of largest magnitude over both
+bands, in RANGE=0 / RANGE=1. The runs are ``signoff sim signoff/lna.toml balance
+--corner C --samples 0 --at ibias_ua=80,100,120`` on the extracted core at
+320c212 (before) and 8b6cb4e (after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IBIAS (uA)
+     - Amplitude before
+     - Phase before
+     - Amplitude after
+     - Phase after
+   * - tt
+     - 80
+     - +0.47 / +0.43
+     - -1.67 / -1.45
+     - +0.38 / +0.34
+     - -1.67 / -1.43
+   * - tt
+     - 100
+     - +0.31 / +0.28
+     - -1.43 / +1.45
+     - +0.23 / +0.20
+     - -1.43 / +1.48
+   * - tt
+     - 120
+     - +0.33 / +0.30
+     - -1.37 / +1.71
+     - +0.24 / +0.21
+     - -1.37 / +1.74
+   * - ss_cold
+     - 80
+     - +0.13 / +0.17
+     - -2.58 / -2.10
+     - +0.04 / +0.09
+     - -2.58 / -2.09
+   * - ss_cold
+     - 100
+     - +0.03 / +0.08
+     - -2.37 / -1.57
+     - -0.08 / -0.03
+     - -2.37 / -1.56
+   * - ss_cold
+     - 120
+     - +0.09 / +0.10
+     - -2.36 / -1.22
+     - -0.01 / +0.03
+     - -2.37 / -1.22
+   * - ss_hot
+     - 80
+     - +0.42 / +0.41
+     - -1.57 / -1.61
+     - +0.33 / +0.32
+     - -1.56 / -1.58
+   * - ss_hot
+     - 100
+     - +0.29 / +0.27
+     - +1.73 / +1.89
+     - +0.20 / +0.18
+     - +1.78 / +1.95
+   * - ss_hot
+     - 120
+     - +0.35 / +0.24
+     - +1.78 / +2.20
+     - +0.26 / +0.15
+     - +1.83 / +2.26
+   * - ff_cold
+     - 80
+     - -0.23 / -0.26
+     - -2.22 / -1.27
+     - -0.31 / -0.33
+     - -2.23 / -1.26
+   * - ff_cold
+     - 100
+     - -0.27 / -0.31
+     - -2.14 / +1.14
+     - -0.35 / -0.39
+     - -2.14 / +1.16
+   * - ff_cold
+     - 120
+     - -0.18 / -0.23
+     - -2.15 / +1.35
+     - -0.26 / -0.31
+     - -2.16 / +1.37
+
+After the change the amplitude runs from -0.39 to +0.38 dB and the phase from
+-2.58 to +2.26 degrees. The phase error is positive in L2 (OUTP leads) and
+negative in L1 at every corner, 1.5 to 3 degrees apart, because Rb2's lead falls
+with frequency while half B's lag rises. Rb2 moves both bands together, so it
+can centre that spread but not narrow it. Over 40 mismatch seeds at ss_cold
+(``--samples 40``, same commit) 40 of 40 stay in the window, with the amplitude
+from 0.06 to 1.05 dB (sigma 0.24 dB) and the phase error from 1.49 to
+3.24 degrees (sigma 0.41 degrees).
+
+Boost fault no longer caught
+----------------------------
+
+With the bleed the model's RANGE=1 IIP3 no longer rests on the boost. The planted
+fault ``boost_gate`` (the boost switch's gate on EN) still applies and keeps d2
+at 0.41 V in RANGE=1 against 0.52 V, but the model gives -5.86 dBm in L2 and
+-3.61 dBm in L1 at ss_hot, against -5.01 and -2.86 dBm without it, so the
+-8 dBm row holds and the fault is not caught. RANGE=0, where no boost acts,
+gives -6.52 dBm. Rboost's lower end on VSS, as the earlier core had it, was
+tried next. d2 then sits at 0.36 and 0.44 V, and the model gives -5.57 dBm.
+
+The planted fault is now ``vc_diode_source``, the VC diode's source strap
+dropped to half B's ring like the sources around it. VC loses the replica's
+drain voltage and the boost, d2 sits at 0.31 V in both ranges, and the model
+gives -8.39 dBm in L2 and -5.81 dBm in L1 at ss_hot, with the gain 0.3 dB lower.
+Note that it is caught at ss_hot alone and by 0.39 dB. The runs are ``signoff
+sim signoff/lna.toml model --corner ss_hot`` after ``make layout`` on patched
+copies of 8b6cb4e (extracted core).

@@ -31,7 +31,7 @@ The cascode gate vc comes from a wide-swing replica: a finger of M2 with its gat
 
 EN=0 turns the amplifier off: the pfet mirror's gate goes to VDD, a switch in the nfet copy's drain opens, and vc, M1's bias and M2's bias are clamped to VSS, while RANGE keeps driving the load switches. The current from VDD is then at most 7.3 nA at the locked corners with IBIAS still sunk at 120 uA, and after EN rises the gain is within 0.5 dB of its final value in 1.5 us (schematic).
 
-A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of M1's current, so M3 carries less current than M2 and the two run at one gm/ID. Their gm then follow IBIAS and the corners alike, and the amplitude balance stays within 0.5 dB from 80 to 120 uA at every locked corner (schematic). Cc is 3 pF in three MIM cells against about 0.17 pF of M2's gate and wiring, so the ratio Cc/(Cc + Cg2) barely follows the MIM corner against the gate oxide. An off nfet on OUTN matches the drain capacitance of M4's wider fingers, and OUTN sits about 90 mV above OUTP at DC. The capacitance-only extraction leaves out M1's poly gate, so `make size` estimates its resistance from the drawn fingers and lna places it between the match and the core.
+A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of M1's current, so M3 carries less current than M2 and the two run at one gm/ID. Their gm then follow IBIAS and the corners alike, and the amplitude balance stays within 0.5 dB from 80 to 120 uA at every locked corner (schematic and extracted core). Cc is 2.5 pF in three MIM cells against about 0.18 pF of M2's gate and wiring, so the ratio Cc/(Cc + Cg2) barely follows the MIM corner against the gate oxide. An off nfet on OUTN matches the drain capacitance of M4's wider fingers, and OUTN sits about 90 mV above OUTP at DC. The capacitance-only extraction leaves out M1's gate resistance, so `make size` estimates it from the drawn fingers and their gate contacts, and lna places it between the match and the core.
 
 The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
@@ -50,7 +50,7 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core of that run is 157.1 x 148.5 um (23,337 um2).
 
-The wide-swing cascode gate, EN and the bleed that holds the balance over IBIAS came after this run, and lna_core's layout has not yet been redrawn for them, so no extracted figure exists for them. Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica", "Enable", "Balance over IBIAS and the corners" and "Noise headroom with the bleed"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.52 %), the headroom rows (at least 101.7 mV), the off current (at most 15.5 nA), the turn-on gain error at 5 us (at most 0.0011 dB), the balance without mismatch at 80, 100 and 120 uA (-0.33 to +0.46 dB, at most 2.93 degrees) and 40 of 40 mismatch seeds at each corner and at ss_hot with 80 uA.
+The wide-swing cascode gate, EN and the bleed that holds the balance over IBIAS came after this run. lna_core has since been redrawn for them, and the figures of single benches on that extraction are in the design notes (section "Core drawn for the bleed"). Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica", "Enable", "Balance over IBIAS and the corners" and "Noise headroom with the bleed"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.52 %), the headroom rows (at least 101.7 mV), the off current (at most 15.5 nA), the turn-on gain error at 5 us (at most 0.0011 dB), the balance without mismatch at 80, 100 and 120 uA (-0.33 to +0.46 dB, at most 2.93 degrees) and 40 of 40 mismatch seeds at each corner and at ss_hot with 80 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The wide-swing cascode gate, EN and the bleed that holds the balance over IBIAS 
 
 The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
-The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the boost switch's gate taken to EN in the layout, which keeps Rboost shorted in RANGE=1, leaves M2 near triode and fails the model's IIP3 row.
+The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the VC diode's source dropped to VSS in the layout, which lowers d2 by 0.1 V in RANGE=0 and 0.2 V in RANGE=1, leaves M2 near triode and fails the model's IIP3 row.
 
 The IP holds no logic beyond the one inverter of lna_range, which is drawn in the core and judged by the range rows and LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
@@ -121,19 +121,22 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 
 ## Layout
 
-`make layout` draws lna_core (both halves with their mirror devices and the VC replica, Cc and its shunt, the loads, the range switches and inverter, and the bias with its enable, switches, clamps and decoupling MIMs) in 164.7 x 158.3 um (26,070 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. Every size is read from the netlists (sizes.spice and the instance lines), so a resize is drawn on the next `make layout`. From top to bottom the core holds the range switches, the load array, half A, Cc, the shunt and half B, a routing channel, the bias row and the decoupling MIMs.
+`make layout` draws lna_core (both halves with their mirror devices and the VC replica, the output dummy, the bleed, Cc, the loads, the range switches and inverter, and the bias with its enable, switches, clamps and decoupling MIMs) in 161.3 x 163.5 um (26,371 um2). The devices come from the kit's Magic device generators, built at make time into build/layout/cells, and layout/lna_core.py places them, draws the matching, taps, rings and wiring, and labels every port on metal. Every size is read from the netlists (sizes.spice and the instance lines), so a resize is drawn on the next `make layout`. From top to bottom the core holds the range switches, the load array, half A with the bleed, Cc's three cells and half B, a routing channel, the bias row and the decoupling MIMs.
 
 | matching | how it is drawn |
 |---|---|
-| M1 and its mirror diode | two equal halves with the diode's two fingers between them, every finger's gate contacted at both ends |
-| M2, its mirror diode and the VC replica | two equal halves with a dummy finger at each outer end, and the diode finger and the replica finger (xr2) between them |
-| M3, M4 and the cascodes of the bias | one 1.55/0.15 um unit finger, each diode cascode over its diode between the halves, and the VC diode (xd3) in half B's cascode row over the replica |
+| M1 and its mirror diode | two equal halves with the diode's two fingers between them, every finger's gate contacted at both ends through a poly strap along each row of gate contacts |
+| M2, its mirror diode and the VC replica | two equal halves with a dummy finger at each outer end, and the diode finger and the replica finger (xr2) between them, every gate but the two beside the dummies contacted at both ends |
+| M3 and M1's diode cascode | two halves of M3's 2.5/0.2 um finger in half A's cascode row, with xcas1, one such finger, over M1's diode between them |
+| M4, M2's diode cascode and the VC diode | two halves of M4's 4.5/0.2 um finger in half B's cascode row, with xcas2, one such finger, over M2's diode and the VC diode (xd3) over the replica between them |
+| output dummy | two halves over M3's halves in half A's ring, finger over finger, with their drains on OUTN's columns, so that both outputs carry nfet drain stripes in a p-tap ring |
+| Cc | three cells in a row between the halves, turned so that the met4 strips of their bottom plates run along the top on d1, and with their top plates bridged on g2 |
+| bleed | in half A's ring on the side away from Cc, with its d1 end level with the d1 link and its VDD end taken up to the VDD rail in met4 |
 | loads | one array of 16 units, mirrored about its centre, with a dummy at each end |
 | pfet mirror | 8 rows of 48 fingers, each row ordered ABCD DCBA three times, so the four copies share one centroid |
 | nfet reference | 4 rows, each ordered reference, copy, copy, reference |
-| Cc and the shunt | side by side between the halves with their top plates joined on g2, Cc's met3 bottom plate on d1 and the shunt's on VSS |
 
-Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. The copy switch (xen), the boost switch, the enable inverter's nfet and the three clamps sit in the reference pair's ring, and the mirror's off switch with the enable inverter's pfet in the mirror's ring. EN enters on the left edge below IBIAS. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
+d1 enters Cc's row from the left and g2 from the right, so every cell sees the same length of wire between the two. Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. The copy switch (xen), the boost switch, the enable inverter's nfet and the three clamps sit in the reference pair's ring, and the mirror's off switch with the enable inverter's pfet in the mirror's ring. EN enters on the left edge below IBIAS. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
 
 ## Layout of the project
 
