@@ -126,7 +126,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | matching | how it is drawn |
 |---|---|
 | M1 and its mirror diode | two equal halves with the diode's two fingers between them, every finger's gate contacted at both ends through a poly strap along each row of gate contacts |
-| M2, its mirror diode and the VC replica | two equal halves with a dummy finger at each outer end, and the diode finger and the replica finger (xr2) between them, every gate but the two beside the dummies contacted at both ends |
+| M2, its mirror diode and the VC replica | two equal halves with a dummy finger at each outer end, and the diode finger and the replica finger (xr2) between them, every finger but the one at each half's inner end contacted at both ends |
 | M3 and M1's diode cascode | two halves of M3's 2.5/0.2 um finger in half A's cascode row, with xcas1, one such finger, over M1's diode between them |
 | M4, M2's diode cascode and the VC diode | two halves of M4's 4.5/0.2 um finger in half B's cascode row, with xcas2, one such finger, over M2's diode and the VC diode (xd3) over the replica between them |
 | output dummy | two halves over M3's halves in half A's ring, finger over finger, with their drains on OUTN's columns, so that both outputs carry nfet drain stripes in a p-tap ring |
