@@ -1546,6 +1546,26 @@ The planted fault is now ``vc_diode_source``, the VC diode's source strap
 dropped to half B's ring like the sources around it. VC loses the replica's
 drain voltage and the boost, d2 sits at 0.31 V in both ranges, and the model
 gives -8.39 dBm in L2 and -5.81 dBm in L1 at ss_hot, with the gain 0.3 dB lower.
-Note that it is caught at ss_hot alone and by 0.39 dB. The runs are ``signoff
-sim signoff/lna.toml model --corner ss_hot`` after ``make layout`` on patched
-copies of 8b6cb4e (extracted core).
+The runs are ``signoff sim signoff/lna.toml model --corner ss_hot`` after ``make
+layout`` on patched copies of 8b6cb4e (extracted core). The sign-off's own fault
+run (``signoff run signoff/lna.toml --only faults`` at 3a58c8d, stopped before
+its clean spec run ended) fails ``iip3_l2`` at three corners, by 0.1 to 0.6 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - model IIP3 L2, RANGE=1, with the fault (dBm)
+     - -8.12
+     - -8.62
+     - -8.39
+     - -4.91
+   * - d2 in RANGE=1 with the fault (V)
+     - 0.27
+     - 0.23
+     - 0.31
+     - 0.23
