@@ -90,7 +90,7 @@ pending:
 
 layout: build/layout/lna_core.gds
 
-build/layout/lna_core.gds: $(SETUP) layout/lna_core.py scripts/sizing_core.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
+build/layout/lna_core.gds: $(SETUP) layout/lna_core.py scripts/sizing_core.py scripts/sizing_devices.py $(filter-out netlist/lna.spice netlist/lna_match.spice netlist/coil.spice,$(wildcard netlist/*.spice))
 	$(PYTHON) layout/lna_core.py
 
 model: $(SETUP) build/size/sizes.spice build/layout/lna_core.gds
