@@ -230,8 +230,8 @@ def expected_places(spec, corners):
         return None
     places = set(spec.get("corners", corners))
 
-    # name each combination of the row's parameters as the sign-off does ("ss_hot ibias_ua=80")
-    at = spec.get("at", {})
+    # name each combination of the row's parameters as the sign-off does ("ss_hot ibias_ua=80"), by name
+    at = dict(sorted(spec.get("at", {}).items()))
     values = [value if isinstance(value, list) else [value] for value in at.values()]
     settings = [" ".join(f"{name}={value}" for name, value in zip(at, combination))
                 for combination in itertools.product(*values)]
