@@ -72,12 +72,12 @@ xcd2_2 gate2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xrb2 gate2 G2 VSS sky130_fd_pr__res_high_po w=5.73 l={rb2_l}
 
 * cascode gate
-* A finger of M2 at gate2, 5.36 um against M2's 3.3 um (the same 1.625 ratio as before), carries
+* A finger of M2 at gate2, 5.36 um against M2's 3.3 um (a ratio of 1.625), carries
 * IBIAS at about 60 % of its own saturation current, so it sits in triode and its drain voltage
 * follows M2's saturation voltage over IBIAS and the corners. The diode-connected cascode above it,
 * 1.25/0.3 um against M3's 2.5/0.2 um fingers, needs more Vgs than M3 and M4, and that excess puts d1
-* and d2 about 0.2 V above M2's saturation voltage. At 1.1 um it left the VC copy 45 mV at ss_hot
-* with 120 uA. Its source sits near d2, which copies the cascodes' body effect
+* and d2 about 0.2 V above M2's saturation voltage. A 1.1 um width would leave the VC copy
+* only 45 mV at ss_hot with 120 uA. Its source sits near d2, which copies the cascodes' body effect
 * into VC. Its 0.3 um length keeps the mismatch spread of d2 near 15 mV, against about 40 mV
 * with a 0.15 um finger.
 xd3 VC VC vcs VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 nf=1
