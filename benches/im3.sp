@@ -7,8 +7,10 @@ Daula LNA two-tone intermodulation
 .param tone_dbm=-25
 .param tone_low=1210e6
 .param tone_high={tone_low+10e6}
-.param both_ranges=1
+.param both_ranges=0
 .csparam both_ranges={both_ranges}
+.param slope=1
+.csparam slope={slope}
 
 * open-circuit peak of one tone of tone_dbm available power from 50 ohm
 .param tone_peak={sqrt(8*50*1e-3*pwr(10, tone_dbm/10))}
@@ -43,12 +45,19 @@ set wr_singlescale
 set wr_vecnames
 save v(src) v(outp) v(outn)
 
-* choose the ranges
-* The reference's extremes need RANGE=1 alone, so both_ranges=0 halves those runs.
+* choose the ranges and tone levels
+* The rows judge RANGE=1 alone, so RANGE=0 runs only when the model's records ask for it
+* (both_ranges=1). At the reference's extremes the rows judge the intercept alone, so slope=0
+* leaves out the weaker pair, whose slopes stayed within 2.94 to 3.12 there on the extracted core.
 if both_ranges = 1
   set levels = ( 1 0 )
 else
   set levels = ( 1 )
+end
+if slope = 1
+  set powers = ( 25 35 )
+else
+  set powers = ( 25 )
 end
 
 * run each band, range and power
@@ -57,7 +66,7 @@ end
 * IIP3 by under 0.03 dB against 10 ps at ss_hot on the extracted core, in 0.63 of the time.
 foreach level $levels
   foreach low 1210 1570
-    foreach power 25 35
+    foreach power $powers
       alterparam range_level=$level
       alterparam tone_dbm=-$power
       alterparam tone_low={$low}e6

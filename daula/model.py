@@ -31,6 +31,7 @@ TONE_PAIRS_HZ = {"l2": 1210e6, "l1": 1570e6}
 BAND_EDGES_HZ = {"l2": (1207.14e6, 1227.6e6), "l1": (1561.098e6, 1602e6)}
 FIT_HALF_RANGE = 0.05
 FIT_DEGREE = 5
+GRID_POINTS = 11 * 6
 INNER_NETS = ("d1", "vc", "g2", "xb_d2")
 MATCH_TOLERANCE = 0.02
 
@@ -199,6 +200,9 @@ def polynomial(controls, current):
 def grid(folder, first, second):
     """Deviations of every held node and the currents into them, over one grid of sweeps."""
     data = read_wrdata(Path(folder) / f"grid_{first}_{second}.txt")
+    points = len(data[f"v({first})"])
+    if points != GRID_POINTS:
+        raise ModelError(f"grid_{first}_{second}.txt holds {points} points, not the sweep's {GRID_POINTS}")
     # the grid is symmetric about the operating point, so each node's median is its held value
     deviation = {node: data[f"v({node})"] - np.median(data[f"v({node})"])
                  for node in ("g1", "d1", "g2", "d2", "outn", "outp")}

@@ -161,28 +161,32 @@ def two_tone(path, low):
     return np.array(inputs), np.array(fundamentals), np.array(products)
 
 
-def im3_ranges():
-    """The ranges that the im3 deck ran: both, unless the run set both_ranges to 0."""
-    text = os.environ.get("SIGNOFF_BOTH_RANGES", "1")
+def setting(name, default):
+    """A deck parameter as the run set it, or the deck's default when the run left it."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable, default)
     try:
-        both = float(text)
+        return float(text)
     except ValueError:
-        raise OutputError(f"SIGNOFF_BOTH_RANGES is {text!r}, not a number") from None
-    return RANGES if both else ("r1",)
+        raise OutputError(f"{variable} is {text!r}, not a number") from None
 
 
 def im3(folder):
+    levels = RANGES if setting("both_ranges", "0") else ("r1",)
+    powers = TONE_LEVELS if setting("slope", "1") else TONE_LEVELS[:1]
     figures, slopes = {}, {}
-    for level in im3_ranges():
+    for level in levels:
         for band, low in TONE_PAIRS.items():
             runs = {power: two_tone(folder / f"im3_{low / 1e6:.0f}_{level}_{power}.txt", low)
-                    for power in TONE_LEVELS}
+                    for power in powers}
 
             # intercept from the stronger pair
             inputs, fundamentals, products = runs[TONE_LEVELS[0]]
             figures[f"iip3_{band}_{level}_dbm"] = intercept_dbm(inputs, fundamentals, products)
 
             # slope of each product between the two levels
+            if len(powers) == 1:
+                continue
             weak_inputs, _, weak_products = runs[TONE_LEVELS[1]]
             rise = 20 * np.log10(products / weak_products) / (inputs.mean() - weak_inputs.mean())
             farthest = rise[np.argmax(np.abs(rise - 3))]
@@ -190,8 +194,9 @@ def im3(folder):
             slopes.setdefault(level, []).extend(rise)
 
     # bound the slopes of the high-linearity range
-    figures["slope_r1_min"] = worst(slopes["r1"], "min")
-    figures["slope_r1_max"] = worst(slopes["r1"], "max")
+    if slopes:
+        figures["slope_r1_min"] = worst(slopes["r1"], "min")
+        figures["slope_r1_max"] = worst(slopes["r1"], "max")
     return figures
 
 

@@ -1237,7 +1237,12 @@ Noise headroom with the bleed
 The bleed lowers the gm that M2 needs, and M1 takes four more fingers. ``make
 size`` prints the headroom split at ss_hot against the circuit of a7f1389, with
 the calibration refitted to the noise bench of the new core (``scripts/size.py
---calibrate``, 2026-12-24). F - 1 at the worst edge of each band (model):
+--calibrate``, 2026-12-24). Before is that circuit with each item of the plan
+added in turn (M1's drawn gate of 30 fingers of 9.55 um with its contacts,
+13.9 ohm; the balun of like parts; Ls and L2 as spirals at a hot Q of 6.5;
+IBIAS at 80 uA), and after is this circuit with its 4.26 ohm gate and the same
+items. F - 1 at the worst edge of each band (model, ``make size`` in the CI run
+on a clean clone of 2026-12-24 at fece539):
 
 .. list-table::
    :header-rows: 1
@@ -1247,27 +1252,26 @@ the calibration refitted to the noise bench of the new core (``scripts/size.py
      - L1 after
      - L2 before
      - L2 after
-   * - the circuit
-     - 1.758
-     - 1.373
-     - 1.089
-     - 0.877
+   * - the circuit, without the plan's items
+     - 1.731 (4.36 dB)
+     - 1.382 (3.77 dB)
+     - 1.055
+     - 0.888
    * - with every item (gate, balun, spirals, 80 uA)
-     - 2.168 (5.01 dB)
+     - 2.273 (5.15 dB)
      - 1.718 (4.34 dB)
-     - 1.390
-     - 1.128
+     - 1.469
+     - 1.134
 
-The circuit recovers 0.450 of F - 1 in L1 and 0.262 in L2. The after terms in L1
-at ss_hot are coils 0.513, M1 0.336, Rg1 0.020, M2 0.243, M3 0.072, loads
-0.105, Rb1 0.023, Rb2 0.049 and bleed 0.010. The refit raises the factors of M2,
-M3 and Rb2 at ss_hot (Rb2's from 1.52 to 2.35), which lifts the reference from
-1.655 to 1.758. With the
-previous calibration the same circuit recovers 0.440 against 2.089, so the
-figure does not rest on the refit. Note that "with every item" adds this
-balun to the reference, and the new balun, with k near 0.95, lowers the
-reference's own M2 and Rb2 terms, so the recovered figure is smaller than the
-circuit's own gain in F - 1.
+With every item the circuit recovers 0.554 of F - 1 in L1 and 0.335 in L2. The
+after terms in L1 at ss_hot with every item are coils 0.651, M1 0.441, Rg1
+0.045, M2 0.273, M3 0.082, loads 0.132, Rb1 0.027, Rb2 0.055 and bleed 0.012.
+The refit raises the factors of M2, M3 and Rb2 at ss_hot (Rb2's from 1.52 to
+2.35), which lifts the reference from 1.655 to 1.731. An earlier split of
+the same circuit with the previous calibration gave 0.440 recovered against
+2.089, so the figure does not rest on the refit. Note that "with every item" adds this balun to the reference, and
+the new balun, with k near 0.95, lowers the reference's own M2 and Rb2 terms, so
+the recovered figure is smaller than the circuit's own gain in F - 1.
 
 The noise bench gives (schematic, ``signoff sim signoff/lna.toml noise
 --schematic``, and ``--at ibias_ua=80`` at ss_hot, at b90f7ef):
@@ -1569,3 +1573,30 @@ its clean spec run ended) fails ``iip3_l2`` at three corners, by 0.1 to 0.6 dB:
      - 0.23
      - 0.31
      - 0.23
+
+CI over its CPU time
+--------------------
+
+The CI run on a clean clone at fece539 (2026-12-24) passed in 2227 s on 8
+cores but took 229 minutes of user time and 6 of system time, over the 200
+minutes that a 2-core machine can give CI. The rows at IBIAS 80 and 120 uA,
+the mismatch balance at every locked corner, the turn-on bench and the
+``vc_diode_source`` fault, whose run repeats the model bench at four corners,
+had added about 85 minutes. From the run folders' times, the two-tone bench
+took 59 minutes, the model bench about 46 and its fault run 28, the balance
+bench 20, the turn-on bench 19 and the whole-circuit transient 17.
+
+Three benches now do less work for the same rows:
+
+* The two-tone bench runs RANGE=1 alone, because the rows judge no RANGE=0
+  figure, and at 80 and 120 uA it runs the -25 dBm pair alone, because the rows
+  there judge the intercept. The RANGE=0 runs served only the model's records,
+  and ``make model`` now runs them itself. The slopes at 80 and 120 uA, which no
+  row judges, were 2.94 to 3.12 in the run at fece539. One run at ss_hot with
+  80 uA gave the same intercepts to the last printed digit in 89 s.
+* The model's DC grids take 6 points in the outer sweep instead of 11. Refitting
+  the grids of the fece539 run at tt and ss_hot with every other outer point
+  gave every intercept and compression point within 0.001 dB.
+* The whole-circuit transient takes a 10 ps step instead of 5 ps. Every tone
+  gain at tt moved by at most 0.008 dB (``signoff sim signoff/lna.toml model im3
+  tran --corner tt``, extracted core).

@@ -35,6 +35,7 @@ RANGES = ("r0", "r1")
 BANDS = {"l2": (1207.14e6, 1227.6e6), "l1": (1561.098e6, 1602e6)}
 SOURCE_RESISTANCE = 50.0
 IBIAS_UA = 100
+IBIAS_RANGE_UA = (80, 120)
 LOAD_FF = 150
 CORE_CELL = "lna_core"
 
@@ -66,7 +67,7 @@ PINS = (
     ("OUTN", "out", "differential output, negative side, to the mixer"),
     ("RANGE", "in", "CMOS level, 0 selects high gain, 1 selects high linearity"),
     ("EN", "in", "CMOS level, 1 turns the amplifier on, 0 turns it off"),
-    ("IBIAS", "in", f"reference current of {IBIAS_UA} uA, sunk by the IP"),
+    ("IBIAS", "in", f"reference current of {IBIAS_UA} uA ({IBIAS_RANGE_UA[0]} to {IBIAS_RANGE_UA[1]} uA), sunk by the IP"),
     ("VDD", "supply", "1.8 V"),
     ("VSS", "supply", "ground"),
 )
@@ -607,7 +608,8 @@ def document(context):
     lines += table(["condition", "value"], [
         ["supply", f"{min(supplies):g} to {max(supplies):g} V ({nominal['vdd']:g} V nominal)"],
         ["temperature", f"{min(temperatures):g} to {max(temperatures):g} C"],
-        ["IBIAS", f"{IBIAS_UA} uA into the pin"],
+        ["IBIAS", f"{IBIAS_UA} uA into the pin, and {IBIAS_RANGE_UA[0]} and {IBIAS_RANGE_UA[1]} uA for the rows "
+                   "that name IBIAS"],
         ["source", f"{SOURCE_RESISTANCE:g} ohm"],
         ["load", f"{LOAD_FF} fF on each output"],
     ])

@@ -84,9 +84,9 @@ def table(result, levels):
     return "\n".join(lines)
 
 
-def simulate_corners(folder):
-    """Run the model and the two-tone bench at the locked corners, two at a time."""
-    command = ["signoff", "sim", "signoff/lna.toml", "model", "im3", "--corner", ",".join(CORNERS),
+def simulate_corners(folder, bench, *settings):
+    """Run one bench at the locked corners, two at a time."""
+    command = ["signoff", "sim", "signoff/lna.toml", bench, "--corner", ",".join(CORNERS), *settings,
                "-j", "2", "--out", str(folder)]
     progress(" ".join(command))
     done = subprocess.run(command, cwd=ROOT)
@@ -95,12 +95,19 @@ def simulate_corners(folder):
     return Path(folder) / "spec"
 
 
-def gather(spec):
+def one_run(folder, pattern):
+    found = sorted(Path(folder).glob(pattern))
+    if len(found) != 1:
+        raise RecordError(f"{folder} holds {len(found)} runs named {pattern}, not one")
+    return found[0]
+
+
+def gather(models, tones):
     runs = {}
     for corner in CORNERS:
-        result = read_result(spec / "model" / corner / "model.json")
-        tones = printed(spec / "im3" / corner / "post.log")
-        runs[corner] = (result, tones)
+        result = read_result(models / "model" / corner / "model.json")
+        printed_tones = printed(one_run(tones / "im3", f"{corner}_both_ranges_*") / "post.log")
+        runs[corner] = (result, printed_tones)
     return runs
 
 
@@ -122,8 +129,8 @@ def records(runs, source):
              "load's in its output) and joins them through the circuit's small-signal transfers by the "
              "method of nonlinear currents, with the second-order products at the tone spacing, near DC "
              "and at twice the tone. Capacitive nonlinearity is left out. The two-tone "
-             "figures come from the transistor bench benches/im3.sp in the same run (tones of -25 dBm, "
-             "worst over both products). The records are made outside CI.", ""]
+             "figures come from the transistor bench benches/im3.sp at the same commit, run in both ranges "
+             "(tones of -25 dBm, worst over both products). The records are made outside CI.", ""]
 
     # agreement with the transistors
     lines += ["Agreement with the two-tone bench", "---------------------------------", "",
@@ -218,12 +225,15 @@ def main():
             print(table(read_result(found[0]), levels))
             return 0
 
-        # take the sign-off run's model and two-tone runs, or run them
-        if all((SIGNOFF / bench / corner).is_dir() for bench in ("model", "im3") for corner in CORNERS):
-            spec, source = SIGNOFF, "the sign-off run in build/signoff/lna"
+        # take the sign-off run's model runs, or run them, and run the two-tone bench in both ranges
+        # The sign-off's two-tone runs hold RANGE=1 alone, which is all that its rows judge.
+        if all((SIGNOFF / "model" / corner).is_dir() for corner in CORNERS):
+            models, source = SIGNOFF, "the sign-off run's model bench in build/signoff/lna"
         else:
-            spec, source = simulate_corners(RECORDS), "signoff sim of the model and im3 benches"
-        runs = gather(spec)
+            models, source = simulate_corners(RECORDS / "model", "model"), "signoff sim of the model bench"
+        tones = simulate_corners(RECORDS / "im3", "im3", "--at", "both_ranges=1")
+        runs = gather(models, tones)
+        source += " and signoff sim of the two-tone bench in both ranges"
         text = records(runs, f"{source} ({date.today().isoformat()}), written at {revision()}")
         (ROOT / "doc" / "model.rst").write_text(text + "\n")
         progress("wrote doc/model.rst")

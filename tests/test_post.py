@@ -213,6 +213,7 @@ def cubic_intercept(gain, cubic, upper_extra=0.0):
 def test_im3_cubic(tmp_path, monkeypatch, capsys):
     print("intercept and slope of a cubic two-tone response")
     two_tone_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "1")
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 0
     # 4/3 * 4/160 V^2 of available amplitude is -4.77 dBm, less 0.13 dB of compression
@@ -228,6 +229,7 @@ def test_im3_worse_product(tmp_path, monkeypatch, capsys):
     print("the larger of two unequal products sets the intercept")
     product = 0.75 * 160.0 * math.sqrt(2 * 50 * 1e-3 * 10 ** -2.5) ** 3
     two_tone_files(tmp_path, extra_upper=product)
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "1")
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 0
     # twice the product at 2 f2 - f1 lowers the intercept by 3 dB
@@ -240,6 +242,7 @@ def test_im3_worse_product(tmp_path, monkeypatch, capsys):
 def test_im3_slope_off_cubic(tmp_path, monkeypatch, capsys):
     print("a product that rises 2 dB/dB shows in the slope")
     two_tone_files(tmp_path, weak_power=2)
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "1")
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 0
     assert figures["slope_r1_min"] == pytest.approx(2.0, abs=0.01)
@@ -260,22 +263,46 @@ def test_im3_garbled_output(tmp_path, monkeypatch, capsys):
 
 
 def test_im3_high_linearity_alone(tmp_path, monkeypatch, capsys):
-    print("only the RANGE=1 runs are read when both_ranges is 0")
+    print("only the RANGE=1 runs are read when the run leaves both_ranges at its default")
     two_tone_files(tmp_path)
     for path in tmp_path.glob("im3_*_r0_*.txt"):
         path.unlink()
-    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "0.0")
+    monkeypatch.delenv("SIGNOFF_BOTH_RANGES", raising=False)
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 0
     assert figures["iip3_l2_r1_dbm"] == pytest.approx(cubic_intercept(4.0, -160.0), abs=0.01)
+    assert figures["slope_r1_min"] == pytest.approx(3.0, abs=0.01)
     assert "iip3_l2_r0_dbm" not in figures
+
+
+def test_im3_stronger_pair_alone(tmp_path, monkeypatch, capsys):
+    print("slope=0 reads the -25 dBm runs alone and prints no slope")
+    two_tone_files(tmp_path)
+    for path in tmp_path.glob("im3_*_35.txt"):
+        path.unlink()
+    monkeypatch.delenv("SIGNOFF_BOTH_RANGES", raising=False)
+    monkeypatch.setenv("SIGNOFF_SLOPE", "0.0")
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 0
+    assert figures["iip3_l1_r1_dbm"] == pytest.approx(cubic_intercept(4.0, -160.0), abs=0.01)
+    assert not any(name.startswith("slope") for name in figures)
 
 
 def test_im3_missing_range_run(tmp_path, monkeypatch, capsys):
     print("a missing RANGE=0 run fails when both ranges were asked for")
     two_tone_files(tmp_path)
     (tmp_path / "im3_1210_r0_25.txt").unlink()
-    monkeypatch.delenv("SIGNOFF_BOTH_RANGES", raising=False)
+    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "1.0")
+    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
+    assert status == 1
+    assert not figures
+
+
+def test_im3_missing_weak_run(tmp_path, monkeypatch, capsys):
+    print("a missing -35 dBm run fails when the slope is asked for")
+    two_tone_files(tmp_path)
+    (tmp_path / "im3_1570_r1_35.txt").unlink()
+    monkeypatch.delenv("SIGNOFF_SLOPE", raising=False)
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 1
     assert not figures

@@ -41,29 +41,30 @@ set wr_vecnames
 * sweep each device's two held nodes over a grid
 * Each pair is a device's gate and drain, or a cascode's source and drain, so that the fit
 * holds the cross terms of the two voltages as well as each alone. The first source of a
-* nested dc is the inner loop.
-dc vsweep_g1 -0.05 0.05 10m vsweep_d1 -0.05 0.05 10m
+* nested dc is the inner loop. The outer loop takes 20 mV steps (6 points), which gave the
+* same intercepts to 0.001 dB as 10 mV at tt and ss_hot, in 0.55 of the time.
+dc vsweep_g1 -0.05 0.05 10m vsweep_d1 -0.05 0.05 20m
 let into_d1 = -i(vsweep_d1)
 let into_d2 = -i(vsweep_d2)
 let into_outn = -i(vsweep_outn)
 let into_outp = -i(vsweep_outp)
 wrdata grid_g1_d1.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
 destroy
-dc vsweep_d1 -0.05 0.05 10m vsweep_outn -0.05 0.05 10m
+dc vsweep_d1 -0.05 0.05 10m vsweep_outn -0.05 0.05 20m
 let into_d1 = -i(vsweep_d1)
 let into_d2 = -i(vsweep_d2)
 let into_outn = -i(vsweep_outn)
 let into_outp = -i(vsweep_outp)
 wrdata grid_d1_outn.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
 destroy
-dc vsweep_g2 -0.05 0.05 10m vsweep_d2 -0.05 0.05 10m
+dc vsweep_g2 -0.05 0.05 10m vsweep_d2 -0.05 0.05 20m
 let into_d1 = -i(vsweep_d1)
 let into_d2 = -i(vsweep_d2)
 let into_outn = -i(vsweep_outn)
 let into_outp = -i(vsweep_outp)
 wrdata grid_g2_d2.txt v(g1) v(d1) v(g2) v(d2) v(outn) v(outp) into_d1 into_d2 into_outn into_outp
 destroy
-dc vsweep_d2 -0.05 0.05 10m vsweep_outp -0.05 0.05 10m
+dc vsweep_d2 -0.05 0.05 10m vsweep_outp -0.05 0.05 20m
 let into_d1 = -i(vsweep_d1)
 let into_d2 = -i(vsweep_d2)
 let into_outn = -i(vsweep_outn)
