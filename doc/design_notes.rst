@@ -1600,3 +1600,8 @@ Three benches now do less work for the same rows:
 * The whole-circuit transient takes a 10 ps step instead of 5 ps. Every tone
   gain at tt moved by at most 0.008 dB (``signoff sim signoff/lna.toml model im3
   tran --corner tt``, extracted core).
+
+The CI run on a clean clone at 337d1b6 (2026-12-24) then passed in 1719 s on 8
+cores with 175 minutes of user time and 6 of system time. Its figures match
+the run at fece539 but for the whole-circuit transient's gains, which moved by
+at most 0.01 dB.

@@ -5,8 +5,11 @@ The plan was reviewed twice before design work, by reading and hand arithmetic
 only. Each finding below is kept with the case that showed it, its severity, the
 fix carried by the circuit and the test or run that covers it. The status column
 says what the last run of that test showed, and names the run. Where it names
-the CI run on a clean clone of 2026-12-23, the figures are that run's sign-off of
-the LNA, with lna_core extracted from its layout and lna_match as SPICE.
+the CI run on a clean clone of 2026-12-24, the figures are that run's sign-off of
+the LNA at 337d1b6, with lna_core extracted from its layout and lna_match as
+SPICE, at the four locked corners and, for the rows that name IBIAS, at 80 and
+120 uA as well. Where it names the crossings, the figures come from the
+Crossings record (``make crossings`` on the same core, 2026-12-24, outside CI).
 
 First review
 ------------
@@ -28,17 +31,19 @@ First review
      - One inverter drives the switch gates (RANGE_B is NOT RANGE).
      - ac bench in both ranges, project rows ``range_step_min`` and
        ``range_step_max`` (6 to 10 dB) at tt.
-     - held: 8.02 to 8.40 dB at tt, 7.09 to 8.63 dB over the four corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - held: 7.88 to 8.33 dB at tt and 7.17 to 8.33 dB over the four corners (CI run on a clean clone of 2026-12-24, lna_core extracted), and 7.17 to 8.48 dB at the crossings
    * - R2
      - At equal current density half B needs 4.2 to 4.9 mA to balance, because
        gmb3 adds 20 to 30 % to gm3. Balance failed on every seed, or the supply
        current passed 8 mA.
      - blocks a row
-     - M2 and M3 run at low gm/ID with M2's a little above M3's, so the balance
-       product is one at about equal currents. ``make size`` prints the product.
+     - A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of
+       M1's current, so M3 carries less than M2 and the two run at one gm/ID.
+       The balance product then follows IBIAS and the corners alike. ``make
+       size`` prints the product at each corner.
      - balance bench without mismatch, project rows ``balance_amp_nominal`` and
        ``balance_phase_nominal``, and the supply bench.
-     - held at tt (0.04 dB) and ff_cold (0.14 dB), supply 6.87 mA at tt. Open at ss_cold (0.61 dB) and ss_hot (0.59 dB) after three recorded attempts (design notes, amplitude balance over the corners), listed as pending (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - fixed: the amplitude without mismatch is at most 0.39 dB at the four corners (ff_cold) and 0.38 dB at 80 and 120 uA (tt, 80 uA), and the supply current is 7.54 mA at tt (CI run on a clean clone of 2026-12-24, lna_core extracted). At the crossings it reaches 0.54 dB with ff devices at 1.62 V and 105 C with high passives, which is on the pending list
    * - R3
      - The noise split left out M3 and understated M2 and the coils. NF reached
        4 to 4.8 dB at tt and 5 to 7 dB at ss_hot with Ct = 1.8 pF.
@@ -47,16 +52,16 @@ First review
        F - 1 terms, which ``make size`` prints at tt and ss_hot.
      - noise bench at every corner with the largest device contributions, and
        the split of ``make size``.
-     - held for the 5 dB row: NF 2.63 and 2.99 dB at tt, at most 4.24 dB over the corners (ss_hot, L1). The split of ``make size`` in the same run (calibrated model) is over budget at 1602 MHz at tt in three terms, with coils at 0.28 against 0.2, M1 at 0.28 against 0.25 and the bias at 0.095 against 0.05. M2 and M3 give 0.27 against 0.3 and the loads 0.09 against 0.1 (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - held for the 5 dB row: NF 2.46 and 2.75 dB at tt, at most 3.83 dB over the corners (ss_hot, L1) and 4.05 dB at 80 uA (CI run on a clean clone of 2026-12-24, lna_core extracted). The split of ``make size`` in the same run (calibrated model) gives at 1602 MHz at tt coils 0.27 against 0.2, M1 0.24 against 0.25, M2 and M3 0.22 against 0.3, the loads 0.06 against 0.1 and the bias resistors with the bleed 0.05 against 0.05
    * - R4
      - Half B has one pole more than half A (M4's source), about 5 to 7 degrees
        of lag at 1.6 GHz.
      - risks a row
-     - Rb2 with Cc + Cg2 gives a phase lead that cancels the lag at the L1
-       centre and halves it in the L2 band. M3 and M4 are the same device with
-       the same load, so no dummy was needed on OUTN.
+     - Rb2 (500 ohm) with Cc + Cg2 gives a phase lead that cancels most of the
+       lag over both bands. M4's fingers are wider than M3's, so an off nfet on
+       OUTN matches the drain capacitance of the two outputs.
      - balance bench without mismatch at ss_hot and ff_cold.
-     - held: 3.00, 3.29, 3.73 and 2.99 degrees at tt, ss_cold, ss_hot and ff_cold (CI run on a clean clone of 2026-12-23, lna_core extracted). At six of the eight crossings (doc/crossings.rst) the phase reaches 4.35 to 5.75 degrees, listed as pending
+     - held: at most 2.38 degrees at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted), and at most 3.65 degrees at the crossings
    * - R5
      - A model IIP3 from M1 alone misses M2's third-order term, and RANGE moves
        neither gate swing.
@@ -67,16 +72,10 @@ First review
        (design notes), so the planted fault kept Rboost out of circuit in RANGE=1, at first by
        the boost switch's drain strapped to VSS and in the redrawn core by its gate taken to EN.
        With the bleed the boost no longer sets the row, and the fault drops the VC diode's
-       source to VSS.
+       source to VSS, which takes the replica's lift out of d2.
      - model bench at every corner (rows ``iip3_l2``, ``iip3_l1`` and ``model_gain``), the
-       agreement table of doc/model.rst (``make model``), and the fault ``vc_diode_source``.
-     - fixed: the model's IIP3 lies within 0.81 dB of the two-tone bench at the four corners in
-       both ranges (largest gap +0.81 dB at tt, RANGE=0, L2; RANGE=1 gaps -0.37 to +0.37 dB), and
-       names M2 as the device that sets IM3 throughout (``make signoff`` at a7f1389, 2026-12-23,
-       lna_core extracted). The fault run fails ``iip3_l2`` at ss_hot with -9.69 dBm, and
-       ``boost_gate`` with -9.26 dBm on the redrawn core. On the core drawn for the bleed
-       ``boost_gate`` gives -5.86 dBm and is not caught, and ``vc_diode_source`` gives
-       -8.39 dBm (design notes)
+       agreement table of the Model records (``make model``), and the fault ``vc_diode_source``.
+     - fixed: the model's IIP3 lies within 0.81 dB of the two-tone bench at the four corners in both ranges and names M2 as the device that sets IM3 throughout (Model records, written from the CI run on a clean clone at fece539, 2026-12-24, lna_core extracted). In RANGE=1 the model gives -5.01 dBm in L2 at ss_hot against -4.85 dBm on the two-tone bench. The fault run of the CI run on a clean clone of 2026-12-24 fails ``iip3_l2`` with the VC diode's source on VSS
    * - R6
      - DC-coupled 50 ohm output ports crushed the operating point of the
        stability bench.
@@ -84,21 +83,21 @@ First review
      - Each output port is joined through a 1 nF bench capacitor.
      - stability bench, project row ``stability_op_shift`` (within 10 mV of the
        ac bench's fixture).
-     - held: the shift is under 0.001 mV at every corner (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - held: the shift is under 0.001 mV at every corner (CI run on a clean clone of 2026-12-24, lna_core extracted)
    * - R7
      - The plan's fixed match values gave -8.2 dB at 1561 MHz at ff_cold.
      - risks a row
      - No fixed values. ``make size`` solves the match and keeps the worst S11
        over the capacitor and gm spreads at or below -10 dB.
      - the corner table of ``make size``, and ``s11`` at every corner.
-     - held: S11 at most -10.50 dB over the corners (ff_cold), and ``make size`` gives -10.24 dB worst over its 27 cases (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - held: S11 at most -10.49 dB over the corners (ff_cold) and -9.88 dB at 80 and 120 uA (ff_cold, 80 uA) (CI run on a clean clone of 2026-12-24, lna_core extracted), and ``make size`` gives -10.21 dB worst over its 27 cases in the same run. At the crossings S11 is at most -9.48 dB
    * - R8
      - The corner pairing hid the 25 % lower load at ss_hot and the highest gain
        at ff_cold.
      - risks rows
      - ss_hot pairs low resistance and capacitance, ff_cold and ss_cold high.
      - the sign-off run at the four corners.
-     - run at the four locked corners (CI run on a clean clone of 2026-12-23, lna_core extracted) and at the eight crossings with ``make crossings`` (doc/crossings.rst, outside CI, 2026-12-23), where every row of the specification is met
+     - run at the four locked corners (CI run on a clean clone of 2026-12-24, lna_core extracted) and at the eight crossings, where every row of the specification is met
    * - R9
      - A fixed series resistance gave Q = 11.6 in the L2 band.
      - minor
@@ -111,7 +110,7 @@ First review
      - minor (stretch)
      - None. The row stays a stretch row and prints its figure.
      - ``notch`` from the ac bench at tt.
-     - as expected: the notch is 3.57 dB at tt, a stretch row that is printed (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - as expected: the notch is 3.03 dB at tt, a stretch row that is printed (CI run on a clean clone of 2026-12-24, lna_core extracted)
 
 Second review
 -------------
@@ -131,12 +130,12 @@ Second review
        M1 ran at about 21 mS and M2 with M3 added 0.54 to F against 0.3, for an
        NF near 3.7 dB at tt and 5 dB at ss_hot.
      - blocks a row
-     - M1 has its own diode, one finger of M1 at M1's current density, fed by a
+     - M1 has its own diode, two fingers of M1 at M1's current density, fed by a
        mirrored copy of IBIAS, and M2 has its own diode, one finger of M2. Each
        diode sits under a finger of M3 gated by VC, so its drain voltage is
        M1's (or M2's). In layout each diode is to sit in its device's array.
      - noise bench at tt and ss_hot, and the NF split of ``make size``.
-     - fixed: M1 runs at 100 uA a finger (14 S/A in the tables) from its own diode, and NF in the L1 band is at most 2.99 dB at tt and 4.24 dB at ss_hot. The split of ``make size`` at 1602 MHz at tt gives M1 0.28 (budget 0.25) and M2 with M3 0.27 (budget 0.3) (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - fixed: M1 runs at 50 uA a finger (68 fingers of 4.8 um, 14.0 S/A in the tables) from its own diode, and NF in the L1 band is at most 2.75 dB at tt and 3.83 dB at ss_hot (CI run on a clean clone of 2026-12-24, lna_core extracted). The split of ``make size`` at 1602 MHz at tt gives M1 0.24 (budget 0.25) and M2 with M3 0.22 (budget 0.3)
 
 Review of the first circuit
 ---------------------------
@@ -160,11 +159,13 @@ transients and operating points run on copies of its benches.
        input devices' swing.
      - blocks a row
      - Block fits (a script since replaced by the model) named M2. In RANGE=1 a switch adds
-       2 kohm under the VC replica, which lifts d1 and d2 by 0.13 to 0.22 V.
+       1.5 kohm between the VC diode and the replica, which lifts d1 and d2 by
+       IBIAS times 1.5 kohm.
      - im3 bench (two tones of -25 dBm, 100 ns window, slope at -35 dBm),
        project rows ``tone_iip3_l2``, ``tone_iip3_l1`` and the two slope rows
-       at every corner.
-     - fixed: RANGE=1 IIP3 in L2 -3.95, -4.35, -6.84 and -3.97 dBm at tt, ss_cold, ss_hot and ff_cold, in L1 -1.99, -3.06, -4.15 and -2.64 dBm, so at least 1.16 dB above -8 dBm, with IM3 slopes of 2.93 to 3.02 (CI run on a clean clone of 2026-12-23, lna_core extracted). At the crossings the least is -5.51 dBm
+       at every corner, and ``tone_iip3_l2_ibias`` and ``tone_iip3_l1_ibias``
+       at 80 and 120 uA.
+     - fixed: RANGE=1 IIP3 in L2 -4.07, -3.63, -4.85 and -2.02 dBm at tt, ss_cold, ss_hot and ff_cold, in L1 -2.37, -2.86, -2.77 and -1.53 dBm, with IM3 slopes of 2.94 to 2.99, and at least -5.36 dBm at 80 and 120 uA (ss_hot, 80 uA, L2) (CI run on a clean clone of 2026-12-24, lna_core extracted). At the crossings the least is -4.97 dBm
    * - F2
      - NF had 0.36 dB left before extraction (4.64 dB at ss_cold, 4.61 dB at
        ss_hot), and make size solved S11 but not NF over the capacitor spread.
@@ -175,7 +176,7 @@ transients and operating points run on copies of its benches.
        S11 and holds hot devices with high capacitors under 4.8 dB. The tank
        comment says that ``make size`` places the tank and prints where.
      - noise bench at every corner, the corner table of ``make size``.
-     - fixed: NF at most 4.24 dB (ss_hot, L1) on the extraction, under the 4.3 dB budget, after the match's S11 target moved from -10.5 to -10.3 dB (design notes, NF over its budget on the extracted core). S11 is at most -10.50 dB against the -9 dB budget (CI run on a clean clone of 2026-12-23, lna_core extracted). Hot devices with high passives give 4.60 dB at the crossings. The tank comment in lna_match says that ``make size`` places the tank, and the generated sizes give 1359 MHz at nominal
+     - fixed: NF at most 3.83 dB (ss_hot, L1) on the extraction and 4.05 dB at 80 uA, and S11 at most -10.49 dB (CI run on a clean clone of 2026-12-24, lna_core extracted). Hot devices with high passives give 4.66 dB at the crossings. The tank comment in lna_match says that ``make size`` places the tank, and the generated sizes give 1350 MHz at nominal
    * - F3
      - The bias reference ran out of headroom at ss_cold. The copies carried
        80 to 90 uA and M1 ran at 2.64 to 2.69 mA.
@@ -184,7 +185,7 @@ transients and operating points run on copies of its benches.
        each with a drain resistor that centres the copies' drain-voltage error.
      - bias bench (lna_bias on its own) with project row ``bias_copy``
        (at most 5 %) at every corner.
-     - fixed at the locked corners: every copy within 2.02 to 4.39 % of IBIAS (bias bench, lna_bias alone as SPICE, in the CI run on a clean clone of 2026-12-23), and 2.40 to 4.14 % at the crossings. At 1.98 V and 105 C the review of the boost found 5.4 to 7.2 % (B2), listed
+     - fixed at the locked corners: every copy within 1.90 to 4.15 % of IBIAS at 100 uA and at most 4.52 % at 80 and 120 uA (ff_cold, 120 uA) (bias bench, lna_bias alone as SPICE, in the CI run on a clean clone of 2026-12-24), and 2.33 to 3.98 % at the crossings. At 1.98 V and 105 C the copies reach 6.6 to 8.3 % (B2), on the pending list
    * - F4
      - The match's MIM bottom plates were never simulated (about 0.26 pF on
        each of nodes a and b), which took S11 at ss_hot to -9.1 dB.
@@ -193,7 +194,7 @@ transients and operating points run on copies of its benches.
        kit's Magic figures. Cb's plate faces a, C2's faces b and Cex's faces
        S1, chosen by the worst NF of the re-solved match.
      - ac and noise benches at every corner, ``tests/test_sizing.py``.
-     - fixed: the plates are in lna_match and in the cost of ``make size``, and tests/test_sizing.py passes (66 of 66 tests in the same run). S11 is at most -10.50 dB at the corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - fixed: the plates are in lna_match and in the cost of ``make size``, and tests/test_sizing.py passes in the same run. S11 is at most -10.49 dB at the corners (CI run on a clean clone of 2026-12-24, lna_core extracted)
    * - F5
      - K alone passes a potentially unstable two-port (K = 1.25 with
        \|Delta\| = 2).
@@ -201,16 +202,16 @@ transients and operating points run on copies of its benches.
      - A project row on \|Delta\| beside K.
      - stability bench, project row ``stability_delta`` (at most 1) at every
        corner.
-     - fixed: \|Delta\| at most 0.58 (ff_cold) with K at least 12.6 at every corner (CI run on a clean clone of 2026-12-23, lna_core extracted), and at most 0.58 at the crossings
+     - fixed: \|Delta\| at most 0.62 (ss_cold) with K at least 20.2 at every corner (CI run on a clean clone of 2026-12-24, lna_core extracted), and at most 0.63 with K at least 16.7 at the crossings
    * - F6
      - Rb2's noise was 0.066 of F - 1 at tt against 0.05 for the whole bias,
        and d2 had no wire load.
      - minor
      - ``make size`` prints Rb2's own term with the phase lead it buys, and
-       Rb2 is 1.4 kohm. d2 carried an estimated wire load until the core was
+       Rb2 is 500 ohm. d2 carried an estimated wire load until the core was
        drawn, and now carries the extracted one.
      - noise bench's split and the balance bench without mismatch.
-     - partly fixed: Rb2's term is printed with its lead (0.059 of F - 1 at tt, 0.092 at ss_hot, worst over both bands) and Rb2 stays at 1.4 kohm for the phase. The bias as a whole gives 0.095 at 1602 MHz at tt against its 0.05 budget, which is a budget of the plan and no row. d2 carries its extracted load (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - fixed: Rb2's term is printed with its lead (0.028 of F - 1 at tt, 0.045 at ss_hot, worst over both bands), and Rb1, Rb2 and the bleed together give 0.053 at 1602 MHz at tt against the bias's 0.05 budget, which is a budget of the plan and no row. d2 carries its extracted load (CI run on a clean clone of 2026-12-24, lna_core extracted)
    * - F7
      - ``make sim`` ignored RANGE and paired ff at 105 C with high passives,
        so the crossings could not be run.
@@ -218,8 +219,8 @@ transients and operating points run on copies of its benches.
      - ``make sim`` passes RANGE to the single-range benches and takes
        PASSIVES, with corners of its own in crossings/lna.toml. ``make
        crossings`` runs the benches at the crossings.
-     - ``make sim RANGE=1``, doc/crossings.rst.
-     - fixed: ``make sim`` passes RANGE, ``make crossings`` ran all eight crossings and wrote doc/crossings.rst (2026-12-23, 0 of 8 runs failed)
+     - ``make sim RANGE=1``, and the Crossings record (``make crossings``).
+     - fixed: ``make sim`` passes RANGE, and ``make crossings`` ran the eight crossings and the mismatch balance at two of them (Crossings record, 2026-12-24). Every run ended, and one project row missed (the amplitude balance at ff with high passives, on the pending list)
 
 Review of the high-linearity boost
 ----------------------------------
@@ -242,10 +243,10 @@ runs on a copy of the schematic.
      - With Cc cut to 0.55 pF the phase without mismatch reached 4.94 degrees
        at ss_hot (L2, RANGE=1), over the project's 4 degrees.
      - risks a row
-     - Rb2 was re-chosen with the new match (1.4 kohm) and Cc re-centred at
-       0.52 pF on the extracted core.
+     - Cc (2.5 pF) and Rb2 (500 ohm) were re-centred on the extracted core after
+       the bleed was added.
      - balance bench without mismatch, project row ``balance_phase_nominal``.
-     - fixed: at most 3.73 degrees (ss_hot) without mismatch at the four corners (CI run on a clean clone of 2026-12-23, lna_core extracted)
+     - fixed: at most 2.38 degrees without mismatch at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted)
    * - B2
      - The bias row misses at 1.98 V and 105 C at every process (5.4 to
        7.2 %), because each diode's drain follows the other rail from its
@@ -254,23 +255,24 @@ runs on a copy of the schematic.
      - Twice the length at the same W/L halves the error, at four times the
        mirror's area. Not done, because no locked corner combines 1.98 V with
        heat and M1's current moves gain by under 0.3 dB there.
-     - bias bench at the crossings (doc/crossings.rst).
-     - listed in signoff/pending: no crossing that was run combines 1.98 V with 105 C, and the bias bench gives at most 4.14 % at the eight crossings that were run (doc/crossings.rst)
+     - bias bench at the crossings (Crossings record).
+     - on the pending list: at 1.98 V and 105 C the M1 and M2 diode feeds copy IBIAS 6.6, 7.1 and 8.3 % high with ff devices at 80, 100 and 120 uA, and 6.4 % with tt devices at 120 uA (bias bench, schematic, 2026-12-24). No crossing that was run combines 1.98 V with 105 C, and the crossings give at most 3.98 %
    * - B3
      - NF in the L2 band reached 6.35 to 6.46 dB with hot devices and high
        passives (before the match was re-solved).
      - blocks a row at the crossings
      - ``make size`` holds that case under 4.8 dB in its cost.
      - noise bench at the crossings.
-     - fixed: NF at most 4.60 dB at the crossings (L2, ff at 105 C and 1.62 V with high passives), and 4.31 dB in the L1 band with the same devices and low passives (doc/crossings.rst)
+     - fixed: NF at most 4.66 dB at the crossings (L2, ff at 105 C and 1.62 V with high passives), and 3.93 dB in the L1 band with the same devices and low passives
    * - B4
      - Balance under mismatch gave 21 to 23 of 40 seeds with fast devices and
        low passives, where the nominal amplitude is -1.3 to -1.4 dB.
      - minor (crossings only)
-     - None beyond the Cc re-centring. The binding mismatch row holds at
-       ss_cold, and the case is listed.
-     - the crossings, and the listed miss in signoff/pending.
-     - listed in signoff/pending: the crossings were run without mismatch, so this case was not run again. The mismatch row at ss_cold gives 40 of 40 seeds (worst 1.01 dB and 4.23 degrees) in the CI run on a clean clone of 2026-12-23. With the MIM shunt on g2 the case gives 20 of 40 seeds and -1.50 dB without mismatch (schematic, balance bench at ff_low at 884a816), because the rest of the error follows the resistor corner (design notes, balance at ff with low passives)
+     - The bleed and Cc of 2.5 pF (G2), which hold the nominal amplitude
+       within 0.5 dB at ff with low passives.
+     - the mismatch balance with 40 seeds at ff with low passives in ``make
+       crossings``, and ``balance_corners`` in CI.
+     - fixed: 40 of 40 seeds with ff devices and low passives at 1.62 V and 105 C (worst 0.88 dB and 2.78 degrees) and at 1.98 V and -40 C (worst 1.48 dB and 3.93 degrees) (Crossings record, mismatch balance), and 40 of 40 at each locked corner in the CI run on a clean clone of 2026-12-24
 
 Also checked and found sound by the review of the boost: headroom of every
 device at every process, supply and temperature in both ranges, a single
@@ -282,8 +284,7 @@ Review of the drawn core and the model
 --------------------------------------
 
 The landing that drew lna_core and added the model was reviewed with runs on
-copies of its benches. The rows below are those that the bias carries. The
-others of that review (G2, G3, G4 and G6) are covered elsewhere.
+copies of its benches, at IBIAS of 80, 100 and 120 uA and at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -297,34 +298,124 @@ others of that review (G2, G3, G4 and G6) are covered elsewhere.
      - Status
    * - G1
      - d1 and d2 sat at about IBIAS times Rvc, so with 80 uA at ss_hot M2 neared
-       triode and the nominal amplitude balance reached 1.44 dB (extracted).
+       triode, the nominal amplitude balance reached 1.44 dB, 6 of 10 mismatch
+       seeds stayed in the window and NF in L1 rose to 4.51 dB (extracted).
      - blocks product use
      - VC from a wide-swing replica: a finger of M2 at gate2 in triode under a
-       narrowed cascode diode, so d1 and d2 keep about 0.1 V over M2's
-       saturation voltage at any IBIAS.
-     - bias bench with project rows ``bias_headroom`` and
-       ``bias_headroom_ibias`` (80 and 120 uA), ``bias_copy_ibias``, and the
-       balance and im3 benches at 80 and 120 uA.
-     - fixed on the schematic: M2 keeps 76 to 146 mV in RANGE=0 over the four
-       corners and 80 to 120 uA, the balance at ss_hot with 80 uA is 0.74 dB and
-       40 of 40 seeds pass there (design notes, cascode gate from a wide-swing
-       replica). Balance still moves about 1 dB from 80 to 120 uA through the
-       halves' gm, and the rows at 80 and 120 uA for gain, NF, S11, IIP3 and
-       balance are not yet in the sign-off. Not yet run on the extracted core
+       cascode diode, so d1 and d2 keep about 0.2 V over M2's saturation
+       voltage at any IBIAS, with 1.5 kohm switched in for RANGE=1. The bleed
+       into d1 (R2) keeps the halves at one gm/ID, so the balance stops
+       following IBIAS.
+     - bias bench (rows ``bias_headroom``, ``bias_headroom_ibias`` and
+       ``bias_copy_ibias``), and the ac, noise, im3 and balance benches at 80
+       and 120 uA (rows ``gain_l2_ibias``, ``gain_l1_ibias``, ``s11_ibias``,
+       ``nf_l2_ibias``, ``nf_l1_ibias``, ``tone_iip3_l2_ibias``,
+       ``tone_iip3_l1_ibias``, ``balance_amp_nominal_ibias`` and
+       ``balance_phase_nominal_ibias``) at every corner, and
+       ``balance_low_reference`` (40 seeds at ss_hot with 80 uA).
+     - fixed: at ss_hot with 80 uA the amplitude is 0.33 dB without mismatch,
+       40 of 40 seeds stay in the window (worst 1.00 dB) and NF in L1 is
+       4.05 dB. Over the four corners at 80 and 120 uA the gain is at least
+       21.78 dB, NF at most 4.05 dB, S11 at most -9.88 dB, the RANGE=1 IIP3 at
+       least -5.36 dBm, the amplitude at most 0.38 dB and the phase at most
+       2.58 degrees (CI run on a clean clone of 2026-12-24, lna_core extracted). M1 and M2 keep at least 101.7 mV over saturation
+       (bias bench, schematic, same run)
+   * - G2
+     - The balance followed the MIM corner against the gate oxide. With ff
+       devices and low passives 21 to 23 of 40 seeds stayed in the window
+       (nominal -1.3 to -1.4 dB), and the mismatch row was held at ss_cold
+       only.
+     - blocks product use
+     - A 0.4 pF MIM shunt on g2 with Cc at 1.41 pF was tried first (design
+       notes, balun of like parts). It left the ff case at 20 of 40 seeds,
+       because the rest of the error followed the resistors and IBIAS. The
+       circuit has no shunt, and Cc is 2.5 pF in three MIM cells against about
+       0.18 pF of M2's gate and wiring, so Cc/(Cc + Cg2) is near 0.93 and
+       barely follows either corner. The bleed and the replica take the
+       resistor and IBIAS parts away. The trade is in the design notes
+       (balance over IBIAS and the corners). The larger Cc loads d1, about
+       0.03 dB of NF at ss_hot.
+     - ``balance_corners`` (40 seeds at every locked corner) and
+       ``balance_amp_nominal``, ``balance_phase_nominal`` in CI, and the
+       mismatch balance at ff with low passives in ``make crossings``.
+     - fixed: 40 of 40 seeds at each locked corner (worst 0.83, 1.05, 0.72 and
+       1.29 dB at tt, ss_cold, ss_hot and ff_cold) (CI run on a clean clone of 2026-12-24, lna_core extracted), and 40 of 40 at both
+       crossings with ff devices and low passives (worst 1.48 dB at 1.98 V and
+       -40 C). Without mismatch the amplitude is at most 0.39 dB and the phase
+       2.38 degrees at the corners. At the crossings the amplitude reaches
+       0.54 dB once (ff, 1.62 V, 105 C, high passives), which is on the
+       pending list
+   * - G3
+     - RFIN has no pad, no protection and no DC path. A 0.3 pF pad moves the
+       worst S11 at ss_hot from -10.64 to -9.25 dB.
+     - blocks product use
+     - A pad model and protection in the match, solved by ``make size``, with
+       the pin held at a DC level (see H1 and H4).
+     - s11, noise and ac at every corner with the pad and protection in the
+       circuit.
+     - open: belongs to the next step of the plan (pad, protection, a third
+       band and on-chip coils)
+   * - G4
+     - The extraction is capacitance only, so M1's poly gate resistance was
+       never simulated (about 8.5 ohm then, 0.17 of F - 1).
+     - risks a row
+     - ``make size`` computes M1's gate resistance from the drawn finger
+       (48.2 ohm/sq times W/(12 L nf), both ends contacted, plus 161.3 ohm a
+       poly contact over the contact count) and writes it into sizes.spice.
+       netlist/lna.spice places it between lna_match's G1 and lna_core's G1,
+       where the sign-off simulates it. M1 now has 68 fingers of 4.8 um, which
+       gives 4.26 ohm, 2.37 of it in the contacts. M2's gate, about 7.8 ohm,
+       is estimated in lna_half_b's comments, and a layout script check stops
+       the drawing when the contact count differs from the formula's.
+     - noise bench at every corner and at 80 and 120 uA with the resistor in
+       the circuit (rows ``nf_l2``, ``nf_l1``, ``nf_l2_ibias``,
+       ``nf_l1_ibias``), and the NF split of ``make size``.
+     - fixed: NF at most 3.83 dB at the corners and 4.05 dB at 80 uA (ss_hot,
+       L1) with the gate resistance (CI run on a clean clone of 2026-12-24, lna_core extracted). Its term is 0.048 of F - 1 at ss_hot
+       in L1 (``make size``, same run)
    * - G5
-     - With IBIAS removed the amplifier stayed half biased, and there was no
-       power-down.
+     - There was no power-down. With IBIAS removed at ff_cold the amplifier
+       stayed half biased (0.134 mA).
      - missing mode
-     - An input EN: EN=0 lifts the pfet mirror's gate to VDD, opens a switch in
-       the nfet copy's drain and clamps VC, gate1 and gate2 to VSS.
-     - off and turnon benches, project rows ``off_current`` (at most 1 uA) and
-       ``turn_on`` (within 0.5 dB 5 us after EN rises).
-     - fixed on the schematic: at most 7.3 nA from VDD at the locked corners
-       and 0.20 uA at the crossings, and a gain error under 0.001 dB at 5 us
-       (design notes, enable). Not yet run on the extracted core
+     - An input EN (1 = on) on lna_core and lna. EN=0 lifts the pfet mirror's
+       gate to VDD, opens a switch in the nfet copy's drain (H3) and clamps VC,
+       gate1 and gate2 to VSS. RANGE keeps its meaning.
+     - off and turnon benches, rows ``off_current`` (at most 1 uA from VDD with
+       IBIAS sunk at 120 uA) and ``turn_on`` (within 0.5 dB of the final gain
+       5 us after EN rises) at every corner.
+     - fixed: at most 0.016 uA from VDD (ss_hot) and a gain error of at most
+       0.0043 dB at 5 us (ss_cold) (CI run on a clean clone of 2026-12-24, lna_core extracted). At the crossings at most 0.26 uA and
+       0.0067 dB
+   * - G6
+     - On a clean clone, ``make sim CORNER=ss VDD=1.62 TEMP=-40 RANGE=0`` stopped
+       with make's Error 1 after its first ``signoff sim`` because a project
+       row missed, so the noise and supply benches never ran, and neither
+       ``make sim`` nor ``make test`` installed the pinned Python packages.
+     - blocks use
+     - ``make sim`` runs both of its ``signoff sim`` calls whatever the first
+       gives, prints both tables and every miss, and exits non-zero when a
+       row missed or a run failed. ``make setup`` installs requirements.txt
+       into build/venv, and ``make sim``, ``make test`` and every target that
+       imports the packages depend on it.
+     - ``make sim`` at ss, 1.62 V, -40 C on a fresh clone, and .ci/run, which
+       calls ``make setup`` and ``make test`` with an empty HOME.
+     - fixed: on a fresh clone ``make sim CORNER=ss VDD=1.62 TEMP=-40 RANGE=0``
+       set up the packages and ran every bench in 14 min 55 s, with every row
+       met and exit status 0 (2026-12-24). The CI run on a clean clone of
+       2026-12-24 passed with an empty HOME
+
+Also read in that review and left as they are: M1's mirror diode now has two
+fingers between the two halves of M1, and the extraction still carries no
+stress parameters, so a systematic error of the current ratio is not
+simulated. The L5/E5a band is the next step's.
 
 Review of the plan beyond the specification
 -------------------------------------------
+
+The plan's last section (robust bias, a third band and on-chip coils) was read
+against the specification, the netlists and the measured results, by hand
+arithmetic only. H3 and H5 belong to the bias and balun work and are done. H1,
+H2 and H4 belong to the next step and are open.
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +427,60 @@ Review of the plan beyond the specification
      - Fix
      - Covered by
      - Status
+   * - H1
+     - With L1 moved ahead of the pad, a shunt of 0.51 pF at the pad node
+       leaves 116 to 319 ohm for the chip to match, and S11 falls to -2.7 dB
+       at 1602 MHz with the present chip side.
+     - blocks a row (S11)
+     - ``make size`` solves the real ladder. Cb's plate faces the tank side,
+       and the pad node carries at most about 0.15 pF, or a shunt coil that
+       also carries the ESD current resonates it.
+     - s11 at every corner with the pad, its protection and L1 as the board
+       part, and the table of ``make size``.
+     - open: belongs to the next step
+   * - H2
+     - A third band breaks the 4 degree phase row. Cancelled at the L1 centre,
+       the error at 1166 MHz is about 4.3 degrees.
+     - blocks a project row
+     - Cancel the lead at 1367 MHz, the geometric mean of 1166 and 1602 MHz,
+       which leaves about 1.6 degrees at each edge.
+     - balance without mismatch in all three bands at every corner.
+     - open: belongs to the next step
    * - H3
      - With EN=0 and IBIAS still sunk, xn0 would pull a copy of IBIAS from VDD
        through the held-high pfet gate, about 120 uA.
      - blocks a row of the plan
-     - A 64/0.15 um nfet driven by EN in series with xn0's drain.
-     - off bench at every corner with IBIAS at 120 uA, and ``bias_copy_ibias``.
-     - fixed on the schematic: the switch drops 2 to 11 mV at 120 uA and the
-       copies stay within 4.51 % of IBIAS at the locked corners
+     - A 64/0.15 um nfet driven by EN in series with xn0's drain, with
+       millivolts of drop at 120 uA.
+     - off bench at every corner with IBIAS at 120 uA (``off_current``), and
+       ``bias_copy_ibias``.
+     - fixed: at most 0.016 uA from VDD with EN=0 and 120 uA sunk (CI run on a clean clone of 2026-12-24, lna_core extracted). The
+       copies stay within 4.52 % of IBIAS at 80 and 120 uA (bias bench,
+       schematic, same run)
+   * - H4
+     - The pin's DC path fails with an active antenna and slows turn-on to 3.0
+       to 5.3 us.
+     - blocks rows of the plan
+     - RFIN is specified DC-free (within the rails by 0.3 V, an antenna feed
+       blocked on the board, stated in the datasheet). Rdc and Cb are sized
+       against the turn-on row.
+     - turn-on bench with the pad's DC path, and the datasheet's pin table.
+     - open: belongs to the next step. Today the turn-on error at 5 us is at
+       most 0.0043 dB without the DC path (CI run on a clean clone of 2026-12-24, lna_core extracted)
+   * - H5
+     - The NF headroom was spent before the pad: at ss_hot in L1 the plan's
+       items (gate resistance, spirals at a hot Q near 6.5, a larger Cc and
+       IBIAS at 80 uA) gave 4.87 to 4.97 dB against the 5 dB limit.
+     - blocks a row (NF)
+     - ``make size``'s split carries each item at ss_hot and 80 uA, before and
+       after, and the circuit recovers F - 1 through M1's 68 fingers of
+       4.8 um, its current, Ct (0.82 pF), the shorter gate and the lower
+       noise of Rb1 (20 kohm) and Rb2.
+     - the NF headroom table of ``make size``, and noise at every corner and
+       at 80 and 120 uA.
+     - fixed: with every item, F - 1 in L1 at ss_hot is 2.273 (5.15 dB) for
+       the reference circuit and 1.718 (4.34 dB) for this one, so 0.554 is
+       recovered against the 0.4 asked (0.335 in L2). Without the spirals the
+       circuit gives 1.382 (3.77 dB) against 1.731 (``make size`` in the CI run
+       on a clean clone of 2026-12-24, model). The noise bench gives 3.83 dB
+       at 100 uA and 4.05 dB at 80 uA (CI run on a clean clone of 2026-12-24, lna_core extracted)

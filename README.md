@@ -29,9 +29,9 @@ A dual-resonance series network matches both bands at once. One inductively dege
 
 The cascode gate vc comes from a wide-swing replica: a finger of M2 with its gate on M2's bias runs in triode under a diode-connected cascode finger, whose extra Vgs holds d1 and d2 about 0.2 V above M2's saturation voltage at any IBIAS from 80 to 120 uA and at every corner. In RANGE=1 each load's Rb is shorted by its pfet switch, and a switch in the replica column adds 1.5 kohm, which lifts d1 and d2 by IBIAS times 1.5 kohm until the VC copy runs out of headroom at 1.62 V. Near triode, M2's drain sets the third-order intermodulation, and the loads alone do not move that swing.
 
-EN=0 turns the amplifier off: the pfet mirror's gate goes to VDD, a switch in the nfet copy's drain opens, and vc, M1's bias and M2's bias are clamped to VSS, while RANGE keeps driving the load switches. The current from VDD is then at most 7.3 nA at the locked corners with IBIAS still sunk at 120 uA, and after EN rises the gain is within 0.5 dB of its final value in 1.5 us (schematic).
+EN=0 turns the amplifier off: the pfet mirror's gate goes to VDD, a switch in the nfet copy's drain opens, and vc, M1's bias and M2's bias are clamped to VSS, while RANGE keeps driving the load switches. The current from VDD is then at most 16 nA at the locked corners with IBIAS still sunk at 120 uA, and 5 us after EN rises the gain is within 0.005 dB of its final value (extracted core, CI run below).
 
-A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of M1's current, so M3 carries less current than M2 and the two run at one gm/ID. Their gm then follow IBIAS and the corners alike, and the amplitude balance stays within 0.5 dB from 80 to 120 uA at every locked corner (schematic and extracted core). Cc is 2.5 pF in three MIM cells against about 0.18 pF of M2's gate and wiring, so the ratio Cc/(Cc + Cg2) barely follows the MIM corner against the gate oxide. An off nfet on OUTN matches the drain capacitance of M4's wider fingers, and OUTN sits about 90 mV above OUTP at DC. The capacitance-only extraction leaves out M1's gate resistance, so `make size` estimates it from the drawn fingers and their gate contacts, and lna places it between the match and the core.
+A resistor from VDD to d1 (Rbleed, 1.5 kohm) carries about a quarter of M1's current, so M3 carries less current than M2 and the two run at one gm/ID. Their gm then follow IBIAS and the corners alike, and the amplitude balance stays within 0.5 dB from 80 to 120 uA at every locked corner (schematic and extracted core). Cc is 2.5 pF in three MIM cells against about 0.18 pF of M2's gate and wiring, so the ratio Cc/(Cc + Cg2) barely follows the MIM corner against the gate oxide. An off nfet on OUTN matches the drain capacitance of M4's wider fingers, and OUTN sits about 90 mV above OUTP at DC. The capacitance-only extraction leaves out M1's gate resistance, so `make size` computes it from the drawn fingers and their gate contacts (4.26 ohm), and lna places it between the match and the core.
 
 The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and stay outside the drawn core. The capacitors are cap_mim_m3_1 and the resistors are res_high_po. The match is never drawn, so each of its MIM cells carries an estimate of its met3 bottom plate to substrate from the kit's Magic extraction figures.
 
@@ -48,44 +48,45 @@ The coils (L1, L2, Ls) are lumped models with Q = 15 at both band centres and st
 
 ## Results
 
-Every figure below comes from `make signoff` (both configurations in signoff/) at commit a7f1389 on 2026-12-23, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The row of lna_core's own sign-off, whose one cell is drawn, is labelled "layout". The model rows come from the Python model (daula/model.py) on the same extracted core; every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. The drawn core of that run is 157.1 x 148.5 um (23,337 um2).
-
-The wide-swing cascode gate, EN and the bleed that holds the balance over IBIAS came after this run. lna_core has since been redrawn for them, and the figures of single benches on that extraction are in the design notes (section "Core drawn for the bleed"). Their schematic figures, with the runs that made them, are in the design notes (sections "Cascode gate from a wide-swing replica", "Enable", "Balance over IBIAS and the corners" and "Noise headroom with the bleed"). On the schematic the new project rows hold at the four locked corners: the copy row at 80 and 120 uA (at most 4.52 %), the headroom rows (at least 101.7 mV), the off current (at most 15.5 nA), the turn-on gain error at 5 us (at most 0.0011 dB), the balance without mismatch at 80, 100 and 120 uA (-0.33 to +0.46 dB, at most 2.93 degrees) and 40 of 40 mismatch seeds at each corner and at ss_hot with 80 uA.
+Every figure below comes from the CI run on a clean clone of 2026-12-24 at commit 337d1b6, read from the spec table of `signoff run signoff/lna.toml` (build/signoff/lna/spec/values.csv). doc/datasheet.md is generated from the same run. lna_core is its extracted layout (Magic, capacitance to substrate and between nets) and lna_match is its SPICE netlist, with an estimated met3 bottom plate on each MIM cell, because the match holds the coils and is never drawn. The sign-off labels each row of this run "met on the schematic", because lna_match has no layout. The bias rows simulate lna_bias with the halves and loads as SPICE. The model rows come from the Python model (daula/model.py) on the same extracted core, and every other row comes from ngspice on the circuit. Gain is the differential output over the available source voltage. Where a cell holds three figures, they are at IBIAS of 80, 100 and 120 uA.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain L2, RANGE=0 (dB) | at least 12 | 25.65 | 25.76 | 24.03 | 26.26 |
-| gain L1, RANGE=0 (dB) | at least 12 | 23.17 | 24.31 | 21.30 | 24.80 |
-| S11, both bands and ranges (dB) | at most -8 | -13.14 | -10.71 | -10.64 | -10.50 |
-| NF L2, RANGE=0 (dB) | at most 5 | 2.63 | 3.12 | 3.08 | 2.91 |
-| NF L1, RANGE=0 (dB) | at most 5 | 2.99 | 2.47 | 4.24 | 2.21 |
-| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 at ss_cold | | 40 of 40 | | |
-| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 18.3 | 16.3 | 27.1 | 12.6 |
-| supply current with IBIAS (mA) | at most 8 at tt | 6.87 | | | |
-| two-tone transient gain, RANGE=0 (dB) | at least 12 | 23.38 | 24.58 | 21.36 | 25.06 |
-| model IIP3, RANGE=1, L2 (dBm) | at least -8 | -4.15 | -4.51 | -6.47 | -4.34 |
-| model IIP3, RANGE=1, L1 (dBm) | at least -8 | -2.15 | -3.16 | -3.87 | -2.95 |
-| model gain against the transistors at 1575.42 MHz, worse range (dB) | at most 1 | 0.02 | 0.02 | 0.01 | 0.02 |
-| NF stretch (dB) | at most 3 at tt | 2.63 (L2), 2.99 (L1), met | | | |
-| notch at 1400 MHz (dB) | at least 10 at tt | 3.57, missed | | | |
-| two-tone IIP3 on the transistors, RANGE=1, L2 (dBm) | at least -8 | -3.95 | -4.35 | -6.84 | -3.97 |
-| two-tone IIP3 on the transistors, RANGE=1, L1 (dBm) | at least -8 | -1.99 | -3.06 | -4.15 | -2.64 |
-| IM3 slope from -35 to -25 dBm, RANGE=1 (dB/dB) | 2.5 to 3.5 | 2.94 to 2.96 | 2.94 to 2.96 | 3.01 to 3.02 | 2.93 to 2.95 |
-| range step (dB) | 6 to 10 | 8.02 to 8.40 | 7.61 to 8.07 | 7.09 to 7.38 | 8.18 to 8.63 |
-| balance without mismatch (dB) | at most 0.5 | 0.04 | 0.61, missed | 0.59, missed | 0.14 |
-| phase without mismatch (degrees) | at most 4 | 3.00 | 3.29 | 3.73 | 2.99 |
-| \|Delta\|, 0.1 to 6 GHz, both ranges | at most 1 | 0.55 | 0.57 | 0.51 | 0.58 |
-| stability bench's operating point against the ac fixture (mV) | at most 10 | under 0.001 | under 0.001 | under 0.001 | under 0.001 |
-| bias copies against IBIAS, lna_bias alone as SPICE (%) | at most 5 | 2.85 | 4.39 | 2.02 | 4.20 |
-| gain from G1 of lna_core alone, extracted (dB) | at least 14 | 18.13 | 20.21 | 15.80 | 21.16 |
+| gain L2, RANGE=0 (dB) | at least 12 | 25.89 / 26.79 / 27.48 | 25.34 / 26.26 / 26.98 | 24.45 / 25.45 / 26.20 | 25.01 / 25.92 / 26.63 |
+| gain L1, RANGE=0 (dB) | at least 12 | 23.33 / 24.23 / 24.91 | 24.02 / 24.91 / 25.59 | 21.78 / 22.74 / 23.46 | 23.82 / 24.69 / 25.37 |
+| S11, both bands and ranges (dB) | at most -8 | -12.47 / -12.74 / -12.69 | -10.17 / -10.66 / -10.91 | -10.21 / -10.55 / -10.73 | -9.88 / -10.49 / -10.87 |
+| NF L2, RANGE=0 (dB) | at most 5 | 2.59 / 2.46 / 2.36 | 3.22 / 3.10 / 3.01 | 3.05 / 2.85 / 2.71 | 3.20 / 3.08 / 2.99 |
+| NF L1, RANGE=0 (dB) | at most 5 | 2.92 / 2.75 / 2.62 | 2.44 / 2.28 / 2.17 | 4.05 / 3.83 / 3.66 | 2.39 / 2.25 / 2.15 |
+| Rollett's K, 0.1 to 6 GHz, both ranges | above 1 | 25.6 | 23.6 | 36.1 | 20.2 |
+| two-tone transient gain, RANGE=0 (dB) | at least 12 | 24.45 | 25.19 | 22.81 | 24.97 |
+| model IIP3, RANGE=1, L2 (dBm) | at least -8 | -4.42 | -3.93 | -5.01 | -2.62 |
+| model IIP3, RANGE=1, L1 (dBm) | at least -8 | -2.63 | -3.06 | -2.86 | -1.97 |
+| model gain against the transistors at 1575.42 MHz, worse range (dB) | at most 1 | 0.02 | 0.02 | 0.02 | 0.01 |
+| two-tone IIP3 on the transistors, RANGE=1, L2 (dBm) | at least -8 | -4.75 / -4.07 / -3.70 | -4.36 / -3.63 / -3.17 | -5.36 / -4.85 / -4.68 | -3.07 / -2.02 / -2.12 |
+| two-tone IIP3 on the transistors, RANGE=1, L1 (dBm) | at least -8 | -3.03 / -2.37 / -1.90 | -3.74 / -2.86 / -2.23 | -3.35 / -2.76 / -2.39 | -2.39 / -1.53 / -1.28 |
+| balance without mismatch (dB) | at most 0.5 | 0.38 / 0.23 / 0.24 | 0.09 / 0.08 / 0.03 | 0.33 / 0.20 / 0.26 | 0.33 / 0.39 / 0.31 |
+| phase without mismatch (degrees) | at most 4 | 1.67 / 1.48 / 1.74 | 2.58 / 2.37 / 2.37 | 1.58 / 1.95 / 2.26 | 2.23 / 2.14 / 2.16 |
+| \|Delta\|, 0.1 to 6 GHz, both ranges | at most 1 | 0.59 | 0.62 | 0.56 | 0.61 |
+| bias copies against IBIAS, lna_bias as SPICE (%) | at most 5 | 2.59 / 2.77 / 3.07 | 2.72 / 2.67 / 2.65 | 1.77 / 1.90 / 2.14 | 3.91 / 4.15 / 4.52 |
+| M1 and M2 over saturation, lna_bias as SPICE (mV) | at least 50 | 140 / 164 / 185 | 115 / 134 / 152 | 165 / 182 / 102 | 117 / 136 / 154 |
+| current from VDD with EN=0 and 120 uA sunk (nA) | at most 1000 | 2.3 | 0.8 | 15.7 | 1.4 |
+| gain error 5 us after EN rises (dB) | at most 0.5 | 0.0003 | 0.0043 | 0.0001 | 0.0024 |
+| balance, seeds within 1.5 dB and 10 degrees | 38 of 40 | 40 of 40 | 40 of 40 | 40 of 40 (80 uA: 40 of 40) | 40 of 40 |
+| worst seed amplitude (dB) | at most 1.5 | 0.83 | 1.05 | 0.72 (80 uA: 1.00) | 1.29 |
+| supply current with IBIAS (mA) | at most 8 at tt | 7.54 | | | |
+| range step (dB) | 6 to 10 | 7.88 to 8.33 | 7.17 to 7.69 | 7.33 to 7.70 | 7.78 to 8.28 |
+| IM3 slope from -35 to -25 dBm, RANGE=1 (dB/dB) | 2.5 to 3.5 | 2.94 to 2.97 | 2.95 to 2.97 | 2.95 to 2.97 | 2.95 to 2.99 |
+| NF stretch (dB) | at most 3 at tt | 2.46 (L2), 2.75 (L1), met | | | |
+| notch at 1400 MHz (dB) | at least 10 at tt | 3.03, missed | | | |
+| gain from G1 of lna_core alone, extracted (dB) | at least 14 | 19.20 | 20.60 | 17.22 | 19.94 |
 
-The rows from the two-tone IIP3 down are the project's own, from the design review. The last comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+The rows of the specification are the gain, S11, NF, K, transient gain, model IIP3, model gain, the balance at ss_cold, the supply current and the stretch rows. The others are the project's own, from its design review. The balance row counts seeds at every corner, and at ss_hot with 80 uA as well. The last row comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS, as does the LNA's. The run took 1719 s on 8 cores and 182 minutes of CPU time (user and system). Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
-The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the same run). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails), Cc wired to OUTN in the layout (LVS fails), and the VC diode's source dropped to VSS in the layout, which lowers d2 by 0.1 V in RANGE=0 and 0.2 V in RANGE=1, leaves M2 near triode and fails the model's IIP3 row.
+The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the CI run at fece539, whose model and RANGE=1 figures are the same to 0.01 dB). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails, -3.59 dB at ff_cold), Cc wired to OUTN in the layout (LVS fails), and the VC diode's source dropped to VSS in the layout, which lowers d2 by 0.1 V in RANGE=0 and 0.2 V in RANGE=1, leaves M2 near triode and fails the model's IIP3 row (-8.62 dBm at ss_cold, and below -8 dBm at tt and ss_hot too).
 
-The IP holds no logic beyond the one inverter of lna_range, which is drawn in the core and judged by the range rows and LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
+The IP holds no logic beyond the inverters of lna_range and lna_enable, which are drawn in the core and judged by the range, off and turn-on rows and by LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
-At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-23, same netlists), every row of the specification is met: NF at most 4.60 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.86 dB, gain at least 20.81 dB, RANGE=1 IIP3 at least -5.51 dBm. The project's balance rows without mismatch miss at six of the eight crossings (amplitude up to 1.40 dB, phase up to 5.75 degrees), and are listed.
+At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-24, extracted core, IBIAS 100 uA), every row of the specification is met: NF at most 4.66 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.48 dB, gain at least 22.30 dB and RANGE=1 IIP3 at least -4.97 dBm. With ff devices and low passives 40 of 40 mismatch seeds stay in the balance window at 1.62 V and 105 C and at 1.98 V and -40 C (worst 1.48 dB). The project's amplitude balance without mismatch misses at one crossing (0.54 dB with ff devices at 1.62 V and 105 C and high passives) and is on the pending list, as is the bias copy at 1.98 V and 105 C (6.6 to 8.3 %, bias bench), a combination that no crossing holds.
 
 ## Use
 
@@ -97,7 +98,7 @@ To run every bench at one condition (the figures and logs go to build/sim/):
 make sim CORNER=ss VDD=1.62 TEMP=-40 RANGE=0
 ```
 
-CORNER picks the process (tt, ss, ff, sf or fs), and VDD and TEMP are passed through. The passives follow the locked corners' pairing (high with ss when cold and with ff, low with ss when hot, typical with tt, sf and fs) unless you give `PASSIVES=low`, `high` or `typ`. The noise and supply benches run at the RANGE you give (0 by default). The ac, stability, balance, im3, tran, bias, off and turnon benches always cover both ranges, because their figures name the range or take the worse one.
+CORNER picks the process (tt, ss, ff, sf or fs), and VDD and TEMP are passed through. The passives follow the locked corners' pairing (high with ss when cold and with ff, low with ss when hot, typical with tt, sf and fs) unless you give `PASSIVES=low`, `high` or `typ`. The noise and supply benches run at the RANGE you give (0 by default). The ac, stability, balance, tran, bias, off and turnon benches always cover both ranges, because their figures name the range or take the worse one. The im3 bench runs RANGE=1, the range that its rows judge, and `make model` runs it in both ranges for the model's records.
 
 To pass the tests and the sign-off, as CI does:
 
@@ -114,10 +115,10 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | make layout | draws lna_core into build/layout/lna_core.gds from the kit's Magic device generators and layout/lna_core.py, and writes doc/layout.png |
 | make sim | every bench at one condition |
 | make mc | the balance bench over SEEDS mismatch seeds (40 by default) |
-| make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, written to doc/crossings.rst; it is not part of CI and takes about half an hour |
+| make crossings | every bench but the whole-circuit transient at the crossings of process, passives, supply and temperature that the locked corners leave out, with IBIAS at 100 uA, and the balance bench over 40 mismatch seeds at the two crossings of ff devices with low passives, written to doc/crossings.rst; it is not part of CI and takes about 45 minutes on 8 cores |
 | make test | pytest, sign-off, pending list |
 | make datasheet | doc/datasheet.md and its plots from the sign-off run's tables, the model's figures, the core's area and the sweeps of datasheet/lna.toml (gain, NF, S11 and Rollett's K at the four corners). It runs the sign-off first only when its tables are missing, and stops with an error while the model's figures are missing |
-| make model | the model bench (daula/model.py) at one condition (CORNER, VDD, TEMP) through crossings/lna.toml, with a table of gain, balance, NF, IIP3 and P1dB for RANGE (both when it is not given), then scripts/model_records.py writes doc/model.rst from the sign-off run's model and im3 runs at the four corners, or runs them with `signoff sim` when they are missing; the records are not part of CI |
+| make model | the model bench (daula/model.py) at one condition (CORNER, VDD, TEMP) through crossings/lna.toml, with a table of gain, balance, NF, IIP3 and P1dB for RANGE (both when it is not given), then scripts/model_records.py writes doc/model.rst from the sign-off run's model runs at the four corners (or runs them with `signoff sim` when they are missing) and from im3 runs in both ranges that it makes with `signoff sim`; the records are not part of CI |
 
 ## Layout
 

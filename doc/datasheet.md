@@ -2,7 +2,7 @@
 
 # Daula dual-band GNSS LNA
 
-Daula is a concurrent dual-band GNSS low-noise amplifier for SKY130 (1.8 V devices). You feed it from one 50 ohm antenna, and it drives your mixer differentially, amplifying the L2 band (1207.14 to 1227.6 MHz) and the L1 band (1561.098 to 1602 MHz) at the same time. The RANGE pin trades 7.1 to 8.6 dB of gain for linearity when a jammer is near.
+Daula is a concurrent dual-band GNSS low-noise amplifier for SKY130 (1.8 V devices). You feed it from one 50 ohm antenna, and it drives your mixer differentially, amplifying the L2 band (1207.14 to 1227.6 MHz) and the L1 band (1561.098 to 1602 MHz) at the same time. The RANGE pin trades 7.2 to 8.3 dB of gain for linearity when a jammer is near.
 
 A dual-resonance series network matches both bands at once. One inductively degenerated cascode half gives OUTN, and a second cascoded half, driven from the first half's drain through Cc, gives OUTP, so the circuit works as an active balun without a transformer. The coils (L1, L2, Ls, with Q = 15) and the match capacitors stay outside the drawn core, which holds both halves, Cc, the loads, the range switches and the bias.
 
@@ -22,8 +22,11 @@ A dual-resonance series network matches both bands at once. One inductively dege
                           Cex  s1            Rb2 to       VSS
                             |  |             M2 diode
                             +--+--Ls-- VSS
+                   d1 <-- Rbleed <-- VDD
                    g1 <-- Rb1 -- M1 diode <-- pfet mirror <-- IBIAS
-                   vc <-- VC replica + Rvc + (2 kohm, switched in when RANGE=1)
+                   vc <-- cascode diode over an M2 replica in triode
+                          (1.5 kohm between them when RANGE=1)
+       EN --[inverter]--> mirror off, vc, g1 and g2 clamped to VSS when EN=0
 ```
 
 ## Pins
@@ -34,7 +37,8 @@ A dual-resonance series network matches both bands at once. One inductively dege
 | OUTP | out | differential output, positive side, to the mixer |
 | OUTN | out | differential output, negative side, to the mixer |
 | RANGE | in | CMOS level, 0 selects high gain, 1 selects high linearity |
-| IBIAS | in | reference current of 100 uA, sunk by the IP |
+| EN | in | CMOS level, 1 turns the amplifier on, 0 turns it off |
+| IBIAS | in | reference current of 100 uA (80 to 120 uA), sunk by the IP |
 | VDD | supply | 1.8 V |
 | VSS | supply | ground |
 
@@ -46,7 +50,7 @@ The block is specified, and every figure below is simulated, under these conditi
 |---|---|
 | supply | 1.62 to 1.98 V (1.8 V nominal) |
 | temperature | -40 to 105 C |
-| IBIAS | 100 uA into the pin |
+| IBIAS | 100 uA into the pin, and 80 and 120 uA for the rows that name IBIAS |
 | source | 50 ohm |
 | load | 150 fF on each output |
 
@@ -61,7 +65,7 @@ The sign-off runs at the four corners below. Each pairs the passives with the de
 
 ## Where the figures come from
 
-The tables come from the sign-off run of 2026-12-23. This datasheet was generated at commit 53cdc3a, and the run's netlists and layout are checked to be the ones in that tree. In the run of the LNA, lna_core is simulated as its extracted layout (Magic, capacitance to substrate and between nets) and lna_match as its SPICE netlist, because the match holds the coils and is never drawn. The sign-off itself calls those rows "met on the schematic" because lna_match has no layout, and this datasheet labels them "extracted core, SPICE match". The bias copy row simulates lna_bias alone from its schematic ("schematic"). The row of lna_core's own run drives the extracted core directly ("extracted layout"). Figures of the Python model of gain, noise and IIP3 come from the model bench of the same run ("model"). Gain is the differential output over the available source voltage.
+The tables come from the sign-off run of 2026-12-24. This datasheet was generated at commit 337d1b6, and the run's netlists and layout are checked to be the ones in that tree. In the run of the LNA, lna_core is simulated as its extracted layout (Magic, capacitance to substrate and between nets) and lna_match as its SPICE netlist, because the match holds the coils and is never drawn. The sign-off itself calls those rows "met on the schematic" because lna_match has no layout, and this datasheet labels them "extracted core, SPICE match". The bias copy row simulates lna_bias alone from its schematic ("schematic"). The row of lna_core's own run drives the extracted core directly ("extracted layout"). Figures of the Python model of gain, noise and IIP3 come from the model bench of the same run ("model"). Gain is the differential output over the available source voltage.
 
 ## Results
 
@@ -69,31 +73,47 @@ Each row gives its worst figure over the corners that it is judged at, and the c
 
 | row | condition | limit | worst | corner | status | source | run |
 |---|---|---|---|---|---|---|---|
-| gain_l2 | differential gain, RANGE=0, worst over 1207.14-1227.6 MHz | at least 12 dB | 24.03 dB | ss_hot | met | extracted core, SPICE match | lna |
-| gain_l1 | differential gain, RANGE=0, worst over 1561.098-1602 MHz | at least 12 dB | 21.30 dB | ss_hot | met | extracted core, SPICE match | lna |
-| s11 | input reflection, worst over both bands and both ranges | at most -8 dB | -10.50 dB | ff_cold | met | extracted core, SPICE match | lna |
-| nf_l2 | noise figure from .noise, RANGE=0, worst over the L2 band | at most 5 dB | 3.12 dB | ss_cold | met | extracted core, SPICE match | lna |
-| nf_l1 | noise figure from .noise, RANGE=0, worst over the L1 band | at most 5 dB | 4.24 dB | ss_hot | met | extracted core, SPICE match | lna |
+| gain_l2 | differential gain, RANGE=0, worst over 1207.14-1227.6 MHz | at least 12 dB | 25.45 dB | ss_hot | met | extracted core, SPICE match | lna |
+| gain_l1 | differential gain, RANGE=0, worst over 1561.098-1602 MHz | at least 12 dB | 22.74 dB | ss_hot | met | extracted core, SPICE match | lna |
+| s11 | input reflection, worst over both bands and both ranges | at most -8 dB | -10.49 dB | ff_cold | met | extracted core, SPICE match | lna |
+| nf_l2 | noise figure from .noise, RANGE=0, worst over the L2 band | at most 5 dB | 3.10 dB | ss_cold | met | extracted core, SPICE match | lna |
+| nf_l1 | noise figure from .noise, RANGE=0, worst over the L1 band | at most 5 dB | 3.83 dB | ss_hot | met | extracted core, SPICE match | lna |
 | balance | share of mismatch seeds whose outputs stay within 1.5 dB and 180 +- 10 degrees in both bands and both ranges (38 of 40) | at least 0.95 | 1.00 | ss_cold, mean of 40 samples | met | extracted core, SPICE match | lna |
-| stability | Rollett's K of the single-ended-in, differential-out two-port, 0.1-6 GHz, both ranges; above 1 | at least 1 | 12.58 | ff_cold | met | extracted core, SPICE match | lna |
-| idd | supply current with the bias reference, RANGE=0, from a transient | at most 8 mA | 6.87 mA | tt | met | extracted core, SPICE match | lna |
-| iip3_l2 | model IIP3, RANGE=1, L2 band, from coefficients simulated at the corner | at least -8 dBm | -6.47 dBm | ss_hot | met | model | lna |
-| iip3_l1 | model IIP3, RANGE=1, L1 band, from coefficients simulated at the corner | at least -8 dBm | -3.87 dBm | ss_hot | met | model | lna |
-| model_gain | model gain against the transistors at 1575.42 MHz, worse of both ranges | at most 1 dB | 0.022 dB | ss_cold | met | model | lna |
-| function_tt | gain of both tones (1225 and 1575 MHz at once), RANGE=0, whole circuit in a transient with RANGE switched mid-run | at least 12 dB | 23.38 dB | tt | met | extracted core, SPICE match | lna |
-| function | gain of both tones (1225 and 1575 MHz at once), RANGE=0, whole circuit in a transient with RANGE switched mid-run | at least 12 dB | 21.36 dB | ss_hot | met | extracted core, SPICE match | lna |
-| range_step_min | RANGE=0 gain less RANGE=1 gain, least over both bands | at least 6 dB | 7.09 dB | ss_hot | met | extracted core, SPICE match | lna |
-| range_step_max | RANGE=0 gain less RANGE=1 gain, most over both bands | at most 10 dB | 8.63 dB | ff_cold | met | extracted core, SPICE match | lna |
-| balance_amp_nominal | output amplitude balance without mismatch, worst over both bands and ranges | at most 0.5 dB | 0.61 dB | ss_cold | missed | extracted core, SPICE match | lna |
-| balance_phase_nominal | output phase error from 180 degrees without mismatch, worst over both bands and ranges | at most 4 deg | 3.73 deg | ss_hot | met | extracted core, SPICE match | lna |
-| stability_delta | \|Delta\| of the single-ended-in, differential-out two-port, 0.1-6 GHz, both ranges; K above 1 alone does not make it unconditionally stable | at most 1 | 0.58 | ff_cold | met | extracted core, SPICE match | lna |
-| stability_op_shift | largest shift of outp, outn, d1 and g2 between the stability ports and the ac fixture | at most 10 mV | 8e-08 mV | tt | met | extracted core, SPICE match | lna |
-| tone_iip3_l2 | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1210 and 1220 MHz, worst over both products | at least -8 dBm | -6.84 dBm | ss_hot | met | extracted core, SPICE match | lna |
-| tone_iip3_l1 | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1570 and 1580 MHz, worst over both products | at least -8 dBm | -4.15 dBm | ss_hot | met | extracted core, SPICE match | lna |
-| tone_im3_slope_min | IM3 rise from -35 to -25 dBm a tone, least over both products and bands, RANGE=1; a lower slope means a compressed point or a numerical floor under the weaker tones | at least 2.5 dB/dB | 2.93 dB/dB | ff_cold | met | extracted core, SPICE match | lna |
-| tone_im3_slope_max | IM3 rise from -35 to -25 dBm a tone, most over both products and bands, RANGE=1; a higher slope means higher-order terms cancel part of the third-order one | at most 3.5 dB/dB | 3.02 dB/dB | ss_hot | met | extracted core, SPICE match | lna |
-| bias_copy | largest error of a mirror copy (nfet copy, M1 and M2 diode feeds, VC feed) against the current into IBIAS, lna_bias on its own | at most 5 % | 4.39 % | ss_cold | met | schematic | lna |
-| gain_g1 | differential gain from G1 to the outputs at 1575.42 MHz, RANGE=0, with S1 on VSS; the core's own check that the drawn halves, Cc and loads still amplify after extraction | at least 14 dB | 15.80 dB | ss_hot | met | extracted layout | lna_core |
+| stability | Rollett's K of the single-ended-in, differential-out two-port, 0.1-6 GHz, both ranges; above 1 | at least 1 | 20.23 | ff_cold | met | extracted core, SPICE match | lna |
+| idd | supply current with the bias reference, RANGE=0, from a transient | at most 8 mA | 7.54 mA | tt | met | extracted core, SPICE match | lna |
+| iip3_l2 | model IIP3, RANGE=1, L2 band, from coefficients simulated at the corner | at least -8 dBm | -5.01 dBm | ss_hot | met | model | lna |
+| iip3_l1 | model IIP3, RANGE=1, L1 band, from coefficients simulated at the corner | at least -8 dBm | -3.06 dBm | ss_cold | met | model | lna |
+| model_gain | model gain against the transistors at 1575.42 MHz, worse of both ranges | at most 1 dB | 0.021 dB | ss_cold | met | model | lna |
+| function_tt | gain of both tones (1225 and 1575 MHz at once), RANGE=0, whole circuit in a transient with RANGE switched mid-run | at least 12 dB | 24.45 dB | tt | met | extracted core, SPICE match | lna |
+| function | gain of both tones (1225 and 1575 MHz at once), RANGE=0, whole circuit in a transient with RANGE switched mid-run | at least 12 dB | 22.81 dB | ss_hot | met | extracted core, SPICE match | lna |
+| range_step_min | RANGE=0 gain less RANGE=1 gain, least over both bands | at least 6 dB | 7.17 dB | ss_cold | met | extracted core, SPICE match | lna |
+| range_step_max | RANGE=0 gain less RANGE=1 gain, most over both bands | at most 10 dB | 8.33 dB | tt | met | extracted core, SPICE match | lna |
+| balance_amp_nominal | output amplitude balance without mismatch, worst over both bands and ranges | at most 0.5 dB | 0.39 dB | ff_cold | met | extracted core, SPICE match | lna |
+| balance_phase_nominal | output phase error from 180 degrees without mismatch, worst over both bands and ranges | at most 4 deg | 2.37 deg | ss_cold | met | extracted core, SPICE match | lna |
+| stability_delta | \|Delta\| of the single-ended-in, differential-out two-port, 0.1-6 GHz, both ranges; K above 1 alone does not make it unconditionally stable | at most 1 | 0.62 | ss_cold | met | extracted core, SPICE match | lna |
+| stability_op_shift | largest shift of outp, outn, d1 and g2 between the stability ports and the ac fixture | at most 10 mV | 2.5e-08 mV | ss_hot | met | extracted core, SPICE match | lna |
+| tone_iip3_l2 | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1210 and 1220 MHz, worst over both products | at least -8 dBm | -4.85 dBm | ss_hot | met | extracted core, SPICE match | lna |
+| tone_iip3_l1 | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1570 and 1580 MHz, worst over both products | at least -8 dBm | -2.86 dBm | ss_cold | met | extracted core, SPICE match | lna |
+| tone_im3_slope_min | IM3 rise from -35 to -25 dBm a tone, least over both products and bands, RANGE=1; a lower slope means a compressed point or a numerical floor under the weaker tones | at least 2.5 dB/dB | 2.94 dB/dB | tt | met | extracted core, SPICE match | lna |
+| tone_im3_slope_max | IM3 rise from -35 to -25 dBm a tone, most over both products and bands, RANGE=1; a higher slope means higher-order terms cancel part of the third-order one | at most 3.5 dB/dB | 2.99 dB/dB | ff_cold | met | extracted core, SPICE match | lna |
+| bias_copy | largest error of a mirror copy (nfet copy, M1 and M2 diode feeds, VC feed) against the current into IBIAS, RANGE=0, lna_bias with the halves and loads as SPICE | at most 5 % | 4.15 % | ff_cold | met | schematic | lna |
+| bias_copy_ibias | largest error of a mirror copy against the current into IBIAS at both ends of the reference's range, RANGE=0 | at most 5 % | 4.52 % | ff_cold ibias_ua=120 | met | schematic | lna |
+| bias_headroom | least Vds - Vdsat of M1 and M2 in both ranges and of the VC copy in RANGE=0, set by the wide-swing cascode gate | at least 50 mV | 134.32 mV | ss_cold | met | schematic | lna |
+| bias_headroom_ibias | least Vds - Vdsat of M1 and M2 in both ranges and of the VC copy in RANGE=0, at both ends of the reference's range | at least 50 mV | 101.71 mV | ss_hot ibias_ua=120 | met | schematic | lna |
+| off_current | current from VDD with EN=0 while IBIAS is still sunk at 120 uA from its own supply, worse of both ranges | at most 1 uA | 0.016 uA | ss_hot | met | extracted core, SPICE match | lna |
+| turn_on | gain error of both tones (1225 and 1575 MHz) in a 40 ns window that ends 5 us after EN rises, against the amplifier already on, worst over both tones and ranges | at most 0.5 dB | 0.0043 dB | ss_cold | met | extracted core, SPICE match | lna |
+| gain_l2_ibias | differential gain, RANGE=0, worst over the L2 band, with IBIAS at 80 and 120 uA | at least 12 dB | 24.45 dB | ss_hot ibias_ua=80 | met | extracted core, SPICE match | lna |
+| gain_l1_ibias | differential gain, RANGE=0, worst over the L1 band, with IBIAS at 80 and 120 uA | at least 12 dB | 21.78 dB | ss_hot ibias_ua=80 | met | extracted core, SPICE match | lna |
+| s11_ibias | input reflection, worst over both bands and both ranges, with IBIAS at 80 and 120 uA | at most -8 dB | -9.88 dB | ff_cold ibias_ua=80 | met | extracted core, SPICE match | lna |
+| nf_l2_ibias | noise figure, RANGE=0, worst over the L2 band, with IBIAS at 80 and 120 uA | at most 5 dB | 3.22 dB | ss_cold ibias_ua=80 | met | extracted core, SPICE match | lna |
+| nf_l1_ibias | noise figure, RANGE=0, worst over the L1 band, with IBIAS at 80 and 120 uA | at most 5 dB | 4.05 dB | ss_hot ibias_ua=80 | met | extracted core, SPICE match | lna |
+| tone_iip3_l2_ibias | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1210 and 1220 MHz, with IBIAS at 80 and 120 uA | at least -8 dBm | -5.36 dBm | ss_hot ibias_ua=80 slope=0 | met | extracted core, SPICE match | lna |
+| tone_iip3_l1_ibias | two-tone IIP3 on the transistors, RANGE=1, tones of -25 dBm at 1570 and 1580 MHz, with IBIAS at 80 and 120 uA | at least -8 dBm | -3.74 dBm | ss_cold ibias_ua=80 slope=0 | met | extracted core, SPICE match | lna |
+| balance_amp_nominal_ibias | output amplitude balance without mismatch, worst over both bands and ranges, with IBIAS at 80 and 120 uA | at most 0.5 dB | 0.38 dB | tt ibias_ua=80 | met | extracted core, SPICE match | lna |
+| balance_phase_nominal_ibias | output phase error from 180 degrees without mismatch, worst over both bands and ranges, with IBIAS at 80 and 120 uA | at most 4 deg | 2.58 deg | ss_cold ibias_ua=80 | met | extracted core, SPICE match | lna |
+| balance_corners | share of mismatch seeds within 1.5 dB and 180 +- 10 degrees in both bands and both ranges (38 of 40) at every locked corner | at least 0.95 | 1.00 | tt, mean of 40 samples | met | extracted core, SPICE match | lna |
+| balance_low_reference | share of mismatch seeds within 1.5 dB and 180 +- 10 degrees in both bands and both ranges (38 of 40) with IBIAS at 80 uA | at least 0.95 | 1.00 | ss_hot ibias_ua=80, mean of 40 samples | met | extracted core, SPICE match | lna |
+| gain_g1 | differential gain from G1 to the outputs at 1575.42 MHz, RANGE=0, with S1 on VSS; the core's own check that the drawn halves, Cc and loads still amplify after extraction | at least 14 dB | 17.22 dB | ss_hot | met | extracted layout | lna_core |
 
 At ss_cold, 40 of 40 mismatch seeds keep their outputs within 1.5 dB and 180 +- 10 degrees.
 
@@ -101,27 +121,27 @@ The stretch rows below are printed and gate nothing.
 
 | row | condition | limit | figure | corner | status | source |
 |---|---|---|---|---|---|---|
-| nf_l2_stretch | noise figure from .noise, RANGE=0, worst over the L2 band | at most 3 dB | 2.63 dB | tt | met | extracted core, SPICE match |
-| nf_l1_stretch | noise figure from .noise, RANGE=0, worst over the L1 band | at most 3 dB | 2.99 dB | tt | met | extracted core, SPICE match |
-| notch | worst L2-band gain less the gain at 1400 MHz | at least 10 dB | 3.57 dB | tt | missed | extracted core, SPICE match |
+| nf_l2_stretch | noise figure from .noise, RANGE=0, worst over the L2 band | at most 3 dB | 2.46 dB | tt | met | extracted core, SPICE match |
+| nf_l1_stretch | noise figure from .noise, RANGE=0, worst over the L1 band | at most 3 dB | 2.75 dB | tt | met | extracted core, SPICE match |
+| notch | worst L2-band gain less the gain at 1400 MHz | at least 10 dB | 3.03 dB | tt | missed | extracted core, SPICE match |
 
 ## Gain, noise and match
 
-The curves come from the datasheet sweeps of 2026-12-23, simulated with `signoff sim datasheet/lna.toml` on the netlists of the sign-off run ("extracted core, SPICE match"). Solid lines are RANGE=0, dashed lines RANGE=1, and the grey bands are L2 and L1. The NF rows bind RANGE=0 only.
+The curves come from the datasheet sweeps of 2026-12-24, simulated with `signoff sim datasheet/lna.toml` on the netlists of the sign-off run ("extracted core, SPICE match"). Solid lines are RANGE=0, dashed lines RANGE=1, and the grey bands are L2 and L1. The NF rows bind RANGE=0 only.
 
 ![Gain and NF against frequency](gain_nf.png)
 
-*Differential gain and NF, datasheet sweeps of 2026-12-23, extracted core, SPICE match.*
+*Differential gain and NF, datasheet sweeps of 2026-12-24, extracted core, SPICE match.*
 
 ![S11 against frequency](s11.png)
 
-*S11, datasheet sweeps of 2026-12-23, extracted core, SPICE match.*
+*S11, datasheet sweeps of 2026-12-24, extracted core, SPICE match.*
 
-Rollett's K of the two-port from RFIN to the differential output is swept from 0.1 to 6 GHz. Its least value on the sweeps is 12.6 (ff_cold, RANGE=0), and the |Delta| row above completes the stability test.
+Rollett's K of the two-port from RFIN to the differential output is swept from 0.1 to 6 GHz. Its least value on the sweeps is 20.2 (ff_cold, RANGE=0), and the |Delta| row above completes the stability test.
 
 ![Rollett's K against frequency](rollett_k.png)
 
-*Rollett's K, datasheet sweeps of 2026-12-23, extracted core, SPICE match.*
+*Rollett's K, datasheet sweeps of 2026-12-24, extracted core, SPICE match.*
 
 ## RANGE
 
@@ -129,22 +149,22 @@ With RANGE at 1, each load's Rb is shorted by its pfet switch, and 2 kohm switch
 
 | figure | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain step, least over both bands (dB) | extracted core, SPICE match | 8.01 | 7.61 | 7.09 | 8.18 |
-| gain step, most over both bands (dB) | extracted core, SPICE match | 8.40 | 8.07 | 7.38 | 8.63 |
-| gain L2, RANGE=0 (dB) | model | 25.75 | 26.11 | 24.07 | 26.59 |
-| gain L1, RANGE=0 (dB) | model | 23.20 | 24.36 | 21.35 | 24.84 |
-| gain L2, RANGE=1 (dB) | model | 17.35 | 18.03 | 16.68 | 17.97 |
-| gain L1, RANGE=1 (dB) | model | 15.16 | 16.70 | 14.21 | 16.63 |
-| IIP3 L2, RANGE=0 (dBm) | model | -6.90 | -6.83 | -10.35 | -5.04 |
-| IIP3 L1, RANGE=0 (dBm) | model | -4.62 | -5.24 | -7.57 | -3.44 |
-| IIP3 L2, RANGE=1 (dBm) | model | -4.15 | -4.51 | -6.47 | -4.34 |
-| IIP3 L1, RANGE=1 (dBm) | model | -2.15 | -3.16 | -3.87 | -2.95 |
-| two-tone IIP3 L2, RANGE=1 (dBm) | extracted core, SPICE match | -3.95 | -4.35 | -6.84 | -3.97 |
-| two-tone IIP3 L1, RANGE=1 (dBm) | extracted core, SPICE match | -1.99 | -3.06 | -4.15 | -2.64 |
-| P1dB L2, RANGE=0 (dBm) | model | -16.58 | -16.70 | -19.97 | -14.87 |
-| P1dB L1, RANGE=0 (dBm) | model | -14.25 | -14.87 | -17.18 | -12.96 |
-| P1dB L2, RANGE=1 (dBm) | model | -13.76 | -14.34 | -16.09 | -14.14 |
-| P1dB L1, RANGE=1 (dBm) | model | -11.63 | -12.64 | -13.46 | -12.33 |
+| gain step, least over both bands (dB) | extracted core, SPICE match | 7.88 | 7.17 | 7.33 | 7.78 |
+| gain step, most over both bands (dB) | extracted core, SPICE match | 8.33 | 7.69 | 7.70 | 8.27 |
+| gain L2, RANGE=0 (dB) | model | 26.99 | 26.72 | 25.60 | 26.37 |
+| gain L1, RANGE=0 (dB) | model | 24.35 | 25.03 | 22.87 | 24.80 |
+| gain L2, RANGE=1 (dB) | model | 18.66 | 19.01 | 17.89 | 18.11 |
+| gain L1, RANGE=1 (dB) | model | 16.44 | 17.82 | 15.51 | 16.99 |
+| IIP3 L2, RANGE=0 (dBm) | model | -6.11 | -6.47 | -6.52 | -3.32 |
+| IIP3 L1, RANGE=0 (dBm) | model | -4.20 | -5.26 | -4.23 | -2.41 |
+| IIP3 L2, RANGE=1 (dBm) | model | -4.42 | -3.93 | -5.01 | -2.62 |
+| IIP3 L1, RANGE=1 (dBm) | model | -2.63 | -3.06 | -2.86 | -1.97 |
+| two-tone IIP3 L2, RANGE=1 (dBm) | extracted core, SPICE match | -4.07 | -3.63 | -4.85 | -2.02 |
+| two-tone IIP3 L1, RANGE=1 (dBm) | extracted core, SPICE match | -2.37 | -2.86 | -2.76 | -1.53 |
+| P1dB L2, RANGE=0 (dBm) | model | -15.64 | -16.29 | -16.03 | -12.93 |
+| P1dB L1, RANGE=0 (dBm) | model | -13.49 | -14.56 | -13.59 | -11.38 |
+| P1dB L2, RANGE=1 (dBm) | model | -13.53 | -13.31 | -14.32 | -11.71 |
+| P1dB L1, RANGE=1 (dBm) | model | -11.57 | -11.77 | -12.01 | -10.14 |
 
 ## Output balance
 
@@ -152,16 +172,16 @@ The block has no trim, so the amplitude imbalance and the phase error from 180 d
 
 | figure | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| amplitude imbalance L2, RANGE=0 (dB) | model | 0.063 | 0.64 | 0.58 | 0.16 |
-| amplitude imbalance L1, RANGE=0 (dB) | model | 0.07 | 0.62 | 0.53 | 0.13 |
-| amplitude imbalance L2, RANGE=1 (dB) | model | 0.051 | 0.29 | 0.13 | 0.031 |
-| amplitude imbalance L1, RANGE=1 (dB) | model | 0.017 | 0.32 | 0.071 | 0.0084 |
-| phase error L2, RANGE=0 (degrees) | model | 1.86 | 0.47 | 3.22 | 0.64 |
-| phase error L1, RANGE=0 (degrees) | model | 1.30 | 2.50 | 0.48 | 2.13 |
-| phase error L2, RANGE=1 (degrees) | model | 3.13 | 1.97 | 3.89 | 2.66 |
-| phase error L1, RANGE=1 (degrees) | model | 0.47 | 0.63 | 0.62 | 0.51 |
-| amplitude imbalance, worst over bands and ranges (dB) | extracted core, SPICE match | 0.045 | 0.61 | 0.59 | 0.14 |
-| phase error, worst over bands and ranges (degrees) | extracted core, SPICE match | 3.00 | 3.29 | 3.73 | 2.99 |
+| amplitude imbalance L2, RANGE=0 (dB) | model | 0.18 | 0.064 | 0.12 | 0.34 |
+| amplitude imbalance L1, RANGE=0 (dB) | model | 0.25 | 0.017 | 0.22 | 0.31 |
+| amplitude imbalance L2, RANGE=1 (dB) | model | 0.12 | 0.072 | 0.076 | 0.42 |
+| amplitude imbalance L1, RANGE=1 (dB) | model | 0.17 | 0.04 | 0.15 | 0.39 |
+| phase error L2, RANGE=0 (degrees) | model | 1.67 | 0.61 | 2.35 | 0.77 |
+| phase error L1, RANGE=0 (degrees) | model | 0.70 | 1.61 | 0.49 | 1.30 |
+| phase error L2, RANGE=1 (degrees) | model | 1.65 | 0.77 | 2.17 | 1.32 |
+| phase error L1, RANGE=1 (degrees) | model | 0.66 | 1.30 | 0.64 | 0.60 |
+| amplitude imbalance, worst over bands and ranges (dB) | extracted core, SPICE match | 0.23 | 0.078 | 0.20 | 0.39 |
+| phase error, worst over bands and ranges (degrees) | extracted core, SPICE match | 1.48 | 2.37 | 1.95 | 2.14 |
 
 ## Model against the transistors
 
@@ -169,15 +189,15 @@ The model takes its gain, noise and third-order coefficients from block simulati
 
 | figure | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain error at 1575.42 MHz, worse range (dB) | model | 0.016 | 0.022 | 0.013 | 0.017 |
-| NF L2, RANGE=0 (dB) | model | 2.63 | 3.12 | 3.08 | 2.91 |
-| NF L2, RANGE=0 (dB) | extracted core, SPICE match | 2.63 | 3.12 | 3.08 | 2.91 |
-| NF L1, RANGE=0 (dB) | model | 2.99 | 2.47 | 4.24 | 2.21 |
-| NF L1, RANGE=0 (dB) | extracted core, SPICE match | 2.99 | 2.47 | 4.24 | 2.21 |
+| gain error at 1575.42 MHz, worse range (dB) | model | 0.015 | 0.021 | 0.019 | 0.013 |
+| NF L2, RANGE=0 (dB) | model | 2.35 | 3.03 | 2.70 | 3.01 |
+| NF L2, RANGE=0 (dB) | extracted core, SPICE match | 2.46 | 3.10 | 2.85 | 3.08 |
+| NF L1, RANGE=0 (dB) | model | 2.66 | 2.22 | 3.69 | 2.19 |
+| NF L1, RANGE=0 (dB) | extracted core, SPICE match | 2.75 | 2.28 | 3.83 | 2.25 |
 
 ## Layout
 
-The drawn core (lna_core) measures 157.1 x 148.5 um (23,337 um2), from the bounding box of its layout, the one that the sign-off run extracted. The coils and the match capacitors are not included, so you place them beside it.
+The drawn core (lna_core) measures 161.3 x 163.5 um (26,371 um2), from the bounding box of its layout, the one that the sign-off run extracted. The coils and the match capacitors are not included, so you place them beside it.
 
 ![lna_core as drawn](layout.png)
 
@@ -189,7 +209,6 @@ Every item of the project's pending list is given here with its reason.
 
 | item | status | reason |
 |---|---|---|
-| row balance_amp_nominal | unmet, 0.61 dB at ss_cold | 0.61 dB at ss_cold and 0.59 dB at ss_hot on the extracted core against 0.5 dB, because Cc is MIM while Cg2 is gate oxide; three recorded attempts (design notes, amplitude balance over the corners) left it at 0.52 dB or more; the locked balance row holds with 40 of 40 seeds |
-| crossing-balance-nominal | unmet at a crossing | at the crossings (doc/crossings.rst) balance without mismatch misses the project's rows: amplitude 0.70 to 1.40 dB at ss -40 C low passives, ff low passives and tt with either capacitor extreme, phase 4.35 to 5.75 degrees at ss -40 C low passives, ff at 1.62 V 105 C and 1.98 V -40 C and tt low passives; every row of the specification is met there |
-| crossing-bias-1v98-hot | unmet at a crossing | the review of the cascode boost found the mirror copies 5.4 to 7.2 % from IBIAS at 1.98 V and 105 C (schematic), over the project's 5 %; no locked corner or run crossing combines them, and twice the mirror length, which would hold it, costs four times the mirror's area |
-| crossing-balance-mismatch-ff-low | unmet at a crossing | the review of the cascode boost found 21 to 23 of 40 seeds inside the balance window with ff devices and low passives (schematic), where the nominal amplitude is -1.3 to -1.4 dB; the specification's mismatch row is at ss, 1.62 V, -40 C, where 40 of 40 pass |
+| crossing-balance-nominal | unmet at a crossing | with ff devices at 1.62 V and 105 C and high passives the amplitude balance without mismatch is 0.54 dB against the project's 0.5 dB (extracted core, IBIAS 100 uA, the Crossings record of 2026-12-24); every other crossing meets both nominal rows (amplitude at most 0.48 dB, phase at most 3.65 degrees), 40 of 40 mismatch seeds stay in the window with ff devices and low passives at 1.62 V, 105 C and 1.98 V, -40 C, and every row of the specification is met at every crossing |
+| crossing-bias-1v98-hot | unmet at a crossing | at 1.98 V and 105 C the M1 and M2 diode feeds copy IBIAS 6.6, 7.1 and 8.3 % high at 80, 100 and 120 uA with ff devices, and 6.4 % high at 120 uA with tt devices (bias bench, schematic, run of 2026-12-24), over the project's 5 %; the cause is the pfet copies' drain-voltage error at the high supply, no locked corner or run crossing combines 1.98 V with 105 C, and twice the mirror length, which would hold it, costs four times the mirror's area |
+| crossing-bias-ff-hot-120ua | unmet at a crossing | with ff devices at 1.62 V and 105 C (high passives) and IBIAS at 120 uA the mirror copies reach 5.15 % of IBIAS (schematic, bias bench), and 5.09 % with the bleed into d1, over the project's 5 %; the same mirror gave 5.25 % there before the wide-swing cascode gate, no locked corner combines these, and it is the drain-voltage error that the 1.98 V, 105 C item names |
