@@ -534,7 +534,7 @@ The balun's divider is now a ratio of MIM capacitors. A 0.40 pF MIM shunt
 (``xcsh``) sits from g2 to VSS with its bottom plate on VSS, and Cc is
 1.41 pF, so of the 2.0 pF that Cc sees at g2 only M2's gate and its wiring
 (about 0.23 pF) are gate oxide. The MIM corner then moves numerator and
-denominator together. Rb2 is 630 ohm, which keeps the lead near 5 degrees at
+denominator together. Rb2 is 630 ohm, which keeps the phase lead near 5 degrees at
 1582 MHz with the larger capacitance at g2, and its noise falls with that
 capacitance. ``make size`` prints the trade for shunts of 0 to 0.8 pF, with Cc
 and Rb2 centred by its model at each, and marks the chosen values:

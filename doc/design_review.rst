@@ -442,7 +442,7 @@ H2 and H4 belong to the next step and are open.
      - A third band breaks the 4 degree phase row. Cancelled at the L1 centre,
        the error at 1166 MHz is about 4.3 degrees.
      - blocks a project row
-     - Cancel the lead at 1367 MHz, the geometric mean of 1166 and 1602 MHz,
+     - Cancel the phase lead at 1367 MHz, the geometric mean of 1166 and 1602 MHz,
        which leaves about 1.6 degrees at each edge.
      - balance without mismatch in all three bands at every corner.
      - open: belongs to the next step

@@ -288,21 +288,13 @@ def test_im3_stronger_pair_alone(tmp_path, monkeypatch, capsys):
     assert not any(name.startswith("slope") for name in figures)
 
 
-def test_im3_missing_range_run(tmp_path, monkeypatch, capsys):
-    print("a missing RANGE=0 run fails when both ranges were asked for")
+@pytest.mark.parametrize("missing, setting, value", [("im3_1210_r0_25.txt", "SIGNOFF_BOTH_RANGES", "1.0"),
+                                                     ("im3_1570_r1_35.txt", "SIGNOFF_SLOPE", "1.0")])
+def test_im3_missing_run(tmp_path, monkeypatch, capsys, missing, setting, value):
+    print(f"a missing {missing} fails when {setting} is {value}")
     two_tone_files(tmp_path)
-    (tmp_path / "im3_1210_r0_25.txt").unlink()
-    monkeypatch.setenv("SIGNOFF_BOTH_RANGES", "1.0")
-    status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
-    assert status == 1
-    assert not figures
-
-
-def test_im3_missing_weak_run(tmp_path, monkeypatch, capsys):
-    print("a missing -35 dBm run fails when the slope is asked for")
-    two_tone_files(tmp_path)
-    (tmp_path / "im3_1570_r1_35.txt").unlink()
-    monkeypatch.delenv("SIGNOFF_SLOPE", raising=False)
+    (tmp_path / missing).unlink()
+    monkeypatch.setenv(setting, value)
     status, figures, _ = run(monkeypatch, capsys, tmp_path, "im3")
     assert status == 1
     assert not figures
