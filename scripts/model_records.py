@@ -231,7 +231,9 @@ def main():
             models, source = SIGNOFF, "the sign-off run's model bench in build/signoff/lna"
         else:
             models, source = simulate_corners(RECORDS / "model", "model"), "signoff sim of the model bench"
-        tones = simulate_corners(RECORDS / "im3", "im3", "--at", "both_ranges=1")
+        # Every row of the bench takes the same setting, so each corner makes one run.
+        tones = simulate_corners(RECORDS / "im3", "im3", "--at", "both_ranges=1", "--at", "slope=1",
+                                 "--at", "ibias_ua=100")
         runs = gather(models, tones)
         source += " and signoff sim of the two-tone bench in both ranges"
         text = records(runs, f"{source} ({date.today().isoformat()}), written at {revision()}")
