@@ -32,6 +32,7 @@ BAND_EDGES_HZ = {"l2": (1207.14e6, 1227.6e6), "l1": (1561.098e6, 1602e6)}
 FIT_HALF_RANGE = 0.05
 FIT_DEGREE = 5
 GRID_POINTS = 11 * 6
+IBIAS_UA = 100.0
 INNER_NETS = ("d1", "vc", "g2", "xb_d2")
 MATCH_TOLERANCE = 0.02
 
@@ -151,12 +152,23 @@ def operating_points(log):
     return points
 
 
+def reference_ua():
+    """The current into IBIAS that the run sets, as the other benches take it, or 100 uA."""
+    text = os.environ.get("SIGNOFF_IBIAS_UA", str(IBIAS_UA))
+    try:
+        return float(text)
+    except ValueError:
+        raise ModelError(f"SIGNOFF_IBIAS_UA is {text!r}, not a number") from None
+
+
 def simulate(folder, header, netlist):
     """Run the op, linear and sweep decks of both ranges into folder."""
     folder = Path(folder)
     core = core_with_inner_nets(netlist, folder)
+    reference = {"ibias_ua": reference_ua()}
     points = operating_points(run_ngspice(folder, "op", deck("Model operating point", header, core,
-                                                             ("circuit.sp", "op.sp"), {"range_level": 0})))
+                                                             ("circuit.sp", "op.sp"),
+                                                             {"range_level": 0, **reference})))
 
     # run the four decks of both ranges two at a time
     # The sign-off's own limit on the bench bounds their time.
@@ -164,9 +176,9 @@ def simulate(folder, header, netlist):
     for level in RANGES:
         held = {f"{node}_op": value for node, value in points[level].items()}
         runs.append((folder / f"r{level}", "linear", deck("Model transfers", header, core, ("circuit.sp", "linear.sp"),
-                                                          {"range_level": level, **held})))
+                                                          {"range_level": level, **reference, **held})))
         runs.append((folder / f"r{level}", "sweeps", deck("Model sweeps", header, core, ("sweeps.sp",),
-                                                          {"range_level": level, **held})))
+                                                          {"range_level": level, **reference, **held})))
     with ThreadPoolExecutor(max_workers=2) as pool:
         list(pool.map(lambda run: run_ngspice(*run), runs))
     (folder / "operating_points.json").write_text(json.dumps(points, indent=1))

@@ -1605,3 +1605,15 @@ The CI run on a clean clone at 337d1b6 (2026-12-24) then passed in 1719 s on 8
 cores with 175 minutes of user time and 6 of system time. Its figures match
 the run at fece539 but for the whole-circuit transient's gains, which moved by
 at most 0.01 dB.
+
+Model bench held 100 uA
+-----------------------
+
+Run at 80 and 120 uA (``signoff sim signoff/lna.toml model --at
+ibias_ua=80,120``), the model printed the same figures as at 100 uA at every
+corner, because its decks fed the core a fixed 100 uA and never read the
+run's setting. The model now takes IBIAS from the run (100 uA when the run
+leaves it), as the other benches do. At ss_hot with 80 uA it then gives
+-5.46 dBm in L2 and -3.46 dBm in L1, against -5.36 and -3.35 dBm on the
+two-tone bench at the same condition (extracted core, 2026-12-24). Its figures
+at 100 uA do not change.

@@ -122,3 +122,23 @@ def test_coil_has_q_of_15_at_both_centres():
         admittance = model.coil_admittance(10e-9, 2 * math.pi * frequency)
         impedance = 1 / admittance
         assert impedance.imag / impedance.real == pytest.approx(15.0, rel=0.02)
+
+
+def test_reference_current_follows_the_run(monkeypatch):
+    print("the model's decks take IBIAS from the run, and 100 uA when the run leaves it")
+    monkeypatch.delenv("SIGNOFF_IBIAS_UA", raising=False)
+    assert model.reference_ua() == pytest.approx(100.0)
+    monkeypatch.setenv("SIGNOFF_IBIAS_UA", "80.0")
+    assert model.reference_ua() == pytest.approx(80.0)
+    monkeypatch.setenv("SIGNOFF_IBIAS_UA", "eighty")
+    with pytest.raises(model.ModelError, match="SIGNOFF_IBIAS_UA"):
+        model.reference_ua()
+
+
+def test_grid_of_another_size_fails(tmp_path):
+    print("a sweep grid with a point missing fails")
+    names = ("v-sweep", "v(g1)", "v(d1)", "v(g2)", "v(d2)", "v(outn)", "v(outp)")
+    rows = [" ".join(names)] + [" ".join("0" for _ in names) for _ in range(model.GRID_POINTS - 1)]
+    (tmp_path / "grid_g1_d1.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.ModelError, match="points"):
+        model.grid(tmp_path, "g1", "d1")

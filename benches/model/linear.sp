@@ -18,7 +18,7 @@ vg2h g2h 0 dc {g2_op} ac 0
 vd2h d2h 0 dc {d2_op} ac 0
 cloadph outph 0 150f
 cloadnh outnh 0 150f
-ibiash vdd ibiash dc 100u
+ibiash vdd ibiash dc {ibias_ua*1u}
 rbiash vdd ibiash 1meg
 
 * drive the match alone

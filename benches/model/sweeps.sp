@@ -2,7 +2,7 @@
 
 xcore g1 s1 outp outn range en ibias vdd 0 d1 vc g2 d2 lna_core_model
 vdd vdd 0 dc {vdd}
-ibias vdd ibias dc 100u
+ibias vdd ibias dc {ibias_ua*1u}
 rbias vdd ibias 1meg
 vrange range_drive 0 dc {range_level*vdd}
 rrange range_drive range 100
