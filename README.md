@@ -82,6 +82,8 @@ Every figure below comes from the CI run on a clean clone of 2026-12-24 at commi
 
 The rows of the specification are the gain, S11, NF, K, transient gain, model IIP3, model gain, the balance at ss_cold, the supply current and the stretch rows. The others are the project's own, from its design review. The balance row counts seeds at every corner, and at ss_hot with 80 uA as well. The last row comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS, as does the LNA's. The run took 1719 s on 8 cores and 182 minutes of CPU time (user and system). Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
+The rows that CI runs at 100 uA alone were run at 80 and 120 uA at the four corners outside CI on 2026-12-24 (`signoff sim signoff/lna.toml stability tran supply turnon --at ibias_ua=80,120` at 295605f, and the model bench with the same setting at d21908d, extracted core). K stays at least 17.6 (ff_cold, 120 uA) with \|Delta\| at most 0.62, the two-tone transient gain at least 21.85 dB (ss_hot, 80 uA), the gain error 5 us after EN rises at most 0.005 dB, and the model's RANGE=1 IIP3 at least -5.46 dBm in L2 (ss_hot, 80 uA) and -3.83 dBm in L1 (ss_cold, 80 uA), with its gain within 0.023 dB of the transistors. The range step is 7.23 to 8.39 dB at 80 uA and 7.12 to 8.28 dB at 120 uA (the ac runs of CI). The supply current follows IBIAS, because every bias is a copy of it: 6.09 and 9.00 mA at tt with 80 and 120 uA, and 5.77 to 9.37 mA over the corners. The specification's supply row is judged at typical with the nominal 100 uA (7.54 mA). With 120 uA the current is over 8 mA at every corner, and no row judges it there.
+
 The model names M2 as the device that sets IM3 in both bands and both ranges at every corner. Its IIP3 lies within 0.81 dB of the two-tone transistor bench at the four corners in both ranges, and its amplitude imbalance within 0.04 dB of the balance bench's worst at each corner (doc/model.rst, written by `make model` from the CI run at fece539, whose model and RANGE=1 figures are the same to 0.01 dB). The faults planted by the sign-off are a coil value entered in the wrong unit (the S11 row fails, -3.59 dB at ff_cold), Cc wired to OUTN in the layout (LVS fails), and the VC diode's source dropped to VSS in the layout, which lowers d2 by 0.1 V in RANGE=0 and 0.2 V in RANGE=1, leaves M2 near triode and fails the model's IIP3 row (-8.62 dBm at ss_cold, and below -8 dBm at tt and ss_hot too).
 
 The IP holds no logic beyond the inverters of lna_range and lna_enable, which are drawn in the core and judged by the range, off and turn-on rows and by LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
