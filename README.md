@@ -80,7 +80,7 @@ Every figure below comes from the CI run on a clean clone of 2026-12-24 at commi
 | notch at 1400 MHz (dB) | at least 10 at tt | 3.03, missed | | | |
 | gain from G1 of lna_core alone, extracted (dB) | at least 14 | 19.20 | 20.60 | 17.22 | 19.94 |
 
-The rows of the specification are the gain, S11, NF, K, transient gain, model IIP3, model gain, the balance at ss_cold, the supply current and the stretch rows. The others are the project's own, from its design review. The balance row counts seeds at every corner, and at ss_hot with 80 uA as well. The last row comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS, as does the LNA's. The run took 1719 s on 8 cores and 182 minutes of CPU time (user and system). Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
+The rows of the specification are the gain, S11, NF, K, transient gain, model IIP3, model gain, the balance at ss_cold, the supply current and the stretch rows. The others are the project's own, from its design review. The balance row counts seeds at every corner, and at ss_hot with 80 uA as well. The last row comes from `signoff run signoff/lna_core.toml` in the same run, whose core bench drives G1 directly, and that sign-off ends SIGNOFF PASS, as does the LNA's. The run took 1719 s on 8 cores and 182 minutes of CPU time (user and system). The CI run on a clean clone at 73c1fef, after the model bench took the run's reference current, gave every figure of the table to the last printed digit in 1299 s and 135 minutes of CPU time. Every row that is missed or not built yet is listed with its reason in signoff/pending, which `make test` prints.
 
 The rows that CI runs at 100 uA alone were run at 80 and 120 uA at the four corners outside CI on 2026-12-24 (`signoff sim signoff/lna.toml stability tran supply turnon --at ibias_ua=80,120` at 295605f, and the model bench with the same setting at d21908d, extracted core). K stays at least 17.6 (ff_cold, 120 uA) with \|Delta\| at most 0.62, the two-tone transient gain at least 21.85 dB (ss_hot, 80 uA), the gain error 5 us after EN rises at most 0.005 dB, and the model's RANGE=1 IIP3 at least -5.46 dBm in L2 (ss_hot, 80 uA) and -3.83 dBm in L1 (ss_cold, 80 uA), with its gain within 0.023 dB of the transistors. The range step is 7.23 to 8.39 dB at 80 uA and 7.12 to 8.28 dB at 120 uA (the ac runs of CI). The supply current follows IBIAS, because every bias is a copy of it: 6.09 and 9.00 mA at tt with 80 and 120 uA, and 5.77 to 9.37 mA over the corners. The specification's supply row is judged at typical with the nominal 100 uA (7.54 mA). With 120 uA the current is over 8 mA at every corner, and no row judges it there.
 
