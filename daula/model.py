@@ -16,7 +16,7 @@ import numpy as np
 
 from .kit import KitError, mim_value
 from .measure import balance, noise_groups
-from .output import OutputError, read_wrdata
+from .output import OutputError, read_wrdata, setting
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -152,20 +152,11 @@ def operating_points(log):
     return points
 
 
-def reference_ua():
-    """The current into IBIAS that the run sets, as the other benches take it, or 100 uA."""
-    text = os.environ.get("SIGNOFF_IBIAS_UA", str(IBIAS_UA))
-    try:
-        return float(text)
-    except ValueError:
-        raise ModelError(f"SIGNOFF_IBIAS_UA is {text!r}, not a number") from None
-
-
 def simulate(folder, header, netlist):
     """Run the op, linear and sweep decks of both ranges into folder."""
     folder = Path(folder)
     core = core_with_inner_nets(netlist, folder)
-    reference = {"ibias_ua": reference_ua()}
+    reference = {"ibias_ua": setting("ibias_ua", IBIAS_UA)}
     points = operating_points(run_ngspice(folder, "op", deck("Model operating point", header, core,
                                                              ("circuit.sp", "op.sp"),
                                                              {"range_level": 0, **reference})))

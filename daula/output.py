@@ -1,6 +1,7 @@
 """Reading ngspice output"""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -80,3 +81,13 @@ def read_wrdata(path, complex_values=False):
         for index in range(1, width):
             columns.setdefault(header[index], table[:, index])
     return columns
+
+
+def setting(name, default):
+    """A bench parameter as the sign-off run set it (SIGNOFF_NAME), or the bench's default."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable, str(default))
+    try:
+        return float(text)
+    except ValueError:
+        raise OutputError(f"{variable} is {text!r}, not a number") from None

@@ -9,7 +9,7 @@ import numpy as np
 from .measure import (available_dbm, balance as phasor_balance, intercept_dbm, noise_figure_db,
                       noise_groups, noise_temperature, rollett, single_to_differential, tone,
                       worst)
-from .output import OutputError, read_wrdata
+from .output import OutputError, read_wrdata, setting
 
 SOURCE_RESISTANCE = 50.0
 BANDS = ("l2", "l1")
@@ -159,16 +159,6 @@ def two_tone(path, low):
     products = [abs(tone(time, data["vout"], frequency, start, stop))
                 for frequency in (2 * low - high, 2 * high - low)]
     return np.array(inputs), np.array(fundamentals), np.array(products)
-
-
-def setting(name, default):
-    """A deck parameter as the run set it, or the deck's default when the run left it."""
-    variable = f"SIGNOFF_{name.upper()}"
-    text = os.environ.get(variable, default)
-    try:
-        return float(text)
-    except ValueError:
-        raise OutputError(f"{variable} is {text!r}, not a number") from None
 
 
 def im3(folder):

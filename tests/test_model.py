@@ -127,12 +127,12 @@ def test_coil_has_q_of_15_at_both_centres():
 def test_reference_current_follows_the_run(monkeypatch):
     print("the model's decks take IBIAS from the run, and 100 uA when the run leaves it")
     monkeypatch.delenv("SIGNOFF_IBIAS_UA", raising=False)
-    assert model.reference_ua() == pytest.approx(100.0)
+    assert model.setting("ibias_ua", model.IBIAS_UA) == pytest.approx(100.0)
     monkeypatch.setenv("SIGNOFF_IBIAS_UA", "80.0")
-    assert model.reference_ua() == pytest.approx(80.0)
+    assert model.setting("ibias_ua", model.IBIAS_UA) == pytest.approx(80.0)
     monkeypatch.setenv("SIGNOFF_IBIAS_UA", "eighty")
-    with pytest.raises(model.ModelError, match="SIGNOFF_IBIAS_UA"):
-        model.reference_ua()
+    with pytest.raises(model.OutputError, match="SIGNOFF_IBIAS_UA"):
+        model.setting("ibias_ua", model.IBIAS_UA)
 
 
 def test_grid_of_another_size_fails(tmp_path):
