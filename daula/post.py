@@ -162,8 +162,8 @@ def two_tone(path, low):
 
 
 def im3(folder):
-    levels = RANGES if setting("both_ranges", "0") else ("r1",)
-    powers = TONE_LEVELS if setting("slope", "1") else TONE_LEVELS[:1]
+    levels = RANGES if setting("both_ranges", 0) else ("r1",)
+    powers = TONE_LEVELS if setting("slope", 1) else TONE_LEVELS[:1]
     figures, slopes = {}, {}
     for level in levels:
         for band, low in TONE_PAIRS.items():
