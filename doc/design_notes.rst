@@ -1606,8 +1606,10 @@ cores with 175 minutes of user time and 6 of system time. Its figures match
 the run at fece539 but for the whole-circuit transient's gains, which moved by
 at most 0.01 dB.
 The run at 73c1fef gave the same figures in 1299 s with 130 minutes of user
-time and 5 of system time. Why it took less CPU time than the run at 337d1b6 was
-not examined.
+time and 5 of system time. The run at 7ba8880, after the model took the run's
+reference current, passed in 1502 s with 150 minutes of user time and 6 of
+system time. The CPU time of CI has varied by about 20 minutes between runs of
+the same benches, and why was not examined.
 
 Model bench held 100 uA
 -----------------------
