@@ -1622,3 +1622,18 @@ leaves it), as the other benches do. At ss_hot with 80 uA it then gives
 -5.46 dBm in L2 and -3.46 dBm in L1, against -5.36 and -3.35 dBm on the
 two-tone bench at the same condition (extracted core, 2026-12-24). Its figures
 at 100 uA do not change.
+
+Balance at the fast hot crossing with 120 uA
+--------------------------------------------
+
+Checking that each item of the pending list still fails, the balance bench ran
+at the crossing of ff devices, 1.62 V, 105 C and high passives at 80, 100 and
+120 uA (``signoff sim crossings/lna.toml balance --corner ff_cold --at vdd=1.62
+--at temp=105 --at ibias_ua=80,120``, extracted core, 2026-12-24). Without
+mismatch the amplitude balance is 0.27, 0.54 and 0.95 dB, with the phase at
+most 3.90 degrees, so the miss at that crossing grows with IBIAS. The
+crossings record runs at 100 uA only and had shown 0.54 dB. The cause was not
+examined further here: the amplitude moves with IBIAS at the one crossing
+where the devices are fast and hot at the low supply, which points at M3's and
+M2's gm ratio as the bleed's share of M1's current falls. No fix was made; the
+item stays on the pending list with both figures.

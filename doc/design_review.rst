@@ -43,7 +43,7 @@ First review
        size`` prints the product at each corner.
      - balance bench without mismatch, project rows ``balance_amp_nominal`` and
        ``balance_phase_nominal``, and the supply bench.
-     - fixed: the amplitude without mismatch is at most 0.39 dB at the four corners (ff_cold) and 0.38 dB at 80 and 120 uA (tt, 80 uA), and the supply current is 7.54 mA at tt (CI run on a clean clone of 2026-12-24, lna_core extracted). At the crossings it reaches 0.54 dB with ff devices at 1.62 V and 105 C with high passives, which is on the pending list
+     - fixed: the amplitude without mismatch is at most 0.39 dB at the four corners (ff_cold) and 0.38 dB at 80 and 120 uA (tt, 80 uA), and the supply current is 7.54 mA at tt (CI run on a clean clone of 2026-12-24, lna_core extracted). At the crossings it reaches 0.54 dB with ff devices at 1.62 V and 105 C with high passives, and 0.95 dB there with 120 uA (balance bench at that crossing alone, extracted core, 2026-12-24), which is on the pending list
    * - R3
      - The noise split left out M3 and understated M2 and the coils. NF reached
        4 to 4.8 dB at tt and 5 to 7 dB at ss_hot with Ct = 1.8 pF.
@@ -256,7 +256,7 @@ runs on a copy of the schematic.
        mirror's area. Not done, because no locked corner combines 1.98 V with
        heat and M1's current moves gain by under 0.3 dB there.
      - bias bench at the crossings (Crossings record).
-     - on the pending list: at 1.98 V and 105 C the M1 and M2 diode feeds copy IBIAS 6.6, 7.1 and 8.3 % high with ff devices at 80, 100 and 120 uA, and 6.4 % with tt devices at 120 uA (bias bench, schematic, 2026-12-24). No crossing that was run combines 1.98 V with 105 C, and the crossings give at most 3.98 %
+     - on the pending list: at 1.98 V and 105 C the M1 and M2 diode feeds copy IBIAS 6.6, 7.1 and 8.3 % high with ff devices at 80, 100 and 120 uA, and 5.7, 5.9 and 6.4 % with tt devices (bias bench, schematic, 2026-12-24). No crossing that was run combines 1.98 V with 105 C, and the crossings give at most 3.98 %
    * - B3
      - NF in the L2 band reached 6.35 to 6.46 dB with hot devices and high
        passives (before the match was re-solved).
@@ -343,8 +343,9 @@ copies of its benches, at IBIAS of 80, 100 and 120 uA and at the crossings.
        crossings with ff devices and low passives (worst 1.48 dB at 1.98 V and
        -40 C). Without mismatch the amplitude is at most 0.39 dB and the phase
        2.38 degrees at the corners. At the crossings the amplitude reaches
-       0.54 dB once (ff, 1.62 V, 105 C, high passives), which is on the
-       pending list
+       0.54 dB once (ff, 1.62 V, 105 C, high passives) at 100 uA, and
+       0.95 dB there at 120 uA (balance bench at that crossing alone,
+       extracted core, 2026-12-24), which is on the pending list
    * - G3
      - RFIN has no pad, no protection and no DC path. A 0.3 pF pad moves the
        worst S11 at ss_hot from -10.64 to -9.25 dB.

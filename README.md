@@ -88,7 +88,7 @@ The model names M2 as the device that sets IM3 in both bands and both ranges at 
 
 The IP holds no logic beyond the inverters of lna_range and lna_enable, which are drawn in the core and judged by the range, off and turn-on rows and by LVS. So no Icarus reset test, OpenROAD flow, slack row or logic fault applies.
 
-At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-24, extracted core, IBIAS 100 uA), every row of the specification is met: NF at most 4.66 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.48 dB, gain at least 22.30 dB and RANGE=1 IIP3 at least -4.97 dBm. With ff devices and low passives 40 of 40 mismatch seeds stay in the balance window at 1.62 V and 105 C and at 1.98 V and -40 C (worst 1.48 dB). The project's amplitude balance without mismatch misses at one crossing (0.54 dB with ff devices at 1.62 V and 105 C and high passives) and is on the pending list, as is the bias copy at 1.98 V and 105 C (6.6 to 8.3 %, bias bench), a combination that no crossing holds.
+At the crossings of process, passives, supply and temperature that the locked corners leave out (doc/crossings.rst, run once with `make crossings` outside CI on 2026-12-24, extracted core, IBIAS 100 uA), every row of the specification is met: NF at most 4.66 dB (ff, 105 C, 1.62 V, high passives), S11 at most -9.48 dB, gain at least 22.30 dB and RANGE=1 IIP3 at least -4.97 dBm. With ff devices and low passives 40 of 40 mismatch seeds stay in the balance window at 1.62 V and 105 C and at 1.98 V and -40 C (worst 1.48 dB). The project's amplitude balance without mismatch misses at one crossing (0.54 dB with ff devices at 1.62 V and 105 C and high passives), and at that crossing alone, run outside the record at 80 and 120 uA on 2026-12-24 (`signoff sim crossings/lna.toml balance --corner ff_cold --at vdd=1.62 --at temp=105 --at ibias_ua=80,120`, extracted core), it is 0.27 and 0.95 dB; it is on the pending list, as is the bias copy at 1.98 V and 105 C (6.6 to 8.3 %, bias bench), a combination that no crossing holds.
 
 ## Use
 
