@@ -1633,7 +1633,7 @@ at the crossing of ff devices, 1.62 V, 105 C and high passives at 80, 100 and
 mismatch the amplitude balance is 0.27, 0.54 and 0.95 dB, with the phase at
 most 3.90 degrees, so the miss at that crossing grows with IBIAS. The
 crossings record runs at 100 uA only and had shown 0.54 dB. The cause was not
-examined further here: the amplitude moves with IBIAS at the one crossing
-where the devices are fast and hot at the low supply, which points at M3's and
-M2's gm ratio as the bleed's share of M1's current falls. No fix was made; the
-item stays on the pending list with both figures.
+found by a run. A likely one, from arithmetic alone: the bleed's current is
+(VDD - d1)/1.5 kohm, so at 1.62 V with d1 rising with IBIAS its share of M1's
+current falls, and M3 and M2 drift apart in gm/ID. No fix was made; the item
+stays on the pending list with both figures.
