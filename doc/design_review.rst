@@ -61,7 +61,7 @@ First review
        lag over both bands. M4's fingers are wider than M3's, so an off nfet on
        OUTN matches the drain capacitance of the two outputs.
      - balance bench without mismatch at ss_hot and ff_cold.
-     - held: at most 2.38 degrees at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted), and at most 3.65 degrees at the crossings
+     - held: at most 2.37 degrees at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted), and at most 3.65 degrees at the crossings
    * - R5
      - A model IIP3 from M1 alone misses M2's third-order term, and RANGE moves
        neither gate swing.
@@ -246,7 +246,7 @@ runs on a copy of the schematic.
      - Cc (2.5 pF) and Rb2 (500 ohm) were re-centred on the extracted core after
        the bleed was added.
      - balance bench without mismatch, project row ``balance_phase_nominal``.
-     - fixed: at most 2.38 degrees without mismatch at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted)
+     - fixed: at most 2.37 degrees without mismatch at the four corners (ss_cold) and 2.58 degrees at 80 and 120 uA (CI run on a clean clone of 2026-12-24, lna_core extracted)
    * - B2
      - The bias row misses at 1.98 V and 105 C at every process (5.4 to
        7.2 %), because each diode's drain follows the other rail from its
@@ -342,7 +342,7 @@ copies of its benches, at IBIAS of 80, 100 and 120 uA and at the crossings.
        1.29 dB at tt, ss_cold, ss_hot and ff_cold) (CI run on a clean clone of 2026-12-24, lna_core extracted), and 40 of 40 at both
        crossings with ff devices and low passives (worst 1.48 dB at 1.98 V and
        -40 C). Without mismatch the amplitude is at most 0.39 dB and the phase
-       2.38 degrees at the corners. At the crossings the amplitude reaches
+       2.37 degrees at the corners. At the crossings the amplitude reaches
        0.54 dB once (ff, 1.62 V, 105 C, high passives) at 100 uA, and
        0.95 dB there at 120 uA (balance bench at that crossing alone,
        extracted core, 2026-12-24), which is on the pending list
