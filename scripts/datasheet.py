@@ -71,7 +71,7 @@ PINS = (
     ("OUTN", "out", "differential output, negative side, to the mixer"),
     ("RANGE", "in", "CMOS level, 0 selects high gain, 1 selects high linearity"),
     ("EN", "in", "CMOS level, 1 turns the amplifier on, 0 turns it off"),
-    ("IBIAS", "in", f"reference current of {IBIAS_UA} uA ({IBIAS_RANGE_UA[0]} to {IBIAS_RANGE_UA[1]} uA), sunk by the IP"),
+    ("IBIAS", "in", f"reference current of {IBIAS_UA} uA, sunk by the IP"),
     ("VDD", "supply", "1.8 V"),
     ("VSS", "supply", "ground"),
 )
@@ -612,17 +612,20 @@ def document(context):
              "## Pins", ""]
     lines += table(["pin", "direction", "use"], PINS)
     lines += ["", "## Operating conditions", "",
-              "The block is specified, and every figure below is simulated, under these conditions.", ""]
+              "The block is specified under these conditions, and the figures below are simulated at the four "
+              "corners that follow.", ""]
     lines += table(["condition", "value"], [
         ["supply", f"{min(supplies):g} to {max(supplies):g} V ({nominal['vdd']:g} V nominal)"],
         ["temperature", f"{min(temperatures):g} to {max(temperatures):g} C"],
-        ["IBIAS", f"{IBIAS_UA} uA into the pin, and {IBIAS_RANGE_UA[0]} and {IBIAS_RANGE_UA[1]} uA for the rows "
-                   "that name IBIAS"],
+        ["IBIAS", f"{IBIAS_UA} uA into the pin. The rows that name IBIAS are simulated at {IBIAS_RANGE_UA[0]} and "
+                   f"{IBIAS_RANGE_UA[1]} uA at the four corners only. At {IBIAS_RANGE_UA[0]} uA the L1 noise figure "
+                   "fails the 5 dB limit with ff devices at 1.62 V and 105 C, and the amplitude balance without "
+                   "mismatch fails 0.5 dB at 1.98 V and 105 C."],
         ["source", f"{SOURCE_RESISTANCE:g} ohm"],
         ["load", f"{LOAD_FF} fF on each output"],
     ])
-    lines += ["", "The sign-off runs at the four corners below. Each pairs the passives with the devices "
-              "for its rows' worst case, so both capacitor extremes are covered.", ""]
+    lines += ["", "Each corner pairs the passives with the devices for its rows' worst case, so both capacitor "
+              "extremes are covered.", ""]
     lines += corner_conditions(config)
 
     # state the sources once

@@ -56,7 +56,7 @@ L2 and Ls are lumped models with Q = 15 at both band centres and stay outside th
 | OUTP, OUTN | out | differential output, each loaded by the mixer (150 fF) |
 | RANGE | in | CMOS level, 0 = high gain, 1 = high linearity |
 | EN | in | CMOS level, 1 = on, 0 = off (mirror off, cascode and input gates at VSS) |
-| IBIAS | in | reference current sunk by the IP, 100 uA (80 to 120 uA) |
+| IBIAS | in | reference current sunk by the IP, 100 uA (rows at 80 and 120 uA hold at the four sign-off corners only) |
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) |
 
 ## Results

@@ -38,23 +38,23 @@ A dual-resonance network matches the lower passband (L5 and L2) and L1 at once. 
 | OUTN | out | differential output, negative side, to the mixer |
 | RANGE | in | CMOS level, 0 selects high gain, 1 selects high linearity |
 | EN | in | CMOS level, 1 turns the amplifier on, 0 turns it off |
-| IBIAS | in | reference current of 100 uA (80 to 120 uA), sunk by the IP |
+| IBIAS | in | reference current of 100 uA, sunk by the IP |
 | VDD | supply | 1.8 V |
 | VSS | supply | ground |
 
 ## Operating conditions
 
-The block is specified, and every figure below is simulated, under these conditions.
+The block is specified under these conditions, and the figures below are simulated at the four corners that follow.
 
 | condition | value |
 |---|---|
 | supply | 1.62 to 1.98 V (1.8 V nominal) |
 | temperature | -40 to 105 C |
-| IBIAS | 100 uA into the pin, and 80 and 120 uA for the rows that name IBIAS |
+| IBIAS | 100 uA into the pin. The rows that name IBIAS are simulated at 80 and 120 uA at the four corners only. At 80 uA the L1 noise figure fails the 5 dB limit with ff devices at 1.62 V and 105 C, and the amplitude balance without mismatch fails 0.5 dB at 1.98 V and 105 C. |
 | source | 50 ohm |
 | load | 150 fF on each output |
 
-The sign-off runs at the four corners below. Each pairs the passives with the devices for its rows' worst case, so both capacitor extremes are covered.
+Each corner pairs the passives with the devices for its rows' worst case, so both capacitor extremes are covered.
 
 | corner | devices | supply | temperature | passives |
 |---|---|---|---|---|
@@ -243,4 +243,4 @@ Every item of the project's pending list is given here with its reason.
 | nf-budget-ss-hot-l1 | not built | the project's NF budget of 4.5 dB in every band at every corner and IBIAS extreme is missed at ss_hot in L1 with the pad, L1 on the board and the three bands: 4.87 dB at 80 uA and 4.56 dB at 100 uA (noise bench, extracted core, run of 2026-12-24), 4.33 dB at 120 uA; the specification's 5 dB row is met there; make size gives 4.74 dB as its best after nine solves of the ladder with other S11 targets, C2 and Ct bounds, recorded in the design notes (NF at ss_hot in L1 with the wider lower passband) |
 | spiral-coils-on-chip | not built | Ls and L2 stay lumped coils of Q 15, because the spiral model's hot Q at 1367 MHz (Ls 4.26, L2 3.39) takes the worst NF to 4.84 dB with Ls on chip (and S11 to -7.92 dB), 5.17 dB with L2 and 5.25 dB with both (make size, model, worst over corners and IBIAS), against the 4.5 dB budget; L1 on chip gives 6.40 dB; the spiral cells are drawn and DRC clean for when a better coil is found |
 | coil-model-inductance | not built | the spiral model's inductance (current-sheet expression) lies 14 % (Ls) and 23 % (L2) above the magnetostatic field solve of the drawn cells, against the project's 5 %, and its inductance at 1217 MHz with the skin branch 5.0 % and 5.7 % above the driven field solve (doc/coils.rst, make coils of 2026-12-24); the model is not changed to fit, and neither spiral is placed |
-| crossings-record-match | not built | the Crossings record (doc/crossings.rst, make crossings, about 45 minutes on 8 cores) was made on the match before the pad, L1 on the board, the third band and Rb2 centred at 1367 MHz, and has not been run again on this match, so none of its figures, nor the three crossing items above, is known for this circuit |
+| crossings-record-match | not built | the Crossings record (doc/crossings.rst, make crossings, about 45 minutes on 8 cores) was made on the match before the pad, L1 on the board, the third band and Rb2 centred at 1367 MHz, and has not been run again on this match, so none of its figures, nor the three crossing items above, is known for this circuit; on this match, with IBIAS at 80 uA, the L1 NF fails the 5 dB limit with ff devices at 1.62 V and 105 C, and the amplitude balance without mismatch fails the project's 0.5 dB with tt devices at 1.98 V and 105 C (both with low resistors and capacitors, extracted core) |
