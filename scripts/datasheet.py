@@ -617,8 +617,9 @@ def document(context):
     lines += table(["condition", "value"], [
         ["supply", f"{min(supplies):g} to {max(supplies):g} V ({nominal['vdd']:g} V nominal)"],
         ["temperature", f"{min(temperatures):g} to {max(temperatures):g} C"],
+        # the two failing cases were run at 80 uA, so that current is written as run, not from the range
         ["IBIAS", f"{IBIAS_UA} uA into the pin. The rows that name IBIAS are simulated at {IBIAS_RANGE_UA[0]} and "
-                   f"{IBIAS_RANGE_UA[1]} uA at the four corners only. At {IBIAS_RANGE_UA[0]} uA the L1 noise figure "
+                   f"{IBIAS_RANGE_UA[1]} uA at the four corners only. At 80 uA the L1 noise figure "
                    "fails the 5 dB limit with ff devices at 1.62 V and 105 C, and the amplitude balance without "
                    "mismatch fails 0.5 dB at 1.98 V and 105 C."],
         ["source", f"{SOURCE_RESISTANCE:g} ohm"],
