@@ -1787,3 +1787,13 @@ step. The rows hold, and the step was not examined further. That CI run on a
 clean clone at f11b4ee passed in 1771 s with 154 minutes of user and 6 of
 system CPU time, and the sign-off of the LNA's rows took 892 s against 1223 s
 before the cuts.
+
+Implant short of the mirror's tap strips
+----------------------------------------
+
+The n-tap strips between the pfet mirror's rows stopped short of the mirror's
+ring on the right, where the ring also holds the off switch and the enable
+pfet, and their nsdm ended flush with the tap there: 7 places under the 0.125
+um of nsd.5a. Neither sign-off DRC deck has that rule. The strip's implant now
+reaches 0.125 um past both ends, and tests/test_layout.py measures the
+enclosure of diffusion and tap on the drawn core.

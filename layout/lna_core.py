@@ -732,8 +732,11 @@ def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
         bands.append(row)
     box = union_box([d.bbox for d in devices] + bars)
 
-    # run a tap strip between the rows, reaching the ring on both sides
+    # run a tap strip between the rows, MARGIN beyond them on each side, where a ring round the
+    # array alone would have its inner edge
     # The pfet rows are too wide for the ring alone to keep every diffusion within 15 um of a tap.
+    # The implant encloses the strip by 0.125 um all round, ends too (nsd.5a, psd.5a), since an
+    # end stops short of a ring that also holds other devices.
     if tap:
         implant = PSDM if tap == "p" else NSDM
         x0, x1 = box[0] - MARGIN, box[2] + MARGIN
@@ -742,7 +745,7 @@ def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
             strip = (x0, y_centre - 0.145, x1, y_centre + 0.145)
             draw.rect(TAP, *strip)
             draw.rect(METAL[LI], *strip)
-            draw.rect(implant, x0, strip[1] - 0.125, x1, strip[3] + 0.125)
+            draw.rect(implant, x0 - 0.125, strip[1] - 0.125, x1 + 0.125, strip[3] + 0.125)
             count = int((x1 - x0 - 0.6 - 0.17) // 0.51) + 1
             for i in range(count):
                 cx = snap(x0 + 0.3 + i * 0.51)

@@ -165,7 +165,7 @@ This runs pytest on the measurement and sizing code, then `signoff run` on every
 | pfet mirror | 8 rows of 48 fingers, each row ordered ABCD DCBA three times, so the four copies share one centroid |
 | nfet reference | 4 rows, each ordered reference, copy, copy, reference |
 
-d1 enters Cc's row from the left and g2 from the right, so every cell sees the same length of wire between the two. Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. The copy switch (xen), the boost switch, the enable inverter's nfet and the three clamps sit in the reference pair's ring, and the mirror's off switch with the enable inverter's pfet in the mirror's ring. EN enters on the left edge below IBIAS. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core.
+d1 enters Cc's row from the left and g2 from the right, so every cell sees the same length of wire between the two. Each half sits in its own p-tap ring tied to VSS, and the pfets' n-wells are tied to VDD. The copy switch (xen), the boost switch, the enable inverter's nfet and the three clamps sit in the reference pair's ring, and the mirror's off switch with the enable inverter's pfet in the mirror's ring. EN enters on the left edge below IBIAS. signoff/lna_core.toml signs off the drawn core on its own (DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance extraction, and a gain row of the core alone), and signoff/lna.toml simulates every bench of the LNA on that extraction. The coils and the match capacitors stay outside the core. doc/layout.png shows the drawn core. The kit's KLayout deck has no rule for the enclosure of diffusion and tap by their implant (nsd.5a and psd.5a, 0.125 um), so tests/test_layout.py, which `make test` runs, measures it on the drawn core.
 
 layout/spiral.py draws Ls and L2 as square spirals of met5 with the inner end brought out on a met4 underpass through a via4 array, from the geometry that `make size` writes, with pins A (outer end, met5) and B (inner end, met4). Each cell was checked once outside CI on 2026-12-24 with the kit's KLayout deck (one thread) and Magic's DRC, with 0 errors in both. The cells are not placed, and CI draws them but does not check them. layout/drawing.py holds what both layout scripts share (layers, rules, the drawing class and the GDS writer).
 
