@@ -39,6 +39,7 @@ VIA = {
     M4: ((71, 44), 0.80, 0.80, 0.19, 0.31),
 }
 MIN_WIDTH = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, M5: 1.6}
+IMPLANT_ENCLOSURE = 0.125   # nsdm or psdm round diffusion and tap (nsd.5a, psd.5a)
 GRID = 0.005
 
 

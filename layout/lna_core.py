@@ -8,8 +8,8 @@ import sys
 
 import gdstk
 
-from drawing import (BUILD, CAPM, DIFF, LI, LICON, M1, M2, M3, M4, MAGICRC, MCON, METAL, NSDM, NWELL, POLY,
-                     PSDM, ROOT, TAP, Drawing, layer_boxes, sizes, snap, union_box, write_gds)
+from drawing import (BUILD, CAPM, DIFF, IMPLANT_ENCLOSURE, LI, LICON, M1, M2, M3, M4, MAGICRC, MCON, METAL, NSDM,
+                     NWELL, POLY, PSDM, ROOT, TAP, Drawing, layer_boxes, sizes, snap, union_box, write_gds)
 from sizing_devices import GATE_CONTACTS
 
 CELLS = BUILD / "cells"
@@ -293,10 +293,11 @@ def tap_ring(draw, x0, y0, x1, y1, kind, width=0.29):
         draw.rect(TAP, *side)
         draw.rect(METAL[LI], *side)
         draw.rect(M1, *side)
-    draw.rect(implant, outer[0] - 0.125, outer[1] - 0.125, outer[2] + 0.125, y0 + 0.125)
-    draw.rect(implant, outer[0] - 0.125, y1 - 0.125, outer[2] + 0.125, outer[3] + 0.125)
-    draw.rect(implant, outer[0] - 0.125, y0, x0 + 0.125, y1)
-    draw.rect(implant, x1 - 0.125, y0, outer[2] + 0.125, y1)
+    e = IMPLANT_ENCLOSURE
+    draw.rect(implant, outer[0] - e, outer[1] - e, outer[2] + e, y0 + e)
+    draw.rect(implant, outer[0] - e, y1 - e, outer[2] + e, outer[3] + e)
+    draw.rect(implant, outer[0] - e, y0, x0 + e, y1)
+    draw.rect(implant, x1 - e, y0, outer[2] + e, y1)
     if kind == "n":
         draw.rect(NWELL, outer[0] - 0.18, outer[1] - 0.18, outer[2] + 0.18, outer[3] + 0.18)
     pitch = 0.51
@@ -735,8 +736,8 @@ def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
     # run a tap strip between the rows, MARGIN beyond them on each side, where a ring round the
     # array alone would have its inner edge
     # The pfet rows are too wide for the ring alone to keep every diffusion within 15 um of a tap.
-    # The implant encloses the strip by 0.125 um all round, ends too (nsd.5a, psd.5a), since an
-    # end stops short of a ring that also holds other devices.
+    # The implant encloses the strip all round, ends too, since an end stops short of a ring that
+    # also holds other devices.
     if tap:
         implant = PSDM if tap == "p" else NSDM
         x0, x1 = box[0] - MARGIN, box[2] + MARGIN
@@ -745,7 +746,8 @@ def draw_array(top, draw, cell, x, y_top, rows, order, source, tap=None):
             strip = (x0, y_centre - 0.145, x1, y_centre + 0.145)
             draw.rect(TAP, *strip)
             draw.rect(METAL[LI], *strip)
-            draw.rect(implant, x0 - 0.125, strip[1] - 0.125, x1 + 0.125, strip[3] + 0.125)
+            e = IMPLANT_ENCLOSURE
+            draw.rect(implant, x0 - e, strip[1] - e, x1 + e, strip[3] + e)
             count = int((x1 - x0 - 0.6 - 0.17) // 0.51) + 1
             for i in range(count):
                 cx = snap(x0 + 0.3 + i * 0.51)

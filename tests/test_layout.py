@@ -5,18 +5,20 @@ by their implant (nsd.5a, psd.5a: 0.125 um), and Magic's rules apply to its own 
 to the implant as drawn. This check reads the core that `make layout` drew.
 """
 
+import sys
 from pathlib import Path
 
 import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / "build" / "layout" / "lna_core.gds"
+sys.path.insert(0, str(ROOT / "layout"))
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
-ENCLOSURE = 0.125   # um, nsd.5a and psd.5a
-GRID = 0.001        # um, grown by one grid step less, so that an implant edge that lies exactly
-                    # 0.125 um out is not a finding
+from drawing import BUILD, DIFF, IMPLANT_ENCLOSURE as ENCLOSURE, NSDM, PSDM, TAP  # noqa: E402
+
+CORE = BUILD / "lna_core.gds"
+UNIT = 0.001   # um, the GDS database unit: shapes grow by one unit less than the enclosure, so that
+               # an implant edge that lies exactly the enclosure out is not a finding
 
 
 def implant_misses(cell):
@@ -27,7 +29,7 @@ def implant_misses(cell):
     active = shapes[DIFF] + shapes[TAP]
     if not active:
         pytest.fail(f"{cell.name} has no diffusion or tap to check")
-    grown = gdstk.offset(active, ENCLOSURE - GRID, join="miter", use_union=True)
+    grown = gdstk.offset(active, ENCLOSURE - UNIT, join="miter", use_union=True)
     implant = gdstk.boolean(shapes[NSDM], shapes[PSDM], "or")
     return [p for p in gdstk.boolean(grown, implant, "not") if p.area() > 1e-6]
 
